@@ -1,0 +1,81 @@
+# coxpump: one Makefile at the root. `make help` lists every target.
+# The kit comes from $PDK_ROOT; ngspice and xschem read PDK, which must name the IHP kit
+# (the machine's default is another kit).
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# Yosys' abc hangs with a long TMPDIR.
+export TMPDIR := /tmp
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CELL ?=
+QUICK ?=
+VIEW ?= schematic
+SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW)
+
+.PHONY: all help venv check-env sizing netlist layout drc lvs pex spec faults test \
+        verify views datasheet clean
+
+all: venv check-env sizing verify ## main job: set-up, every layout + DRC + LVS + PEX, every bench in full, spec, faults, views, datasheet
+	$(MAKE) spec
+	$(MAKE) faults
+	$(MAKE) views
+	$(MAKE) datasheet
+
+help: ## one line per target
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_-]+):.*## (.*)/  make \1\t\2/' | expand -t 24
+
+$(STAMP): pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+venv: $(STAMP) ## create .venv with the project's Python dependencies (laygo2, klayout, numpy, PyYAML, matplotlib, pytest)
+
+check-env: venv ## say in one line what is missing: $PDK_ROOT, the kit, a tool
+	@$(PY) -m coxpump.check_env
+
+sizing: venv ## hand analysis: print the specification table (brief, limit in force, hand figure, reason)
+	@$(PY) -m coxpump.sizing
+
+netlist: venv ## CELL=name: build/netlist/name.spice (simulation) and name.cdl (LVS) from its xschem schematic
+	@$(PY) -m coxpump.verify.netlist $(CELL)
+
+layout: venv ## CELL=name: build/layout/name.gds from its generator
+	@$(PY) -m coxpump.layout $(CELL)
+
+drc: venv ## CELL=name: full kit DRC deck; prints 'DRC name: N errors'
+	@$(PY) -m coxpump.verify.drc $(CELL)
+
+lvs: venv ## CELL=name: kit LVS deck against the schematic; prints 'LVS name: match|mismatch'
+	@$(PY) -m coxpump.verify.lvs $(CELL)
+
+pex: venv ## CELL=name: extracted netlist into build/pex/
+	@$(PY) -m coxpump.verify.pex $(CELL)
+
+verify: venv ## every layout cell: generate, DRC, LVS, extraction
+	@$(PY) -m coxpump.verify.all
+
+spec: venv ## [QUICK=1] [VIEW=schematic|pex]: run benches, hold figures against spec/coxpump.yaml, write build/spec_results.csv and docs/spec_report.md
+	@$(PY) -m coxpump.spec.run $(SPEC_ARGS)
+
+faults: venv ## plant every fault in a scratch copy; prints 'FAULT name: caught by X' or MISSED
+	@$(PY) -m coxpump.verify.faults
+
+views: venv ## hand-over views: LEF, Verilog-A model (OpenVAF)
+	@$(PY) -m coxpump.views
+
+datasheet: venv ## docs/datasheet.md from the spec results
+	@$(PY) -m coxpump.spec.datasheet
+
+test: venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
+	$(PY) -m pytest -q -x tests
+	$(MAKE) spec QUICK=1
+	$(MAKE) faults
+
+clean: ## remove build/
+	rm -rf build

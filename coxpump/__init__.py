@@ -1,0 +1,1 @@
+"""coxpump: grid-placed layout primitives and low-power blocks on IHP SG13G2."""

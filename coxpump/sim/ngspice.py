@@ -1,0 +1,71 @@
+"""Run an ngspice deck in its own folder under build/ and read back the measurements.
+
+The kit's OSDI models load only with PDK=ihp-sg13g2 and the kit's .spiceinit beside
+the deck, so both are arranged here for every run. The log goes to a file (a long
+transient prints thousands of progress lines); only measured values come back.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from coxpump import env
+
+# `.measure` results print as `name = value` (optionally followed by `at= ...`);
+# control scripts print their own results with `echo RESULT name value`.
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
+_RESULT = re.compile(r"^RESULT\s+(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?|nan|failed)", re.I)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    folder: Path
+    log: Path
+    seconds: float
+    values: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        if key not in self.values:
+            raise SimError(f"measurement '{key}' missing in {self.log} (see the log)")
+        return self.values[key]
+
+
+def run(deck: str, name: str, timeout_s: float = 1800.0) -> Run:
+    """Write `deck` to build/sim/<name>/deck.spice, run ngspice -b, parse the results."""
+    folder = env.build_dir("sim", *name.split("/"))
+    shutil.copy(env.kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    deck_path = folder / "deck.spice"
+    deck_path.write_text(deck)
+    log = folder / "ngspice.log"
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.run([env.tool("ngspice"), "-b", "deck.spice"], cwd=folder,
+                                  env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
+                                  timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimError(f"ngspice {name}: timed out after {timeout_s:.0f} s (log {log})")
+    dt = time.monotonic() - t0
+    text = log.read_text(errors="replace")
+    values: dict = {}
+    for line in text.splitlines():
+        m = _RESULT.match(line)
+        if m:
+            v = m.group(2).lower()
+            values[m.group(1)] = float("nan") if v in ("nan", "failed") else float(v)
+            continue
+        m = _MEAS.match(line)
+        if m and not line.lstrip().startswith(("Reference", "Doing", "Note")):
+            values.setdefault(m.group(1).lower(), float(m.group(2)))
+    if proc.returncode != 0 and not values:
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise SimError(f"ngspice {name}: exit {proc.returncode}: {tail}")
+    return Run(folder=folder, log=log, seconds=dt, values=values)

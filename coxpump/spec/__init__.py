@@ -1,0 +1,1 @@
+"""coxpump.spec"""

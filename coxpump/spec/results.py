@@ -1,0 +1,45 @@
+"""One measured figure, as a row of build/spec_results.csv (header fixed by conventions.md)."""
+from __future__ import annotations
+
+import csv
+from dataclasses import dataclass, asdict, fields
+from pathlib import Path
+
+HEADER = ["block", "parameter", "view", "corner", "temp_c", "vdd_v", "seed",
+          "measured", "unit", "limit_min", "limit_max", "brief", "pass"]
+
+
+@dataclass
+class Row:
+    block: str
+    parameter: str          # the row id in spec/coxpump.yaml
+    measured: float
+    unit: str = ""
+    view: str = "schematic"
+    corner: str = "tt/typ/typ"
+    temp_c: float = 27.0
+    vdd_v: float = 1.2
+    seed: str = ""
+    limit_min: str = ""     # filled from the spec table by the checker
+    limit_max: str = ""
+    brief: str = ""
+    passed: str = ""
+
+    def as_csv(self) -> dict:
+        d = asdict(self)
+        d["pass"] = d.pop("passed")
+        return {k: d[k] for k in HEADER}
+
+
+def write_csv(rows: list[Row], path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=HEADER)
+        w.writeheader()
+        for r in rows:
+            w.writerow(r.as_csv())
+
+
+def read_csv(path: Path) -> list[dict]:
+    with open(path, newline="") as fh:
+        return list(csv.DictReader(fh))

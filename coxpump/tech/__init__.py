@@ -1,0 +1,1 @@
+"""coxpump.tech"""

@@ -1,0 +1,43 @@
+"""`make faults`: run every planted fault of coxpump/faults/*.py and say who caught it."""
+from __future__ import annotations
+
+import importlib
+import pkgutil
+import sys
+
+import coxpump.faults as faults_pkg
+
+
+def all_faults(only: str = ""):
+    out = []
+    for mod in sorted(pkgutil.iter_modules(faults_pkg.__path__), key=lambda m: m.name):
+        m = importlib.import_module(f"coxpump.faults.{mod.name}")
+        out.extend(getattr(m, "FAULTS", []))
+    if only:
+        out = [f for f in out if only in f.name]
+    return out
+
+
+def main(argv=None) -> int:
+    only = (argv or sys.argv[1:] or [""])[0]
+    missed = 0
+    found = all_faults(only)
+    if not found:
+        print("no planted faults registered")
+        return 1
+    for f in found:
+        try:
+            caught = bool(f.check())
+            err = ""
+        except Exception as e:  # a crash of the check is not a catch
+            caught, err = False, f" ({type(e).__name__}: {e})"
+        if caught:
+            print(f"FAULT {f.name}: caught by {f.caught_by}")
+        else:
+            missed += 1
+            print(f"FAULT {f.name}: MISSED{err}")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# coxpump
+
+On a fresh machine (with `$PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`):
+
+    make          # main job: set-up, generate every layout, DRC, LVS, extraction, every bench, spec check, views, datasheet
+    make test     # the tests: the CI check in its short form (what .ci/run calls)
+
+coxpump is a library of grid-placed layout primitives for the IHP SG13G2 130 nm kit
+(1.2 V CMOS) and the low-power blocks built from them: first a reconfigurable dual-branch
+cross-coupled charge pump (2 stages at full clock for start-up, 4 stages at half clock in
+steady state) for the write supply of a small data-logging memory, with its clock sources.
+
+The contract is `../shared/reference/statement_of_work.md`; fixed names are in
+`../shared/notes/conventions.md`. `make help` lists every target.
+
+## Where things are
+| path | what |
+|---|---|
+| `coxpump/tech` | SG13G2 layer map, grids, PCell devices, GDS writing (laygo2 tech package) |
+| `coxpump/primitives` | one layout primitive per file |
+| `coxpump/blocks` | blocks made of primitives |
+| `coxpump/verify` | DRC, LVS, extraction runners, guard-ring check, planted-fault runner |
+| `coxpump/sim` | ngspice runner, corners, benches for `make spec` |
+| `coxpump/sizing` | hand analysis (milestone 1) |
+| `coxpump/spec` | spec check and report |
+| `coxpump/faults` | planted faults (`make faults`) |
+| `cells/<name>/` | per cell: xschem schematic and symbol, ngspice benches, short report |
+| `spec/coxpump.yaml` | the specification table (brief figure beside the limit in force) |
+| `rtl/` | the control counter (Verilog) |
+| `docs/` | milestone 1, spec report, datasheet |
+| `tests/` | pytest; `tests/cases` inputs the project writes, `tests/fixtures` files from elsewhere |
+
+Everything generated goes under `build/` (ignored): GDS, raw files, extraction, run folders.
+
+## Packages
+Python dependencies are installed by `make` into `.venv` from PyPI: laygo2 0.6.9 (and the
+numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
