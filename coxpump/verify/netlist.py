@@ -38,7 +38,7 @@ def _rcfile() -> Path:
     kit_rc = env.kit_file("libs.tech/xschem/xschemrc")
     rc = env.build_dir("netlist") / "xschemrc"
     text = (f"source {{{kit_rc}}}\n"
-            f"append XSCHEM_LIBRARY_PATH :{{{env.CELLS}}}\n")
+            f"append XSCHEM_LIBRARY_PATH \":{env.CELLS}\"\n")
     if not rc.exists() or rc.read_text() != text:
         rc.write_text(text)
     return rc
