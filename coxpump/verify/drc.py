@@ -1,0 +1,75 @@
+"""`make drc CELL=name`: the kit's full DRC deck (run_drc.py) on build/layout/<name>.gds.
+
+Prints `DRC name: N errors`; exit status non-zero if N > 0.
+Python API: `drc(gds, cell) -> int` (the number of violations).
+
+Density and fill rules (M1.j .. TM2.c, AFil, GFil) are left out with --no_density:
+they hold over a finished tile (a reticle-sized window with fill), and any single
+small cell fails them by nature, so checking them on a cell would say nothing about
+it. Every other rule of the deck runs (FEOL, BEOL, off-grid, angle, extra and
+recommended rules are all left on). The run folder is build/drc/<name>/.
+"""
+from __future__ import annotations
+
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from coxpump import env
+from coxpump.verify._common import cell_gds, cli, run_dir
+
+DECK = "libs.tech/klayout/tech/drc/run_drc.py"
+
+
+def violations(lyrdb: Path) -> dict[str, int]:
+    """{rule: count} from a KLayout results database."""
+    root = ET.parse(lyrdb).getroot()
+    out: dict[str, int] = {}
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        out[cat] = out.get(cat, 0) + 1
+    return out
+
+
+def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
+    """Run the full kit deck on `gds` (top cell `cell`); return the number of violations.
+
+    The rule counts are written to build/drc/<tag or cell>/summary.txt.
+    """
+    gds = Path(gds)
+    if not gds.exists():
+        raise env.SetupError(f"layout not found: {gds}")
+    d = run_dir("drc", tag or cell)
+    cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={gds.resolve()}",
+           f"--run_dir={d}", f"--topcell={cell}"]
+    if not density:
+        cmd.append("--no_density")
+    with open(d / "run.log", "w") as fh:
+        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
+                              timeout=1800)
+    dbs = sorted(d.glob("*.lyrdb"))
+    if not dbs:
+        raise env.SetupError(f"DRC of {cell} wrote no results database (exit {proc.returncode}, log {d / 'run.log'})")
+    counts: dict[str, int] = {}
+    for db in dbs:
+        for k, v in violations(db).items():
+            counts[k] = counts.get(k, 0) + v
+    total = sum(counts.values())
+    if proc.returncode not in (0, 1) or (proc.returncode == 1 and total == 0):
+        raise env.SetupError(f"DRC of {cell} failed to run (exit {proc.returncode}, log {d / 'run.log'})")
+    (d / "summary.txt").write_text("".join(f"{k}: {v}\n" for k, v in sorted(counts.items())))
+    return total
+
+
+def _main(cell: str) -> int:
+    n = drc(cell_gds(cell), cell)
+    print(f"DRC {cell}: {n} errors")
+    if n:
+        print(f"  rules: {(env.BUILD / 'drc' / cell / 'summary.txt').read_text().strip().replace(chr(10), ', ')}")
+    return 1 if n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli(_main, "make drc CELL=name"))

@@ -1,0 +1,55 @@
+"""`make lvs CELL=name`: the kit's LVS deck (run_lvs.py) on build/layout/<name>.gds
+against the CDL that xschem writes from cells/<name>/<name>.sch.
+
+Prints `LVS name: match` or `LVS name: mismatch`; exit status non-zero on mismatch.
+Python API: `lvs(gds, cdl, cell) -> bool`.
+
+run_lvs.py exits 0 even when the netlists differ, so the verdict is read from its
+log ("Outcome ... PASS (netlists match)"); anything else, including no verdict, is a
+mismatch. The deck runs in strict port mode (its default: every schematic port must
+be a label on the layout's metal text purpose) and compares device sizes (W, L; 5 %
+tolerance in the deck). The run folder is build/lvs/<name>/ (the extracted netlist is
+<name>_extracted.cir there).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from coxpump import env
+from coxpump.verify._common import cell_gds, cli, run_dir
+
+DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
+_PASS = re.compile(r"Outcome\s*\|\s*Comparison mode: PASS")
+
+
+def lvs(gds, cdl, cell: str, tag: str | None = None) -> bool:
+    """True when the layout matches the CDL netlist (pins and device sizes)."""
+    gds, cdl = Path(gds), Path(cdl)
+    for p in (gds, cdl):
+        if not p.exists():
+            raise env.SetupError(f"LVS input not found: {p}")
+    d = run_dir("lvs", tag or cell)
+    cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={gds.resolve()}",
+           f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
+    log = d / "run.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
+                              timeout=1800)
+    text = log.read_text(errors="replace")
+    if "Outcome" not in text:
+        raise env.SetupError(f"LVS of {cell} gave no outcome (exit {proc.returncode}, log {log})")
+    return bool(_PASS.search(text))
+
+
+def _main(cell: str) -> int:
+    from coxpump.verify.netlist import netlist
+    ok = lvs(cell_gds(cell), netlist(cell, cdl=True), cell)
+    print(f"LVS {cell}: {'match' if ok else 'mismatch'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(cli(_main, "make lvs CELL=name"))
