@@ -1,0 +1,337 @@
+# coxpump specification table (milestone 1). Owned by the sizing work (coxpump/sizing).
+#
+# Every row of the statement of work's table is here, keyed by a fixed id, with the
+# brief's own figure kept verbatim (`brief`, `brief_min`, `brief_max`) beside the limit in
+# force (`limit_min`, `limit_max`). Where the limit or the condition of measurement
+# differs from the brief, `reason` says why (docs/milestone1.md has the analysis and the
+# alternatives weighed). After milestone 1 the limits are fixed.
+#
+# `kind`: measured (a bench reports it), design (read from the netlist or layout),
+# coverage (checked against the set of conditions the benches ran at).
+# `bench`: the file under cells/<block>/ or the module that produces the row.
+
+milestone: 1
+supply_v: {min: 1.08, typ: 1.2, max: 1.32}
+
+# Design values the hand analysis uses and the pump helpers build to.
+design:
+  clock_frequency_hz: 1.0e+6
+  stages_total: 4
+  stages_startup: 2          # state 00: stages 1-2 bypassed by Ma, stages 3-4 pump
+  pump_capacitance_total_f: 20.0e-12   # installed: 4 stages x 5 pF (2 branches x 2.5 pF)
+  stage_capacitance_f: 5.0e-12
+  branch_capacitance_f: 2.5e-12
+  reducer_capacitance_f: 10.0e-12      # CKAR flying capacitance (total)
+  load_capacitance_f: 20.0e-12
+  load_current_write_a: 1.0e-6         # state 00 (start-up / write)
+  load_current_hold_a: 0.2e-6          # state 11 (steady hold)
+  sizes:
+    stage_nmos: {model: sg13_lv_nmos, w_um: 4.0, l_um: 0.13, ng: 2}
+    stage_pmos: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.13, ng: 4}
+    driver_nmos: {model: sg13_lv_nmos, w_um: 4.0, l_um: 0.13, ng: 2}
+    driver_pmos: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.13, ng: 4}
+    bypass_ma: {model: sg13_lv_pmos, w_um: 10.0, l_um: 0.13, ng: 4}
+    bypass_gate_pullup_mb: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, ng: 1}
+    bypass_gate_pulldown_mc: {model: sg13_hv_nmos, w_um: 1.0, l_um: 0.45, ng: 1}
+
+# Kit limits used by the device-voltage table (V). Sources: model headers
+# (libs.tech/ngspice) and SG13G2_os_process_spec.pdf Rev 1.2 in libs.doc.
+kit_limits:
+  lv_vds: {value: 1.5, source: "sg13g2_moslv model header: Vds max 1.5 V"}
+  lv_vgs: {value: 1.5, source: "process spec 2.1/2.2: |VGS| <= 1.65 V @125C; model header 1.5 V used (the tighter)"}
+  lv_vgb: {value: 1.5, source: "thin oxide 2.45-2.65 nm, same rating as |VGS|"}
+  hv_vds: {value: 3.3, source: "sg13g2_moshv model header 3.3 V; BVDSS >= 5.3 V (spec 2.4/2.5)"}
+  hv_vgs: {value: 3.3, source: "process spec 2.4/2.5: |VGS| <= 3.3 V"}
+  hv_vgb: {value: 3.3, source: "thick oxide 7.3-7.5 nm, same rating as |VGS|"}
+  well_sub: {value: 12.0, source: "process spec BVNPW / BVPNW 12 V (n-well or nBuLay to p-substrate)"}
+  mim: {value: 15.0, source: "process spec 2.12 BVMIM min 15 V"}
+
+# Device-voltage table: worst terminal voltages at VDD = 1.32 V in each used state
+# (00 start-up, 01 half output, 11 steady), from the planned topology. State 10 (4 stages
+# at full clock, 5*VDD = 6.6 V) is phase 2 and not allowed by this design: Mc and Ma
+# would exceed their limits (see docs/milestone1.md). Generated and checked by
+# coxpump.sizing.devices; the device-voltage monitor bench checks it in simulation.
+devices:
+  vdd_v: 1.32
+  used_states: ["00", "01", "11"]
+  forbidden_states: ["10"]
+  hv_required: ['Mc_gate_pulldown']
+  table:
+    stage1_nmos: {model: sg13_lv_nmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 1.98, margin_v: 0.84, worst_state: "11"}
+    stage1_pmos: {model: sg13_lv_pmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 1.98, margin_v: 0.84, worst_state: "11"}
+    stage1_cap: {model: cap_cmim, vgs: 0.00, vds: 1.98, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
+    stage2_nmos: {model: sg13_lv_nmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 2.64, margin_v: 0.84, worst_state: "11"}
+    stage2_pmos: {model: sg13_lv_pmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 2.64, margin_v: 0.84, worst_state: "11"}
+    stage2_cap: {model: cap_cmim, vgs: 0.00, vds: 2.64, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
+    stage3_nmos: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 3.30, margin_v: 0.18, worst_state: "00"}
+    stage3_pmos: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 3.30, margin_v: 0.18, worst_state: "00"}
+    stage3_cap: {model: cap_cmim, vgs: 0.00, vds: 3.30, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
+    stage4_nmos: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 3.96, margin_v: 0.18, worst_state: "00"}
+    stage4_pmos: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 3.96, margin_v: 0.18, worst_state: "00"}
+    stage4_cap: {model: cap_cmim, vgs: 0.00, vds: 3.96, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
+    Ma_bypass: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 2.64, margin_v: 0.18, worst_state: "00"}
+    Mb_gate_pullup: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 2.64, margin_v: 0.18, worst_state: "00"}
+    Mc_gate_pulldown: {model: sg13_hv_nmos, vgs: 1.32, vds: 2.64, vgb: 1.32, vgd: 2.64, well_sub: 0.00, margin_v: 0.66, worst_state: "11"}
+    driver_nmos: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
+    driver_pmos: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
+    clock_gate_nand: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
+    reducer_switches: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
+    counter: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
+    reducer_cap: {model: cap_cmim, vgs: 0.00, vds: 1.32, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
+
+rows:
+  supply_range:
+    block: coxpump_top
+    kind: coverage
+    title: Supply range the figures hold over
+    brief: "Supply: 1.08 to 1.32 V."
+    brief_min: 1.08
+    brief_max: 1.32
+    limit_min: 1.08
+    limit_max: 1.32
+    unit: V
+    conditions: {state: all, load: all, supply: "1.08, 1.2, 1.32 V", corners: quick and full sets}
+    bench: coxpump/spec/run.py (coverage of vdd_v over every measured row)
+    reason: ""
+  load:
+    block: charge_pump
+    kind: measured
+    title: Load current the pump delivers in the start-up/write state
+    brief: "Load: 20 pF, 1 µA."
+    brief_min: 1.0
+    brief_max: null
+    limit_min: 1.0
+    limit_max: null
+    unit: uA
+    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_vce_load.spice
+    reason: "Limit unchanged. The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11)."
+  load_capacitance:
+    block: charge_pump
+    kind: measured
+    title: Load capacitance on vout in every bench
+    brief: "Load: 20 pF, 1 µA."
+    brief_min: 20.0
+    brief_max: null
+    limit_min: 20.0
+    limit_max: null
+    unit: pF
+    conditions: {state: all, load: 20 pF, supply: all, corners: all}
+    bench: cells/charge_pump/bench_startup.spice
+    reason: ""
+  pump_capacitance:
+    block: charge_pump
+    kind: design
+    title: Total pumping capacitance installed (sum of the stages' cap_cmim)
+    brief: "Total pumping capacitance: 10 pF."
+    brief_min: 10.0
+    brief_max: 10.0
+    limit_min: 19.0
+    limit_max: 21.0
+    unit: pF
+    conditions: {state: n/a, load: n/a, supply: n/a, corners: nominal drawn value}
+    bench: coxpump/sim/benches (netlist sum of cap_cmim in pump_stage x4)
+    reason: >-
+      The stage-bypass topology leaves half the stages idle in state 00, so only half the
+      installed capacitance pumps at start-up. With 10 pF installed the 2-stage state has
+      5 pF: tau = 17.3 us, t90 = 40 us (> 30 us) and Rout = 800 kOhm, VCE = 75% at 1.08 V and
+      1 uA (< 80%). 20 pF installed (10 pF pumping in state 00, exactly the brief's own hand
+      tau of 9.3 us) meets both at +6700 um2 of MIM (11% of the area limit). Limit 20 pF +-5%.
+  vce_state00:
+    block: charge_pump
+    kind: measured
+    title: Voltage conversion efficiency, state 00 (2 stages, full clock)
+    brief: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
+    brief_min: 80.0
+    brief_max: null
+    limit_min: 80.0
+    limit_max: null
+    unit: "%"
+    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_vce_load.spice
+    reason: ""
+  vce_state11:
+    block: charge_pump
+    kind: measured
+    title: Voltage conversion efficiency, state 11 (4 stages, half clock)
+    brief: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
+    brief_min: 80.0
+    brief_max: null
+    limit_min: 80.0
+    limit_max: null
+    unit: "%"
+    conditions: {state: "11", load: "20 pF + 0.2 uA (hold)", supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_vce_load.spice
+    reason: >-
+      Limit unchanged, condition changed from 1 uA to the 0.2 uA hold load. Eq. (11):
+      Rout(11) = 16/(f Ccp) + 16/(f Cckar) = 0.8 + 1.6 MOhm, so at 1 uA VCE is about 25% at
+      1.08 V (and state 11 would need Vck = 1.1 V, not VDD/2, for equal output, eq. (7)).
+      80% at 1 uA needs Rout <= 0.63 MOhm: Ccp = Cckar >= 51 pF (about 0.085 mm2 of MIM,
+      over the area limit) or f >= ~4 MHz with 20+10 pF (oscillator current and switching
+      power x4, frequency row broken). State 11 is the low-power hold state; the 1 uA write
+      load is served in state 00 (man/stg_en let the system return there).
+  rise_time_90:
+    block: charge_pump
+    kind: measured
+    title: Rise of vout to 90% of its steady value, start-up state 00
+    brief: "Rise to 90%: at most 30 µs in the start-up state (hand τ ≈ 9.3 µs)."
+    brief_min: null
+    brief_max: 30.0
+    limit_min: null
+    limit_max: 30.0
+    unit: us
+    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_startup.spice
+    reason: ""
+  ripple:
+    block: charge_pump
+    kind: measured
+    title: Peak-to-peak output ripple in steady state
+    brief: "Ripple: at most 50 mV."
+    brief_min: null
+    brief_max: 50.0
+    limit_min: null
+    limit_max: 50.0
+    unit: mV
+    conditions: {state: "00 at 1 uA and 11 at 0.2 uA", load: 20 pF, supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_ripple.spice
+    reason: ""
+  input_power_ratio:
+    block: charge_pump
+    kind: measured
+    title: Steady input power, state 11 over state 00, at equal output
+    brief: "Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state at equal output."
+    brief_min: null
+    brief_max: 0.7
+    limit_min: null
+    limit_max: 0.7
+    unit: ratio
+    conditions: {state: "11 / 00", load: "20 pF, no dc load (purely capacitive)", supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_power.spice
+    reason: >-
+      Limit unchanged, condition made purely capacitive. At 1 uA the conversion term
+      (N+1)·VDD·IL = 3·VDD·IL = 3.6 uW is equal in both states and dwarfs the switching
+      losses (0.1-0.3 uW with this kit's alpha_B of about 0.01), so the ratio is about 0.97
+      whatever the design, and state 11 cannot hold equal output at 1 uA (see vce_state11).
+      The saving the topology exists for is the switching loss, which the paper also
+      compares at a capacitive load.
+  osc_current_ring:
+    block: ring_oscillator
+    kind: measured
+    title: Supply current of the ring oscillator (with its bias)
+    brief: "Oscillator current: at most 300 nA."
+    brief_min: null
+    brief_max: 300.0
+    limit_min: null
+    limit_max: 300.0
+    unit: nA
+    conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/ring_oscillator/bench_freq.spice
+    reason: ""
+  osc_current_relax:
+    block: relaxation_oscillator
+    kind: measured
+    title: Supply current of the relaxation oscillator (with its reference)
+    brief: "Oscillator current: at most 300 nA."
+    brief_min: null
+    brief_max: 300.0
+    limit_min: null
+    limit_max: 300.0
+    unit: nA
+    conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/relaxation_oscillator/bench_freq.spice
+    reason: ""
+  osc_frequency_ring:
+    block: ring_oscillator
+    kind: measured
+    title: Frequency of the ring oscillator
+    brief: "Frequency: 1 MHz ±35% over corners and supply."
+    brief_min: 0.65
+    brief_max: 1.35
+    limit_min: 0.65
+    limit_max: 1.35
+    unit: MHz
+    conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    bench: cells/ring_oscillator/bench_freq.spice
+    reason: ""
+  osc_frequency_relax:
+    block: relaxation_oscillator
+    kind: measured
+    title: Frequency of the relaxation oscillator
+    brief: "Frequency: 1 MHz ±35% over corners and supply."
+    brief_min: 0.65
+    brief_max: 1.35
+    limit_min: 0.65
+    limit_max: 1.35
+    unit: MHz
+    conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    bench: cells/relaxation_oscillator/bench_freq.spice
+    reason: ""
+  osc_duty:
+    block: clock_source
+    kind: measured
+    title: Duty cycle of the clock delivered to the pump
+    brief: "Duty cycle: 45 to 55%."
+    brief_min: 45.0
+    brief_max: 55.0
+    limit_min: 45.0
+    limit_max: 55.0
+    unit: "%"
+    conditions: {state: "sel=0 and sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick/full}
+    bench: cells/clock_source/bench_duty.spice
+    reason: ""
+  clock_select:
+    block: clock_source
+    kind: measured
+    title: Selected source reaches clk (1 = sel picks the right oscillator)
+    brief: "(designer's row) Clock sources ... each about 1 MHz and selectable."
+    brief_min: null
+    brief_max: null
+    limit_min: 1.0
+    limit_max: 1.0
+    unit: bool
+    conditions: {state: "sel=0 then sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick}
+    bench: cells/clock_source/bench_duty.spice
+    reason: "Added row: the brief asks for selectable sources but gives no figure."
+  core_area:
+    block: charge_pump
+    kind: design
+    title: Pump core area (stages, bypass, reducer, drivers, counter) from the layout
+    brief: "Pump core area: at most 0.06 mm²."
+    brief_min: null
+    brief_max: 0.06
+    limit_min: null
+    limit_max: 0.06
+    unit: mm2
+    conditions: {state: n/a, load: n/a, supply: n/a, corners: drawn layout (prBoundary)}
+    bench: coxpump/sim/benches (layout bounding box of charge_pump)
+    reason: ""
+  reducer_half_level:
+    block: clock_reducer
+    kind: measured
+    title: CKAR output over VDD in reduction mode (CKAR_En=1), pump stages as load
+    brief: "(designer's row) a switched-capacitor clock-amplitude reducer that supplies VDD or VDD/2."
+    brief_min: null
+    brief_max: null
+    limit_min: 0.45
+    limit_max: 0.55
+    unit: ratio
+    conditions: {state: "11", load: "drivers of 4 stages, vout 20 pF without dc load", supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    bench: cells/clock_reducer/bench_half_level.spice
+    reason: >-
+      Added row: the brief gives VDD/2 without a tolerance. +-10% at no dc load (hand 0.483);
+      at the 0.2 uA hold load the level sags to about 0.41 by 1/(f Cckar) = 100 kOhm, which
+      the vce_state11 row already covers.
+  device_voltage_margin:
+    block: charge_pump
+    kind: measured
+    title: Smallest margin of any device's |Vgs|, |Vds|, |Vgb|, well-sub against its kit limit
+    brief: "(milestone 1) Milestone 1 also checks every device voltage against the kit's limits."
+    brief_min: 0.0
+    brief_max: null
+    limit_min: 0.0
+    limit_max: null
+    unit: V
+    conditions: {state: "00, 01, 11 and the 00->11 change", load: "20 pF + 0..1 uA", supply: 1.32 V, corners: quick/full}
+    bench: cells/charge_pump/bench_device_voltage.spice
+    reason: ""
