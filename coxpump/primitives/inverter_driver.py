@@ -28,7 +28,7 @@ import numpy as np
 
 from coxpump.tech import grids
 from coxpump.tech import templates as T
-from coxpump.tech.rules import nm, on_grid
+from coxpump.tech.rules import nm, on_grid, rule, snap_up
 
 DEFAULT = {"wn_um": 0.5, "wp_um": 1.0, "l_um": 0.13, "fingers": 2, "strength": 1}
 
@@ -176,7 +176,11 @@ def design(**params):
             if r.layer[0] != "Metal1":
                 dsn.append(r)
     m1h = nm("Cnt_a") // 2 + nm("M1_c1")
-    in_box = (gates[0] - m1h, y_mid - m1h, gates[-1] + m1h, y_mid + m1h)
+    # With few fingers the bar is short: stretch it to the Metal1 minimum area (M1.d).
+    min_len = snap_up(rule("M1_d") * 1e6 / (2 * m1h))  # um2 -> nm2
+    grow = max(0, min_len - (gates[-1] - gates[0] + 2 * m1h))
+    grow = snap_up(grow / 2)
+    in_box = (gates[0] - m1h - grow, y_mid - m1h, gates[-1] + m1h + grow, y_mid + m1h)
     out_box = (drains[0] - 100, y_mid - 100, drains[-1] + 100, y_mid + 100)
 
     dsn.append(_pin("vss", *vss, "Metal1"))
