@@ -1,0 +1,279 @@
+"""`make spec [QUICK=1] [VIEW=schematic|pex]`: run every bench module, hold each measured
+figure against spec/coxpump.yaml, write build/spec_results.csv and docs/spec_report.md.
+
+Bench modules are coxpump/sim/benches/*.py, each with BLOCK and run(quick, view) ->
+list[Row] (see that package's docstring). The checker, never a bench, fills limit_min,
+limit_max, brief and pass from the yaml by the row's `parameter` id.
+
+The run fails (exit 1) on: a failing row; a row whose id is not in the yaml; a bench
+module that raises (one line printed, never skipped silently); a yaml row that no bench
+reported (MISSING); a malformed spec table (a limit changed without a reason, a brief row
+gone). Rows of the other view already in the CSV are kept, so the report shows both.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import math
+import pkgutil
+import platform
+import statistics
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from coxpump import env
+from coxpump.sizing import spec_table
+from coxpump.spec.results import Row, read_csv, write_csv
+
+VIEWS = ("schematic", "pex")
+TYPICAL = ("tt/typ/typ", 27.0, 1.2)
+COVERAGE_TOL_V = 1e-3
+
+
+@dataclass
+class BenchRun:
+    module: str
+    block: str
+    seconds: float
+    rows: list = field(default_factory=list)
+    error: str = ""
+
+
+def discover(package: str = "coxpump.sim.benches") -> list[str]:
+    pkg = importlib.import_module(package)
+    return [f"{package}.{m.name}" for m in sorted(pkgutil.iter_modules(pkg.__path__), key=lambda m: m.name)
+            if not m.name.startswith("_")]
+
+
+def run_benches(modules: list[str], quick: bool, view: str) -> list[BenchRun]:
+    out = []
+    for name in modules:
+        t0 = time.monotonic()
+        short = name.rsplit(".", 1)[-1]
+        try:
+            mod = importlib.import_module(name)
+            block = getattr(mod, "BLOCK", None)
+            if not block or not callable(getattr(mod, "run", None)):
+                raise TypeError("bench module needs BLOCK and run(quick, view)")
+            rows = list(mod.run(quick, view))
+            for r in rows:
+                if not isinstance(r, Row):
+                    raise TypeError(f"run() returned {type(r).__name__}, not coxpump.spec.results.Row")
+            out.append(BenchRun(short, block, time.monotonic() - t0, rows))
+        except Exception as e:  # a bench that raises fails the run, in one line
+            msg = " ".join(f"{type(e).__name__}: {e}".split())
+            out.append(BenchRun(short, getattr(sys.modules.get(name), "BLOCK", "?"), time.monotonic() - t0,
+                                [], msg[:300]))
+    return out
+
+
+def _fmt(v) -> str:
+    return "" if v is None else f"{float(v):g}"
+
+
+def judge(row: Row, spec_row: dict) -> bool:
+    """Fill limits, brief and pass of `row` from its spec row; return pass."""
+    lo, hi = spec_row.get("limit_min"), spec_row.get("limit_max")
+    row.limit_min, row.limit_max = _fmt(lo), _fmt(hi)
+    row.brief = " ".join(str(spec_row.get("brief", "")).split())
+    m = row.measured
+    ok = isinstance(m, (int, float)) and math.isfinite(m)
+    if ok and lo is not None:
+        ok = m >= float(lo)
+    if ok and hi is not None:
+        ok = m <= float(hi)
+    row.passed = "yes" if ok else "no"
+    return ok
+
+
+def coverage_rows(rows: list[Row], spec_row: dict, view: str) -> list[Row]:
+    """supply_range: the benches of this view must have run at both ends of the range."""
+    vdds = [r.vdd_v for r in rows if r.view == view and isinstance(r.vdd_v, (int, float))]
+    out = []
+    for corner, target in (("coverage_min", spec_row.get("limit_min")), ("coverage_max", spec_row.get("limit_max"))):
+        if target is None:
+            continue
+        if vdds:
+            near = min(vdds, key=lambda v: abs(v - float(target)))
+        else:
+            near = float("nan")
+        r = Row(block=spec_row["block"], parameter="supply_range", measured=near, unit=spec_row.get("unit", "V"),
+                view=view, corner=corner, temp_c=27.0, vdd_v=near)
+        judge(r, spec_row)
+        if r.passed == "yes" and abs(near - float(target)) > COVERAGE_TOL_V:
+            r.passed = "no"
+        out.append(r)
+    return out
+
+
+def check(rows: list[Row], spec: dict, view: str) -> tuple[list[Row], list[str]]:
+    """Judge every row; return the rows (with coverage rows added) and the failures."""
+    failures = []
+    spec_rows = spec["rows"]
+    for r in rows:
+        sr = spec_rows.get(r.parameter)
+        if sr is None:
+            r.passed = "no"
+            failures.append(f"UNKNOWN row id '{r.parameter}' (block {r.block}): not in spec/coxpump.yaml")
+            continue
+        if r.block != sr.get("block"):
+            failures.append(f"row {r.parameter}: block {r.block} but the spec says {sr.get('block')}")
+        if not judge(r, sr):
+            failures.append(f"FAIL {r.block}/{r.parameter} {r.view} {r.corner} {r.temp_c:g}C {r.vdd_v:g}V"
+                            f"{' seed ' + str(r.seed) if r.seed else ''}: {r.measured:g} {r.unit} "
+                            f"(limit {spec_table.limit_text(sr)})")
+    for rid, sr in spec_rows.items():
+        if sr.get("kind") == "coverage":
+            cov = coverage_rows(rows, sr, view)
+            rows = rows + cov
+            for c in cov:
+                if c.passed != "yes":
+                    failures.append(f"FAIL {rid}: benches ran at {c.measured:g} V, not at the {c.corner[9:]} "
+                                    f"{spec_table.limit_text(sr)}")
+    reported = {r.parameter for r in rows if r.view == view}
+    for rid in spec_rows:
+        if rid not in reported:
+            failures.append(f"MISSING {rid}: no bench reported it ({spec_rows[rid].get('bench', '')})")
+    return rows, failures
+
+
+def _row_from_csv(d: dict) -> Row:
+    def num(x, default=float("nan")):
+        try:
+            return float(x)
+        except (TypeError, ValueError):
+            return default
+    return Row(block=d["block"], parameter=d["parameter"], measured=num(d["measured"]), unit=d["unit"],
+               view=d["view"], corner=d["corner"], temp_c=num(d["temp_c"]), vdd_v=num(d["vdd_v"]),
+               seed=d["seed"], limit_min=d["limit_min"], limit_max=d["limit_max"], brief=d["brief"],
+               passed=d["pass"])
+
+
+def tool_versions() -> dict:
+    out = {"python": platform.python_version()}
+    try:
+        p = subprocess.run([env.tool("ngspice"), "-v"], capture_output=True, text=True, timeout=20)
+        line = next((ln for ln in p.stdout.splitlines() if "ngspice-" in ln.lower()), "")
+        out["ngspice"] = " ".join(line.replace("*", " ").split()) or "unknown"
+    except Exception:
+        out["ngspice"] = "not found"
+    try:
+        import klayout
+        out["klayout (PyPI)"] = getattr(klayout, "__version__", "installed")
+    except Exception:
+        pass
+    try:
+        out["PDK"] = f"{env.PDK_NAME} at $PDK_ROOT"
+        env.pdk_root()
+    except env.SetupError:
+        out["PDK"] = "not found"
+    return out
+
+
+def _margin(sr: dict, m: float) -> float:
+    lo, hi = sr.get("limit_min"), sr.get("limit_max")
+    cands = []
+    if lo is not None:
+        cands.append(m - float(lo))
+    if hi is not None:
+        cands.append(float(hi) - m)
+    return min(cands) if cands else float("nan")
+
+
+def report(rows: list[Row], spec: dict, benches: list[BenchRun], failures: list[str], quick: bool) -> str:
+    lines = ["# coxpump spec report", "",
+             "Generated by `make spec` (coxpump/spec/run.py) from build/spec_results.csv; limits from "
+             "spec/coxpump.yaml, the brief's figure beside each. Do not edit by hand.", "",
+             f"Form: {'short (QUICK)' if quick else 'full'}. Result: "
+             f"{'PASS' if not failures else f'FAIL ({len(failures)} problems)'}.", "",
+             "| block | parameter | view | n | min | typ | max | unit | limit | brief | worst margin | pass |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    spec_rows = spec["rows"]
+    for rid, sr in spec_rows.items():
+        views = sorted({r.view for r in rows if r.parameter == rid})
+        if not views:
+            lines.append(f"| {sr['block']} | {rid} | - | 0 | | | | {sr.get('unit', '')} | "
+                         f"{spec_table.limit_text(sr)} | {' '.join(str(sr['brief']).split())} | | MISSING |")
+            continue
+        for v in views:
+            sel = [r for r in rows if r.parameter == rid and r.view == v]
+            vals = [r.measured for r in sel if isinstance(r.measured, float) and math.isfinite(r.measured)]
+            typ = [r.measured for r in sel if (r.corner, r.temp_c, r.vdd_v) == TYPICAL and not r.seed]
+            t = typ[0] if typ else (statistics.median(vals) if vals else float("nan"))
+            margins = [_margin(sr, m) for m in vals]
+            worst = min(margins) if margins else float("nan")
+            ok = all(r.passed == "yes" for r in sel) and len(vals) == len(sel)
+            lines.append(f"| {sr['block']} | {rid} | {v} | {len(sel)} | {min(vals) if vals else float('nan'):.4g} | "
+                         f"{t:.4g} | {max(vals) if vals else float('nan'):.4g} | {sr.get('unit', '')} | "
+                         f"{spec_table.limit_text(sr)} | {' '.join(str(sr['brief']).split())} | {worst:.4g} | "
+                         f"{'pass' if ok else 'FAIL'} |")
+    extra = sorted({r.parameter for r in rows} - set(spec_rows))
+    for rid in extra:
+        lines.append(f"| ? | {rid} | | | | | | | not in spec | | | FAIL |")
+    lines += ["", "## Benches", "", "| module | block | rows | run time (s) | error |", "|---|---|---|---|---|"]
+    for b in benches:
+        lines.append(f"| {b.module} | {b.block} | {len(b.rows)} | {b.seconds:.1f} | {b.error} |")
+    if not benches:
+        lines.append("| (none found in coxpump/sim/benches) | | | | |")
+    lines += ["", "## Problems", ""]
+    lines += [f"- {f}" for f in failures] or ["- none"]
+    lines += ["", "## Tools", ""]
+    lines += [f"- {k}: {v}" for k, v in tool_versions().items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m coxpump.spec.run", description="run benches, check the spec")
+    ap.add_argument("--quick", action="store_true", help="short form of every bench (CI)")
+    ap.add_argument("--view", default="schematic", help="schematic or pex")
+    ap.add_argument("--csv", default=str(env.BUILD / "spec_results.csv"))
+    ap.add_argument("--report", default=str(env.REPO / "docs" / "spec_report.md"))
+    ap.add_argument("--benches", default="coxpump.sim.benches", help=argparse.SUPPRESS)
+    ap.add_argument("--spec", default=str(env.SPEC_YAML), help=argparse.SUPPRESS)
+    args = ap.parse_args(argv)
+    if args.view not in VIEWS:
+        print(f"error: --view must be one of {', '.join(VIEWS)} (got '{args.view}')", file=sys.stderr)
+        return 2
+    try:
+        spec = spec_table.load(Path(args.spec))
+    except spec_table.SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    failures = [f"SPEC TABLE {p}" for p in spec_table.validate(spec)]
+    benches = run_benches(discover(args.benches), args.quick, args.view)
+    rows = []
+    for b in benches:
+        if b.error:
+            print(f"BENCH {b.module}: ERROR {b.error}")
+            failures.append(f"BENCH {b.module} raised: {b.error}")
+        else:
+            print(f"BENCH {b.module}: {len(b.rows)} rows in {b.seconds:.1f} s")
+        for r in b.rows:
+            r.view = args.view
+        rows.extend(b.rows)
+    rows, more = check(rows, spec, args.view)
+    failures += more
+    csv_path = Path(args.csv)
+    kept = []
+    if csv_path.exists():
+        try:
+            kept = [_row_from_csv(d) for d in read_csv(csv_path) if d.get("view") != args.view]
+        except (KeyError, ValueError):
+            kept = []
+    write_csv(kept + rows, csv_path)
+    rep = Path(args.report)
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(report(kept + rows, spec, benches, failures, args.quick))
+    for f in failures:
+        print(f)
+    n_pass = sum(r.passed == "yes" for r in rows)
+    print(f"SPEC {args.view}: {n_pass}/{len(rows)} rows pass, {len(failures)} problems "
+          f"-> {'PASS' if not failures else 'FAIL'} ({csv_path.relative_to(env.REPO) if csv_path.is_relative_to(env.REPO) else csv_path})")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""The spec checker (coxpump.spec.run) on planted benches: it passes a clean set and fails
+on a failing row, an unknown row id, a missing row, a bench that raises, missing supply
+coverage and a spec table whose limit changed without a reason."""
+import csv
+import sys
+import textwrap
+
+import pytest
+import yaml
+
+from coxpump import env
+from coxpump.sizing import spec_table
+from coxpump.spec import datasheet, run
+
+GOOD_BENCH = '''
+from coxpump.spec.results import Row
+import yaml
+from coxpump import env
+BLOCK = "multi"
+def run(quick, view):
+    spec = yaml.safe_load(open({spec!r}))
+    rows = []
+    for rid, sr in spec["rows"].items():
+        if sr.get("kind") == "coverage":
+            continue
+        lo, hi = sr.get("limit_min"), sr.get("limit_max")
+        val = (lo + hi) / 2 if lo is not None and hi is not None else (lo + 1 if lo is not None else hi * 0.5)
+        for vdd in (1.08, 1.2, 1.32):
+            rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"], vdd_v=vdd))
+    {extra}
+    return rows
+'''
+
+
+def make_pkg(tmp_path, name, benches: dict, spec_path):
+    pkg = tmp_path / name
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    for mod, extra in benches.items():
+        (pkg / f"{mod}.py").write_text(GOOD_BENCH.format(spec=str(spec_path), extra=extra))
+    if str(tmp_path) not in sys.path:
+        sys.path.insert(0, str(tmp_path))
+    return name
+
+
+def run_checker(tmp_path, pkg, spec_path=None, view="schematic"):
+    csv_path, rep = tmp_path / "r.csv", tmp_path / "r.md"
+    rc = run.main(["--quick", "--view", view, "--benches", pkg, "--csv", str(csv_path), "--report", str(rep),
+                   "--spec", str(spec_path or env.SPEC_YAML)])
+    return rc, csv_path, rep
+
+
+def test_clean_benches_pass_and_csv_has_the_fixed_header(tmp_path, capsys):
+    pkg = make_pkg(tmp_path, "bench_ok", {"all": ""}, env.SPEC_YAML)
+    rc, csv_path, rep = run_checker(tmp_path, pkg)
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    with open(csv_path) as fh:
+        rows = list(csv.DictReader(fh))
+    assert list(rows[0].keys()) == ["block", "parameter", "view", "corner", "temp_c", "vdd_v", "seed",
+                                    "measured", "unit", "limit_min", "limit_max", "brief", "pass"]
+    assert all(r["pass"] == "yes" for r in rows)
+    rip = next(r for r in rows if r["parameter"] == "ripple")
+    assert rip["limit_max"] == "50" and "50 mV" in rip["brief"]
+    text = rep.read_text()
+    assert "Result: PASS" in text and "ripple" in text and "ngspice" in text
+    # the datasheet is built from the same csv
+    ds = datasheet.build(csv_path, spec_table.load())
+    assert "Ripple" in ds or "ripple" in ds.lower()
+
+
+def test_planted_failing_row_fails(tmp_path, capsys):
+    extra = "rows.append(Row(block='charge_pump', parameter='ripple', measured=51.0, unit='mV', corner='ss/wcs/wcs'))"
+    pkg = make_pkg(tmp_path, "bench_fail", {"all": extra}, env.SPEC_YAML)
+    rc, csv_path, rep = run_checker(tmp_path, pkg)
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert "FAIL charge_pump/ripple" in out and "51" in out
+    assert "FAIL" in rep.read_text()
+
+
+def test_unknown_row_id_fails(tmp_path, capsys):
+    extra = "rows.append(Row(block='charge_pump', parameter='vce_typo', measured=90.0))"
+    pkg = make_pkg(tmp_path, "bench_unknown", {"all": extra}, env.SPEC_YAML)
+    rc, _, _ = run_checker(tmp_path, pkg)
+    assert rc == 1
+    assert "UNKNOWN row id 'vce_typo'" in capsys.readouterr().out
+
+
+def test_missing_row_fails(tmp_path, capsys):
+    extra = "rows = [r for r in rows if r.parameter != 'osc_duty']"
+    pkg = make_pkg(tmp_path, "bench_missing", {"all": extra}, env.SPEC_YAML)
+    rc, _, rep = run_checker(tmp_path, pkg)
+    assert rc == 1
+    assert "MISSING osc_duty" in capsys.readouterr().out
+
+
+def test_nan_measurement_fails(tmp_path, capsys):
+    extra = "rows.append(Row(block='charge_pump', parameter='vce_state00', measured=float('nan')))"
+    pkg = make_pkg(tmp_path, "bench_nan", {"all": extra}, env.SPEC_YAML)
+    rc, _, _ = run_checker(tmp_path, pkg)
+    assert rc == 1
+
+
+def test_bench_that_raises_fails_in_one_line(tmp_path, capsys):
+    pkg = make_pkg(tmp_path, "bench_raise", {"all": "", "broken": "raise RuntimeError('ngspice exploded\\nsecond line')"},
+                   env.SPEC_YAML)
+    rc, _, _ = run_checker(tmp_path, pkg)
+    out = capsys.readouterr().out
+    assert rc == 1
+    line = next(ln for ln in out.splitlines() if ln.startswith("BENCH broken"))
+    assert "ERROR RuntimeError: ngspice exploded second line" in line
+
+
+def test_supply_coverage_is_checked(tmp_path, capsys):
+    extra = "rows = [r for r in rows if r.vdd_v == 1.2]"
+    pkg = make_pkg(tmp_path, "bench_nocov", {"all": extra}, env.SPEC_YAML)
+    rc, _, _ = run_checker(tmp_path, pkg)
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert "FAIL supply_range" in out
+
+
+def test_limit_changed_without_reason_fails_the_run(tmp_path, capsys):
+    data = yaml.safe_load(env.SPEC_YAML.read_text())
+    data["rows"]["ripple"]["limit_max"] = 80.0          # loosened silently
+    spec_path = tmp_path / "spec.yaml"
+    spec_path.write_text(yaml.safe_dump(data, allow_unicode=True))
+    pkg = make_pkg(tmp_path, "bench_limit", {"all": ""}, spec_path)
+    rc, _, _ = run_checker(tmp_path, pkg, spec_path)
+    assert rc == 1
+    assert "ripple: limit differs from the brief" in capsys.readouterr().out
+
+
+def test_brief_row_deleted_fails_the_run(tmp_path, capsys):
+    data = yaml.safe_load(env.SPEC_YAML.read_text())
+    del data["rows"]["core_area"]
+    spec_path = tmp_path / "spec.yaml"
+    spec_path.write_text(yaml.safe_dump(data, allow_unicode=True))
+    pkg = make_pkg(tmp_path, "bench_del", {"all": ""}, spec_path)
+    rc, _, _ = run_checker(tmp_path, pkg, spec_path)
+    assert rc == 1
+    assert "core_area: missing" in capsys.readouterr().out
+
+
+def test_other_view_rows_are_kept(tmp_path, capsys):
+    pkg = make_pkg(tmp_path, "bench_views", {"all": ""}, env.SPEC_YAML)
+    run_checker(tmp_path, pkg, view="schematic")
+    rc, csv_path, rep = run_checker(tmp_path, pkg, view="pex")
+    assert rc == 0
+    views = {r["view"] for r in csv.DictReader(open(csv_path))}
+    assert views == {"schematic", "pex"}
+
+
+def test_bad_view_is_one_line_error(tmp_path, capsys):
+    assert run.main(["--view", "layout", "--csv", str(tmp_path / "x.csv"), "--report", str(tmp_path / "x.md")]) == 2
+    assert "--view must be one of" in capsys.readouterr().err
