@@ -31,7 +31,7 @@ design:
     driver_nmos: {model: sg13_lv_nmos, w_um: 4.0, l_um: 0.13, ng: 2}
     driver_pmos: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.13, ng: 4}
     bypass_ma: {model: sg13_lv_pmos, w_um: 10.0, l_um: 0.13, ng: 4}
-    bypass_gate_pullup_mb: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, ng: 1}
+    bypass_gate_pullup_mb: {model: sg13_hv_pmos, w_um: 1.0, l_um: 0.45, ng: 1}
     bypass_gate_pulldown_mc: {model: sg13_hv_nmos, w_um: 1.0, l_um: 0.45, ng: 1}
 
 # Kit limits used by the device-voltage table (V). Sources: model headers
@@ -48,14 +48,14 @@ kit_limits:
 
 # Device-voltage table: worst terminal voltages at VDD = 1.32 V in each used state
 # (00 start-up, 01 half output, 11 steady), from the planned topology. State 10 (4 stages
-# at full clock, 5*VDD = 6.6 V) is phase 2 and not allowed by this design: Mc and Ma
+# at full clock, 5*VDD = 6.6 V) is phase 2 and not allowed by this design: Ma, Mb and Mc
 # would exceed their limits (see docs/milestone1.md). Generated and checked by
 # coxpump.sizing.devices; the device-voltage monitor bench checks it in simulation.
 devices:
   vdd_v: 1.32
   used_states: ["00", "01", "11"]
   forbidden_states: ["10"]
-  hv_required: ['Mc_gate_pulldown']
+  hv_required: ['Mb_gate_pullup', 'Mc_gate_pulldown']
   table:
     stage1_nmos: {model: sg13_lv_nmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 1.98, margin_v: 0.84, worst_state: "11"}
     stage1_pmos: {model: sg13_lv_pmos, vgs: 0.66, vds: 0.66, vgb: 0.66, vgd: 0.66, well_sub: 1.98, margin_v: 0.84, worst_state: "11"}
@@ -70,7 +70,7 @@ devices:
     stage4_pmos: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 3.96, margin_v: 0.18, worst_state: "00"}
     stage4_cap: {model: cap_cmim, vgs: 0.00, vds: 3.96, vgb: 0.00, vgd: 0.00, well_sub: 1.32, margin_v: 10.68, worst_state: "00"}
     Ma_bypass: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 2.64, margin_v: 0.18, worst_state: "00"}
-    Mb_gate_pullup: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 2.64, margin_v: 0.18, worst_state: "00"}
+    Mb_gate_pullup: {model: sg13_hv_pmos, vgs: 2.64, vds: 1.32, vgb: 2.64, vgd: 2.64, well_sub: 2.64, margin_v: 0.66, worst_state: "11"}
     Mc_gate_pulldown: {model: sg13_hv_nmos, vgs: 1.32, vds: 2.64, vgb: 1.32, vgd: 2.64, well_sub: 0.00, margin_v: 0.66, worst_state: "11"}
     driver_nmos: {model: sg13_lv_nmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}
     driver_pmos: {model: sg13_lv_pmos, vgs: 1.32, vds: 1.32, vgb: 1.32, vgd: 1.32, well_sub: 1.32, margin_v: 0.18, worst_state: "00"}

@@ -185,10 +185,11 @@ def test_device_table_within_limits_in_used_states():
 
 
 def test_device_table_catches_lv_pulldown_and_state_10():
-    lv = devices.table(1.32, devices.USED_STATES, {"bypass_gate_pulldown_mc": {"model": "sg13_lv_nmos"}})
+    lv = devices.table(1.32, devices.USED_STATES, {"bypass_gate_pulldown_mc": {"model": "sg13_lv_nmos"},
+                                                   "bypass_gate_pullup_mb": {"model": "sg13_lv_pmos"}})
     bad = devices.exceeded(lv)
-    assert {(r.device, r.state) for r in bad} == {("Mc_gate_pulldown", "11")}
-    assert devices.hv_required() == ["Mc_gate_pulldown"]
+    assert {(r.device, r.state) for r in bad} == {("Mc_gate_pulldown", "11"), ("Mb_gate_pullup", "11")}
+    assert devices.hv_required() == ["Mb_gate_pullup", "Mc_gate_pulldown"]
     all_states = devices.table(1.32, devices.ALL_STATES)
     assert devices.exceeded(all_states, ("10",))   # state 10 is rightly forbidden
 
@@ -207,7 +208,8 @@ def test_devices_section_in_yaml_matches_code():
     for r in devices.table(1.32, devices.USED_STATES, spec["design"]["sizes"]):
         assert r.device in tab
         assert tab[r.device]["model"] == r.model
-    assert spec["design"]["sizes"]["bypass_gate_pulldown_mc"]["model"].startswith("sg13_hv")
+    for key in ("bypass_gate_pulldown_mc", "bypass_gate_pullup_mb"):
+        assert spec["design"]["sizes"][key]["model"].startswith("sg13_hv")
 
 
 # --- alpha measurement: the cache must match a fresh ngspice run ---------------------------

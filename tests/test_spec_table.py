@@ -102,5 +102,5 @@ def test_make_sizing_prints_every_row():
     for rid in spec_table.REQUIRED_ROWS:
         assert f"\n{rid} " in p.stdout, rid
     assert "SPEC TABLE" not in p.stdout
-    assert "must be sg13_hv: Mc_gate_pulldown" in p.stdout
+    assert "must be sg13_hv: Mb_gate_pullup, Mc_gate_pulldown" in p.stdout
     assert "does NOT hold" in p.stdout

@@ -8,12 +8,15 @@ Planned topology (the pump helpers build to it; docs/milestone1.md has the pictu
   Each device sees at most one clock amplitude Vck between any two terminals.
 * Stage bypass at the INPUT side: Ma (PMOS, vdd -> n2, n-well at n2) is on in STG_En=0,
   so stages 1-2 idle (their clocks gated) and stages 3-4 pump from n2 = VDD. Ma's gate
-  g_a is pulled up to n2 by Mb (PMOS, gate at VDD, so it turns on by itself once n2
-  exceeds VDD + |Vtp|) and pulled down to ground by Mc (NMOS, gate = not STG_En).
-  In STG_En=1 g_a follows n2 = VDD + 2 Vck, so Mc's drain sees 2*VDD = 2.64 V: Mc is
-  sg13_hv_nmos. Bypassing at the output side instead would put 3*VDD on the bypass
-  device's gate oxide (over even the hv 3.3 V rating) unless driven by a high-side
-  level shifter.
+  g_a is driven by a small thick-oxide inverter supplied from n2: Mb (PMOS, source and
+  n-well at n2) and Mc (NMOS, source at ground), both gates on not(STG_En) (0/VDD).
+  STG_En=0: Mc on, g_a = 0, Ma on; Mb has Vgs = VDD - n2 = 0, off.
+  STG_En=1: Mb on, g_a = n2, Ma off; n2 then pumps up to VDD + 2 Vck = 2*VDD = 2.64 V,
+  which Mb's gate oxide (gate at 0) and Mc's drain (at g_a) see: both are sg13_hv.
+  A gate of Mb tied to VDD instead would deadlock the change 00 -> 11 (Ma stays on and
+  holds n2 at VDD, so Mb never turns on). Bypassing at the output side would put 3*VDD
+  on the bypass device's gate oxide (over even the hv 3.3 V rating) unless driven by a
+  high-side level shifter.
 * Clock-gating NANDs, drivers (supplied by the reducer, Vck = VDD or VDD/2), the reducer
   (CKAR) and the counter stay between 0 and VDD.
 
@@ -118,15 +121,15 @@ def table(vdd_v: float = 1.32, states=ALL_STATES, sizes: dict | None = None) -> 
         if not stg:
             out.append(DeviceStress("Ma_bypass", model("bypass_ma", "sg13_lv_pmos"), st,
                                     vdd_v, 0.0, vdd_v, vdd_v, n2, "on: gate 0, source/drain VDD"))
-            out.append(DeviceStress("Mb_gate_pullup", model("bypass_gate_pullup_mb", "sg13_lv_pmos"), st,
+            out.append(DeviceStress("Mb_gate_pullup", model("bypass_gate_pullup_mb", "sg13_hv_pmos"), st,
                                     0.0, n2 - g_a, 0.0, vdd_v - g_a, n2, "off: gate VDD = source n2"))
             out.append(DeviceStress("Mc_gate_pulldown", model("bypass_gate_pulldown_mc", "sg13_hv_nmos"), st,
                                     vdd_v, 0.0, vdd_v, vdd_v, 0.0, "on: pulls g_a to 0"))
         else:
             out.append(DeviceStress("Ma_bypass", model("bypass_ma", "sg13_lv_pmos"), st,
                                     0.0, n2 - vdd_v, 0.0, n2 - vdd_v, n2, "off: gate = source = n2, drain VDD"))
-            out.append(DeviceStress("Mb_gate_pullup", model("bypass_gate_pullup_mb", "sg13_lv_pmos"), st,
-                                    n2 - vdd_v, 0.0, n2 - vdd_v, n2 - vdd_v, n2, "on: gate VDD, holds g_a = n2"))
+            out.append(DeviceStress("Mb_gate_pullup", model("bypass_gate_pullup_mb", "sg13_hv_pmos"), st,
+                                    n2, 0.0, n2, n2, n2, "on: gate 0, holds g_a = n2"))
             out.append(DeviceStress("Mc_gate_pulldown", model("bypass_gate_pulldown_mc", "sg13_hv_nmos"), st,
                                     0.0, g_a, 0.0, g_a, 0.0, "off: drain at g_a = n2"))
         for name, mdl, note in (("driver_nmos", model("driver_nmos", "sg13_lv_nmos"), "supply Vck, input VDD swing"),
@@ -149,7 +152,8 @@ def exceeded(rows: list[DeviceStress], states=USED_STATES) -> list[DeviceStress]
 
 def hv_required(vdd_v: float = 1.32) -> list[str]:
     """Devices that exceed the lv limits in a used state if built as lv: they must be hv."""
-    lv_sizes = {k: {"model": "sg13_lv_nmos"} for k in ("bypass_gate_pulldown_mc",)}
+    lv_sizes = {"bypass_gate_pulldown_mc": {"model": "sg13_lv_nmos"},
+                "bypass_gate_pullup_mb": {"model": "sg13_lv_pmos"}}
     rows = table(vdd_v, USED_STATES, lv_sizes)
     return sorted({r.device for r in rows if r.margin < 0})
 
