@@ -16,7 +16,7 @@ QUICK ?=
 VIEW ?= schematic
 SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW)
 
-.PHONY: all help venv check-env sizing netlist layout drc lvs pex spec faults test \
+.PHONY: all help venv pex-venv check-env sizing netlist layout drc lvs pex spec faults test \
         verify views datasheet clean
 
 all: venv check-env sizing verify ## main job: set-up, every layout + DRC + LVS + PEX, every bench in full, spec, faults, views, datasheet
@@ -27,6 +27,23 @@ all: venv check-env sizing verify ## main job: set-up, every layout + DRC + LVS 
 
 help: ## one line per target
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_-]+):.*## (.*)/  make \1\t\2/' | expand -t 24
+
+# klayout-pex (extraction) needs Python >= 3.12: its own venv. PEX_PYTHON is found on PATH
+# (pyenv's shim answers with PYENV_VERSION set); override with PEX_PYTHON=... if needed.
+PEX_VENV := .pex-venv
+PEX_STAMP := $(PEX_VENV)/.installed
+PEX_PYTHON ?= $(shell for p in python3.14 python3.13 python3.12; do \
+	  v=$$(PYENV_VERSION=3.12.1 $$p -c 'import sys; print(sys.version_info >= (3, 12))' 2>/dev/null); \
+	  if [ "$$v" = True ]; then echo "PYENV_VERSION=3.12.1 $$p"; break; fi; done)
+
+$(PEX_STAMP):
+	@if [ -z "$(PEX_PYTHON)" ]; then echo "error: no Python >= 3.12 found for klayout-pex (set PEX_PYTHON)" >&2; exit 2; fi
+	$(PEX_PYTHON) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install -q --upgrade pip
+	$(PEX_VENV)/bin/pip install -q klayout-pex
+	touch $@
+
+pex-venv: $(PEX_STAMP) ## create .pex-venv: klayout-pex (extraction) in its own Python >= 3.12 venv
 
 $(STAMP): pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -54,10 +71,10 @@ drc: venv ## CELL=name: full kit DRC deck; prints 'DRC name: N errors'
 lvs: venv ## CELL=name: kit LVS deck against the schematic; prints 'LVS name: match|mismatch'
 	@$(PY) -m coxpump.verify.lvs $(CELL)
 
-pex: venv ## CELL=name: extracted netlist into build/pex/
+pex: venv pex-venv ## CELL=name: extracted netlist into build/pex/
 	@$(PY) -m coxpump.verify.pex $(CELL)
 
-verify: venv ## every layout cell: generate, DRC, LVS, extraction
+verify: venv pex-venv ## every layout cell: generate, DRC, LVS, extraction
 	@$(PY) -m coxpump.verify.all
 
 spec: venv ## [QUICK=1] [VIEW=schematic|pex]: run benches, hold figures against spec/coxpump.yaml, write build/spec_results.csv and docs/spec_report.md
@@ -72,7 +89,7 @@ views: venv ## hand-over views: LEF, Verilog-A model (OpenVAF)
 datasheet: venv ## docs/datasheet.md from the spec results
 	@$(PY) -m coxpump.spec.datasheet
 
-test: venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
+test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
 	$(PY) -m pytest -q -x tests
 	$(MAKE) spec QUICK=1
 	$(MAKE) faults
