@@ -92,7 +92,7 @@ def device_gds(device: str, params: dict, tie: bool = False) -> tuple[Path, str]
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
-    tmp = path.with_suffix(".tmp.gds")
+    tmp = path.with_suffix(f".{os.getpid()}.tmp.gds")
     opts = db.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.gds2_write_timestamps = False
