@@ -32,7 +32,7 @@ help: ## one line per target
 # (pyenv's shim answers with PYENV_VERSION set); override with PEX_PYTHON=... if needed.
 PEX_VENV := .pex-venv
 PEX_STAMP := $(PEX_VENV)/.installed
-PEX_PYTHON ?= $(shell for p in python3.14 python3.13 python3.12; do \
+PEX_PYTHON ?= $(shell for p in python3.12 python3.13 python3.14; do \
 	  v=$$(PYENV_VERSION=3.12.1 $$p -c 'import sys; print(sys.version_info >= (3, 12))' 2>/dev/null); \
 	  if [ "$$v" = True ]; then echo "PYENV_VERSION=3.12.1 $$p"; break; fi; done)
 
@@ -40,7 +40,7 @@ $(PEX_STAMP):
 	@if [ -z "$(PEX_PYTHON)" ]; then echo "error: no Python >= 3.12 found for klayout-pex (set PEX_PYTHON)" >&2; exit 2; fi
 	$(PEX_PYTHON) -m venv $(PEX_VENV)
 	$(PEX_VENV)/bin/pip install -q --upgrade pip
-	$(PEX_VENV)/bin/pip install -q klayout-pex
+	$(PEX_VENV)/bin/pip install -q klayout-pex==0.6.12
 	touch $@
 
 pex-venv: $(PEX_STAMP) ## create .pex-venv: klayout-pex (extraction) in its own Python >= 3.12 venv
