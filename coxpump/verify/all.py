@@ -1,0 +1,47 @@
+"""`make verify`: every layout cell that has both a generator (coxpump/primitives or
+coxpump/blocks) and a schematic (cells/<name>/<name>.sch): generate, DRC, LVS, extraction.
+
+Prints the runners' lines (`DRC name: N errors`, `LVS name: match|mismatch`,
+`PEX name: ...`); exit status non-zero if any cell fails any step.
+"""
+from __future__ import annotations
+
+import sys
+
+from coxpump import env, layout
+
+
+def cells() -> list[str]:
+    return [c for c in layout.generators() if (env.CELLS / c / f"{c}.sch").exists()]
+
+
+def main() -> int:
+    from coxpump.verify.drc import drc
+    from coxpump.verify.lvs import lvs
+    from coxpump.verify.netlist import netlist
+    from coxpump.verify.pex import pex, summary
+
+    failed = 0
+    found = cells()
+    if not found:
+        print("no layout cell with both a generator and a schematic")
+        return 1
+    for cell in found:
+        try:
+            gds = layout.write(cell)
+            n = drc(gds, cell)
+            print(f"DRC {cell}: {n} errors", flush=True)
+            cdl = netlist(cell, cdl=True)
+            ok = lvs(gds, cdl, cell)
+            print(f"LVS {cell}: {'match' if ok else 'mismatch'}", flush=True)
+            p = pex(gds, cdl, cell)
+            print(f"PEX {cell}: {p.relative_to(env.REPO)} ({summary(p)})", flush=True)
+            failed += (n > 0) + (not ok)
+        except (env.SetupError, ValueError) as e:
+            print(f"VERIFY {cell}: error: {e}", flush=True)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
