@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {cross-coupled switch pair: NMOS in isolbox (isow = isolated p-well, nring = its n-ring), PMOS body = out} -200 -300 0 0 0.3 0.3 {}
+T {D1 (isolbox) is for simulation only (lvs_ignore): the kit LVS deck leaves an isolbox's nBuLay terminal unconnected to its NWell ring,} -200 -260 0 0 0.2 0.2 {}
+T {so the layout drops the isolbox recognition layer and LVS sees the isolated well as the NMOS bulk net isow.} -200 -235 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=c1}
@@ -62,8 +64,9 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l_MP2_S lab=out}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l_MP2_B lab=out}
 C {sg13g2_pr/isolbox.sym} 400 0 0 0 {name=D1
 model=isolbox
-l=5u
-w=5u
+lvs_ignore=open
+l=7.54u
+w=7.28u
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 400 -60 0 1 {name=l_D1_isosub lab=isow}

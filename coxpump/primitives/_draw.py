@@ -71,13 +71,22 @@ class Canvas:
         """A port label on the metal's text purpose (x/25), which the LVS deck reads."""
         (cell or self.cell).shapes(self.li(f"{metal}.text")).insert(kdb.Text(text, kdb.Trans(int(x), int(y))))
 
-    def device(self, kind: str, params: dict, x: int = 0, y: int = 0, tie: bool = False, cell=None):
-        """Place a kit PCell (copied into this layout once); returns (instance, device cell)."""
-        key = (kind, tuple(sorted(params.items())), tie)
+    def device(self, kind: str, params: dict, x: int = 0, y: int = 0, tie: bool = False, cell=None,
+               drop: tuple = ()):
+        """Place a kit PCell (copied into this layout once); returns (instance, device cell).
+
+        `drop` lists layers removed from the copy (e.g. a recognition layer); the copy is
+        then renamed <pcell>_no_<layer> so it never clashes with the untouched PCell."""
+        key = (kind, tuple(sorted(params.items())), tie, tuple(drop))
         if key not in self._devices:
             src_ly, src = pcell.load(kind, params, tie)
-            dst = self.layout.create_cell(src.name)
+            name = src.name + "".join(f"_no_{d.replace('.', '_')}" for d in drop)
+            dst = self.layout.create_cell(name)
             dst.copy_tree(src)
+            for d in drop:
+                li = self.layout.find_layer(*layers.gds_layer(d if "." in d else d + ".drawing"))
+                if li is not None:
+                    dst.clear(li)
             self._devices[key] = dst
         dcell = self._devices[key]
         inst = (cell or self.cell).insert(kdb.CellInstArray(dcell.cell_index(), kdb.Trans(int(x), int(y))))

@@ -110,7 +110,8 @@ def netlist(cell: str, cdl: bool = False, params: dict | None = None) -> Path:
         out_dir = env.build_dir("netlist")
     name = f"{cell}.cdl" if cdl else f"{cell}.spice"
     out = out_dir / name
-    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if cdl else "")
+    # lvs_ignore: instances marked lvs_ignore=open (simulation-only parts) stay out of the CDL.
+    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1; set lvs_ignore 1" if cdl else "")
     log = out_dir / f"{name}.xschem.log"
     cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()),
            "-o", str(out_dir), "-N", name, "--tcl", tcl, str(sch)]
