@@ -63,7 +63,9 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
     want = _ports(cdl.read_text(), cell)
     have = _ports(text, cell)
     if sorted(want) != sorted(have):
-        raise env.SetupError(f"extracted ports of {cell} {have} differ from the schematic's {want}")
+        lvs_note = (" (klayout-pex's own LVS did not match: its bundled deck lags the kit's)"
+                    if "Netlists don't match" in log.read_text(errors="replace") else "")
+        raise env.SetupError(f"extracted ports of {cell} {have} differ from the schematic's {want}{lvs_note}; log {log}")
     text = re.sub(rf"^(\.subckt\s+{re.escape(cell)}\s+)[^\n]*$", lambda m: m.group(1) + " ".join(want),
                   text, count=1, flags=re.I | re.M)
     text = re.sub(r"^\*+\s*Date:.*\n", "", text, flags=re.M)   # no run date: same input, same file
