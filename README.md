@@ -35,3 +35,21 @@ Everything generated goes under `build/` (ignored): GDS, raw files, extraction, 
 ## Packages
 Python dependencies are installed by `make` into `.venv` from PyPI: laygo2 0.6.9 (and the
 numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
+
+## Layout and verification (coxpump/tech, coxpump/layout.py, coxpump/verify)
+- `make layout|drc|lvs|pex|netlist CELL=name`; `make verify` runs them on every cell that has
+  a generator and a schematic. The generator protocol (module, `DEFAULT`, `generate`,
+  `check_params`, `schematic_params`) is in the docstring of `coxpump/layout.py`.
+- Tech: the layer map is read from the kit's `sg13g2.lyp`/`.map`, rule values from the DRC
+  deck's `sg13g2_tech_default.json`; grid pitches are derived from them in `coxpump/tech/grids.py`.
+  Devices are the kit's SG13_dev PCells run in-process (PyPI klayout), cached in `build/pcell/`.
+- Taps: the ptap1/ntap1 PCells are placed as plain ties (their `sub!`/`well` text left out),
+  so transistor bulks are the supply nets (NMOS B=vss, PMOS B=vdd) and schematics carry no
+  tap devices; with the text, the kit LVS deck would extract a two-terminal tap device.
+- Sized netlists: `netlist(cell, params=...)` writes a copy of the schematic with the sizes
+  the generator's `schematic_params()` gives, under `build/netlist/<cell>@<hash>/`.
+- DRC runs the full kit deck with `--no_density` (density and fill are a finished tile's rules).
+  LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports.
+- Extraction: klayout-pex 0.6.12 (2.5D engine, RC) in its own Python 3.12 venv `.pex-venv`,
+  made by `make pex-venv` (part of `make` and `make test`); `PEX_PYTHON=...` overrides the
+  interpreter. psutil is installed because the kit's PCell library imports it.
