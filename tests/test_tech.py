@@ -124,3 +124,12 @@ def test_missing_pdk_root(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(env.SetupError, match="PDK_ROOT"):
         env.pdk_root()
+
+
+def test_other_device_templates():
+    c = T.device("cmim", w="7u", l="7u")
+    assert sorted(c.pins()) == ["bot", "top"] and c.pins()["top"].layer[0] == "TopMetal1"
+    r = T.device("rppd", w="0.5u", l="2u")
+    a, b = r.pins()["a"].xy, r.pins()["b"].xy
+    assert b[0][1] - a[1][1] >= 2000          # the two heads lie beyond the 2 um body
+    assert T.device("isolbox").cellname == "isolbox_default"

@@ -53,6 +53,8 @@ def cell_name(device: str, params: dict) -> str:
     for k in sorted(params):
         v = re.sub(r"[^A-Za-z0-9]", lambda m: "p" if m.group(0) == "." else "", str(params[k]))
         parts.append(f"{k}{v}")
+    if len(parts) == 1:
+        parts.append("default")   # never the PCell's own name (the generator's cell would clash)
     return "_".join(parts)
 
 
