@@ -161,7 +161,9 @@ def _vline(cv: Canvas, metal: str, x: int, y0: int, y1: int):
     cv.box(metal, x - VPAD, min(y0, y1) - VPAD, x + VPAD, max(y0, y1) + VPAD)
 
 
-def generate(**params):
+def generate(_wp_drawn_um: float | None = None, **params):
+    """The layout. `_wp_drawn_um` draws both PMOS at another width than the schematic's
+    (planted fault only)."""
     p = check_params(params)
     wn, ln = um_to_nm("wn_um", float(p["wn_um"])), um_to_nm("ln_um", float(p["ln_um"]))
     wp, lp = um_to_nm("wp_um", float(p["wp_um"])), um_to_nm("lp_um", float(p["lp_um"]))
@@ -208,6 +210,8 @@ def generate(**params):
     # ---- PMOS row in its NWell (out) ----
     y_nw = y_r + 2000          # nBuLay (0.4 inside the ring) to this NWell >= 2.2 (NBL.d)
     y_pa = y_nw + 400 + nm("M1_b") + BAR_H + 40
+    if _wp_drawn_um is not None:
+        wp = um_to_nm("_wp_drawn_um", _wp_drawn_um)
     mp1 = _dev(cv, "pmos", wp, lp, p["ngp"], x0, y_pa)
     mp2 = _dev(cv, "pmos", wp, lp, p["ngp"], max(mn2["act"].left, mp1["act"].right + DEV_GAP), y_pa)
     y_gp = _gate_row(cv, mp1, up=False)
