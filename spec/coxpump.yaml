@@ -25,6 +25,9 @@ design:
   load_capacitance_f: 20.0e-12
   load_current_write_a: 1.0e-6         # state 00 (start-up / write)
   load_current_hold_a: 0.2e-6          # state 11 (steady hold)
+  # Bottom-plate clock edges (10-90 %) in state 00: slower edges let the cross-coupled pair
+  # conduct backwards at mid-swing (ideal-clock check: VCE 84 % at 2 ns, 77 % at 20 ns, 1.08 V).
+  clock_edge_max_ns: 2.0
   sizes:
     stage_nmos: {model: sg13_lv_nmos, w_um: 4.0, l_um: 0.13, ng: 2}
     stage_pmos: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.13, ng: 4}
@@ -127,7 +130,7 @@ rows:
     brief_min: 10.0
     brief_max: 10.0
     limit_min: 19.0
-    limit_max: 21.0
+    limit_max: 30.0
     unit: pF
     conditions: {state: n/a, load: n/a, supply: n/a, corners: nominal drawn value}
     bench: coxpump/sim/benches (netlist sum of cap_cmim in pump_stage x4)
@@ -136,7 +139,10 @@ rows:
       installed capacitance pumps at start-up. With 10 pF installed the 2-stage state has
       5 pF: tau = 17.3 us, t90 = 40 us (> 30 us) and Rout = 800 kOhm, VCE = 75% at 1.08 V and
       1 uA (< 80%). 20 pF installed (10 pF pumping in state 00, exactly the brief's own hand
-      tau of 9.3 us) meets both at +6700 um2 of MIM (11% of the area limit). Limit 20 pF +-5%.
+      tau of 9.3 us) meets both at +6700 um2 of MIM (11% of the area limit). Limit 19-30 pF:
+      20 pF is the design value; up to 30 pF is allowed (+0.008 mm2) as VCE headroom, since
+      the ideal-clock transistor check gives 82-85% against the hand 87% (reversion at the
+      clock edges); above 30 pF the area and the state-00 switching power grow for nothing.
   vce_state00:
     block: charge_pump
     kind: measured
@@ -180,7 +186,7 @@ rows:
     limit_min: null
     limit_max: 30.0
     unit: us
-    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00", load: "20 pF + >= 1 uA (resistor 0.8*3*VDD/1 uA: an ideal sink from t=0 drives vout to -1.8 V)", supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/charge_pump/bench_startup.spice
     reason: ""
   ripple:

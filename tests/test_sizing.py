@@ -225,3 +225,21 @@ def test_cached_alphas_match_a_fresh_measurement():
     assert fresh["c_mim_sample_f"] == pytest.approx(1.5e-15 * 50 * 50, rel=0.02)
     assert 0.001 < fresh["alpha_b_mim"] < 0.05
     assert cached["sizes"] == spec["design"]["sizes"]
+
+
+# --- the hand model against a transistor-level run with ideal clocks ------------------------
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"),
+                    reason="needs PDK_ROOT and ngspice")
+def test_hand_model_agrees_with_ideal_clock_simulation(design):
+    from coxpump.sizing import simcheck
+    spec = spec_table.load()
+    sizes, cb = spec["design"]["sizes"], float(spec["design"]["branch_capacitance_f"])
+    hand = analysis.figures(design)
+    fast = simcheck.state00(sizes, cb, 1.08, edge_ns=2.0)
+    assert fast["i_load"] >= 1e-6
+    assert fast["vce"] >= 0.80
+    assert abs(fast["vce"] - hand["vce_00"]) < 0.05            # 85.6 % sim vs 87.0 % hand
+    assert fast["t90"] == pytest.approx(hand["t90_00"], rel=0.3)  # about 19 us vs 21.5 us
+    # slow bottom-plate edges: reversion through the cross-coupled pair, outside the paper's model
+    slow = simcheck.state00(sizes, cb, 1.08, edge_ns=20.0)
+    assert slow["vce"] < fast["vce"] - 0.03

@@ -69,7 +69,7 @@ charged at Vck every cycle too; with it and the pre-driver αB,eff = 0.0169.
 |---|---|---|---|
 | supply_range | 1.08 to 1.32 V | 1.08..1.32 V (benches must cover both ends) | no |
 | load | 20 pF, 1 uA | >= 1 uA in state 00; 20 pF in every bench | condition: 1 uA in state 00 |
-| pump_capacitance | 10 pF | **20 pF +-5 % installed** (10 pF pump in state 00) | **yes** |
+| pump_capacitance | 10 pF | **19..30 pF installed**, design 20 pF (10 pF pump in state 00) | **yes** |
 | vce_state00 | >= 80 % of 3·VDD | >= 80 % at 1 uA | no |
 | vce_state11 | >= 80 % of 3·VDD | >= 80 % at **0.2 uA hold load** | **condition** |
 | rise_time_90 | <= 30 us (tau ~ 9.3 us) | <= 30 us, state 00, 1 uA | no |
@@ -92,7 +92,9 @@ meets t90 (21.5 us) and VCE (87 %) - **chosen**; (b) keep 10 pF and put stage pa
 parallel in state 00: four more switches on nodes up to 3·VDD with level-shifted gates,
 more area and risk than the MIM; (c) keep 10 pF and run at 2 MHz in state 00: meets both,
 but the oscillator current and all switching power double and the frequency row breaks;
-(d) relax rise to 40 us and VCE to 74 %: fails the memory's write supply.
+(d) relax rise to 40 us and VCE to 74 %: fails the memory's write supply. The limit
+allows up to 30 pF (+0.008 mm²) as headroom for VCE(00), whose transistor-level margin
+is thinner than the hand figure (next section).
 
 **vce_state11 at 0.2 uA instead of 1 uA.** 80 % at 1 uA needs Rout <= 0.63 MOhm. (a)
 C_CP = C_CKAR >= 51 pF: 0.085 mm² of MIM, over the area limit; (b) f ~ 4 MHz: oscillator
@@ -140,6 +142,29 @@ devices they would exceed 1.5 V by 1.14 V. **State 10** (4 stages at full clock,
 = 6.6 V) would put 3.96 V on Mb/Mc and 2.64 V across Ma: it is not allowed (datasheet);
 phase 2 would need a cascoded driver. The brief's "move the output stage to sg13_hv"
 is therefore not needed; the move lands on the bypass gate driver instead.
+
+## Hand model against a transistor-level check (ideal clocks)
+
+`coxpump/sizing/simcheck.py` runs the planned stages (kit devices, cap_cmim, the sizes
+above) in state 00 with ideal two-phase clocks and a resistive load that draws >= 1 uA
+while VCE >= 80 % (about 5 s per run; `tests/test_sizing.py` runs it):
+
+| VDD, corner | edges 2 ns: VCE / t90 | edges 20 ns: VCE / t90 | hand VCE / t90 |
+|---|---|---|---|
+| 1.08 V tt 27 C | 83.9 % / 19.5 us | 76.8 % / 15.5 us | 87.0 % / 21.5 us |
+| 1.08 V ss -40 C | 85.1 % / 22.5 us | 80.5 % / 19.5 us | |
+| 1.32 V tt 27 C | 83.1 % / 17.5 us | 71.9 % / 13.0 us | 89.3 % / 21.5 us |
+| 1.32 V ff -40 C | 82.1 % / 17.0 us | 71.2 % / 13.0 us | |
+
+The settling agrees with eq. (6) (t90 within 20 %). VCE is 2-7 points below the hand
+figure: while both flying nodes pass mid-swing the cross-coupled pair conducts from the
+output back to the input, a loss the paper's model does not hold; it grows fast with
+the edge time. Hence `clock_edge_max_ns: 2` in the yaml for the drivers, and VCE(00) is,
+with the power ratio, the row most at risk. Two bench lessons for the pump helper: an
+ideal current sink on vout from t = 0 puts the operating point at vout = -1.8 V (use a
+resistor 0.8·3·VDD/1 uA or a sink that cannot go below ground); in state 11 (Vck = 0.54 V)
+the edge time hardly matters (94 % at 0.2 uA with ideal Vck, before the reducer's
+1.6 MOhm).
 
 ## Paper's 65 nm design recomputed (tests)
 
