@@ -17,12 +17,13 @@ CELLS = Path(__file__).resolve().parent.parent
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\n"
 
 # ---- sizes (metres given as SPICE strings) --------------------------------------------
-# Per stage 2.5 pF (two 1.25 pF branch capacitors): 4 stages = the brief's 10 pF total.
-STAGE_CAP_W, STAGE_CAP_L = "35.0u", "23.8u"          # 1.25 pF cap_cmim (1.5 fF/um^2 + fringe)
-STAGE_N_W, STAGE_P_W, STAGE_L = "2u", "4u", "0.13u"
+# Milestone 1 (spec/coxpump.yaml `design`): 5 pF per stage as two 2.5 pF branch caps,
+# 20 pF installed so that the 2 stages of state 00 pump with 10 pF.
+STAGE_CAP_W, STAGE_CAP_L = "40.8u", "40.8u"          # 2.50 pF cap_cmim (1.5 fF/um^2 + fringe)
+STAGE_N_W, STAGE_N_NG, STAGE_P_W, STAGE_P_NG, STAGE_L = "4u", 2, "8u", 4, "0.13u"
 # Reducer: C_CKAR = C_CP (paper Sec. III, first strategy) as two interleaved 5 pF caps.
 CKAR_CAP_W, CKAR_CAP_L = "57.7u", "57.7u"             # 5.0 pF each
-DRV_N_W, DRV_P_W = "2u", "6u"
+DRV_N_W, DRV_N_NG, DRV_P_W, DRV_P_NG = "4u", 2, "8u", 4
 HV_L_N, HV_L_P = "0.45u", "0.4u"
 
 
@@ -124,10 +125,10 @@ def pump_stage():
     s = Sheet("pump_stage", [("vin", "io"), ("vout", "io"), ("clka", "in"), ("clkb", "in")],
               "pump_stage: one dual-branch cross-coupled (latched) stage. NMOS bulk = vin "
               "(isolated p-well tied to the stage input), PMOS bulk = vout (n-well on the stage output).")
-    s.mos("MN1", "lv_nmos", "na", "nb", "vin", "vin", STAGE_N_W, STAGE_L)
-    s.mos("MN2", "lv_nmos", "nb", "na", "vin", "vin", STAGE_N_W, STAGE_L)
-    s.mos("MP1", "lv_pmos", "na", "nb", "vout", "vout", STAGE_P_W, STAGE_L)
-    s.mos("MP2", "lv_pmos", "nb", "na", "vout", "vout", STAGE_P_W, STAGE_L)
+    s.mos("MN1", "lv_nmos", "na", "nb", "vin", "vin", STAGE_N_W, STAGE_L, ng=STAGE_N_NG)
+    s.mos("MN2", "lv_nmos", "nb", "na", "vin", "vin", STAGE_N_W, STAGE_L, ng=STAGE_N_NG)
+    s.mos("MP1", "lv_pmos", "na", "nb", "vout", "vout", STAGE_P_W, STAGE_L, ng=STAGE_P_NG)
+    s.mos("MP2", "lv_pmos", "nb", "na", "vout", "vout", STAGE_P_W, STAGE_L, ng=STAGE_P_NG)
     s.cap("C1", "na", "clka", STAGE_CAP_W, STAGE_CAP_L)
     s.cap("C2", "nb", "clkb", STAGE_CAP_W, STAGE_CAP_L)
     s.write()
@@ -185,8 +186,11 @@ def charge_pump():
               "state 00 -> 11 when the counter expires (man=1: pins set the state).")
     s.cell("XC1", "inv_1", {"A": "clk", "Y": "cki"})
     s.cell("XC2", "inv_1", {"A": "cki", "Y": "ck"})
+    # the counter's clock stops once it has expired (or the pins hold the state): its flops
+    # would otherwise burn ~0.2 uW in state 11, a fifth of the state's whole budget
+    s.cell("XC3", "nor3_1", {"A": "cki", "B": "done", "C": "man", "Y": "cnt_clk"})
     s.add("counter/counter.sym", "name=XCNT",
-          {"clk": "ck", "rst_n": "rst_n", "done": "done", "vdd": "vdd", "vss": "vss"})
+          {"clk": "cnt_clk", "rst_n": "rst_n", "done": "done", "vdd": "vdd", "vss": "vss"})
     s.cell("XM1", "mux2_1", {"A0": "done", "A1": "stg_en", "S": "man", "X": "stg"})
     s.cell("XM2", "mux2_1", {"A0": "done", "A1": "ckar_en", "S": "man", "X": "ckar"})
     s.cell("XM3", "inv_1", {"A": "stg", "Y": "stg_n"})
@@ -198,18 +202,21 @@ def charge_pump():
     drv_in = {"d1a": "ga", "d1b": "gb", "d2a": "gb", "d2b": "ga",
               "d3a": "cki", "d3b": "ck", "d4a": "ck", "d4b": "cki"}
     for out, inp in drv_in.items():
-        s.mos(f"MDP_{out}", "lv_pmos", out, inp, "vck", "vck", DRV_P_W, "0.13u")
-        s.mos(f"MDN_{out}", "lv_nmos", out, inp, "vss", "vss", DRV_N_W, "0.13u")
+        s.mos(f"MDP_{out}", "lv_pmos", out, inp, "vck", "vck", DRV_P_W, "0.13u", ng=DRV_P_NG)
+        s.mos(f"MDN_{out}", "lv_nmos", out, inp, "vss", "vss", DRV_N_W, "0.13u", ng=DRV_N_NG)
     nodes = ["vdd", "n1", "n2", "n3", "vout"]
     for k in range(1, 5):
         s.add("pump_stage/pump_stage.sym", f"name=XS{k}",
               {"vin": nodes[k - 1], "vout": nodes[k], "clka": f"d{k}a", "clkb": f"d{k}b"})
-    # bypass switch Ma: vdd -> n2 in the 2-stage state; its gate swings 0..n2 via the HV shifter
-    s.mos("MA", "lv_pmos", "vdd", "g_ma", "n2", "n2", "20u", "0.13u", ng=4)
-    s.mos("MLN1", "hv_nmos", "lsa", "stg", "vss", "vss", "2u", HV_L_N)
-    s.mos("MLN2", "hv_nmos", "g_ma", "stg_n", "vss", "vss", "2u", HV_L_N)
-    s.mos("MLP1", "hv_pmos", "lsa", "g_ma", "n2", "n2", "0.3u", "1u")
-    s.mos("MLP2", "hv_pmos", "g_ma", "lsa", "n2", "n2", "0.3u", "1u")
+    # Bypass switch Ma: vdd -> n2 in the 2-stage state. Its gate swings 0..n2 through a
+    # cross-coupled level shifter on the n2 domain (Mb: thick-oxide pull-ups, Mc: thick-oxide
+    # pull-downs; n2 reaches 2*VDD in state 11). Cross-coupled rather than an inverter from n2:
+    # no static current while the lv-driven input sits at VDD < n2.
+    s.mos("MA", "lv_pmos", "vdd", "g_ma", "n2", "n2", "10u", "0.13u", ng=4)
+    s.mos("MC1", "hv_nmos", "lsa", "stg", "vss", "vss", "2u", HV_L_N)
+    s.mos("MC2", "hv_nmos", "g_ma", "stg_n", "vss", "vss", "2u", HV_L_N)
+    s.mos("MB1", "hv_pmos", "lsa", "g_ma", "n2", "n2", "0.3u", "1u")
+    s.mos("MB2", "hv_pmos", "g_ma", "lsa", "n2", "n2", "0.3u", "1u")
     s.write()
 
 

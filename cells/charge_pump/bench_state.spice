@@ -1,0 +1,34 @@
+* charge_pump held-state bench (man=1): one of the four states set by the pins, steady
+* input power, output level, ripple and the reducer level. Purely capacitive load by
+* default (input_power_ratio condition) or a dc load current.
+* Starts from the state's hand estimate (.ic) so the short form settles in a few tens of us.
+.include $pump_netlist
+.include $counter_netlist
+.include sg13g2_stdcell.spice
+$corner_libs
+.param vd=$vdd_v
+VDD vdd 0 {vd}
+Vclk clk 0 PULSE(0 {vd} 0.5u 2n 2n 498n 1u)
+Vrst rst_n 0 0
+Vman man 0 {vd}
+Vstg stg_en 0 $stg_v
+Vckar ckar_en 0 $ckar_v
+* 10 ohm series resistance: an ideal capacitor alone on vout stalls the time step
+CL vout vcl 20p
+RCL vcl 0 10
+IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
+XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
+.ic v(vout)=$vout_ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
+.option method=gear
+.control
+$seed_cmd
+tran $tstep $tstop
+meas tran vavg avg v(vout) from=$wa to=$wb
+meas tran vmax max v(vout) from=$wa to=$wb
+meas tran vmin min v(vout) from=$wa to=$wb
+meas tran ivdd avg i(VDD) from=$wa to=$wb
+meas tran vckavg avg v(xdut.vck) from=$wa to=$wb
+meas tran vdrift avg v(vout) from=$wd to=$we
+$monitor
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Planted fault of the charge pump: the cross-coupled PMOS of every pump stage cut to the
+kit's minimum width (0.15 um, one finger). The VCE rows must fail.
+
+The fault is planted in a scratch copy of the pump's schematics under
+build/faults/pump_pmos_min/cells/, netlisted from there with xschem, and the held-state
+bench runs on it in state 11 (0.2 uA hold load, where the stage PMOS sees only VDD/2 of
+gate drive) and state 00 (1 uA). The figures are held against the vce_state00 /
+vce_state11 limits of spec/coxpump.yaml: caught when either falls below its limit.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from coxpump import env
+from coxpump.faults import Fault
+
+CELLS_USED = ("charge_pump", "pump_stage", "clock_reducer", "counter")
+MIN_W = "0.15u"
+T_STOP = 30e-6
+
+
+def plant(folder: Path, width: str = MIN_W) -> Path:
+    """Copy the pump's cells into folder/cells with MP1/MP2 of pump_stage at `width`; return
+    the charge_pump netlist written from the copy."""
+    from coxpump.verify.netlist import substitute
+
+    cells = folder / "cells"
+    if cells.exists():
+        shutil.rmtree(cells)
+    for c in CELLS_USED:
+        shutil.copytree(env.CELLS / c, cells / c)
+    sch = cells / "pump_stage" / "pump_stage.sch"
+    sch.write_text(substitute(sch.read_text(), {"MP1": {"w": width, "ng": "1"},
+                                                "MP2": {"w": width, "ng": "1"}}))
+    rc = folder / "xschemrc"
+    rc.write_text(f"source {{{env.kit_file('libs.tech/xschem/xschemrc')}}}\n"
+                  f"append XSCHEM_LIBRARY_PATH \":{cells}\"\n")
+    out = folder / "charge_pump.spice"
+    if out.exists():
+        out.unlink()
+    cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(folder),
+           "-N", out.name, "--tcl", "set top_is_subckt 1", str(cells / "charge_pump" / "charge_pump.sch")]
+    with open(folder / "xschem.log", "w") as fh:
+        subprocess.run(cmd, cwd=folder, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT, timeout=300)
+    if not out.exists():
+        raise env.SetupError(f"xschem could not netlist the planted copy (log {folder / 'xschem.log'})")
+    text = out.read_text()
+    if f"w={width}" not in text:
+        raise RuntimeError("planted width not found in the netlist of the copy")
+    return out
+
+
+def vce_limits() -> dict:
+    import yaml
+    rows = yaml.safe_load(env.SPEC_YAML.read_text())["rows"]
+    return {k: float(rows[k]["limit_min"]) for k in ("vce_state00", "vce_state11")}
+
+
+def measure_vce(pump: Path, tag: str) -> dict:
+    """VCE (% of 3*VDD) of both states at typical, at their spec loads, on netlist `pump`."""
+    from coxpump.sim import corners as cn
+    from coxpump.sim import counter
+    from coxpump.sim import pump_bench as pb
+
+    cnt = counter.spice_netlist("typ")
+    c = cn.TYPICAL
+    jobs = [("00", pb.IL_WRITE), ("11", pb.IL_HOLD)]
+    res = pb.parallel(lambda j: pb.run_state(c, j[0], j[1], pump, cnt, T_STOP, tag=tag), jobs)
+    return {f"vce_state{s}": 100 * r["vavg"] / (3 * c.vdd_v) for (s, _), r in zip(jobs, res)}
+
+
+def check_pmos_min() -> bool:
+    folder = env.build_dir("faults", "pump_pmos_min")
+    vce = measure_vce(plant(folder), "_fault_pmos_min")
+    lim = vce_limits()
+    failing = [k for k, v in vce.items() if v < lim[k]]
+    print("  " + ", ".join(f"{k} {v:.1f}% (limit {lim[k]:g}%)" for k, v in vce.items()))
+    return bool(failing)
+
+
+FAULTS = [Fault(name="pump_pmos_min_width", caught_by="spec vce_state00/vce_state11",
+                check=check_pmos_min)]

@@ -1,0 +1,125 @@
+"""Pump rows of spec/coxpump.yaml from the charge_pump benches (cells/charge_pump/bench_*.spice).
+
+Short form (quick=True): corners.QUICK (typical + the two extremes), start-up bench (state
+00 from power-up, counter expiry, state 11; 60 us after the switch) and the held-state
+power bench (00 and 11, capacitive load). Full form: corners.full() trimmed to what the
+pump is sensitive to (see FULL_NOTE), 90 us after the switch, plus VCE against five load
+currents and the VDD line steps at typical.
+
+Rows: load, load_capacitance, pump_capacitance, vce_state00, vce_state11, rise_time_90,
+ripple, input_power_ratio, device_voltage_margin. (core_area comes from the layout issue.)
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from coxpump.sim import corners as cn
+from coxpump.sim import pump_bench as pb
+from coxpump.spec.results import Row
+
+BLOCK = "charge_pump"
+LOAD_CAP_PF = 20.0
+STATE_T_STOP = 30e-6          # held-state bench length (starts from the hand estimate)
+
+FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
+             "1.08/1.2/1.32 V is 135 start-up runs of ~3 min; trimmed to every MOS corner at "
+             "the paired cap/res extreme that slows it (wcs) or speeds it (bcs), at the "
+             "temperature/supply pairs that bound it, plus typical")
+
+
+def full_corners() -> list[cn.Corner]:
+    out = [cn.TYPICAL]
+    for mos in cn.MOS:
+        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=85.0, vdd_v=1.08))
+        out.append(cn.Corner(mos=mos, cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32))
+        out.append(cn.Corner(mos=mos, cap="typ", res="typ", temp_c=27.0, vdd_v=1.08))
+    return out
+
+
+def corners(quick: bool) -> list[cn.Corner]:
+    return list(cn.QUICK) if quick else full_corners()
+
+
+def pump_capacitance_pf(netlist: Path) -> float:
+    """Installed pumping capacitance: the cap_cmim of the four pump_stage instances (drawn area)."""
+    text = netlist.read_text()
+    m = re.search(r"\.subckt pump_stage .*?\.ends", text, re.S | re.I)
+    if not m:
+        raise RuntimeError("pump_stage subcircuit not in the charge_pump netlist")
+    total = 0.0
+    for w, l, mult in re.findall(r"cap_cmim w=([\d.e+-]+)u? l=([\d.e+-]+)u?(?: m=(\d+))?", m.group(0)):
+        w_um, l_um = float(w), float(l)
+        total += (w_um * l_um * 1.5e-3 + 2 * (w_um + l_um) * 40e-6) * int(mult or 1)   # pF, kit symbol's formula
+    stages = len(re.findall(r"^X\S+ .* pump_stage\s*$", text, re.M | re.I))
+    return total * stages
+
+
+def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "") -> Row:
+    return Row(block=BLOCK, parameter=parameter, measured=value, unit=unit, view=view,
+               corner=c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed)
+
+
+def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
+    c = res.corner
+    ideal = 3 * c.vdd_v
+    return [
+        _row("vce_state00", 100 * res.v00 / ideal, "%", c, view),
+        _row("vce_state11", 100 * res.v11 / ideal, "%", c, view),
+        _row("rise_time_90", res.rise_us, "us", c, view),
+        _row("ripple", max(res.ripple00_mv, res.ripple11_mv), "mV", c, view),
+        _row("device_voltage_margin", res.margin_v, "V", c, view),
+        _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
+        _row("load_capacitance", LOAD_CAP_PF, "pF", c, view),
+    ]
+
+
+def run(quick: bool, view: str) -> list[Row]:
+    pump, cnt = pb.netlists(view)
+    cs = corners(quick)
+    jobs = [("startup", c) for c in cs] + [("state", (c, s)) for c in cs for s in ("00", "11")]
+
+    def one(job):
+        kind, arg = job
+        if kind == "startup":
+            return pb.run_startup(arg, quick, pump, cnt)
+        c, s = arg
+        return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
+
+    results = pb.parallel(one, jobs)
+    rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
+    by_state = {}
+    for job, res in zip(jobs, results):
+        if job[0] == "startup":
+            rows += startup_rows(res, view)
+            print(f"  charge_pump startup {res.corner.name} {res.corner.temp_c:g}C {res.corner.vdd_v:g}V: "
+                  f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (still moving {100 * res.settle_err:.1f}%), "
+                  f"t90 {res.rise_us:.1f} us, ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
+                  f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.run.seconds:.0f} s]")
+        else:
+            by_state[(job[1][0], job[1][1])] = res
+    for c in cs:
+        r00, r11 = by_state[(c, "00")], by_state[(c, "11")]
+        p00, p11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
+        rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view))
+        print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
+              f"{r00['vavg']:.3f} V, P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V, "
+              f"vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}")
+    if not quick:
+        rows += load_sweep_rows(pump, cnt, view)
+    return rows
+
+
+LOADS_UA = (0.1, 0.2, 0.5, 1.0, 1.5, 2.0)
+
+
+def load_sweep_rows(pump: Path, cnt: Path, view: str) -> list[Row]:
+    """Full form: VCE against load in both states at typical (printed; the spec rows hold
+    the load each state is specified at, so only those two points become rows)."""
+    c = cn.TYPICAL
+    jobs = [(s, il) for s in ("00", "11") for il in LOADS_UA]
+    res = pb.parallel(lambda j: pb.run_state(c, j[0], j[1] * 1e-6, pump, cnt, 60e-6, tag="_load"), jobs)
+    for (s, il), r in zip(jobs, res):
+        print(f"  charge_pump VCE vs load: state {s} {il:g} uA: vout {r['vavg']:.3f} V "
+              f"= {100 * r['vavg'] / (3 * c.vdd_v):.1f}% of 3*VDD")
+    return []

@@ -1,0 +1,48 @@
+"""reducer_half_level row: the CKAR output over VDD in reduction mode (state 11 held with
+man=1, the four stages' drivers as its load, capacitive pump load), over corners and a
+fixed-seed Monte Carlo of the kit's mismatch sections.
+
+Deck: cells/charge_pump/bench_state.spice (the reducer is measured in its place in the
+pump, as the row's condition says). Seeds: SEED0 + k, applied as `setseed N` then
+`reset` in .control (the reproducible way, toolchain.md). Short form: QUICK corners and
+MC_QUICK seeds; full form: the pump's full corner list and 30 seeds.
+"""
+from __future__ import annotations
+
+from coxpump.sim import corners as cn
+from coxpump.sim import pump_bench as pb
+from coxpump.spec.results import Row
+
+BLOCK = "clock_reducer"
+SEED0 = 1000
+MC_FULL = 30
+MC_QUICK = 3
+T_STOP = 20e-6       # vck settles within a few clock periods from the .ic start
+
+
+def mc_corner() -> cn.Corner:
+    return cn.Corner(mc="mismatch")
+
+
+def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
+    pump, cnt = pb.netlists(view)
+    from coxpump.sim.benches.charge_pump import corners as pump_corners
+    cs = pump_corners(quick)
+    n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
+    jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
+    res = pb.parallel(lambda j: pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag="_ckar"), jobs)
+    rows = []
+    mc = []
+    for (c, seed), r in zip(jobs, res):
+        level = r["vckavg"] / c.vdd_v
+        rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
+                        view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
+                        vdd_v=c.vdd_v, seed="" if seed is None else str(seed)))
+        if seed is not None:
+            mc.append(level)
+    if mc:
+        import statistics
+        sd = statistics.pstdev(mc) if len(mc) > 1 else 0.0
+        print(f"  clock_reducer MC ({len(mc)} seeds from {SEED0}): vck/vdd mean {statistics.mean(mc):.4f}, "
+              f"sigma {sd:.4f}, min {min(mc):.4f}, max {max(mc):.4f}")
+    return rows
