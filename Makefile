@@ -16,10 +16,11 @@ QUICK ?=
 VIEW ?= schematic
 SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW)
 
-.PHONY: all help venv pex-venv check-env sizing netlist layout drc lvs pex spec faults test \
+.PHONY: all help venv pex-venv check-env sizing netlist layout drc lvs pex spec faults counter test \
         verify views datasheet clean
 
 all: venv check-env sizing verify ## main job: set-up, every layout + DRC + LVS + PEX, every bench in full, spec, faults, views, datasheet
+	$(MAKE) counter
 	$(MAKE) spec
 	$(MAKE) faults
 	$(MAKE) views
@@ -88,6 +89,9 @@ views: venv ## hand-over views: LEF, Verilog-A model (OpenVAF)
 
 datasheet: venv ## docs/datasheet.md from the spec results
 	@$(PY) -m coxpump.spec.datasheet
+
+counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdcell typ/slow/fast, gate-level bench, SPICE netlist
+	@$(PY) -m coxpump.sim.counter
 
 test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
 	$(PY) -m pytest -q -x tests

@@ -1,0 +1,92 @@
+"""Charge-pump bench machinery without long simulations: schematics netlist with the fixed
+ports, templates fill completely, the device-voltage monitor covers every class and its
+margin goes negative on an over-voltage, the installed capacitance is read from the
+netlist (and changes when a cap is cut), the fault is planted in a scratch copy only,
+bad input is one clear error."""
+import re
+
+import pytest
+
+from coxpump import env
+from coxpump.sim import corners as cn
+from coxpump.sim import pump_bench as pb
+from coxpump.sim.benches import charge_pump as cp
+from coxpump.sim.ngspice import Run
+
+
+@pytest.fixture(scope="module")
+def nets():
+    return pb.netlists("schematic")
+
+
+def test_netlist_ports_and_hierarchy(nets):
+    text = nets[0].read_text()
+    assert ".subckt charge_pump vdd vss vout clk rst_n man stg_en ckar_en" in text
+    for sub in ("pump_stage", "clock_reducer"):
+        assert f".subckt {sub}" in text
+    assert len(re.findall(r"^XS\d .* pump_stage$", text, re.M)) == 4
+    # no ideal element inside the blocks: only kit devices and subcircuit calls
+    body = [l for l in text.splitlines() if l and l[0] not in "*.+"]
+    assert all(l[0] in "X" for l in body), [l for l in body if l[0] != "X"][:3]
+    assert "sg13_hv_nmos" in text and "sg13_hv_pmos" in text   # Mb/Mc per milestone 1
+
+
+def test_templates_fill(nets):
+    deck, classes = pb.startup_deck(cn.TYPICAL, True, *nets)
+    assert "$" not in deck.replace("$&v90", "")
+    assert {"lv", "hv", "well"} <= set(classes.values())
+    deck = pb.state_deck(cn.Corner(mc="mismatch"), "11", 0.2e-6, *nets, 20e-6, seed=1003)
+    assert "setseed 1003\nreset" in deck and "cap_typ_mismatch" in deck and "mos_tt_mismatch" in deck
+    with pytest.raises(ValueError, match="state"):
+        pb.state_deck(cn.TYPICAL, "12", 0.0, *nets, 20e-6)
+
+
+def test_unfilled_field_is_an_error():
+    with pytest.raises(ValueError, match="unfilled fields vdd_v"):
+        pb._fill(".param vd=$vdd_v\n", {})
+
+
+def test_margin_goes_negative_on_overvoltage(tmp_path):
+    _, classes = pb.monitor()
+    ok = {k: 1.0 for k in classes}
+    run = Run(folder=tmp_path, log=tmp_path / "log", seconds=0, values=dict(ok))
+    m, _ = pb.margin(run, classes)
+    assert m == pytest.approx(0.5)
+    bad = dict(ok, dv_s4_nain=1.7)                 # a stage device over the 1.5 V lv limit
+    m, who = pb.margin(Run(tmp_path, tmp_path / "log", 0, bad), classes)
+    assert m < 0 and who == "s4_nain"
+    del bad["dv_ma_gs"]
+    with pytest.raises(RuntimeError, match="dv_ma_gs"):
+        pb.margin(Run(tmp_path, tmp_path / "log", 0, bad), classes)
+
+
+def test_pump_capacitance_read_and_catches_a_cut(nets, tmp_path):
+    c = cp.pump_capacitance_pf(nets[0])
+    assert 19.0 < c < 21.0
+    cut = tmp_path / "cut.spice"
+    cut.write_text(nets[0].read_text().replace("XC1 na clka cap_cmim w=40.8u l=40.8u",
+                                               "XC1 na clka cap_cmim w=20.4u l=40.8u"))
+    assert cp.pump_capacitance_pf(cut) < 0.8 * c
+
+
+def test_pex_view_is_not_silent():
+    with pytest.raises(NotImplementedError, match="pex"):
+        pb.netlists("pex")
+    with pytest.raises(ValueError, match="view"):
+        pb.netlists("layout")
+
+
+def test_fault_is_planted_in_a_copy_only(tmp_path):
+    from coxpump.faults import pump as fp
+    net = fp.plant(tmp_path)
+    text = net.read_text()
+    stage = re.search(r"\.subckt pump_stage.*?\.ends", text, re.S).group(0)
+    assert re.search(r"XMP1 .* w=0.15u", stage) and re.search(r"XMP2 .* w=0.15u", stage)
+    orig = (env.CELLS / "pump_stage" / "pump_stage.sch").read_text()
+    assert "w=0.15u" not in orig
+
+
+def test_corner_sets():
+    assert len(cp.corners(True)) == 3
+    full = cp.corners(False)
+    assert {c.mos for c in full} == set(cn.MOS) and {c.vdd_v for c in full} == {1.08, 1.2, 1.32}
