@@ -13,7 +13,9 @@ from coxpump.verify.netlist import netlist
 from coxpump.verify.pex import pex
 
 CELL = "inverter_driver"
-SIZES = {"x1": {"strength": 1}, "x4": {"strength": 4}, "x16": {"strength": 16}}
+SIZES = {"x1": {"strength": 1}, "x4": {"strength": 4}, "x16": {"strength": 16},
+         # odd sizes: one finger, long gate, off-track widths
+         "odd": {"fingers": 1, "strength": 3, "l_um": 0.5, "wn_um": 1.05, "wp_um": 2.35}}
 
 
 def _gds(tag, params):

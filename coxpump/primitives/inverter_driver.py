@@ -16,11 +16,13 @@ Total fingers ng = fingers * strength; the schematic's w is the total width
 wn_um * ng (the PCell's w is the total width too), ng = ng.
 
 Cross-section (y, bottom-up; numbers are kit rules):
-    ptap row | poly end-cap Gat.c 0.18 + space to the tap 0.30 | NMOS | gap 0.84 | PMOS |
-    same gap to the ntap row.  The 0.84 gap between the NMOS and PMOS active holds the
+    ptap row | poly end-cap Gat.c 0.18 + space to the tap 0.30 | NMOS | gap >= 0.84 | PMOS |
+    same space to the ntap row.  The gap between the NMOS and PMOS active holds the
     gate poly bar with its contacts (Cnt.e 0.14 from active), the Metal1 'in' bar and the
     Metal2 'out' bar; it is set by NWell space to N+ active (0.31) + NWell enclosure of
     P+ active (0.31) drawn by the PCell, rounded up so the in bar clears the S/D stripes.
+    Its middle (the contact row, 'in' and 'out' bars) is put on a Metal1 track (0.42
+    grid from the cell origin), so the gap grows by up to one track.
 """
 from __future__ import annotations
 
@@ -121,11 +123,13 @@ def design(**params):
     cell_w = grids.snap(x0 + act_w + NWELL_MARGIN, grids.derivation()["place_x"])
     y_ptap = 150
     y_n = y_ptap + TAP_N_NM + TAP_SPACE
-    y_p = y_n + wn_f + GAP_NP
+    # The gate contact row (and the 'in'/'out' bars) sits on a Metal1 track, half the
+    # gap from each row at least.
+    y_mid = grids.snap(y_n + wn_f + GAP_NP // 2, grids.derivation()["m1_pitch"])
+    y_p = y_mid + GAP_NP // 2
     y_ntap = y_p + wp_f + TAP_SPACE
     nwell_top = y_ntap + TAP_P_NM + 240
     cell_h = grids.snap(nwell_top, grids.derivation()["place_y"])
-    y_mid = y_n + wn_f + GAP_NP // 2
 
     dsn = ldb.Design(name="inverter_driver", libname="coxpump")
     mn = tn.generate(name="MN")
@@ -166,21 +170,10 @@ def design(**params):
                     dsn.append(r)
             dsn.append(_rect(cx - 100, y_n + wn_f // 2 - 145, cx + 100, y_p + wp_f // 2 + 145, "Metal2"))
 
-    # Gate poly bar between the rows, one contact per finger, Metal1 'in' bar over them.
-    gates = [int(np.mean(mn.pins[f"g{k}"].xy[:, 0])) for k in range(ng)]
-    gw = int(mn.pins["g0"].xy[1][0] - mn.pins["g0"].xy[0][0])
-    pad = max(nm("Cnt_a") // 2 + nm("Cnt_d"), gw // 2)
-    dsn.append(_rect(gates[0] - pad, y_n + wn_f + 180, gates[-1] + pad, y_p - 180, "GatPoly"))
-    for gx in gates:
-        for r in T.gate_contact_rects(gx, y_mid):
-            if r.layer[0] != "Metal1":
-                dsn.append(r)
-    m1h = nm("Cnt_a") // 2 + nm("M1_c1")
-    # With few fingers the bar is short: stretch it to the Metal1 minimum area (M1.d).
-    min_len = snap_up(rule("M1_d") * 1e6 / (2 * m1h))  # um2 -> nm2
-    grow = max(0, min_len - (gates[-1] - gates[0] + 2 * m1h))
-    grow = snap_up(grow / 2)
-    in_box = (gates[0] - m1h - grow, y_mid - m1h, gates[-1] + m1h + grow, y_mid + m1h)
+    # Gate poly bar between the rows, one contact per finger, Metal1 'in' bar on a track.
+    rects, in_box = T.gate_strap([mn, mp], y_mid)
+    for r in rects[:-1]:
+        dsn.append(r)            # the Metal1 bar itself goes in as the 'in' pin below
     out_box = (drains[0] - 100, y_mid - 100, drains[-1] + 100, y_mid + 100)
 
     dsn.append(_pin("vss", *vss, "Metal1"))

@@ -168,3 +168,44 @@ def _user_template(name, rect_func):
 VIA12 = _user_template("via12", lambda cx, cy, **kw: via_rects(cx, cy, "Metal1", "Metal2", **kw))
 VIA23 = _user_template("via23", lambda cx, cy, **kw: via_rects(cx, cy, "Metal2", "Metal3", **kw))
 GATE_CONTACT = _user_template("gate_contact", lambda cx, cy, **kw: gate_contact_rects(cx, cy))
+
+
+def gate_strap(instances, y: int):
+    """Gate contacts for MOS instances whose fingers line up in x (e.g. the NMOS and PMOS
+    of an inverter): a GatPoly bar from each instance's gate ends to the contact row at
+    `y`, one Cont per finger (Cnt.d poly enclosure), and a Metal1 bar over them stretched
+    to the Metal1 minimum area (M1.d). `y` must lie on a Metal1 track of the routing
+    grid (coxpump.tech.grids): the bar is then reachable on grid from any Metal2 track
+    crossing it. Returns (rects, metal1_bar_box).
+    """
+    from coxpump.tech import grids
+    from coxpump.tech.rules import rule
+
+    pitch = grids.derivation()["m1_pitch"]
+    if y % pitch:
+        raise ValueError(f"gate_strap: y={y} nm is not on a Metal1 track (pitch {pitch} nm)")
+    xs = None
+    ends = []
+    gw = 0
+    for inst in instances:
+        gpins = [inst.pins[k] for k in sorted((k for k in inst.pins if k.startswith("g")), key=lambda k: int(k[1:]))]
+        cx = [int(np.mean(p.xy[:, 0])) for p in gpins]
+        if xs is not None and cx != xs:
+            raise ValueError("gate_strap: the instances' gate fingers do not line up")
+        xs = cx
+        gw = int(abs(gpins[0].xy[1][0] - gpins[0].xy[0][0]))
+        ylo = min(int(min(p.xy[:, 1])) for p in gpins)
+        yhi = max(int(max(p.xy[:, 1])) for p in gpins)
+        ends.append(yhi if yhi < y else ylo)      # the gate end facing the contact row
+    pad_y = nm("Cnt_a") // 2 + nm("Cnt_d")
+    pad_x = max(pad_y, gw // 2)
+    y0, y1 = min(ends + [y - pad_y]), max(ends + [y + pad_y])
+    rects = [_rect(xs[0] - pad_x, y0, xs[-1] + pad_x, y1, ("GatPoly", "drawing"))]
+    for gx in xs:
+        rects += [r for r in gate_contact_rects(gx, y) if r.layer[0] != "Metal1"]
+    m1h = nm("Cnt_a") // 2 + nm("M1_c1")
+    min_len = snap_up(rule("M1_d") * 1e6 / (2 * m1h))        # um2 -> nm2
+    grow = snap_up(max(0, min_len - (xs[-1] - xs[0] + 2 * m1h)) / 2)
+    box = (xs[0] - m1h - grow, y - m1h, xs[-1] + m1h + grow, y + m1h)
+    rects.append(_rect(*box, ("Metal1", "drawing")))
+    return rects, box
