@@ -15,6 +15,9 @@ CELL ?=
 QUICK ?=
 VIEW ?= schematic
 SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW)
+# PARAM="k=v k=v": generator parameters for `make layout` / `make netlist` (a sized variant)
+PARAM ?=
+PARAM_ARGS := $(foreach p,$(PARAM),--param $(p))
 
 .PHONY: all help venv pex-venv check-env sizing netlist layout drc lvs pex spec faults counter test \
         verify views datasheet clean
@@ -61,10 +64,10 @@ sizing: venv ## hand analysis: print the specification table (brief, limit in fo
 	@$(PY) -m coxpump.sizing
 
 netlist: venv ## CELL=name: build/netlist/name.spice (simulation) and name.cdl (LVS) from its xschem schematic
-	@$(PY) -m coxpump.verify.netlist $(CELL)
+	@$(PY) -m coxpump.verify.netlist $(CELL) $(PARAM_ARGS)
 
-layout: venv ## CELL=name: build/layout/name.gds from its generator
-	@$(PY) -m coxpump.layout $(CELL)
+layout: venv ## CELL=name [PARAM="k=v ..."]: build/layout/name.gds from its generator
+	@$(PY) -m coxpump.layout $(CELL) $(PARAM_ARGS)
 
 drc: venv ## CELL=name: full kit DRC deck; prints 'DRC name: N errors'
 	@$(PY) -m coxpump.verify.drc $(CELL)

@@ -134,8 +134,8 @@ def main(argv=None) -> int:
     try:
         if not a.cell:
             raise env.SetupError("CELL is not given (make netlist CELL=name)")
-        from coxpump.layout import parse_params
-        params = parse_params(a.param) if a.param else None
+        from coxpump.layout import find_generator, parse_params
+        params = parse_params(a.param, find_generator(a.cell).DEFAULT) if a.param else None
         for cdl in (False, True):
             print(netlist(a.cell, cdl=cdl, params=params).relative_to(env.REPO))
     except (env.SetupError, ValueError) as e:
