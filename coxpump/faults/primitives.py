@@ -106,7 +106,7 @@ def property_mismatches(tag: str, cell: str) -> list:
     """Device pairs that LVS matched by connection but whose sizes differ:
     [(layout device, schematic device, {param: (layout, schematic)})]."""
     db = kdb.LayoutVsSchematic()
-    db.read(str(env.BUILD / "lvs" / tag / f"{cell}.lvsdb"))
+    db.read(str(next((env.BUILD / "lvs" / tag).glob("*.lvsdb"))))
     xref = db.xref()
     out = []
     for cp in xref.each_circuit_pair():

@@ -1,0 +1,66 @@
+"""mim_array: DRC + LVS over smallest / default / large, devices underneath, the
+MIM-to-via spacing fault, bad input, byte-identical GDS."""
+import pytest
+
+from coxpump import env
+from coxpump.faults import primitives as faults
+from coxpump.primitives import mim_array as ma
+from coxpump.tech import gds
+from coxpump.verify.lvs import lvs
+from coxpump.verify.netlist import netlist
+
+from _primitives_common import drc_errors, drc_lvs, gds_of
+
+CELL = "mim_array"
+SWEEP = {
+    "smallest": {"rows": 1, "cols": 1, "unit_um": 2.5},
+    "default": {},
+    "large": {"rows": 4, "cols": 6, "unit_um": 20.0},
+}
+
+
+@pytest.mark.parametrize("tag", list(SWEEP))
+def test_drc_and_lvs(tag):
+    drc_lvs(CELL, tag, SWEEP[tag])
+
+
+def test_current_mirror_underneath():
+    """A current mirror placed under a 2 x 3 array: DRC clean, and LVS sees both the
+    caps and the transistors (schematic: the two cells' own CDLs side by side)."""
+    ly = ma.with_devices_under({"rows": 2, "cols": 3, "unit_um": 7.0}, "current_mirror", {}, 2.0, 4.0)
+    path = gds.write(ly, env.build_dir("test", CELL) / "under.gds")
+    n, summary = drc_errors("mim_array_under", "under", path)
+    assert n == 0, summary
+    caps = netlist(CELL, cdl=True, params={"rows": 2, "cols": 3, "unit_um": 7.0}).read_text()
+    mirror = netlist("current_mirror", cdl=True).read_text()
+    cdl = env.build_dir("test", CELL) / "under.cdl"
+    cdl.write_text(caps + "\n" + mirror + "\n.subckt mim_array_under top bot iref iout rail\n"
+                   "x1 top bot mim_array\nx2 iref rail iout current_mirror\n.ends\n")
+    assert lvs(path, cdl, "mim_array_under", tag="test_mim_array_under")
+
+
+def test_underneath_refuses_top_metals():
+    with pytest.raises(ValueError, match="uses Metal5"):
+        ma.with_devices_under({}, "mim_array", {})
+
+
+def test_via_space_cut_caught_by_drc():
+    assert faults.mim_via_space_cut_caught()
+
+
+def test_byte_identical():
+    a = gds_of(CELL, "det_a", {"rows": 2, "cols": 3}).read_bytes()
+    b = gds_of(CELL, "det_b", {"rows": 2, "cols": 3}).read_bytes()
+    assert a == b
+
+
+@pytest.mark.parametrize("bad, words", [
+    ({"unit_um": 2.0}, "'unit_um' = 2.0 is outside"),
+    ({"unit_um": 7.001}, "off the 5 nm grid"),
+    ({"rows": 0}, "'rows' must be an integer 1..32"),
+    ({"pitch": 1}, "unknown parameter 'pitch'"),
+])
+def test_bad_input(bad, words):
+    with pytest.raises(ValueError) as e:
+        ma.check_params(bad)
+    assert words in str(e.value) and "\n" not in str(e.value)
