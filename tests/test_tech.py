@@ -133,3 +133,13 @@ def test_other_device_templates():
     a, b = r.pins()["a"].xy, r.pins()["b"].xy
     assert b[0][1] - a[1][1] >= 2000          # the two heads lie beyond the 2 um body
     assert T.device("isolbox").cellname == "isolbox_default"
+
+
+def test_gds_identical_across_processes(tmp_path):
+    import subprocess
+    import sys
+    a = layout.write("inverter_driver", {"strength": 2}, tmp_path / "a.gds")
+    r = subprocess.run([sys.executable, "-m", "coxpump.layout", "inverter_driver", "--param", "strength=2",
+                        "-o", str(tmp_path / "b.gds")], capture_output=True, text=True, cwd=env.REPO, timeout=300)
+    assert r.returncode == 0, r.stderr
+    assert _sha(a) == _sha(tmp_path / "b.gds")
