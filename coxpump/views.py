@@ -3,7 +3,8 @@
 - Verilog-A behavioural model of the pump (cells/charge_pump/charge_pump_model.va),
   compiled with OpenVAF for a generic CPU into build/views/, and checked in ngspice
   against the closed form it implements.
-- LEF abstracts of every laid-out cell that has a GDS in build/layout/: the size
+- LEF abstracts (views/lef/, committed) of every cell with a layout generator, at its
+  default parameters: the size
   from prBoundary (or the bounding box), a pin per port label with the metal shape
   under the label, and an obstruction per routing metal over the cell.
 """
@@ -82,16 +83,17 @@ def check_model(va: Path = MODEL_VA, vdd: float = 1.2, i_load: float = 1e-6) -> 
 
 def write_lef(gds: Path, cell: str, out: Path) -> Path:
     import klayout.db as kdb
-    from coxpump.tech import layers as tl   # layer numbers read from the kit's files
+    from coxpump.tech import layers as tl   # layer numbers read from the kit's .lyp
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
     if top is None:
         raise ValueError(f"cell: {cell} not in {gds}")
     dbu = ly.dbu
-    boundary = kdb.Region(top.begin_shapes_rec(ly.layer(*tl.PR_BOUNDARY)))
+    boundary = kdb.Region(top.begin_shapes_rec(ly.layer(*tl.gds_layer("prBoundary.drawing"))))
     box = boundary.bbox() if not boundary.is_empty() else top.bbox()
-    metals = tl.ROUTING_METALS   # [(name, (layer, datatype), (text_layer, text_datatype)), ...]
+    metals = [(m, tl.gds_layer(f"{m}.drawing"), tl.gds_layer(f"{m}.text")) for m in tl.METALS
+              if f"{m}.text" in tl.layer_map()]
     lines = ["VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
              f"MACRO {cell}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
              f"  SIZE {box.width() * dbu:.3f} BY {box.height() * dbu:.3f} ;"]
@@ -105,7 +107,9 @@ def write_lef(gds: Path, cell: str, out: Path) -> Path:
                 pt = sh.text.trans.disp.to_p()
                 pt = it.trans() * pt
                 hit = shapes.interacting(kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
-                pins.setdefault(sh.text.string, []).extend((name, p.bbox()) for p in hit.each())
+                # Manhattan shapes decompose into rectangles: the pin claims no more than the metal.
+                rects = hit.decompose_trapezoids_to_region()
+                pins.setdefault(sh.text.string, []).extend((name, p.bbox()) for p in rects.each())
             it.next()
     for pin in sorted(pins):
         lines += [f"  PIN {pin}", "    DIRECTION INOUT ;", "    PORT"]
@@ -131,9 +135,10 @@ def main() -> int:
         print(f"VIEW Verilog-A: {osdi.relative_to(env.REPO)}")
         if check_model():
             return 1
-        layout_dir = env.BUILD / "layout"
-        for gds in sorted(layout_dir.glob("*.gds")) if layout_dir.exists() else []:
-            lef = write_lef(gds, gds.stem, env.build_dir("views") / f"{gds.stem}.lef")
+        from coxpump import layout
+        for cell in layout.generators():
+            gds = layout.write(cell)
+            lef = write_lef(gds, cell, env.REPO / "views" / "lef" / f"{cell}.lef")
             print(f"VIEW LEF: {lef.relative_to(env.REPO)}")
     except (env.SetupError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
