@@ -1,0 +1,170 @@
+"""Clock sources: frequency and supply current of both oscillators, duty cycle of the clock.
+
+Rows (spec/coxpump.yaml): osc_frequency_ring, osc_current_ring (ring_oscillator),
+osc_frequency_relax, osc_current_relax (relaxation_oscillator), osc_duty (clock_source,
+one row per corner for sel=0 and sel=1, the `corner` column says which).
+
+Corners: coxpump.sim.corners.QUICK for the short form, corners.full() for the full form
+(MOS x CAP/RES x temperature x supply, 135 per cell, untrimmed). Monte Carlo: the kit's
+`_mismatch` sections of MOS, CAP and RES at typical, fixed seeds SEED0 + i re-seeded
+with `setseed` + `reset` in .control (reproducible; 5 seeds short, 30 full).
+
+Deck texts: cells/<cell>/bench_freq.spice, cells/clock_source/bench_duty.spice.
+Set COXPUMP_JOBS to bound the parallel ngspice runs (default: the CPU count).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from coxpump import env
+from coxpump.sim import corners, ngspice
+from coxpump.spec.results import Row
+
+BLOCK = "clock_source"
+
+OSCILLATORS = {
+    "ring_oscillator": ("osc_frequency_ring", "osc_current_ring"),
+    "relaxation_oscillator": ("osc_frequency_relax", "osc_current_relax"),
+}
+SEED0 = 6000
+MC_SEEDS = {True: 5, False: 30}
+
+
+@dataclass(frozen=True)
+class Form:
+    tstep: str
+    nper: int          # periods measured
+    tmeas_us: float    # window starts here (start-up from enable is < 1 us)
+    f_min_hz: float = 0.4e6  # the run is long enough for nper+1 periods down to this
+
+    @property
+    def tstop(self) -> str:
+        return f"{self.tmeas_us + (self.nper + 1.5) / self.f_min_hz * 1e6:.3g}u"
+
+
+SHORT = Form(tstep="4n", nper=3, tmeas_us=3.0)
+FULL = Form(tstep="2n", nper=5, tmeas_us=3.0)
+
+
+def _jobs() -> int:
+    try:
+        return max(1, int(os.environ.get("COXPUMP_JOBS", "0")) or (os.cpu_count() or 2))
+    except ValueError:
+        raise ValueError("COXPUMP_JOBS must be an integer") from None
+
+
+def cell_netlist(cell: str, view: str) -> Path:
+    """The subcircuit of `cell` in the chosen view."""
+    if view == "schematic":
+        from coxpump.verify.netlist import netlist
+        return netlist(cell)
+    if view == "pex":
+        p = env.BUILD / "pex" / f"{cell}.spice"
+        if not p.exists():
+            raise env.SetupError(f"no extracted netlist for {cell}: build/pex/{cell}.spice (make pex CELL={cell})")
+        return p
+    raise ValueError(f"view: unknown view '{view}' (schematic or pex)")
+
+
+def lib_lines(c: corners.Corner) -> str:
+    """Kit sections; Monte Carlo also takes the mismatch sections of CAP and RES."""
+    text = c.lib_lines()
+    if c.mc == "mismatch":
+        text = text.replace(f"cap_{c.cap}\n", f"cap_{c.cap}_mismatch\n")
+        text = text.replace(f"res_{c.res}\n", f"res_{c.res}_mismatch\n")
+    return text
+
+
+def fill(template: str, **kw) -> str:
+    """Replace each @word@ of a bench template; a word without a value is an error."""
+    missing = sorted(set(re.findall(r"@(\w+)@", template)) - set(kw))
+    if missing:
+        raise ValueError(f"bench template: no value for @{missing[0]}@")
+    out = template
+    for k, v in kw.items():
+        out = out.replace(f"@{k}@", str(v))
+    return out
+
+
+def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: int | None = None,
+            sel: int | None = None, tag: str = "") -> dict:
+    """One transient; returns freq (Hz), duty (0..1), current (A), t_start (s); nan if absent."""
+    if seed is not None and corner.mc != "mismatch":
+        raise ValueError("measure: a seed needs a mismatch corner")
+    bench = "bench_duty.spice" if cell == "clock_source" else "bench_freq.spice"
+    tpl = (env.CELLS / cell / bench).read_text()
+    deck = fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
+                tstep=form.tstep, tstop=form.tstop, tmeas=f"{form.tmeas_us:g}u", nper=form.nper,
+                nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
+                mc="" if seed is None else f"setseed {seed}\nreset")
+    name = (f"osc/{tag or 'run'}/{cell}/{corner.mos}_{corner.cap}_{corner.res}_{corner.temp_c:g}C_"
+            f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
+    r = ngspice.run(deck, name, timeout_s=900)
+    return {k: r.values.get(k, float("nan")) for k in ("freq", "duty", "current", "t_start")}
+
+
+def corner_list(quick: bool) -> list[corners.Corner]:
+    return list(corners.QUICK) if quick else corners.full()
+
+
+def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner_text=None) -> Row:
+    return Row(block=block, parameter=parameter, measured=value, unit=unit, view=view,
+               corner=corner_text or c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=str(seed))
+
+
+def run(quick: bool, view: str) -> list[Row]:
+    form = SHORT if quick else FULL
+    cs = corner_list(quick)
+    nets = {cell: cell_netlist(cell, view) for cell in (*OSCILLATORS, "clock_source")}
+    jobs = []   # (kind, cell, corner, seed, sel)
+    for cell in OSCILLATORS:
+        for c in cs:
+            jobs.append(("corner", cell, c, None, None))
+        mc = replace(corners.TYPICAL, mc="mismatch")
+        for i in range(MC_SEEDS[quick]):
+            jobs.append(("mc", cell, mc, SEED0 + i, None))
+    for c in cs:
+        for sel in (0, 1):
+            jobs.append(("duty", "clock_source", c, None, sel))
+
+    def one(job):
+        kind, cell, c, seed, sel = job
+        return job, measure(cell, c, nets[cell], form, seed=seed, sel=sel, tag=view)
+
+    with ThreadPoolExecutor(max_workers=_jobs()) as ex:
+        results = list(ex.map(one, jobs))
+
+    rows: list[Row] = []
+    for (kind, cell, c, seed, sel), m in results:
+        if kind == "duty":
+            rows.append(_row(cell, "osc_duty", 100.0 * m["duty"], "%", view, c,
+                             corner_text=f"{c.name} sel={sel}"))
+            continue
+        f_id, i_id = OSCILLATORS[cell]
+        if kind == "mc":
+            rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c, seed=seed,
+                             corner_text=f"{c.name} mismatch"))
+        else:
+            rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c))
+            rows.append(_row(cell, i_id, m["current"] * 1e9, "nA", view, c))
+    return rows
+
+
+def mc_summary(rows: list[Row]) -> dict:
+    """Mean, sigma and worst case of the Monte Carlo frequency rows, per block (MHz)."""
+    out = {}
+    for block in OSCILLATORS:
+        v = [r.measured for r in rows if r.block == block and r.seed]
+        if not v:
+            continue
+        finite = [x for x in v if math.isfinite(x)]
+        mean = sum(finite) / len(finite) if finite else float("nan")
+        sd = (sum((x - mean) ** 2 for x in finite) / (len(finite) - 1)) ** 0.5 if len(finite) > 1 else 0.0
+        out[block] = dict(n=len(v), failed_runs=len(v) - len(finite), mean=mean, sigma=sd,
+                          min=min(finite, default=float("nan")), max=max(finite, default=float("nan")))
+    return out

@@ -1,0 +1,100 @@
+"""Clock sources: schematics, netlists, bench plumbing, Monte Carlo reproducibility, fault.
+
+The figures themselves (frequency, current, duty) are held against the spec table by
+`make spec` (coxpump/sim/benches/oscillators.py); here only what that run relies on.
+About 3 short simulations (~10-30 s on 2 cores).
+"""
+from __future__ import annotations
+
+import importlib.util
+import math
+import re
+from dataclasses import replace
+
+import pytest
+
+from coxpump import env
+from coxpump.sim import corners
+from coxpump.sim.benches import oscillators as osc
+
+CELLS = ("ring_oscillator", "relaxation_oscillator", "clock_source")
+PORTS = {"ring_oscillator": "vdd vss en out", "relaxation_oscillator": "vdd vss en out",
+         "clock_source": "vdd vss en sel clk"}
+
+
+def _gen():
+    spec = importlib.util.spec_from_file_location("gen_schematics", env.CELLS / "clock_source" / "gen_schematics.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_committed_schematics_match_generator(tmp_path):
+    _gen().main(tmp_path)
+    for cell in CELLS:
+        for ext in ("sch", "sym"):
+            made = (tmp_path / cell / f"{cell}.{ext}").read_text()
+            assert made == (env.CELLS / cell / f"{cell}.{ext}").read_text(), \
+                f"cells/{cell}/{cell}.{ext} is stale: run cells/clock_source/gen_schematics.py"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_ports_and_kit_devices_only(cell):
+    text = osc.cell_netlist(cell, "schematic").read_text()
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    assert f".subckt {cell} {PORTS[cell]}\n" in text
+    for line in body.splitlines()[1:]:
+        if not line.strip() or line.startswith(("*", "+")):
+            continue
+        # every element is a kit device (X subcircuit call) or one of our cells: no ideal part
+        assert line[0] in "xX", f"{cell}: non-subcircuit element in the block: {line}"
+        assert re.search(r"\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|ring_oscillator|relaxation_oscillator)"
+                         r"(\s|$)", line), f"{cell}: not a kit device: {line}"
+
+
+def test_bad_inputs_are_one_line_errors():
+    with pytest.raises(ValueError, match="view"):
+        osc.cell_netlist("ring_oscillator", "layout")
+    with pytest.raises(ValueError, match="@vdd@"):
+        osc.fill("V1 a 0 @vdd@", libs="")
+    with pytest.raises(ValueError, match="mismatch"):
+        osc.measure("ring_oscillator", corners.TYPICAL, env.REPO / "x.spice", osc.SHORT, seed=1)
+    with pytest.raises(ValueError, match="MOS corner"):
+        corners.parse("xx")
+
+
+def test_bench_templates_have_every_field():
+    kw = dict(libs="", netlist="n", cell="c", vdd="1.2", tstep="1n", tstop="1u", tmeas="0", nper=1,
+              nlast=2, sel="0", mc="")
+    for cell in CELLS:
+        bench = "bench_duty.spice" if cell == "clock_source" else "bench_freq.spice"
+        text = osc.fill((env.CELLS / cell / bench).read_text(), **kw)
+        assert "RESULT freq" in text and "@" not in text.replace("@name", "")
+
+
+def test_mismatch_libs_take_cap_and_res_mismatch():
+    text = osc.lib_lines(replace(corners.TYPICAL, mc="mismatch"))
+    assert "mos_tt_mismatch" in text and "cap_typ_mismatch" in text and "res_typ_mismatch" in text
+
+
+def test_fault_resizes_only_the_starving_devices():
+    from coxpump.faults import oscillator as fault
+    from coxpump.verify.netlist import substitute
+    text = (env.CELLS / "ring_oscillator" / "ring_oscillator.sch").read_text()
+    changes = fault._stage_widths(text)
+    assert sorted(changes) == sorted([f"MNs{k}" for k in range(1, 6)] + [f"MPs{k}" for k in range(1, 6)])
+    planted = substitute(text, changes)
+    assert planted != text
+    assert planted.count("\n") == text.count("\n")
+
+
+def test_monte_carlo_is_reproducible():
+    """Same seed, same frequency; another seed, another frequency (mismatch is live)."""
+    net = osc.cell_netlist("ring_oscillator", "schematic")
+    mc = replace(corners.TYPICAL, mc="mismatch")
+    a = osc.measure("ring_oscillator", mc, net, osc.SHORT, seed=osc.SEED0, tag="test_a")
+    b = osc.measure("ring_oscillator", mc, net, osc.SHORT, seed=osc.SEED0, tag="test_b")
+    c = osc.measure("ring_oscillator", mc, net, osc.SHORT, seed=osc.SEED0 + 1, tag="test_c")
+    assert math.isfinite(a["freq"]) and a["freq"] > 0
+    assert a["freq"] == b["freq"]
+    assert c["freq"] != a["freq"]
