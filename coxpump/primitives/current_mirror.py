@@ -10,20 +10,24 @@ Parameters (DEFAULT below)
                 centre, so both devices share one centroid; needs an even units_ref or an
                 odd row length)
 
-Pins (ports of cells/current_mirror/current_mirror.sch, in this order): iref iout rail
+Pins (ports of cells/current_mirror/current_mirror.sch, in this order): iref rail iout
   iref  drain and gate of the reference (diode-connected), gate of the output (Metal2)
-  iout  drain of the output (Metal2)
-  rail  sources, bulk tap, dummy gates/drains (Metal1 on the tap strip)
+  iout  drain of the output and the dummies' outer columns (Metal2)
+  rail  sources, bulk tap, dummy gates (Metal1 on the tap strip)
 
 Floorplan (one kit PCell row, all fingers in one Activ, so every finger sees the same
 surroundings; gates are separate poly fingers in the PCell and are contacted one by one):
 
-      [  poly contacts: dummy pad | ===== iref gate bar (Metal1) ===== | dummy pad ]
-      | rail |dum| rail |g D g| rail |g D g| rail | ... |g D g| rail |dum| rail |   Activ
-           drains drop to their Metal2 track:      ---------- iout ----------
-                                                   ---------- iref ----------
-      [ ===================== tap strip (p+ or n+), sources land here: rail ============ ]
+   s  [ dummy pad |========== iref gate bar (Metal1) ==========| dummy pad ]  s
+   t  | iout |dum| rail |g D g| rail |g D g| rail | ... | rail |dum| iout |   t   Activ
+   r       drains drop to their Metal2 track: ------------- iout -------------   r
+   a                                          ------------- iref -------------   a
+   p  [ ========== tap strip (p+ or n+), sources land here: rail ============= ]  p
+   The dummy gates reach rail through a Metal1 strap at each end of the row.
 
+A dummy whose drain and source were one net would be dropped by the kit's LVS
+extraction, so each dummy's outer column is tied to iout: gate and source on rail keep
+it off, and LVS counts it.
 The schematic carries MREF (w = 2*units_ref*w, ng = 2*units_ref), MOUT (ratio times that)
 and the two dummies MDUM1/MDUM2 (w, ng = 1, all terminals on rail) so LVS counts them.
 """

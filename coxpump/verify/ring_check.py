@@ -20,15 +20,13 @@ The check requires, all around the devices:
   * at least min_clearance_um between the ring's Activ and any device shape (a ring
     jammed against the devices does not collect the carriers it is there for).
 
-Layer numbers are read from the kit's layer properties file (sg13g2.lyp), not retyped.
+Layer numbers come from coxpump.tech.layers (read from the kit's sg13g2.lyp).
 """
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as kdb
@@ -40,23 +38,14 @@ DEFAULT_MAX_CONT_GAP_UM = 1.0
 DEVICE_LAYERS = ("Activ", "GatPoly", "MIM", "PolyRes")
 
 
-@lru_cache(maxsize=None)
-def kit_layers() -> dict:
-    """{'Activ.drawing': (1, 0), ...} from the kit's sg13g2.lyp."""
-    text = env.kit_file("libs.tech/klayout/tech/sg13g2.lyp").read_text(errors="replace")
-    out = {}
-    for m in re.finditer(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)", text):
-        out.setdefault(m.group(1), (int(m.group(2)), int(m.group(3))))
-    return out
-
-
 def layer(name: str) -> tuple:
-    """(layer, datatype) of a drawing layer by the kit's name, e.g. 'Activ'."""
+    """(layer, datatype) of a layer by the kit's name, e.g. 'Activ' (drawing) or 'Metal1.pin'."""
+    from coxpump.tech import layers
     key = name if "." in name else f"{name}.drawing"
     try:
-        return kit_layers()[key]
-    except KeyError:
-        raise env.SetupError(f"layer {key} not in the kit's sg13g2.lyp") from None
+        return layers.gds_layer(key)
+    except ValueError as e:
+        raise env.SetupError(str(e)) from None
 
 
 class RingCheckError(ValueError):
