@@ -48,9 +48,11 @@ def test_via_space_cut_caught_by_drc():
     assert faults.mim_via_space_cut_caught()
 
 
-def test_byte_identical():
-    a = gds_of(CELL, "det_a", {"rows": 2, "cols": 3}).read_bytes()
-    b = gds_of(CELL, "det_b", {"rows": 2, "cols": 3}).read_bytes()
+@pytest.mark.parametrize("cell", ["mim_array", "current_mirror", "cross_coupled_pair", "guard_ring"])
+def test_byte_identical(cell):
+    """Same parameters, same bytes (all four primitives; generation only, no tools)."""
+    a = gds_of(cell, "det_a", {}).read_bytes()
+    b = gds_of(cell, "det_b", {}).read_bytes()
     assert a == b
 
 
