@@ -25,8 +25,12 @@ DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 _PASS = re.compile(r"Outcome\s*\|\s*Comparison mode: PASS")
 
 
-def lvs(gds, cdl, cell: str, tag: str | None = None) -> bool:
-    """True when the layout matches the CDL netlist (pins and device sizes)."""
+def lvs(gds, cdl, cell: str, tag: str | None = None, deep: bool | None = None) -> bool:
+    """True when the layout matches the CDL netlist (pins and device sizes).
+
+    deep: hierarchical extraction (--run_mode=deep), needed where the layout holds kit
+    standard cells: in flat mode their pin labels (A, Y, VDD ...) are flattened into the
+    top and nets with the same label are joined. Default: the generator's LVS_DEEP."""
     gds, cdl = Path(gds), Path(cdl)
     for p in (gds, cdl):
         if not p.exists():
@@ -34,6 +38,10 @@ def lvs(gds, cdl, cell: str, tag: str | None = None) -> bool:
     d = run_dir("lvs", tag or cell)
     cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={gds.resolve()}",
            f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
+    if deep is None:
+        deep = _wants_deep(cell)
+    if deep:
+        cmd.append("--run_mode=deep")
     log = d / "run.log"
     with open(log, "w") as fh:
         proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
@@ -44,9 +52,30 @@ def lvs(gds, cdl, cell: str, tag: str | None = None) -> bool:
     return bool(_PASS.search(text))
 
 
-def _main(cell: str) -> int:
+def _wants_deep(cell: str) -> bool:
+    from coxpump import layout
+    try:
+        return bool(getattr(layout.find_generator(cell), "LVS_DEEP", False))
+    except env.SetupError:
+        return False
+
+
+def lvs_netlist(cell: str) -> Path:
+    """The cell's LVS netlist: its generator's `lvs_netlist()` when it has one (cells
+    holding kit standard cells add the kit's standard-cell CDL), else the schematic's CDL."""
+    from coxpump import layout
     from coxpump.verify.netlist import netlist
-    ok = lvs(cell_gds(cell), netlist(cell, cdl=True), cell)
+    try:
+        mod = layout.find_generator(cell)
+    except env.SetupError:
+        mod = None
+    if mod is not None and hasattr(mod, "lvs_netlist"):
+        return mod.lvs_netlist()
+    return netlist(cell, cdl=True)
+
+
+def _main(cell: str) -> int:
+    ok = lvs(cell_gds(cell), lvs_netlist(cell), cell)
     print(f"LVS {cell}: {'match' if ok else 'mismatch'}")
     return 0 if ok else 1
 
