@@ -64,6 +64,7 @@ class Block:
         self._mos: dict = {}
         self.spine_x: dict[str, int] = {}
         self.spines: dict[str, list] = {}      # net -> [ymin, ymax] after routing
+        self._patches: list = []               # (row, Metal1 box in the row's frame)
         self.labels: list = []
 
     # ---- instances ------------------------------------------------------------------
@@ -165,7 +166,6 @@ class Block:
         # 1. x placement and stubs, each row in its own frame (row bottom at y = 0)
         row_stubs = []                     # per row: [(net, x, y_via, up)]
         row_h = []
-        prev_up: list[int] = []            # x of the row below's up-stubs (same channel)
         for row in rows:
             x = x0
             h = 0
@@ -175,10 +175,16 @@ class Block:
                 h = max(h, inst.extent.height())
                 x += inst.extent.width()
             row_h.append(h)
-            # (x, y_lo, y_hi) of the stubs so far; the row below's up-stubs share the
-            # channel under this row with this row's down-stubs
-            taken = [(x_, -10**7, 0) for x_ in prev_up]
+            # (x, y_lo, y_hi) of the stubs so far
+            taken = []
             stubs = []
+            m1 = kdb.Region()
+            for n in row:
+                inst = self.insts[n]
+                li = self.ly.find_layer(8, 0)
+                m1 += kdb.Region(inst.cell.begin_shapes_rec(li)).transformed(inst.trans)
+            self._m1_row = m1.merged()
+            self._row_index = len(row_stubs)
             reqs, rails = [], {}
             for n in row:
                 inst = self.insts[n]
@@ -204,17 +210,19 @@ class Block:
                 else:
                     raise ValueError(f"internal: no free via spot on the {pin} rail of a row")
             row_stubs.append(stubs)
-            prev_up = [st[1] for st in stubs if st[3]]
-        # 2. which channel each stub reaches; segments per channel and net
-        chan_segs = [dict() for _ in range(nrow + 1)]
+        # 2. which channel each stub reaches. A channel has two groups of tracks: the
+        # lower for the up-stubs of the row below, the upper for the down-stubs of the
+        # row above, so the two rows' stubs never share a stretch of Metal2; a net with
+        # segments in both groups (or in several channels) is joined by its spine.
+        chan_segs = [dict() for _ in range(nrow + 1)]       # (group, net) -> (lo, hi)
         for k, stubs in enumerate(row_stubs):
             for net, px, py, up in stubs:
-                c = k + 1 if up else k
-                lo, hi = chan_segs[c].get(net, (px, px))
-                chan_segs[c][net] = (min(lo, px), max(hi, px))
+                c, grp = (k + 1, 0) if up else (k, 1)
+                lo, hi = chan_segs[c].get((grp, net), (px, px))
+                chan_segs[c][(grp, net)] = (min(lo, px), max(hi, px))
         count = {}
         for segs in chan_segs:
-            for net in segs:
+            for _, net in segs:
                 count[net] = count.get(net, 0) + 1
         spined = sorted({n for n, c in count.items() if c > 1} | set(ports) | set(spine_x))
         widths = [sum(self.insts[n].extent.width() for n in row) for row in rows]
@@ -226,22 +234,26 @@ class Block:
         self.spine_x = spine_x
         chan_track = []
         for segs in chan_segs:
-            for net in segs:
-                if net in spine_x:
-                    lo, hi = segs[net]
-                    segs[net] = (min(lo, spine_x[net]), max(hi, spine_x[net]))
-            ends: list[int] = []
+            for key in segs:
+                if key[1] in spine_x:
+                    lo, hi = segs[key]
+                    segs[key] = (min(lo, spine_x[key[1]]), max(hi, spine_x[key[1]]))
             where = {}
-            for net, (lo, hi) in sorted(segs.items(), key=lambda kv: (kv[1][0], kv[0])):
-                for i, end in enumerate(ends):
-                    if end + 300 <= lo - 400:
-                        ends[i] = hi + 400
-                        where[net] = i
-                        break
-                else:
-                    ends.append(hi + 400)
-                    where[net] = len(ends) - 1
-            chan_track.append((where, len(ends)))
+            base = 0
+            for grp in (0, 1):
+                ends: list[int] = []
+                items = sorted(((k, v) for k, v in segs.items() if k[0] == grp), key=lambda kv: (kv[1][0], kv[0][1]))
+                for key, (lo, hi) in items:
+                    for i, end in enumerate(ends):
+                        if end + 300 <= lo - 400:
+                            ends[i] = hi + 400
+                            where[key] = base + i
+                            break
+                    else:
+                        ends.append(hi + 400)
+                        where[key] = base + len(ends) - 1
+                base += len(ends)
+            chan_track.append((where, base))
         # 3. y placement: channel 0, row 0, channel 1, row 1, ...
         chan_y0, row_y = [], []
         y = y0
@@ -261,18 +273,22 @@ class Block:
                 self.cv.cell.insert(kdb.CellInstArray(inst.cell.cell_index(), inst.trans))
         for c, segs in enumerate(chan_segs):
             where, _ = chan_track[c]
-            for net, (lo, hi) in segs.items():
-                yt = chan_y0[c] + where[net] * TRACK_PITCH
+            for key, (lo, hi) in segs.items():
+                net = key[1]
+                yt = chan_y0[c] + where[key] * TRACK_PITCH
                 self.cv.box("Metal3", lo - 400, yt - W // 2, hi + 400, yt + W // 2)
                 track_ys.setdefault(net, []).append(yt)
         for k, stubs in enumerate(row_stubs):
             for net, px, py, up in stubs:
-                c = k + 1 if up else k
-                yt = chan_y0[c] + chan_track[c][0][net] * TRACK_PITCH
+                c, grp = (k + 1, 0) if up else (k, 1)
+                yt = chan_y0[c] + chan_track[c][0][(grp, net)] * TRACK_PITCH
                 yv = py + row_y[k]
                 self._via_min("Via1", px, yv)
                 self.cv.box("Metal2", px - W // 2, min(yv, yt) - 145, px + W // 2, max(yv, yt) + 145)
                 self._via_min("Via2", px, yt)
+        for k, b in self._patches:
+            self.cv.box("Metal1", b.left, b.bottom + row_y[k], b.right, b.top + row_y[k])
+        self._m1_row = None
         for net, xs in spine_x.items():
             ys = track_ys.get(net, [])
             if not ys:
@@ -297,6 +313,9 @@ class Block:
         a = nm("V1_a") // 2
         self.cv.box(via, x - a, y - a, x + a, y + a)
 
+    _m1_row = None
+    _row_index = 0
+
     def _via_spot(self, reg: kdb.Region, taken: list, row_h: int, what: str, prefer_up: bool = True,
                   others: list = ()) -> tuple:
         """A Via1 spot on a Metal1 pin (a 0.21 x 0.29 box inside it: V1.c, V1.c1) whose
@@ -309,7 +328,12 @@ class Block:
                     key=lambda v: (abs(v - (bb.bottom + bb.top) // 2), v))
         dirs = (True, False) if prefer_up else (False, True)
         # first try stubs that pass over no other pin of the row (that pin keeps its way out)
-        for avoid, up in [(True, d) for d in dirs] + [(False, d) for d in dirs]:
+        obst = None
+        if self._m1_row is not None:
+            obst = self._m1_row - self._m1_row.interacting(reg)
+        passes = [(True, d, False) for d in dirs] + [(False, d, False) for d in dirs] + \
+                 [(True, d, True) for d in dirs] + [(False, d, True) for d in dirs]
+        for avoid, up, patch in passes:
             for x in xs:
                 near = [t for t in taken if abs(x - t[0]) < STUB_PITCH]
                 for y in ys[::4] + ys:
@@ -319,8 +343,16 @@ class Block:
                     if avoid and any(o.left - STUB_PITCH < x < o.right + STUB_PITCH and o.bottom < hi and lo < o.top
                                      for o in others):
                         continue
-                    fits = [(kdb.Region(kdb.Box(x - 105, y - 145, x + 105, y + 145)) - reg).is_empty(),
-                            (kdb.Region(kdb.Box(x - 145, y - 105, x + 145, y + 105)) - reg).is_empty()]
+                    boxes = [kdb.Box(x - 105, y - 145, x + 105, y + 145), kdb.Box(x - 145, y - 105, x + 145, y + 105)]
+                    fits = [(kdb.Region(b) - reg).is_empty() for b in boxes]
+                    if not any(fits) and patch and obst is not None:
+                        # a small Metal1 patch around the via, clear (M1.b) of every
+                        # other Metal1 of the row
+                        for b in boxes:
+                            if obst.interacting(kdb.Region(b.enlarged(nm("M1_b") - 1, nm("M1_b") - 1))).is_empty():
+                                self._patches.append((self._row_index, b))
+                                fits = [True]
+                                break
                     if any(fits):
                         taken.append((x, lo, hi))
                         return x, y, up
