@@ -96,7 +96,9 @@ class Block:
         self.insts[name] = Inst(name, dst, pins, conns, ext)
 
     def mos(self, name: str, kind: str, w_nm: int, l_nm: int, ng: int, d: str, g: str, s: str, b: str):
-        """One MOS (kit PCell nmos/pmos) with a gate bar above and its bulk tie below."""
+        """One MOS with a gate bar above and its bulk tie below. kind: the kit PCell
+        (nmos, pmos, nmosHV, pmosHV) or the netlist's name (hv_nmos, hv_pmos)."""
+        kind = {"hv_nmos": "nmosHV", "hv_pmos": "pmosHV"}.get(kind, kind)
         key = (kind, w_nm, l_nm, ng)
         if key not in self._mos:
             self._mos[key] = self._mos_cell(*key)
@@ -111,7 +113,8 @@ class Block:
         cv = self.cv
         cname = f"{kind}_w{w_nm}_l{l_nm}_ng{ng}"
         cell = self.ly.create_cell(cname)
-        tap_h = 360 if kind == "nmos" else 520
+        is_n = kind.startswith("nmos")
+        tap_h = 360 if is_n else 520
         y_tap = 0
         y_act = tap_h + 480
         _, dcell = cv.device(kind, {"w": pstr(w_nm), "l": pstr(l_nm), "ng": str(ng)}, 0, y_act, cell=cell)
@@ -120,7 +123,7 @@ class Block:
         stripes = sorted((b.moved(0, y_act) for b in cv.boxes(dcell, "Metal1")
                           if b.bottom <= act0.top and b.top >= act0.bottom), key=lambda b: b.left)
         gates = [b.moved(0, y_act) for b in cv.boxes(dcell, "GatPoly")]
-        tap_kind = "ptap1" if kind == "nmos" else "ntap1"
+        tap_kind = "ptap1" if is_n else "ntap1"
         # the tie reaches TAP_EXTRA left of the device: its stub clears the stripes' stubs
         tap_x = act.left - TAP_EXTRA
         _, tcell = cv.device(tap_kind, {"w": pstr(act.width() + TAP_EXTRA), "l": pstr(tap_h)}, tap_x, y_tap,
@@ -145,10 +148,10 @@ class Block:
         pins["g"] = kdb.Region(kdb.Box(gx0 - 145, y_g - 145, bar_x1, y_g + 145))
         pins["b"] = tap_m1
         top = y_g + 300
-        if kind == "pmos":
+        if not is_n:
             cv.box("NWell", tap_x - 400, y_tap - 400, max(act.right, bar_x1) + 400, act.top + 400, cell)
         bb = cell.bbox()
-        m = 900 if kind == "pmos" else 500
+        m = 500 if is_n else 900
         ext = kdb.Box(bb.left - m, min(bb.bottom, y_tap) - m, max(bb.right, bar_x1) + m, max(bb.top, top) + m)
         return cell, pins, ext
 

@@ -142,6 +142,26 @@ def geometry(p: dict) -> dict:
             "height": g["y_mim_top"] + 2 * enc}
 
 
+def port_spots(params: dict) -> dict:
+    """{port: (x, y)}: where each port can be reached on Metal4 (stage frame, nm).
+    vin: on the pair's source line (its right end), vout: on the n-ring/well-tap link,
+    clka/clkb: Via4 onto the bottom-plate sheets, clear of the pair and the gap."""
+    from coxpump import layout as lay
+    p = check_params(params)
+    g = geometry(p)
+    cx, cy = g["ccp"]
+    ccp_ly = lay.build("cross_coupled_pair", _ccp(p))
+    src = ccp_ly.top_cells()[0]
+    pins = _texts(ccp_ly, src)
+    _, xi, yi = pins["in"]
+    li = ccp_ly.find_layer(*layers.gds_layer("Metal2.drawing"))
+    line = [q.bbox() for q in kdb.Region(src.begin_shapes_rec(li)).merged().each()
+            if q.bbox().contains(kdb.Point(xi, yi))][0]
+    _, xo, yo = pins["out"]
+    return {"vin": (line.right - 200 + cx, yi + cy), "vout": (xo + 200 + cx, yo + cy),
+            "clka": (2000, 22000), "clkb": (g["xb"] + 20000, 22000)}
+
+
 def generate(_island_tv1_dx: int = 0, **params):
     """The stage. `_island_tv1_dx` shifts the na TopVia1 towards C1 (planted fault only)."""
     from coxpump import layout as lay
@@ -202,6 +222,15 @@ def generate(_island_tv1_dx: int = 0, **params):
     _stack(cv, "Metal1", "Metal4", xo, yo)
     cv.box("Metal4", xn - 145, yn - 145, xn + 145, yo + 145)
     cv.box("Metal4", xn - 145, yo - 145, xo + 145, yo + 145)
+
+    # Metal4 access spots for the pump's wiring (see port_spots)
+    spots = port_spots(p)
+    xv, yv = spots["vin"]
+    cv.via("Metal2", xv, yv, pad=200)
+    cv.via("Metal3", xv, yv, pad=200)
+    for net in ("clka", "clkb"):
+        x, y = spots[net]
+        cv.via("Metal4", x, y, pad=200)
 
     # flat, with the stage's own labels only
     cv.cell.flatten(-1, True)
