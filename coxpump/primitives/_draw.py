@@ -100,6 +100,17 @@ class Canvas:
         reg = kdb.Region(dcell.begin_shapes_rec(li)).merged()
         return sorted((p.bbox() for p in reg.each()), key=lambda b: (b.left, b.bottom))
 
+    def boundary(self, cell=None):
+        """prBoundary over the cell, its bbox snapped outwards to the placement grid
+        (coxpump.tech.grids: x on the Metal2 pitch, y on the Metal1 pitch), so that
+        cells placed by their boundaries keep every neighbour's tracks aligned."""
+        from coxpump.tech import grids
+        g = grids.derivation()
+        c = cell or self.cell
+        b = c.bbox()
+        self.box("prBoundary", grids.snap(b.left, g["place_x"], up=False), grids.snap(b.bottom, g["place_y"], up=False),
+                 grids.snap(b.right, g["place_x"]), grids.snap(b.top, g["place_y"]), cell)
+
     # ---- contacts and vias ----
     def gate_contact(self, cx: int, cy: int, cell=None):
         """Poly contact: Cont, GatPoly pad (Cnt.d all round), Metal1 pad."""

@@ -270,6 +270,7 @@ def generate(_wp_drawn_um: float | None = None, **params):
     cv.label("Metal2", "in", min(sx["in"]), y_in)
     # nring label on the isolbox contact ring (Metal1, left side)
     cv.label("Metal1", "nring", snap(hx0 - 1050 // 2), snap(hy0 + hole_h // 2))
+    cv.boundary()
     return cv.layout
 
 

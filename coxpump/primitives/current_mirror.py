@@ -184,4 +184,5 @@ def generate(**params):
         nw = cv.boxes(dev, "NWell")[0]
         cv.box("NWell", min(nw.left, x0 - 310), y_tap - tap_h // 2 - 310, max(nw.right, x1 + 310),
                max(nw.top, y_g + 400))
+    cv.boundary()
     return cv.layout

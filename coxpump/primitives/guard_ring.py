@@ -100,6 +100,7 @@ def wrap(inner: kdb.Layout, name: str, kind: str = "p", margin_um: float = 1.0, 
     ox1 = grids.snap(bb.right + m + w, px, up=True)
     oy1 = grids.snap(bb.top + m + w, py, up=True)
     _ring(cv, kind, ox0, oy0, ox1, oy1, w, ring_net)
+    cv.boundary()
     return cv.layout
 
 

@@ -120,6 +120,7 @@ def generate(_bot_pad_x0: int | None = None, **params):
     cv.box("TopVia1", snap(vx), snap(vy), snap(vx) + tv1, snap(vy) + tv1)
     cv.label("TopMetal1", "top", snap(u // 2), snap(u // 2))
     cv.label("Metal5", "bot", -enc + 100, -enc + 100)
+    cv.boundary()
     return cv.layout
 
 
