@@ -142,7 +142,9 @@ class Block:
         pins = {}
         for i, sb in enumerate(stripes):
             c = snap((sb.left + sb.right) // 2)
-            wide = kdb.Box(c - 110, sb.bottom, c + 110, sb.top)
+            # a short finger's stripe is stretched down to the Metal1 minimum area (M1.d)
+            short = max(0, snap_up(90000 / 220) + 20 - sb.height())
+            wide = kdb.Box(c - 110, sb.bottom - short, c + 110, sb.top)
             cv.box("Metal1", wide.left, wide.bottom, wide.right, wide.top, cell)
             pins[f"sd{i}"] = kdb.Region(wide)
         pins["g"] = kdb.Region(kdb.Box(gx0 - 145, y_g - 145, bar_x1, y_g + 145))
@@ -199,8 +201,8 @@ class Block:
                         reqs.append((reg.bbox().width(), f"{n}.{pin}", net, reg))
             boxes = {what: reg.bbox() for _, what, _, reg in reqs}
             for _, what, net, reg in sorted(reqs, key=lambda r: (r[0], r[1])):
-                others = [b for w, b in boxes.items() if w != what]
-                px, py, up = self._via_spot(reg, taken, h, what, others=others)
+                boxes.pop(what)
+                px, py, up = self._via_spot(reg, taken, h, what, others=list(boxes.values()))
                 stubs.append((net, px, py, up))
             for (pin, net), regs in sorted(rails.items()):
                 for reg, what in regs:
@@ -343,7 +345,10 @@ class Block:
                     lo, hi = (y - 300, row_h + 5000) if up else (-5000, y + 300)
                     if any(t[1] < hi and lo < t[2] for t in near):
                         continue
-                    if avoid and any(o.left - STUB_PITCH < x < o.right + STUB_PITCH and o.bottom < hi and lo < o.top
+                    # a stub that leaves another pin no x of its own (its via range lies
+                    # within STUB_PITCH of this stub) and crosses it in y would shut it in
+                    if avoid and any(o.left + 105 - STUB_PITCH < x < o.right - 105 + STUB_PITCH
+                                     and o.bottom < hi and lo < o.top and self._shut(o, taken + [(x, lo, hi)])
                                      for o in others):
                         continue
                     boxes = [kdb.Box(x - 105, y - 145, x + 105, y + 145), kdb.Box(x - 145, y - 105, x + 145, y + 105)]
@@ -360,6 +365,22 @@ class Block:
                         taken.append((x, lo, hi))
                         return x, y, up
         raise ValueError(f"internal: no free via spot on pin {what}")
+
+    @staticmethod
+    def _shut(o: kdb.Box, stubs: list) -> bool:
+        """True when the stubs crossing pin box `o` leave it no x for its own stub."""
+        free = [(o.left + 105, o.right - 105)]
+        for sx, slo, shi in stubs:
+            if not (o.bottom < shi and slo < o.top):
+                continue
+            nxt = []
+            for a, b in free:
+                if sx - STUB_PITCH >= a:
+                    nxt.append((a, min(b, sx - STUB_PITCH)))
+                if sx + STUB_PITCH <= b:
+                    nxt.append((max(a, sx + STUB_PITCH), b))
+            free = [(a, b) for a, b in nxt if a <= b]
+        return not free
 
     def label(self, net: str, metal: str = "Metal4"):
         if net not in self.spines:

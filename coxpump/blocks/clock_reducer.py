@@ -118,11 +118,33 @@ def core(_drop_tv1: bool = False) -> kdb.Layout:
     return blk.ly
 
 
+RING_UM = 0.48
+
+
+def ring_box(core_bbox: kdb.Box, margin_um: float) -> kdb.Box:
+    """The ring's outer box around a core bounding box, as guard_ring.wrap draws it."""
+    from coxpump.primitives import guard_ring
+    from coxpump.tech import grids
+    m, w = guard_ring._check_geometry("p", margin_um, RING_UM)
+    g = grids.derivation()
+    px, py = g["place_x"], g["place_y"]
+    bb = core_bbox
+    return kdb.Box(grids.snap(bb.left - m - w, px, up=False), grids.snap(bb.bottom - m - w, py, up=False),
+                   grids.snap(bb.right + m + w, px, up=True), grids.snap(bb.top + m + w, py, up=True))
+
+
+def draw_ring(cv, box: kdb.Box):
+    """The p+ guard ring (net vss) with outer box `box`, drawn by guard_ring's own code."""
+    from coxpump.primitives import guard_ring
+    w = round(RING_UM * 1000)
+    guard_ring._ring(cv, "p", box.left, box.bottom, box.right, box.top, w, "vss")
+
+
 def generate(**params):
     from coxpump.primitives import guard_ring
     p = check_params(params)
     inner = core()
-    ly = guard_ring.wrap(inner, "clock_reducer", "p", float(p["ring_margin_um"]), 0.48, "vss")
+    ly = guard_ring.wrap(inner, "clock_reducer", "p", float(p["ring_margin_um"]), RING_UM, "vss")
     top = ly.cell("clock_reducer")
     for inst in list(top.each_inst()):
         if inst.cell.name == CORE:
