@@ -90,3 +90,11 @@ def test_corner_sets():
     assert len(cp.corners(True)) == 3
     full = cp.corners(False)
     assert {c.mos for c in full} == set(cn.MOS) and {c.vdd_v for c in full} == {1.08, 1.2, 1.32}
+
+
+def test_load_line_fit():
+    ll = pb.fit_line([(2.7, 1.0e-6), (3.24, 0.4e-6)])
+    assert ll.rout == pytest.approx(0.9e6) and ll.voc == pytest.approx(3.6)
+    assert ll.vout_at(0.2e-6) == pytest.approx(3.42)
+    with pytest.raises(RuntimeError, match="equal currents"):
+        pb.fit_line([(2.7, 1e-6), (3.2, 1e-6)])

@@ -2,7 +2,7 @@
 * Template: coxpump.sim.benches.charge_pump fills the template fields (netlists, corner, supply,
 * timing, device-voltage monitor) and runs it. Ideal parts (supply, clock, load) live
 * here, outside the block.
-* Full form: tstop = TC + 90 us; short form: TC + 60 us (state 11 within ~2% of settled).
+* Full form: tstop = TC + 90 us; short form: TC + 40 us (v11early vs v11 says how settled).
 .include $pump_netlist
 .include $counter_netlist
 .include sg13g2_stdcell.spice

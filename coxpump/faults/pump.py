@@ -3,8 +3,8 @@ kit's minimum width (0.15 um, one finger). The VCE rows must fail.
 
 The fault is planted in a scratch copy of the pump's schematics under
 build/faults/pump_pmos_min/cells/, netlisted from there with xschem, and the held-state
-bench runs on it in state 11 (0.2 uA hold load, where the stage PMOS sees only VDD/2 of
-gate drive) and state 00 (1 uA). The figures are held against the vce_state00 /
+load-line bench runs on it in state 11 (0.2 uA hold load, where the stage PMOS sees only
+VDD/2 of gate drive) and state 00 (1 uA): steady VCE from the pump's Thevenin line. The figures are held against the vce_state00 /
 vce_state11 limits of spec/coxpump.yaml: caught when either falls below its limit.
 """
 from __future__ import annotations
@@ -18,7 +18,6 @@ from coxpump.faults import Fault
 
 CELLS_USED = ("charge_pump", "pump_stage", "clock_reducer", "counter")
 MIN_W = "0.15u"
-T_STOP = 30e-6
 
 
 def plant(folder: Path, width: str = MIN_W) -> Path:
@@ -59,7 +58,8 @@ def vce_limits() -> dict:
 
 
 def measure_vce(pump: Path, tag: str) -> dict:
-    """VCE (% of 3*VDD) of both states at typical, at their spec loads, on netlist `pump`."""
+    """Steady VCE (% of 3*VDD) of both states at typical and their spec loads, from the
+    load-line bench (cells/charge_pump/bench_vce_load.spice): settled figures in 15 us."""
     from coxpump.sim import corners as cn
     from coxpump.sim import counter
     from coxpump.sim import pump_bench as pb
@@ -67,8 +67,8 @@ def measure_vce(pump: Path, tag: str) -> dict:
     cnt = counter.spice_netlist("typ")
     c = cn.TYPICAL
     jobs = [("00", pb.IL_WRITE), ("11", pb.IL_HOLD)]
-    res = pb.parallel(lambda j: pb.run_state(c, j[0], j[1], pump, cnt, T_STOP, tag=tag), jobs)
-    return {f"vce_state{s}": 100 * r["vavg"] / (3 * c.vdd_v) for (s, _), r in zip(jobs, res)}
+    lines = pb.parallel(lambda j: pb.run_loadline(c, j[0], pump, cnt, tag=tag), jobs, workers=1)
+    return {f"vce_state{s}": 100 * ll.vout_at(il) / (3 * c.vdd_v) for (s, il), ll in zip(jobs, lines)}
 
 
 def check_pmos_min() -> bool:

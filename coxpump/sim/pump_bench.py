@@ -145,7 +145,7 @@ class StartupResult:
 def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str, dict]:
     mon, classes = monitor()
     t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
-    t_stop = t_sw + (60e-6 if quick else 90e-6)
+    t_stop = t_sw + (40e-6 if quick else 90e-6)
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
              tsw=_s(t_sw), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD), tstep="10n", tstop=_s(t_stop),
@@ -187,12 +187,14 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              vout_ic=f"{vout:.4g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
              wd=_s(t_stop - 15e-6), we=_s(t_stop - 10e-6), monitor=mon)
-    return _fill((BENCH_DIR / "bench_state.spice").read_text(), f)
+    return _fill((BENCH_DIR / "bench_power.spice").read_text(), f)
 
 
 def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
               seed: int | None = None, tag: str = "") -> Run:
     deck = state_deck(c, state, il, pump, cnt, t_stop, seed)
+    if deck in _STATE_CACHE:              # the pump and reducer rows share the state-11 runs
+        return _STATE_CACHE[deck]
     s = f"_seed{seed}" if seed is not None else ""
     name = (f"charge_pump/state{tag}/{state}_{il * 1e6:g}uA_{c.mos}{('_' + c.mc) if c.mc else ''}_{c.cap}_"
             f"{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{s}")
@@ -200,6 +202,84 @@ def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop
     for key in ("vavg", "ivdd", "vckavg", "vmax", "vmin"):
         if key not in r.values:
             raise RuntimeError(f"state bench {name}: '{key}' not measured (log {r.log})")
+    _STATE_CACHE[deck] = r
+    return r
+
+
+_STATE_CACHE: dict = {}
+
+
+def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, t_stop: float) -> str:
+    if state not in ("00", "11", "01", "10"):
+        raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
+    if not 0.3 <= frac <= 1.2:
+        raise ValueError(f"load line: forced fraction {frac} of 3*VDD out of 0.3..1.2")
+    stg, ckar = state[0] == "1", state[1] == "1"
+    vf = frac * 3 * c.vdd_v
+    if stg:
+        n1, n2, n3 = (c.vdd_v + k * (vf - c.vdd_v) / 4 for k in (1, 2, 3))
+    else:
+        n1 = n2 = c.vdd_v
+        n3 = c.vdd_v + (vf - c.vdd_v) / 2
+    f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
+             stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}",
+             vforce=f"{vf:.5g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
+             tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6))
+    return _fill((BENCH_DIR / "bench_vce_load.spice").read_text(), f)
+
+
+@dataclass
+class LoadLine:
+    """Thevenin line of the pump in one state: vout = voc - rout * iout."""
+    voc: float
+    rout: float
+    points: list
+    residual_ua: float = 0.0
+
+    def vout_at(self, il: float) -> float:
+        return self.voc - self.rout * il
+
+
+def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0.9),
+                 t_stop: float = 15e-6, tag: str = "", workers: int | None = None) -> LoadLine:
+    def one(frac):
+        deck = loadline_deck(c, state, frac, pump, cnt, t_stop)
+        name = (f"charge_pump/loadline{tag}/{state}_{frac:g}_{c.mos}_{c.cap}_{c.res}_"
+                f"{c.temp_c:g}C_{c.vdd_v:g}V")
+        r = ng_run(deck, name, timeout_s=3600)
+        if "iout" not in r.values:
+            raise RuntimeError(f"load-line bench {name}: 'iout' not measured (log {r.log})")
+        # ngspice's i(V) is positive into the + terminal: what the pump pushes into vf
+        return frac * 3 * c.vdd_v, r["iout"]
+    pts = parallel(one, list(fracs), workers)
+    return fit_line(pts, f"{state} {c.name}")
+
+
+def fit_line(pts: list, what: str = "") -> LoadLine:
+    """Least-squares v = voc - rout * i over the measured (v, i) points."""
+    n = len(pts)
+    mi = sum(i for _, i in pts) / n
+    mv = sum(v for v, _ in pts) / n
+    sii = sum((i - mi) ** 2 for _, i in pts)
+    if sii < 1e-30:
+        raise RuntimeError(f"load line {what}: equal currents at every point")
+    slope = sum((i - mi) * (v - mv) for v, i in pts) / sii
+    rout, voc = -slope, mv - slope * mi
+    res = max(abs(i - (voc - v) / rout) for v, i in pts) if rout else float("inf")
+    return LoadLine(voc, rout, pts, res * 1e6)
+
+
+def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:
+    """VDD 1.08 -> 1.32 -> 1.08 V in held state 11 at the hold load (bench_line_step.spice)."""
+    mon, _ = monitor()
+    f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), il=_s(IL_HOLD),
+             tstep="10n", monitor=mon)
+    deck = _fill((BENCH_DIR / "bench_line_step.spice").read_text(), f)
+    r = ng_run(deck, "charge_pump/line_step", timeout_s=3600)
+    for key in ("vlo1", "vhi", "vlo2", "vpk"):
+        if key not in r.values:
+            raise RuntimeError(f"line-step bench: '{key}' not measured (log {r.log})")
     return r
 
 

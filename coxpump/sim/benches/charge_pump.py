@@ -20,7 +20,7 @@ from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
 LOAD_CAP_PF = 20.0
-STATE_T_STOP = 30e-6          # held-state bench length (starts from the hand estimate)
+STATE_T_STOP = 20e-6          # held-state bench length (starts from the hand estimate)
 
 FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
              "1.08/1.2/1.32 V is 135 start-up runs of ~3 min; trimmed to every MOS corner at "
@@ -62,10 +62,8 @@ def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "") -> Row
 
 def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
     c = res.corner
-    ideal = 3 * c.vdd_v
     return [
-        _row("vce_state00", 100 * res.v00 / ideal, "%", c, view),
-        _row("vce_state11", 100 * res.v11 / ideal, "%", c, view),
+        _row("vce_state00", 100 * res.v00 / (3 * c.vdd_v), "%", c, view),
         _row("rise_time_90", res.rise_us, "us", c, view),
         _row("ripple", max(res.ripple00_mv, res.ripple11_mv), "mV", c, view),
         _row("device_voltage_margin", res.margin_v, "V", c, view),
@@ -77,12 +75,17 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
 def run(quick: bool, view: str) -> list[Row]:
     pump, cnt = pb.netlists(view)
     cs = corners(quick)
-    jobs = [("startup", c) for c in cs] + [("state", (c, s)) for c in cs for s in ("00", "11")]
+    jobs = ([("startup", c) for c in cs] + [("line", c) for c in cs]
+            + [("state", (c, s)) for c in cs for s in ("00", "11")])
 
     def one(job):
         kind, arg = job
         if kind == "startup":
             return pb.run_startup(arg, quick, pump, cnt)
+        if kind == "line":
+            # state 11's own settling (Rout*CL ~ 50 us) outlasts the start-up bench: its VCE
+            # comes from the load line, which is settled in 15 us
+            return pb.run_loadline(arg, "11", pump, cnt, workers=1)
         c, s = arg
         return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
 
@@ -93,9 +96,15 @@ def run(quick: bool, view: str) -> list[Row]:
         if job[0] == "startup":
             rows += startup_rows(res, view)
             print(f"  charge_pump startup {res.corner.name} {res.corner.temp_c:g}C {res.corner.vdd_v:g}V: "
-                  f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (still moving {100 * res.settle_err:.1f}%), "
+                  f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
                   f"t90 {res.rise_us:.1f} us, ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
                   f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.run.seconds:.0f} s]")
+        elif job[0] == "line":
+            c = job[1]
+            v = res.vout_at(pb.IL_HOLD)
+            rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view))
+            print(f"  charge_pump state 11 load line {c.name} {c.temp_c:g}C {c.vdd_v:g}V: "
+                  f"Voc {res.voc:.3f} V, Rout {res.rout / 1e6:.2f} MOhm, vout(0.2 uA) {v:.3f} V")
         else:
             by_state[(job[1][0], job[1][1])] = res
     for c in cs:
@@ -106,20 +115,27 @@ def run(quick: bool, view: str) -> list[Row]:
               f"{r00['vavg']:.3f} V, P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V, "
               f"vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}")
     if not quick:
-        rows += load_sweep_rows(pump, cnt, view)
+        load_sweep(pump, cnt)
+        line_steps(pump, cnt)
     return rows
 
 
 LOADS_UA = (0.1, 0.2, 0.5, 1.0, 1.5, 2.0)
 
 
-def load_sweep_rows(pump: Path, cnt: Path, view: str) -> list[Row]:
-    """Full form: VCE against load in both states at typical (printed; the spec rows hold
-    the load each state is specified at, so only those two points become rows)."""
+def load_sweep(pump: Path, cnt: Path) -> None:
+    """Full form: VCE against load in both states at typical, from three-point load lines
+    (printed; the spec rows hold the load each state is specified at)."""
     c = cn.TYPICAL
-    jobs = [(s, il) for s in ("00", "11") for il in LOADS_UA]
-    res = pb.parallel(lambda j: pb.run_state(c, j[0], j[1] * 1e-6, pump, cnt, 60e-6, tag="_load"), jobs)
-    for (s, il), r in zip(jobs, res):
-        print(f"  charge_pump VCE vs load: state {s} {il:g} uA: vout {r['vavg']:.3f} V "
-              f"= {100 * r['vavg'] / (3 * c.vdd_v):.1f}% of 3*VDD")
-    return []
+    for s in ("00", "11"):
+        ll = pb.run_loadline(c, s, pump, cnt, fracs=(0.6, 0.75, 0.9), tag="_sweep")
+        vce = ", ".join(f"{il:g} uA {100 * ll.vout_at(il * 1e-6) / (3 * c.vdd_v):.1f}%" for il in LOADS_UA)
+        print(f"  charge_pump VCE vs load, state {s} (Voc {ll.voc:.3f} V, Rout {ll.rout / 1e6:.2f} MOhm, "
+              f"fit residual {ll.residual_ua:.3f} uA): {vce}")
+
+
+def line_steps(pump: Path, cnt: Path) -> None:
+    """Full form: VDD steps 1.08 -> 1.32 -> 1.08 V in state 11 at the hold load (printed)."""
+    r = pb.run_line_step(pump, cnt)
+    print(f"  charge_pump line step (state 11, 0.2 uA): vout {r['vlo1']:.3f} V at 1.08 V -> "
+          f"{r['vhi']:.3f} V at 1.32 V -> {r['vlo2']:.3f} V at 1.08 V; max {r['vpk']:.3f} V")

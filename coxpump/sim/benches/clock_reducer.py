@@ -2,7 +2,7 @@
 man=1, the four stages' drivers as its load, capacitive pump load), over corners and a
 fixed-seed Monte Carlo of the kit's mismatch sections.
 
-Deck: cells/charge_pump/bench_state.spice (the reducer is measured in its place in the
+Deck: cells/charge_pump/bench_power.spice (the reducer is measured in its place in the
 pump, as the row's condition says). Seeds: SEED0 + k, applied as `setseed N` then
 `reset` in .control (the reproducible way, toolchain.md). Short form: QUICK corners and
 MC_QUICK seeds; full form: the pump's full corner list and 30 seeds.
@@ -17,7 +17,7 @@ BLOCK = "clock_reducer"
 SEED0 = 1000
 MC_FULL = 30
 MC_QUICK = 3
-T_STOP = 20e-6       # vck settles within a few clock periods from the .ic start
+from coxpump.sim.benches.charge_pump import STATE_T_STOP as T_STOP   # same runs as the power rows
 
 
 def mc_corner() -> cn.Corner:
@@ -30,7 +30,7 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
     cs = pump_corners(quick)
     n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
     jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
-    res = pb.parallel(lambda j: pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag="_ckar"), jobs)
+    res = pb.parallel(lambda j: pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag=""), jobs)
     rows = []
     mc = []
     for (c, seed), r in zip(jobs, res):

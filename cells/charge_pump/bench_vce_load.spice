@@ -1,0 +1,30 @@
+* charge_pump load-line bench (man=1, held state): vout is held by an ideal source at a
+* chosen fraction of 3*VDD and the average current the pump delivers into it is measured.
+* Two such points give the pump's Thevenin line (open-circuit voltage, output resistance),
+* hence its steady output at any load: VCE against load without waiting the output's
+* long settling time (tau = Rout * CL). Internal nodes start on the line (.ic).
+.include $pump_netlist
+.include $counter_netlist
+.include sg13g2_stdcell.spice
+$corner_libs
+.param vd=$vdd_v
+VDD vdd 0 {vd}
+Vclk clk 0 PULSE(0 {vd} 0.5u 2n 2n 498n 1u)
+Vrst rst_n 0 0
+Vman man 0 {vd}
+Vstg stg_en 0 $stg_v
+Vckar ckar_en 0 $ckar_v
+* the force source, through 1 kohm so the time step is not tied to an ideal node
+Vforce vf 0 $vforce
+Rforce vf vout 1k
+XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
+.ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
+.option method=gear
+.control
+tran $tstep $tstop
+* current out of the pump into the forced node (positive = delivered)
+meas tran iout avg i(Vforce) from=$wa to=$wb
+meas tran ioutearly avg i(Vforce) from=$wd to=$we
+meas tran ivdd avg i(VDD) from=$wa to=$wb
+.endc
+.end

@@ -1,0 +1,22 @@
+# clock_reducer (CKAR)
+
+Switched-capacitor clock-amplitude reducer (Ballo 2021 Sec. III, after Grasso 2018): the
+supply `vck` of the pump's clock drivers. Ports `vdd vss vck ck ckar_en`.
+
+- `ckar_en=0` (transparency): MT (sg13_lv_pmos 20u, ng=4) ties vck to vdd; both flying caps
+  sit across the supply (S1 and S4 on).
+- `ckar_en=1` (reduction): 2:1 series-parallel converter with two 5 pF cap_cmim flying
+  capacitors in counter-phase (C_CKAR = C_CP of the active stages, the paper's first
+  strategy): phase a: top -> vdd (S1, pmos), bottom -> vck (S2, transmission gate); phase b:
+  top -> vck (S3, transmission gate), bottom -> vss (S4, nmos). Each cap refreshes vck once
+  per period, the pair twice.
+- Phases: a NOR latch with two dlygate4sd3 cells in its feedback makes non-overlapping p1/p2
+  from ck so S1/S3 (and S2/S4) never conduct together (no vdd -> vck shoot-through).
+  Switch gates from kit standard cells (nor2, or2, and2, nand2).
+- NMOS bulks at vss, PMOS bulks at vdd (paper: bodies grounded); transmission gates because
+  vck = VDD/2 leaves either device alone with only VDD/2 of gate drive.
+
+Figure held: `reducer_half_level` = vck/VDD in state 11 with the pump as load (limit 0.45-0.55),
+over corners and a fixed-seed Monte Carlo of the kit's mismatch sections (MOS lv/hv, CAP,
+RES), seeds 1000.. (`setseed N` + `reset`). Bench: cells/charge_pump/bench_power.spice via
+coxpump/sim/benches/clock_reducer.py. Results: see cells/charge_pump/report.md.
