@@ -105,9 +105,11 @@ def _b(box: kdb.Box) -> tuple:
     return box.left, box.bottom, box.right, box.top
 
 
-def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, **params):
+def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, _mim_via_cut: bool = False,
+             **params):
     """The pump core. Planted faults only: `_bypass_drain_open` leaves Ma's drain
-    unconnected, `_no_ring` leaves out the reducer's guard ring."""
+    unconnected, `_no_ring` leaves out the reducer's guard ring, `_mim_via_cut` puts a
+    bottom-plate via 0.3 um from a pumping MIM in every stage (MIM.e asks 0.6)."""
     from coxpump import layout as lay
     from coxpump.blocks import clock_reducer, counter, pump_stage
     p = check_params(params)
@@ -146,7 +148,7 @@ def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, **params)
 
     # ---- the fixed blocks: stages (column at x = 0), reducer ----
     sp = pump_stage.check_params({})
-    st_ly = pump_stage.generate(**sp)
+    st_ly = pump_stage.generate(_mim_via_cut=_mim_via_cut, **sp)
     st_cell = ly.create_cell("pump_stage")
     st_cell.copy_tree(st_ly.cell("pump_stage"))
     sg = pump_stage.geometry(sp)
@@ -228,6 +230,11 @@ def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, **params)
     for net in ports:
         blk.label(net)
     blk.flatten_devices()
+    # prBoundary over the whole core: the area the core_area row reports, and the
+    # chip area the density deck divides by on the finished tile
+    bb = blk.cv.cell.bbox()
+    blk.cv.box("prBoundary", snap(bb.left, 10) - 10, snap(bb.bottom, 10) - 10,
+               snap(bb.right, 10) + 10 + 10, snap(bb.top, 10) + 10 + 10)
     return ly
 
 

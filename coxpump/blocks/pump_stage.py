@@ -162,15 +162,20 @@ def port_spots(params: dict) -> dict:
             "clka": (2000, 22000), "clkb": (g["xb"] + 20000, 22000)}
 
 
-def generate(_island_tv1_dx: int = 0, **params):
-    """The stage. `_island_tv1_dx` shifts the na TopVia1 towards C1 (planted fault only)."""
+def generate(_mim_via_cut: bool = False, **params):
+    """The stage. `_mim_via_cut` moves C1's bottom-plate TopVia1 pad to 0.3 um from its
+    MIM (MIM.e asks 0.6; planted fault only)."""
     from coxpump import layout as lay
     p = check_params(params)
     g = geometry(p)
     cv = Canvas("pump_stage")
     ly = cv.layout
 
+    from coxpump.primitives import mim_array
     mim_ly = lay.build("mim_array", _mim(p))
+    if _mim_via_cut:
+        mg = mim_array.geometry(_mim(p))
+        mim_cut = mim_array.generate(_bot_pad_x0=mg["x_mim_right"] + 300, **_mim(p))
     mim = ly.create_cell("mim_array")
     mim.copy_tree(mim_ly.top_cells()[0])
     ccp_ly = lay.build("cross_coupled_pair", _ccp(p))
@@ -179,7 +184,12 @@ def generate(_island_tv1_dx: int = 0, **params):
     ccp = ly.create_cell("cross_coupled_pair")
     ccp.copy_tree(ccp_src)
     cx, cy = g["ccp"]
-    cv.cell.insert(kdb.CellInstArray(mim.cell_index(), kdb.Trans(0, 0)))
+    if _mim_via_cut:
+        mim_a = ly.create_cell("mim_array_cut")
+        mim_a.copy_tree(mim_cut.top_cells()[0])
+    else:
+        mim_a = mim
+    cv.cell.insert(kdb.CellInstArray(mim_a.cell_index(), kdb.Trans(0, 0)))
     cv.cell.insert(kdb.CellInstArray(mim.cell_index(), kdb.Trans(g["xb"], 0)))
     cv.cell.insert(kdb.CellInstArray(ccp.cell_index(), kdb.Trans(cx, cy)))
 
@@ -197,9 +207,8 @@ def generate(_island_tv1_dx: int = 0, **params):
         cv.via("Metal3", xr, y_low)
         cv.box("Metal4", min(xr, xg) - 200, y_low - 200, max(xr, xg) + 200, y_low + 200)
         cv.via("Metal4", xg, y_low)
-        tv_dx = _island_tv1_dx if net == "c1" else 0
-        cv.box("Metal5", xg - 400 - max(0, tv_dx), y_low - 400, xg + 400, y_low + 400)
-        cv.via("Metal5", xg - tv_dx, y_low)
+        cv.box("Metal5", xg - 400, y_low - 400, xg + 400, y_low + 400)
+        cv.via("Metal5", xg, y_low)
         # TopMetal1: a pad on the island and a strap to the capacitor's top plate
         h = TM1_W // 2
         ins = g["tm1_inset"]
