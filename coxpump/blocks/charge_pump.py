@@ -281,6 +281,17 @@ def _rows(blk: _pnr.Block, names: list, row_um: float) -> list:
     return rows
 
 
+def finished_tile(params: dict | None = None):
+    """build/layout/charge_pump_tile.gds: the layout with its fill (coxpump.blocks._fill),
+    the tile `make drc` checks on the full deck, density included."""
+    from coxpump import layout as lay
+    from coxpump.blocks import _fill
+    from coxpump.tech import gds
+    ly = lay.build("charge_pump", params or {})
+    _fill.fill(ly, "charge_pump")
+    return gds.write(ly, env.build_dir("layout") / "charge_pump_tile.gds")
+
+
 def lvs_netlist():
     """The schematic's CDL, the counter's (Yosys) subcircuit and the kit's standard cells."""
     from coxpump.blocks import counter

@@ -63,8 +63,21 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     return total
 
 
+def _finished_tile(cell: str):
+    """The generator's finished tile (layout + fill) if the cell is one, else None."""
+    from coxpump import layout
+    try:
+        mod = layout.find_generator(cell)
+    except env.SetupError:
+        return None
+    return mod.finished_tile() if hasattr(mod, "finished_tile") else None
+
+
 def _main(cell: str) -> int:
-    n = drc(cell_gds(cell), cell)
+    # A finished tile (a generator with finished_tile(): the layout with its fill) is
+    # checked on the full deck including density; any other cell without density.
+    tile = _finished_tile(cell)
+    n = drc(tile, cell, density=True) if tile is not None else drc(cell_gds(cell), cell)
     print(f"DRC {cell}: {n} errors")
     if n:
         print(f"  rules: {(env.BUILD / 'drc' / cell / 'summary.txt').read_text().strip().replace(chr(10), ', ')}")
