@@ -1,0 +1,22 @@
+"""counter layout: the Yosys-mapped netlist placed and routed; DRC, LVS against the
+mapped netlist with the kit's standard-cell CDL."""
+import pytest
+
+from coxpump.blocks import counter
+
+from _blocks_common import drc_clean, gds_of, lvs_match
+
+CELL = "counter"
+
+
+def test_drc_and_lvs():
+    gds = gds_of(CELL)
+    drc_clean(CELL, gds)
+    lvs_match(CELL, gds)
+
+
+def test_bad_input():
+    with pytest.raises(ValueError, match="tc"):
+        counter.check_params({"tc": 1})
+    with pytest.raises(ValueError, match="row_um"):
+        counter.check_params({"row_um": 2.0})
