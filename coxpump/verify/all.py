@@ -12,13 +12,14 @@ from coxpump import env, layout
 
 
 def cells() -> list[str]:
-    return [c for c in layout.generators() if (env.CELLS / c / f"{c}.sch").exists()]
+    """Cells with a schematic, or whose generator gives its own LVS netlist (counter)."""
+    return [c for c in layout.generators()
+            if (env.CELLS / c / f"{c}.sch").exists() or hasattr(layout.find_generator(c), "lvs_netlist")]
 
 
 def main() -> int:
-    from coxpump.verify.drc import drc
-    from coxpump.verify.lvs import lvs
-    from coxpump.verify.netlist import netlist
+    from coxpump.verify.drc import _finished_tile, drc
+    from coxpump.verify.lvs import lvs, lvs_netlist
     from coxpump.verify.pex import pex, summary
 
     failed = 0
@@ -29,9 +30,10 @@ def main() -> int:
     for cell in found:
         try:
             gds = layout.write(cell)
-            n = drc(gds, cell)
+            tile = _finished_tile(cell)      # a finished tile: full deck with density
+            n = drc(tile, cell, density=True) if tile is not None else drc(gds, cell)
             print(f"DRC {cell}: {n} errors", flush=True)
-            cdl = netlist(cell, cdl=True)
+            cdl = lvs_netlist(cell)
             ok = lvs(gds, cdl, cell)
             print(f"LVS {cell}: {'match' if ok else 'mismatch'}", flush=True)
             p = pex(gds, cdl, cell)
