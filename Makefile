@@ -20,13 +20,14 @@ PARAM ?=
 PARAM_ARGS := $(foreach p,$(PARAM),--param $(p))
 
 .PHONY: all help venv pex-venv check-env sizing netlist layout drc lvs pex spec faults counter test \
-        verify views datasheet clean
+        verify views picture datasheet clean
 
 all: venv check-env sizing verify ## main job: set-up, every layout + DRC + LVS + PEX, every bench in full, spec, faults, views, datasheet
 	$(MAKE) counter
 	$(MAKE) spec
 	$(MAKE) faults
 	$(MAKE) views
+	$(MAKE) picture
 	$(MAKE) datasheet
 
 help: ## one line per target
@@ -89,6 +90,9 @@ faults: venv ## plant every fault in a scratch copy; prints 'FAULT name: caught 
 
 views: venv ## hand-over views: LEF, Verilog-A model (OpenVAF)
 	@$(PY) -m coxpump.views
+
+picture: venv ## [CELL=name]: PNG of a layout (default coxpump_top, else charge_pump) in build/views/ for the datasheet
+	@$(PY) -m coxpump.blocks._png $(CELL)
 
 datasheet: venv ## docs/datasheet.md from the spec results
 	@$(PY) -m coxpump.spec.datasheet
