@@ -7,12 +7,15 @@ filler rules (AFil, GFil, MFil, TM2Fil; a little larger to stay clear of roundin
 
   Activ   5.0 um squares, 1.0 apart, in bands; 1.0 from Activ, 1.1 from Cont/GatPoly,
           1.0 from NWell/nBuLay, 1.5 from ThickGateOx
-  GatPoly 2.0 x 18 um bars, 0.8 apart, in the bands between the Activ bands; 1.1 from
-          Activ (drawn and fill), Cont, GatPoly, pSD, NWell, nBuLay
+  GatPoly 3.0 x 18 um bars, 0.8 apart, in the bands between the Activ bands (0.3 from the
+          Activ fill: GFil.d is checked against drawn Activ only); 1.1 from drawn Activ,
+          Cont, GatPoly, pSD, nSD:block, SalBlock, NWell, nBuLay
   Metal1..Metal4  4 um squares, 1 um apart; 1 um from the same metal
+  Metal5, TopMetal1  only up to a target density (their maximum is 60 / 70 %, and the
+          capacitor plates may already be there): 4 um squares 1 um from Metal5 and 1.5 from
+          MIM; 8 um TopMetal1 squares 3.5 um from TopMetal1 and MIM; the first squares in
+          (y, x) order until the target is met
   TopMetal2       8 um squares, 3 um apart (nothing is drawn on TopMetal2)
-Metal5 and TopMetal1 are not filled: the capacitors' plates already put them between
-their minimum and maximum densities (M5: 35..60 %, TM1: 25..70 %).
 
 Density is over the prBoundary (189/0), which the generator draws over the tile.
 """
@@ -21,8 +24,8 @@ from __future__ import annotations
 import klayout.db as kdb
 
 BAND_A = 5000
-BAND_GAP = 1100
-BAND_P = 2000
+BAND_GAP = 300            # Activ fill to GatPoly fill: no kit rule (GFil.d is to drawn Activ); kept apart
+BAND_P = 3000
 PERIOD = BAND_A + BAND_GAP + BAND_P + BAND_GAP
 EDGE = 1500               # fill stays this far inside the prBoundary
 
@@ -62,9 +65,14 @@ def fill(ly: kdb.Layout, cell: str) -> dict:
     fill_a = cand.inside(chip_r - excl_a)
     counts["Activ"] = fill_a.count()
 
-    excl_p = (activ + fill_a + cont + poly + psd + nwell + nbl).sized(1100) + tgo.sized(1500)
+    sal, nsdb = R(28), R(7, 21)
+    excl_p = (activ + cont + poly + psd + nsdb + sal + nwell + nbl).sized(1100) + tgo.sized(1500) \
+        + fill_a.sized(BAND_GAP)
     cand = _grid(chip, 18000, BAND_P, 18800, PERIOD, y_off=BAND_A + BAND_GAP)
     fill_p = cand.inside(chip_r - excl_p)
+    # second pass: short bars where the long ones did not fit
+    cand = _grid(chip, 5000, BAND_P, 5800, PERIOD, y_off=BAND_A + BAND_GAP)
+    fill_p += cand.inside(chip_r - excl_p - fill_p.sized(800))
     counts["GatPoly"] = fill_p.count()
 
     out = {(1, 22): fill_a, (5, 22): fill_p}
@@ -74,11 +82,31 @@ def fill(ly: kdb.Layout, cell: str) -> dict:
         f = cand.inside(chip_r - m.sized(1000))
         out[(lay, 22)] = f
         counts[name] = f.count()
+    area = (pr if not pr.is_empty() else kdb.Region(top.bbox())).area()
+    mim = R(36)
+    extra = {}
+    for name, lay, size, pitch, keep, keep_mim, target in (("Metal5", 67, 4000, 5000, 1000, 1500, 0.45),
+                                                           ("TopMetal1", 126, 8000, 11000, 3500, 3500, 0.35)):
+        drawn = R(lay)
+        need = target * area - drawn.area()
+        picked = kdb.Region()
+        if need > 0:
+            cand = _grid(chip, size, size, pitch, pitch)
+            ok = cand.inside(chip_r - drawn.sized(keep) - mim.sized(keep_mim))
+            boxes = sorted((p.bbox() for p in ok.each()), key=lambda b: (b.bottom, b.left))
+            for b in boxes:
+                if need <= 0:
+                    break
+                picked.insert(b)
+                need -= b.area()
+        extra[(lay, 22)] = picked
+        counts[name] = picked.count()
     tm2 = R(134)
     cand = _grid(chip.enlarged(-1500, -1500), 8000, 8000, 11000, 11000)
     f = cand.inside(chip_r - tm2.sized(3000))
     out[(134, 22)] = f
     counts["TopMetal2"] = f.count()
+    out.update(extra)
     for (l, d), reg in out.items():
         top.shapes(ly.layer(l, d)).insert(reg)
     return counts
