@@ -53,3 +53,19 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
 - Extraction: klayout-pex 0.6.12 (2.5D engine, RC) in its own Python 3.12 venv `.pex-venv`,
   made by `make pex-venv` (part of `make` and `make test`); `PEX_PYTHON=...` overrides the
   interpreter. psutil is installed because the kit's PCell library imports it.
+
+## Blocks laid out (coxpump/blocks)
+- `pump_stage` (cross_coupled_pair under the gap between its two MIMs), `clock_reducer`
+  (std cells + switches under its two MIMs, p+ guard ring), `counter` (Yosys netlist),
+  `charge_pump` (the core: stages, drivers, bypass switch and HV level shifter, glue logic,
+  counter cells, reducer in its ring), `coxpump_top` (clock_source + charge_pump).
+- Cells with kit standard cells (`blocks/_pnr.py`: row placer, Metal2 stubs, Metal3 channel
+  tracks, Metal4 spines) keep them as instances copied from `$PDK_ROOT` at run time; their
+  generators give `lvs_netlist()` (schematic CDL + the kit's standard-cell CDL) and
+  `LVS_DEEP` (the kit deck in deep mode: in flat mode the std cells' pin labels join nets).
+- Finished tiles (`charge_pump`, `coxpump_top`): `finished_tile()` adds fill
+  (`blocks/_fill.py`; the kit's filler macros change nothing in batch mode here) and
+  `make drc CELL=...` checks that tile on the full deck including density.
+- `make picture` writes `build/views/<top>.png` with the kit's layer properties.
+- The pump core's area row (`core_area`) is the prBoundary of `charge_pump`
+  (`coxpump/sim/benches/core_area.py`).
