@@ -114,8 +114,9 @@ def flat_elements(cell: str, prefix: str = "") -> tuple:
     return ports, out
 
 
-def build_flat(cell: str, row_um: float = 0.0) -> kdb.Layout:
-    """Rows of devices plus a capacitor bank above them (see the module docstring)."""
+def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Layout:
+    """Rows of devices plus a capacitor bank above them (see the module docstring).
+    `_open_drain` (planted fault only): that MOS's drain is wired to nothing else."""
     ports, elems = flat_elements(cell)
     blk = _pnr.Block(cell)
     cv = blk.cv
@@ -123,6 +124,8 @@ def build_flat(cell: str, row_um: float = 0.0) -> kdb.Layout:
     for e in elems:
         if e[0] == "mos":
             _, name, kind, d, g, s, b, w, l, ng = e
+            if name == _open_drain:
+                d = f"{name}_open_drain"
             blk.mos(name, kind, w, l, ng, d, g, s, b)
             devs.append(name)
         elif e[0] == "cap":
@@ -136,6 +139,8 @@ def build_flat(cell: str, row_um: float = 0.0) -> kdb.Layout:
             res.append(e)
         else:
             raise ValueError(f"{cell}: unexpected element {e[1]}")
+    if _open_drain and _open_drain not in devs:
+        raise ValueError(f"{cell}: no MOS {_open_drain} to open")
     top_nets = [c[1] for c in caps]
     if len(set(top_nets)) != len(top_nets):
         raise ValueError(f"{cell}: two capacitors share a top plate net; the layout expects one each")
@@ -281,6 +286,7 @@ def _draw_chains(blk: _pnr.Block, chains: list, extend: dict, longest: int):
         x += 2500
 
 
-def generate(**params):
+def generate(_open_drain: str = "", **params):
+    """The layout. `_open_drain` names a MOS whose drain is left unwired (planted fault)."""
     p = check_params(params)
-    return build_flat("ring_oscillator", float(p["row_um"]))
+    return build_flat("ring_oscillator", float(p["row_um"]), _open_drain)
