@@ -70,9 +70,10 @@ def fill(ly: kdb.Layout, cell: str) -> dict:
         + fill_a.sized(BAND_GAP)
     cand = _grid(chip, 18000, BAND_P, 18800, PERIOD, y_off=BAND_A + BAND_GAP)
     fill_p = cand.inside(chip_r - excl_p)
-    # second pass: short bars where the long ones did not fit
-    cand = _grid(chip, 5000, BAND_P, 5800, PERIOD, y_off=BAND_A + BAND_GAP)
-    fill_p += cand.inside(chip_r - excl_p - fill_p.sized(800))
+    # further passes: shorter bars where the long ones did not fit
+    for length in (5000, 3000):
+        cand = _grid(chip, length, BAND_P, length + 800, PERIOD, y_off=BAND_A + BAND_GAP)
+        fill_p += cand.inside(chip_r - excl_p - fill_p.sized(800))
     counts["GatPoly"] = fill_p.count()
 
     out = {(1, 22): fill_a, (5, 22): fill_p}
