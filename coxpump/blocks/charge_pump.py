@@ -32,6 +32,7 @@ from coxpump.primitives._draw import snap
 
 DEFAULT = {"row_um": 60.0}
 LVS_DEEP = True
+RING_CHECK = "clock_reducer"     # the reducer must sit in its guard ring (make verify)
 STAGE_GAP = 1500
 DEFAULT_RING_MARGIN_UM = 1.0
 W = _pnr.W

@@ -20,6 +20,7 @@ from coxpump.blocks import _pnr
 
 DEFAULT: dict = {}
 LVS_DEEP = True
+RING_CHECK = "clock_reducer"     # the reducer must sit in its guard ring (make verify)
 PORTS = ["vdd", "vss", "vout", "en", "sel", "rst_n", "man", "stg_en", "ckar_en"]
 GAP = 4000
 

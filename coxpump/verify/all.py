@@ -36,6 +36,13 @@ def main() -> int:
             cdl = lvs_netlist(cell)
             ok = lvs(gds, cdl, cell)
             print(f"LVS {cell}: {'match' if ok else 'mismatch'}", flush=True)
+            guarded = getattr(layout.find_generator(cell), "RING_CHECK", "")
+            if guarded:                  # a cell that must sit inside a guard ring
+                from coxpump.verify import ring_check
+                res = ring_check.check(gds, guarded, top=cell)
+                print(f"RING {guarded} in {cell}: {'ok' if res.ok else 'FAIL: ' + '; '.join(res.reasons)}",
+                      flush=True)
+                failed += not res.ok
             p = pex(gds, cdl, cell)
             print(f"PEX {cell}: {p.relative_to(env.REPO)} ({summary(p)})", flush=True)
             failed += (n > 0) + (not ok)
