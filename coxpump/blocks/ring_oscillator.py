@@ -203,7 +203,11 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
         raise ValueError(f"internal: {cell}: the vss spine runs under a MIM")
     cv.box("Via4", xv - 95, yv - 95, xv + 95, yv + 95)
     extend.setdefault("vss", []).append(yv)
-    _draw_chains(blk, chains, extend, max(MIN_SEG, sheet.top - RES_Y))
+    # segments as tall as the rows and capacitors, or taller where the resistors
+    # outweigh them, so that the cell comes out roughly square
+    core_h = sheet.top - RES_Y
+    area = sheet.right * core_h + sum(r[6] for c in chains for r in c) * RES_PITCH
+    _draw_chains(blk, chains, extend, snap(max(MIN_SEG, core_h, math.isqrt(area))))
     blk.finish_spines(extend)
     for net in ports:
         blk.label(net)
@@ -217,13 +221,12 @@ MIN_SEG = 50000           # shortest resistor segment drawn
 
 
 def _segments(l_nm: int, longest: int) -> list:
-    """l split into the fewest equal segments on the 5 nm grid no longer than `longest`."""
-    k = 1
-    while l_nm // k > longest or l_nm % (5 * k):
-        k += 1
-        if k > 1000:
-            raise ValueError(f"internal: cannot split a {l_nm} nm resistor on the grid")
-    return [l_nm // k] * k
+    """l split into the fewest segments on the 5 nm grid, none longer than `longest`."""
+    n = -(-l_nm // longest)
+    q, r = divmod(l_nm // 5, n)
+    if l_nm % 5:
+        raise ValueError(f"internal: resistor length {l_nm} nm off the 5 nm grid")
+    return [(q + (1 if i < r else 0)) * 5 for i in range(n)]
 
 
 def _chains(cell: str, res: list, elems: list) -> list:
