@@ -18,7 +18,8 @@ RCL vcl 0 10
 IL vout 0 $il
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(vout)=3.1 v(xdut.n1)=1.6 v(xdut.n2)=2.1 v(xdut.n3)=2.6
-.option method=gear
+* rshunt: 1e12 ohm per node (pA leak) lets the cold ss corner find its first time point
+.option method=gear rshunt=1e12
 .control
 tran $tstep 120u
 meas tran vlo1 avg v(vout) from=35u to=40u

@@ -19,7 +19,8 @@ RCL vcl 0 10
 IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(vout)=$vout_ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
-.option method=gear
+* rshunt: 1e12 ohm per node (pA leak) lets the cold ss corner find its first time point
+.option method=gear rshunt=1e12
 .control
 $seed_cmd
 tran $tstep $tstop

@@ -2,7 +2,7 @@
 * Template: coxpump.sim.benches.charge_pump fills the template fields (netlists, corner, supply,
 * timing, device-voltage monitor) and runs it. Ideal parts (supply, clock, load) live
 * here, outside the block.
-* Full form: tstop = TC + 90 us; short form: TC + 40 us (v11early vs v11 says how settled).
+* Full form: tstop = TC + 90 us; short form: TC + 30 us (v11early vs v11 says how settled).
 .include $pump_netlist
 .include $counter_netlist
 .include sg13g2_stdcell.spice
@@ -21,7 +21,8 @@ CL vout vcl 20p
 RCL vcl 0 10
 IL vout 0 PWL(0 0 $tclk0 0 $til1 $il00 $tsw $il00 $tsw1 $il11)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
-.option method=gear
+* rshunt: 1e12 ohm per node (pA leak) lets the cold ss corner find its first time point
+.option method=gear rshunt=1e12
 .control
 tran $tstep $tstop
 meas tran v00 avg v(vout) from=$w00a to=$w00b

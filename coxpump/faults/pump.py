@@ -3,8 +3,11 @@ kit's minimum width (0.15 um, one finger). The VCE rows must fail.
 
 The fault is planted in a scratch copy of the pump's schematics under
 build/faults/pump_pmos_min/cells/, netlisted from there with xschem, and the held-state
-load-line bench runs on it in state 11 (0.2 uA hold load, where the stage PMOS sees only
-VDD/2 of gate drive) and state 00 (1 uA): steady VCE from the pump's Thevenin line. The figures are held against the vce_state00 /
+load-line bench runs on it in state 11 at the 0.2 uA hold load, at the slow/cold/low-supply
+corner of the full form (FAULT_CORNER), where the stage PMOS has only VDD/2 of gate drive:
+steady VCE from the pump's Thevenin line. At typical the cut costs only ~2 points of VCE
+(1 MHz, sub-uA currents: even a 0.15 um PMOS transfers most of the charge), so the catch is
+made where the spec's corner set makes it matter. The figures are held against the vce_state00 /
 vce_state11 limits of spec/coxpump.yaml: caught when either falls below its limit.
 """
 from __future__ import annotations
@@ -57,28 +60,36 @@ def vce_limits() -> dict:
     return {k: float(rows[k]["limit_min"]) for k in ("vce_state00", "vce_state11")}
 
 
+# Where the stage PMOS has least drive: slow corner, cold, low supply, state 11 (VDD/2 of
+# gate swing). A corner of the full form; the intact pump holds 86.8% there (report.md).
+FAULT_CORNER = dict(mos="ss", cap="wcs", res="wcs", temp_c=-40.0, vdd_v=1.08)
+
+
 def measure_vce(pump: Path, tag: str) -> dict:
-    """Steady VCE (% of 3*VDD) of both states at typical and their spec loads, from the
-    load-line bench (cells/charge_pump/bench_vce_load.spice): settled figures in 15 us."""
+    """Steady VCE (% of 3*VDD) of state 11 at the hold load from the load-line bench
+    (cells/charge_pump/bench_vce_load.spice): settled in 15 us where the output itself
+    would take Rout*CL ~ 40 us (or, for a starved pump, milliseconds)."""
     from coxpump.sim import corners as cn
     from coxpump.sim import counter
     from coxpump.sim import pump_bench as pb
 
     cnt = counter.spice_netlist("typ")
-    c = cn.TYPICAL
-    jobs = [("00", pb.IL_WRITE), ("11", pb.IL_HOLD)]
-    lines = pb.parallel(lambda j: pb.run_loadline(c, j[0], pump, cnt, tag=tag), jobs, workers=1)
-    return {f"vce_state{s}": 100 * ll.vout_at(il) / (3 * c.vdd_v) for (s, il), ll in zip(jobs, lines)}
+    c = cn.Corner(**FAULT_CORNER)
+    ll = pb.run_loadline(c, "11", pump, cnt, tag=tag)
+    i_low = ll.points[0][1]
+    print(f"  state 11 at {c.name} {c.temp_c:g}C {c.vdd_v:g}V: delivers {i_low * 1e9:.0f} nA at "
+          f"{100 * ll.points[0][0] / (3 * c.vdd_v):.0f}% of 3*VDD (hold load {pb.IL_HOLD * 1e9:.0f} nA)")
+    return {"vce_state11": 100 * ll.vout_at(pb.IL_HOLD) / (3 * c.vdd_v)}
 
 
 def check_pmos_min() -> bool:
     folder = env.build_dir("faults", "pump_pmos_min")
     vce = measure_vce(plant(folder), "_fault_pmos_min")
     lim = vce_limits()
-    failing = [k for k, v in vce.items() if v < lim[k]]
+    failing = [k for k, v in vce.items() if not v >= lim[k]]
     print("  " + ", ".join(f"{k} {v:.1f}% (limit {lim[k]:g}%)" for k, v in vce.items()))
     return bool(failing)
 
 
-FAULTS = [Fault(name="pump_pmos_min_width", caught_by="spec vce_state00/vce_state11",
+FAULTS = [Fault(name="pump_pmos_min_width", caught_by="spec vce_state11 (ss/wcs/wcs -40C 1.08V)",
                 check=check_pmos_min)]

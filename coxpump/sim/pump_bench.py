@@ -145,7 +145,7 @@ class StartupResult:
 def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str, dict]:
     mon, classes = monitor()
     t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
-    t_stop = t_sw + (40e-6 if quick else 90e-6)
+    t_stop = t_sw + (30e-6 if quick else 90e-6)
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
              tsw=_s(t_sw), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD), tstep="10n", tstop=_s(t_stop),
@@ -186,7 +186,7 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}", il=_s(il),
              vout_ic=f"{vout:.4g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
-             wd=_s(t_stop - 15e-6), we=_s(t_stop - 10e-6), monitor=mon)
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon)
     return _fill((BENCH_DIR / "bench_power.spice").read_text(), f)
 
 

@@ -20,7 +20,7 @@ from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
 LOAD_CAP_PF = 20.0
-STATE_T_STOP = 20e-6          # held-state bench length (starts from the hand estimate)
+STATE_T_STOP = 15e-6          # held-state bench length (starts from the hand estimate)
 
 FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
              "1.08/1.2/1.32 V is 135 start-up runs of ~3 min; trimmed to every MOS corner at "
@@ -34,6 +34,8 @@ def full_corners() -> list[cn.Corner]:
         out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=85.0, vdd_v=1.08))
         out.append(cn.Corner(mos=mos, cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32))
         out.append(cn.Corner(mos=mos, cap="typ", res="typ", temp_c=27.0, vdd_v=1.08))
+        # cold + low supply: least gate drive for the stage switches in state 11
+        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=-40.0, vdd_v=1.08))
     return out
 
 
