@@ -7,24 +7,32 @@ a resize by the schematic's owner needs no change here.
 Ports (subcircuit order): vdd vss en out, labelled on their Metal4 spines.
 
 Floorplan (the shared builder `build_flat`, also used by relaxation_oscillator and
-clock_source):
+clock_source; nm, rows from y = 0):
 
-        +--------- one Metal5 sheet (bottom plates, all on vss) ---------+
-        |   [MIM C1]    [MIM C2]    [MIM C3] ...  (top plates on TM1)    |
-        +------||-----------||----------||-------------------------------+
-            TM1 strap   TM1 strap   TM1 strap      climb band: TM1 pad, TopVia1,
-               ||           ||          ||          Metal5 island, Via4 onto the
-        +------||-----------||----------||----+---+ top net's Metal4 spine
-        |  device rows (kit MOS PCells, each  | s |
-        |  with its own bulk tie), routed by  | p |
-        |  coxpump.blocks._pnr: Metal2 stubs, | i |
-        |  Metal3 channels, Metal4 spines     | n |
-        +-------------------------------------+---+
+        +--- one Metal5 sheet (bottom plates, all on vss) ---+
+        |  [MIM C1]  [MIM C2]  [MIM C3] ... (top plates TM1) |   +-------------------+
+        +-----||--------||--------||-------------------------+   |  rppd segments    |
+           TM1 strap  TM1 strap  TM1 strap    climb band         |  (kit PCell, b=0) |
+        +-----||--------||--------||--------------+---+          |  side by side,    |
+        |  device rows: current mirrors first     | s |          |  joined head to   |
+        |  (kit MOS PCells, each with its own     | p |          |  head on Metal1   |
+        |  bulk tie), then the rest in netlist    | i |          |                   |
+        |  order; routed by coxpump.blocks._pnr   | n |          |                   |
+        +-----------------------------------------+-e-+          +-------------------+
+          chain ends: Metal3 runs below the rows to their spines
 
 Every capacitor of these cells has its bottom plate on vss, so one Metal5 sheet joined
-to the vss spine by a Via4 (in a gap between MIMs) is the bottom plate of all of them.
+to the vss spine by a Via4 (right of the MIMs) is the bottom plate of all of them.
 A top plate's net has its Metal4 spine right under its MIM; the spine rises above the
 rows into the climb band and comes up to TopMetal1 there, below the sheet.
+
+The bias resistors (series chains of rppd) are drawn as straight segments of equal
+length, cut so the cell comes out roughly square; see `_draw_chains` for why LVS and
+the current see the same total length.
+
+Mirrors: the long-channel devices of one type that share a gate net sit side by side
+in the first rows (same orientation, same surroundings). There are no dummies: each
+device carries its own bulk tie, which sets its neighbourhood.
 """
 from __future__ import annotations
 
@@ -153,6 +161,7 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
         cap_x.append(x + (wx - w) // 2)
         x += wx + CAP_GAP
     bank_w = x - CAP_GAP + enc
+    devs = _mirror_first(devs, [e for e in elems if e[0] == "mos"])
     widths = [blk.insts[n].extent.width() for n in devs]
     total = sum(widths)
     target = int(row_um * 1000) if row_um else max(bank_w, int(math.sqrt(total * 9000)))
@@ -213,6 +222,25 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
         blk.label(net)
     blk.flatten_devices()
     return blk.ly
+
+
+def _mirror_first(devs: list, mos: list) -> list:
+    """Device order for the rows: the current mirrors first, each mirror's devices (the
+    long-channel devices of one type sharing a gate net: reference and outputs) side
+    by side in the same orientation, so they share gradients and surroundings; then
+    everything else in netlist order."""
+    info = {e[1]: e for e in mos}
+    longs = [e for e in mos if e[8] >= MIRROR_L]
+    count = {}
+    for e in longs:
+        count[(e[2], e[4])] = count.get((e[2], e[4]), 0) + 1
+    mirror = [n for n in devs if info[n][8] >= MIRROR_L and count[(info[n][2], info[n][4])] >= 2]
+    mirror.sort(key=lambda n: (info[n][2], info[n][4], info[n][3] != info[n][4], devs.index(n)))
+    chosen = set(mirror)
+    return mirror + [n for n in devs if n not in chosen]
+
+
+MIRROR_L = 1000           # nm: bias devices are long; the logic is at minimum length
 
 
 RES_PITCH = 1350          # rppd to rppd: frames 0.9 wide, SalBlock spacing (Sal.b), pSD.b
