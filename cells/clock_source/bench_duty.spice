@@ -8,6 +8,9 @@
 @libs@
 .include @netlist@
 
+* Gear integration and tighter current/charge tolerances: with the defaults some runs
+* stopped ('timestep too small') at the first flip of a latch; the currents here are nA
+.option method=gear abstol=1e-14 chgtol=1e-16
 Vdd vdd 0 @vdd@
 Vss vss 0 0
 * enable rises at 0.2 us: the start-up time is measured from here

@@ -46,7 +46,7 @@ SIZES = dict(
     cb_w=5.0, cb_l=5.0,        # bias rail decoupling
     ns_w=0.3, ns_l=4.0,        # starving NMOS of the ring stages
     ps_w=0.3, ps_l=4.0,        # starving PMOS of the ring stages
-    cap_w=3.5, cap_l=3.5,      # relaxation capacitors
+    cap_w=3.0, cap_l=3.0,      # relaxation capacitors
     rc_w=1.5, rc_l=1.5,        # ring node capacitors (MIM: defines the delay, not the devices)
 )
 
@@ -167,9 +167,9 @@ def bias(s: Sch, z=SIZES):
     the comparators turn when an input device gets past its threshold region, so a
     current proportional to a gate-source voltage makes delay ~ C*Vgs/I ~ R*C, which
     holds over supply and, to first order, over process and temperature.
-    Start-up: at enable, MNst draws a one-shot charge from pb into Cst (discharged
-    while disabled), which pulls the loop out of its zero-current state; no static
-    start-up current. With en low, nb sits at vss and pb at vdd: no current at all.
+    Start-up: at enable, MNst draws a one-shot charge from pb into Cst and MNst2 dumps
+    Cst2 into nr (both capacitors preset while disabled), which pulls the loop out of
+    its zero-current state; no static start-up current. With en low, nb sits at vss and pb at vdd: no current at all.
     """
     s.inv("enb", "en", "enb")
     s.pmos("MPr1", "pb", "pb", "vdd", w=z["pb_w"], l=z["pb_l"])
@@ -184,6 +184,11 @@ def bias(s: Sch, z=SIZES):
     s.nmos("MNst", "pb", "en", "st")
     s.nmos("MNstr", "st", "enb", "vss")
     s.cmim("Cst", "st", "vss", w=z["st_w"], l=z["st_l"])
+    # second one-shot: Cst2, charged to vdd while disabled, is dumped into nr at enable,
+    # which lifts nb through MNr2 (the pb kick alone left the loop at zero in some runs)
+    s.pmos("MPpre", "st2", "en", "vdd")
+    s.nmos("MNst2", "st2", "en", "nr")
+    s.cmim("Cst2", "st2", "vss", w=z["st_w"], l=z["st_l"])
     # the MNr1-MNr2 loop has high gain at nr: its dominant pole goes there (on nb,
     # behind the resistor, a capacitor made the loop ring)
     s.cmim("Cnr", "nr", "vss", w=z["cb_w"], l=z["cb_l"])
@@ -210,7 +215,7 @@ def toggle(s: Sch, ck: str, q: str, pre="t"):
 RING_STAGES = 5
 
 
-def starved_inv(s: Sch, name, a, y, z, mult=1):
+def starved_inv(s: Sch, name, a, y, z, mult=1, l_in=0.13):
     """Inverter whose pull-up and pull-down are capped at mult x the stage current.
 
     A slow ramp at its input then draws at most that current while it crosses, and
@@ -218,9 +223,9 @@ def starved_inv(s: Sch, name, a, y, z, mult=1):
     duty cycle of a symmetric ramp is kept.
     """
     s.pmos(f"MPs{name}", f"ps{name}", "pb", "vdd", w=z["ps_w"] * mult, l=z["ps_l"])
-    s.pmos(f"MPi{name}", y, a, f"ps{name}")
+    s.pmos(f"MPi{name}", y, a, f"ps{name}", l=l_in)
     s.nmos(f"MNs{name}", f"ns{name}", "nb", "vss", w=z["ns_w"] * mult, l=z["ns_l"])
-    s.nmos(f"MNi{name}", y, a, f"ns{name}")
+    s.nmos(f"MNi{name}", y, a, f"ns{name}", l=l_in)
 
 
 def ring(z=SIZES) -> Sch:
@@ -248,6 +253,9 @@ def ring(z=SIZES) -> Sch:
     # offsets (NMOS vs PMOS threshold) shrink along the chain, keeping the duty cycle
     starved_inv(s, "b1", "x3", "xb1", z, mult=4)
     starved_inv(s, "b2", "xb1", "xb2", z, mult=16)
+    # disabled, the starved buffers float: hold the output inverter's input at vdd
+    # (no crossing current in the idle oscillator of clock_source)
+    s.pmos("MPf", "xb2", "en", "vdd")
     s.inv("o1", "xb2", "out", wp=0.3, wn=0.15, lp=0.3, ln=0.3)
     return s
 
@@ -258,17 +266,30 @@ def relax(z=SIZES) -> Sch:
     bias(s, z)
     # capacitor 1 charges while q is high, capacitor 2 while q is low; the other is
     # held at vss, so each half period starts from zero
-    for i, (on_b, disch) in ((1, ("qb", "qb")), (2, ("q", "q"))):
+    # the switches take the latch outputs through two inverters: a latch output part-way
+    # (before its feedback regenerates) must not yet discharge the capacitor, or the
+    # loop finds a DC balance instead of flipping (seen at ff, -40 C)
+    s.inv("dq1", "q", "q_n")
+    s.inv("dq2", "q_n", "q_d")
+    s.inv("dqb1", "qb", "qb_n")
+    s.inv("dqb2", "qb_n", "qb_d")
+    for i, (on_b, disch) in ((1, ("qb_d", "qb_d")), (2, ("q_d", "q_d"))):
         s.pmos(f"MPc{i}", f"pc{i}", "pb", "vdd", w=z["ps_w"], l=z["ps_l"])
         s.pmos(f"MPsw{i}", f"v{i}", on_b, f"pc{i}")
-        s.nmos(f"MNd{i}", f"v{i}", disch, "vss")
-        s.nmos(f"MNx{i}", f"v{i}", "enb", "vss")
+        # longer than minimum: less leakage off the capacitor at ff, 85 C
+        s.nmos(f"MNd{i}", f"v{i}", disch, "vss", w=0.3, l=0.5)
+        s.nmos(f"MNx{i}", f"v{i}", "enb", "vss", l=0.5)
         s.cmim(f"C{i}", f"v{i}", "vss", w=z["cap_w"], l=z["cap_l"])
         # threshold: a starved inverter turns when its input NMOS sinks the starving
         # current; starved stages keep the crossing current of the slow ramp bounded
-        starved_inv(s, f"c{i}a", f"v{i}", f"c{i}x", z, mult=1)
+        # input devices as long as the reference's MNr1, so the trip voltage tracks
+        # the Vgs that sets the charging current
+        starved_inv(s, f"c{i}a", f"v{i}", f"c{i}x", z, mult=1, l_in=z["nb_l"])
         starved_inv(s, f"c{i}b", f"c{i}x", f"c{i}y", z, mult=4)
         starved_inv(s, f"c{i}c", f"c{i}y", f"c{i}n", z, mult=16)
+        # the starved chain floats while the bias is off: hold the latch input high so
+        # the latch sits in q=1, qb=0 and leaves that state cleanly at enable
+        s.pmos(f"MPf{i}", f"c{i}n", "en", "vdd")
     # NAND latch: c1n (low when v1 trips) resets q, c2n sets it; en low forces q high
     s.nand("lq", ["c2n", "qb", "en"], "q")
     s.nand("lqb", ["c1n", "q"], "qb")

@@ -232,83 +232,95 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l57 lab=st}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=Cnr
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=MPpre
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l59 lab=st2}
+C {devices/lab_pin.sym} 460 200 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MNst2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 170 0 0 {name=l63 lab=st2}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l64 lab=en}
+C {devices/lab_pin.sym} 660 230 0 0 {name=l65 lab=nr}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cst2
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 170 0 0 {name=l59 lab=nr}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MPc1
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 230 0 0 {name=l61 lab=pc1}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l62 lab=pb}
-C {devices/lab_pin.sym} 660 170 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPsw1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l65 lab=v1}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l66 lab=qb}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l67 lab=pc1}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MNd1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 170 0 0 {name=l69 lab=v1}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l70 lab=qb}
-C {devices/lab_pin.sym} 980 230 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=MNx1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 170 0 0 {name=l73 lab=v1}
-C {devices/lab_pin.sym} 1100 200 0 0 {name=l74 lab=enb}
-C {devices/lab_pin.sym} 1140 230 0 0 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1280 200 0 0 {name=C1
+C {devices/lab_pin.sym} 800 170 0 0 {name=l67 lab=st2}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=Cnr
 model=cap_cmim
-w=3.5e-6
-l=3.5e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 170 0 0 {name=l77 lab=v1}
-C {devices/lab_pin.sym} 1280 230 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=MPsc1a
-l=4u
-w=0.3u
+C {devices/lab_pin.sym} 960 170 0 0 {name=l69 lab=nr}
+C {devices/lab_pin.sym} 960 230 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=MPdq1
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l79 lab=psc1a}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l80 lab=pb}
+C {devices/lab_pin.sym} 1140 230 0 0 {name=l71 lab=q_n}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=l72 lab=q}
+C {devices/lab_pin.sym} 1140 170 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MNdq1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l75 lab=q_n}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l76 lab=q}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=MPdq2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 230 0 0 {name=l79 lab=q_d}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l80 lab=q_n}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPic1a
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNdq2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l83 lab=q_d}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l84 lab=q_n}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 200 0 0 {name=MPdqb1
 l=0.13u
 w=0.15u
 ng=1
@@ -316,23 +328,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 230 0 0 {name=l83 lab=c1x}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l84 lab=v1}
-C {devices/lab_pin.sym} 1620 170 0 0 {name=l85 lab=psc1a}
-C {devices/lab_pin.sym} 1620 200 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MNsc1a
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 170 0 0 {name=l87 lab=nsc1a}
-C {devices/lab_pin.sym} 1740 200 0 0 {name=l88 lab=nb}
-C {devices/lab_pin.sym} 1780 230 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 200 0 0 {name=MNic1a
+C {devices/lab_pin.sym} 1780 230 0 0 {name=l87 lab=qb_n}
+C {devices/lab_pin.sym} 1740 200 0 0 {name=l88 lab=qb}
+C {devices/lab_pin.sym} 1780 170 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l90 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 200 0 0 {name=MNdqb1
 l=0.13u
 w=0.15u
 ng=1
@@ -340,47 +340,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 170 0 0 {name=l91 lab=c1x}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l92 lab=v1}
-C {devices/lab_pin.sym} 1940 230 0 0 {name=l93 lab=nsc1a}
+C {devices/lab_pin.sym} 1940 170 0 0 {name=l91 lab=qb_n}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l92 lab=qb}
+C {devices/lab_pin.sym} 1940 230 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 1940 200 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MPsc1b
-l=4u
-w=1.2u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MPdqb2
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 230 0 0 {name=l95 lab=psc1b}
-C {devices/lab_pin.sym} 2060 200 0 0 {name=l96 lab=pb}
+C {devices/lab_pin.sym} 2100 230 0 0 {name=l95 lab=qb_d}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l96 lab=qb_n}
 C {devices/lab_pin.sym} 2100 170 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 2100 200 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 0 {name=MPic1b
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2260 230 0 0 {name=l99 lab=c1y}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l100 lab=c1x}
-C {devices/lab_pin.sym} 2260 170 0 0 {name=l101 lab=psc1b}
-C {devices/lab_pin.sym} 2260 200 0 0 {name=l102 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MNsc1b
-l=4u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 170 0 0 {name=l103 lab=nsc1b}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l104 lab=nb}
-C {devices/lab_pin.sym} 2420 230 0 0 {name=l105 lab=vss}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNic1b
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNdqb2
 l=0.13u
 w=0.15u
 ng=1
@@ -388,59 +364,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l107 lab=c1y}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l108 lab=c1x}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l109 lab=nsc1b}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPsc1c
-l=4u
-w=4.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 430 0 0 {name=l111 lab=psc1c}
-C {devices/lab_pin.sym} 140 400 0 0 {name=l112 lab=pb}
-C {devices/lab_pin.sym} 180 370 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MPic1c
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 430 0 0 {name=l115 lab=c1n}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l116 lab=c1y}
-C {devices/lab_pin.sym} 340 370 0 0 {name=l117 lab=psc1c}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MNsc1c
-l=4u
-w=4.8u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 370 0 0 {name=l119 lab=nsc1c}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l120 lab=nb}
-C {devices/lab_pin.sym} 500 430 0 0 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MNic1c
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 370 0 0 {name=l123 lab=c1n}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l124 lab=c1y}
-C {devices/lab_pin.sym} 660 430 0 0 {name=l125 lab=nsc1c}
-C {devices/lab_pin.sym} 660 400 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPc2
+C {devices/lab_pin.sym} 2260 170 0 0 {name=l99 lab=qb_d}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l100 lab=qb_n}
+C {devices/lab_pin.sym} 2260 230 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 2260 200 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MPc1
 l=4u
 w=0.3u
 ng=1
@@ -448,11 +376,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 430 0 0 {name=l127 lab=pc2}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l128 lab=pb}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MPsw2
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l103 lab=pc1}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l104 lab=pb}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPsw1
 l=0.13u
 w=0.15u
 ng=1
@@ -460,43 +388,43 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 430 0 0 {name=l131 lab=v2}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l132 lab=q}
-C {devices/lab_pin.sym} 980 370 0 0 {name=l133 lab=pc2}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=MNd2
-l=0.13u
+C {devices/lab_pin.sym} 20 430 0 0 {name=l107 lab=v1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l108 lab=qb_d}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l109 lab=pc1}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 400 0 0 {name=MNd1
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 370 0 0 {name=l111 lab=v1}
+C {devices/lab_pin.sym} 140 400 0 0 {name=l112 lab=qb_d}
+C {devices/lab_pin.sym} 180 430 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNx1
+l=0.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 370 0 0 {name=l135 lab=v2}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=l136 lab=q}
-C {devices/lab_pin.sym} 1140 430 0 0 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 1140 400 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNx2
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 370 0 0 {name=l139 lab=v2}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l140 lab=enb}
-C {devices/lab_pin.sym} 1300 430 0 0 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=C2
+C {devices/lab_pin.sym} 340 370 0 0 {name=l115 lab=v1}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l116 lab=enb}
+C {devices/lab_pin.sym} 340 430 0 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=C1
 model=cap_cmim
-w=3.5e-6
-l=3.5e-6
+w=3e-6
+l=3e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 370 0 0 {name=l143 lab=v2}
-C {devices/lab_pin.sym} 1440 430 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPsc2a
+C {devices/lab_pin.sym} 480 370 0 0 {name=l119 lab=v1}
+C {devices/lab_pin.sym} 480 430 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MPsc1a
 l=4u
 w=0.3u
 ng=1
@@ -504,23 +432,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l145 lab=psc2a}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l146 lab=pb}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l147 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MPic2a
-l=0.13u
+C {devices/lab_pin.sym} 660 430 0 0 {name=l121 lab=psc1a}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l122 lab=pb}
+C {devices/lab_pin.sym} 660 370 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 660 400 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPic1a
+l=4u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 430 0 0 {name=l149 lab=c2x}
-C {devices/lab_pin.sym} 1740 400 0 0 {name=l150 lab=v2}
-C {devices/lab_pin.sym} 1780 370 0 0 {name=l151 lab=psc2a}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=MNsc2a
+C {devices/lab_pin.sym} 820 430 0 0 {name=l125 lab=c1x}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l126 lab=v1}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l127 lab=psc1a}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MNsc1a
 l=4u
 w=0.3u
 ng=1
@@ -528,23 +456,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 370 0 0 {name=l153 lab=nsc2a}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l154 lab=nb}
-C {devices/lab_pin.sym} 1940 430 0 0 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1940 400 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MNic2a
-l=0.13u
+C {devices/lab_pin.sym} 980 370 0 0 {name=l129 lab=nsc1a}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l130 lab=nb}
+C {devices/lab_pin.sym} 980 430 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=MNic1a
+l=4u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l157 lab=c2x}
-C {devices/lab_pin.sym} 2060 400 0 0 {name=l158 lab=v2}
-C {devices/lab_pin.sym} 2100 430 0 0 {name=l159 lab=nsc2a}
-C {devices/lab_pin.sym} 2100 400 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 0 {name=MPsc2b
+C {devices/lab_pin.sym} 1140 370 0 0 {name=l133 lab=c1x}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=l134 lab=v1}
+C {devices/lab_pin.sym} 1140 430 0 0 {name=l135 lab=nsc1a}
+C {devices/lab_pin.sym} 1140 400 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MPsc1b
 l=4u
 w=1.2u
 ng=1
@@ -552,11 +480,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2260 430 0 0 {name=l161 lab=psc2b}
-C {devices/lab_pin.sym} 2220 400 0 0 {name=l162 lab=pb}
-C {devices/lab_pin.sym} 2260 370 0 0 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 2260 400 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MPic2b
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l137 lab=psc1b}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l138 lab=pb}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=MPic1b
 l=0.13u
 w=0.15u
 ng=1
@@ -564,11 +492,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 430 0 0 {name=l165 lab=c2y}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l166 lab=c2x}
-C {devices/lab_pin.sym} 2420 370 0 0 {name=l167 lab=psc2b}
-C {devices/lab_pin.sym} 2420 400 0 0 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNsc2b
+C {devices/lab_pin.sym} 1460 430 0 0 {name=l141 lab=c1y}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l142 lab=c1x}
+C {devices/lab_pin.sym} 1460 370 0 0 {name=l143 lab=psc1b}
+C {devices/lab_pin.sym} 1460 400 0 0 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNsc1b
 l=4u
 w=1.2u
 ng=1
@@ -576,11 +504,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=l169 lab=nsc2b}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l170 lab=nb}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l171 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 600 0 0 {name=MNic2b
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l145 lab=nsc1b}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l146 lab=nb}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 400 0 0 {name=MNic1b
 l=0.13u
 w=0.15u
 ng=1
@@ -588,11 +516,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 570 0 0 {name=l173 lab=c2y}
-C {devices/lab_pin.sym} 140 600 0 0 {name=l174 lab=c2x}
-C {devices/lab_pin.sym} 180 630 0 0 {name=l175 lab=nsc2b}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPsc2c
+C {devices/lab_pin.sym} 1780 370 0 0 {name=l149 lab=c1y}
+C {devices/lab_pin.sym} 1740 400 0 0 {name=l150 lab=c1x}
+C {devices/lab_pin.sym} 1780 430 0 0 {name=l151 lab=nsc1b}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MPsc1c
 l=4u
 w=4.8u
 ng=1
@@ -600,47 +528,175 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 630 0 0 {name=l177 lab=psc2c}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l178 lab=pb}
-C {devices/lab_pin.sym} 340 570 0 0 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 1940 430 0 0 {name=l153 lab=psc1c}
+C {devices/lab_pin.sym} 1900 400 0 0 {name=l154 lab=pb}
+C {devices/lab_pin.sym} 1940 370 0 0 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 1940 400 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 400 0 0 {name=MPic1c
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l157 lab=c1n}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l158 lab=c1y}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l159 lab=psc1c}
+C {devices/lab_pin.sym} 2100 400 0 0 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MNsc1c
+l=4u
+w=4.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 370 0 0 {name=l161 lab=nsc1c}
+C {devices/lab_pin.sym} 2220 400 0 0 {name=l162 lab=nb}
+C {devices/lab_pin.sym} 2260 430 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 2260 400 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MNic1c
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l165 lab=c1n}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l166 lab=c1y}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l167 lab=nsc1c}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPf1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l169 lab=c1n}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 600 0 0 {name=MPc2
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 630 0 0 {name=l173 lab=pc2}
+C {devices/lab_pin.sym} 140 600 0 0 {name=l174 lab=pb}
+C {devices/lab_pin.sym} 180 570 0 0 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPsw2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 630 0 0 {name=l177 lab=v2}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l178 lab=q_d}
+C {devices/lab_pin.sym} 340 570 0 0 {name=l179 lab=pc2}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=MPic2c
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l181 lab=c2n}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l182 lab=c2y}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l183 lab=psc2c}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNsc2c
-l=4u
-w=4.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MNd2
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 570 0 0 {name=l185 lab=nsc2c}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l186 lab=nb}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l181 lab=v2}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l182 lab=q_d}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNx2
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 570 0 0 {name=l185 lab=v2}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l186 lab=enb}
 C {devices/lab_pin.sym} 660 630 0 0 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 660 600 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNic2c
-l=0.13u
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C2
+model=cap_cmim
+w=3e-6
+l=3e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l189 lab=v2}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPsc2a
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l191 lab=psc2a}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l192 lab=pb}
+C {devices/lab_pin.sym} 980 570 0 0 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l194 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=MPic2a
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 630 0 0 {name=l195 lab=c2x}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l196 lab=v2}
+C {devices/lab_pin.sym} 1140 570 0 0 {name=l197 lab=psc2a}
+C {devices/lab_pin.sym} 1140 600 0 0 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNsc2a
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l199 lab=nsc2a}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l200 lab=nb}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MNic2a
+l=4u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 570 0 0 {name=l189 lab=c2n}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l190 lab=c2y}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l191 lab=nsc2c}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPlq0
+C {devices/lab_pin.sym} 1460 570 0 0 {name=l203 lab=c2x}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l204 lab=v2}
+C {devices/lab_pin.sym} 1460 630 0 0 {name=l205 lab=nsc2a}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPsc2b
+l=4u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l207 lab=psc2b}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l208 lab=pb}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l210 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 600 0 0 {name=MPic2b
 l=0.13u
 w=0.15u
 ng=1
@@ -648,11 +704,47 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 630 0 0 {name=l193 lab=q}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l194 lab=c2n}
-C {devices/lab_pin.sym} 980 570 0 0 {name=l195 lab=vdd}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=MPlq1
+C {devices/lab_pin.sym} 1780 630 0 0 {name=l211 lab=c2y}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l212 lab=c2x}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l213 lab=psc2b}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MNsc2b
+l=4u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 570 0 0 {name=l215 lab=nsc2b}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l216 lab=nb}
+C {devices/lab_pin.sym} 1940 630 0 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 1940 600 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MNic2b
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l219 lab=c2y}
+C {devices/lab_pin.sym} 2060 600 0 0 {name=l220 lab=c2x}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l221 lab=nsc2b}
+C {devices/lab_pin.sym} 2100 600 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=MPsc2c
+l=4u
+w=4.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 630 0 0 {name=l223 lab=psc2c}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l224 lab=pb}
+C {devices/lab_pin.sym} 2260 570 0 0 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 2260 600 0 0 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MPic2c
 l=0.13u
 w=0.15u
 ng=1
@@ -660,11 +752,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 630 0 0 {name=l197 lab=q}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l198 lab=qb}
-C {devices/lab_pin.sym} 1140 570 0 0 {name=l199 lab=vdd}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MPlq2
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l227 lab=c2n}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l228 lab=c2y}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l229 lab=psc2c}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNsc2c
+l=4u
+w=4.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l231 lab=nsc2c}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l232 lab=nb}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MNic2c
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 770 0 0 {name=l235 lab=c2n}
+C {devices/lab_pin.sym} 140 800 0 0 {name=l236 lab=c2y}
+C {devices/lab_pin.sym} 180 830 0 0 {name=l237 lab=nsc2c}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=MPf2
 l=0.13u
 w=0.15u
 ng=1
@@ -672,47 +788,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 lab=q}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l202 lab=en}
-C {devices/lab_pin.sym} 1300 570 0 0 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MNlq0
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 570 0 0 {name=l205 lab=q}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l206 lab=c2n}
-C {devices/lab_pin.sym} 1460 630 0 0 {name=l207 lab=lq_n0}
-C {devices/lab_pin.sym} 1460 600 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNlq1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l209 lab=lq_n0}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l210 lab=qb}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l211 lab=lq_n1}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 600 0 0 {name=MNlq2
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 570 0 0 {name=l213 lab=lq_n1}
-C {devices/lab_pin.sym} 1740 600 0 0 {name=l214 lab=en}
-C {devices/lab_pin.sym} 1780 630 0 0 {name=l215 lab=vss}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 600 0 0 {name=MPlqb0
+C {devices/lab_pin.sym} 340 830 0 0 {name=l239 lab=c2n}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l240 lab=en}
+C {devices/lab_pin.sym} 340 770 0 0 {name=l241 lab=vdd}
+C {devices/lab_pin.sym} 340 800 0 0 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MPlq0
 l=0.13u
 w=0.15u
 ng=1
@@ -720,11 +800,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 630 0 0 {name=l217 lab=qb}
-C {devices/lab_pin.sym} 1900 600 0 0 {name=l218 lab=c1n}
-C {devices/lab_pin.sym} 1940 570 0 0 {name=l219 lab=vdd}
-C {devices/lab_pin.sym} 1940 600 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MPlqb1
+C {devices/lab_pin.sym} 500 830 0 0 {name=l243 lab=q}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l244 lab=c2n}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l245 lab=vdd}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPlq1
 l=0.13u
 w=0.15u
 ng=1
@@ -732,35 +812,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l221 lab=qb}
-C {devices/lab_pin.sym} 2060 600 0 0 {name=l222 lab=q}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l223 lab=vdd}
-C {devices/lab_pin.sym} 2100 600 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MNlqb0
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2260 570 0 0 {name=l225 lab=qb}
-C {devices/lab_pin.sym} 2220 600 0 0 {name=l226 lab=c1n}
-C {devices/lab_pin.sym} 2260 630 0 0 {name=l227 lab=lqb_n0}
-C {devices/lab_pin.sym} 2260 600 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MNlqb1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l229 lab=lqb_n0}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l230 lab=q}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l231 lab=vss}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPo1
+C {devices/lab_pin.sym} 660 830 0 0 {name=l247 lab=q}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l248 lab=qb}
+C {devices/lab_pin.sym} 660 770 0 0 {name=l249 lab=vdd}
+C {devices/lab_pin.sym} 660 800 0 0 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MPlq2
 l=0.13u
 w=0.15u
 ng=1
@@ -768,11 +824,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 830 0 0 {name=l233 lab=ob}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l234 lab=q}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l235 lab=vdd}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MNo1
+C {devices/lab_pin.sym} 820 830 0 0 {name=l251 lab=q}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l252 lab=en}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l253 lab=vdd}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l254 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNlq0
 l=0.13u
 w=0.15u
 ng=1
@@ -780,11 +836,107 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 770 0 0 {name=l237 lab=ob}
-C {devices/lab_pin.sym} 140 800 0 0 {name=l238 lab=q}
-C {devices/lab_pin.sym} 180 830 0 0 {name=l239 lab=vss}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=MPo2
+C {devices/lab_pin.sym} 980 770 0 0 {name=l255 lab=q}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l256 lab=c2n}
+C {devices/lab_pin.sym} 980 830 0 0 {name=l257 lab=lq_n0}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 800 0 0 {name=MNlq1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 770 0 0 {name=l259 lab=lq_n0}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=l260 lab=qb}
+C {devices/lab_pin.sym} 1140 830 0 0 {name=l261 lab=lq_n1}
+C {devices/lab_pin.sym} 1140 800 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MNlq2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l263 lab=lq_n1}
+C {devices/lab_pin.sym} 1260 800 0 0 {name=l264 lab=en}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l265 lab=vss}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 800 0 0 {name=MPlqb0
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 830 0 0 {name=l267 lab=qb}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l268 lab=c1n}
+C {devices/lab_pin.sym} 1460 770 0 0 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 1460 800 0 0 {name=l270 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPlqb1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l271 lab=qb}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l272 lab=q}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l273 lab=vdd}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l274 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNlqb0
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 770 0 0 {name=l275 lab=qb}
+C {devices/lab_pin.sym} 1740 800 0 0 {name=l276 lab=c1n}
+C {devices/lab_pin.sym} 1780 830 0 0 {name=l277 lab=lqb_n0}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l278 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=MNlqb1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 770 0 0 {name=l279 lab=lqb_n0}
+C {devices/lab_pin.sym} 1900 800 0 0 {name=l280 lab=q}
+C {devices/lab_pin.sym} 1940 830 0 0 {name=l281 lab=vss}
+C {devices/lab_pin.sym} 1940 800 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPo1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 830 0 0 {name=l283 lab=ob}
+C {devices/lab_pin.sym} 2060 800 0 0 {name=l284 lab=q}
+C {devices/lab_pin.sym} 2100 770 0 0 {name=l285 lab=vdd}
+C {devices/lab_pin.sym} 2100 800 0 0 {name=l286 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 800 0 0 {name=MNo1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 770 0 0 {name=l287 lab=ob}
+C {devices/lab_pin.sym} 2220 800 0 0 {name=l288 lab=q}
+C {devices/lab_pin.sym} 2260 830 0 0 {name=l289 lab=vss}
+C {devices/lab_pin.sym} 2260 800 0 0 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPo2
 l=0.13u
 w=0.3u
 ng=1
@@ -792,11 +944,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 830 0 0 {name=l241 lab=out}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l242 lab=ob}
-C {devices/lab_pin.sym} 340 770 0 0 {name=l243 lab=vdd}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MNo2
+C {devices/lab_pin.sym} 2420 830 0 0 {name=l291 lab=out}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l292 lab=ob}
+C {devices/lab_pin.sym} 2420 770 0 0 {name=l293 lab=vdd}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l294 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNo2
 l=0.13u
 w=0.15u
 ng=1
@@ -804,7 +956,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 770 0 0 {name=l245 lab=out}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l246 lab=ob}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l247 lab=vss}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l248 lab=vss}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l295 lab=out}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l296 lab=ob}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l297 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l298 lab=vss}

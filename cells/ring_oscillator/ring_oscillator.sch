@@ -232,95 +232,47 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l57 lab=st}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=Cnr
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=MPpre
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l59 lab=st2}
+C {devices/lab_pin.sym} 460 200 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MNst2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 170 0 0 {name=l63 lab=st2}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l64 lab=en}
+C {devices/lab_pin.sym} 660 230 0 0 {name=l65 lab=nr}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cst2
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 170 0 0 {name=l59 lab=nr}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MPs1
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 230 0 0 {name=l61 lab=ps1}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l62 lab=pb}
-C {devices/lab_pin.sym} 660 170 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPi1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l65 lab=x1}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l66 lab=x5}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l67 lab=ps1}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MNs1
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 170 0 0 {name=l69 lab=ns1}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l70 lab=nb}
-C {devices/lab_pin.sym} 980 230 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=MNi1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 170 0 0 {name=l73 lab=x1}
-C {devices/lab_pin.sym} 1100 200 0 0 {name=l74 lab=x5}
-C {devices/lab_pin.sym} 1140 230 0 0 {name=l75 lab=ne1}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MNe1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 170 0 0 {name=l77 lab=ne1}
-C {devices/lab_pin.sym} 1260 200 0 0 {name=l78 lab=en}
-C {devices/lab_pin.sym} 1300 230 0 0 {name=l79 lab=ns1}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=MPe1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l81 lab=x1}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l82 lab=en}
-C {devices/lab_pin.sym} 1460 170 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=Cx1
+C {devices/lab_pin.sym} 800 170 0 0 {name=l67 lab=st2}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=Cnr
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 170 0 0 {name=l85 lab=x1}
-C {devices/lab_pin.sym} 1600 230 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 200 0 0 {name=MPs2
+C {devices/lab_pin.sym} 960 170 0 0 {name=l69 lab=nr}
+C {devices/lab_pin.sym} 960 230 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=MPs1
 l=4u
 w=0.3u
 ng=1
@@ -328,11 +280,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 230 0 0 {name=l87 lab=ps2}
-C {devices/lab_pin.sym} 1740 200 0 0 {name=l88 lab=pb}
-C {devices/lab_pin.sym} 1780 170 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MPi2
+C {devices/lab_pin.sym} 1140 230 0 0 {name=l71 lab=ps1}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=l72 lab=pb}
+C {devices/lab_pin.sym} 1140 170 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 200 0 0 {name=MPi1
 l=0.13u
 w=0.15u
 ng=1
@@ -340,43 +292,67 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 230 0 0 {name=l91 lab=x2}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l92 lab=x1}
-C {devices/lab_pin.sym} 1940 170 0 0 {name=l93 lab=ps2}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l75 lab=x1}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l76 lab=x5}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l77 lab=ps1}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l78 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=MNs1
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 170 0 0 {name=l79 lab=ns1}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l80 lab=nb}
+C {devices/lab_pin.sym} 1460 230 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1460 200 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNi1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l83 lab=x1}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l84 lab=x5}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l85 lab=ne1}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MNe1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 170 0 0 {name=l87 lab=ne1}
+C {devices/lab_pin.sym} 1740 200 0 0 {name=l88 lab=en}
+C {devices/lab_pin.sym} 1780 230 0 0 {name=l89 lab=ns1}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=MPe1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 230 0 0 {name=l91 lab=x1}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l92 lab=en}
+C {devices/lab_pin.sym} 1940 170 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1940 200 0 0 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=MNs2
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 170 0 0 {name=l95 lab=ns2}
-C {devices/lab_pin.sym} 2060 200 0 0 {name=l96 lab=nb}
-C {devices/lab_pin.sym} 2100 230 0 0 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 2100 200 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNi2
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2260 170 0 0 {name=l99 lab=x2}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l100 lab=x1}
-C {devices/lab_pin.sym} 2260 230 0 0 {name=l101 lab=ns2}
-C {devices/lab_pin.sym} 2260 200 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=Cx2
+C {sg13g2_pr/cap_cmim.sym} 2080 200 0 0 {name=Cx1
 model=cap_cmim
 w=1.5e-6
 l=1.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 170 0 0 {name=l103 lab=x2}
-C {devices/lab_pin.sym} 2400 230 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPs3
+C {devices/lab_pin.sym} 2080 170 0 0 {name=l95 lab=x1}
+C {devices/lab_pin.sym} 2080 230 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 0 {name=MPs2
 l=4u
 w=0.3u
 ng=1
@@ -384,11 +360,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 430 0 0 {name=l105 lab=ps3}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l106 lab=pb}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPi3
+C {devices/lab_pin.sym} 2260 230 0 0 {name=l97 lab=ps2}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l98 lab=pb}
+C {devices/lab_pin.sym} 2260 170 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 2260 200 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MPi2
 l=0.13u
 w=0.15u
 ng=1
@@ -396,11 +372,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 430 0 0 {name=l109 lab=x3}
-C {devices/lab_pin.sym} 140 400 0 0 {name=l110 lab=x2}
-C {devices/lab_pin.sym} 180 370 0 0 {name=l111 lab=ps3}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNs3
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l101 lab=x2}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l102 lab=x1}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l103 lab=ps2}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNs2
 l=4u
 w=0.3u
 ng=1
@@ -408,11 +384,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 370 0 0 {name=l113 lab=ns3}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l114 lab=nb}
-C {devices/lab_pin.sym} 340 430 0 0 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MNi3
+C {devices/lab_pin.sym} 20 370 0 0 {name=l105 lab=ns2}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l106 lab=nb}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 400 0 0 {name=MNi2
 l=0.13u
 w=0.15u
 ng=1
@@ -420,19 +396,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 370 0 0 {name=l117 lab=x3}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l118 lab=x2}
-C {devices/lab_pin.sym} 500 430 0 0 {name=l119 lab=ns3}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 400 0 0 {name=Cx3
+C {devices/lab_pin.sym} 180 370 0 0 {name=l109 lab=x2}
+C {devices/lab_pin.sym} 140 400 0 0 {name=l110 lab=x1}
+C {devices/lab_pin.sym} 180 430 0 0 {name=l111 lab=ns2}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=Cx2
 model=cap_cmim
 w=1.5e-6
 l=1.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 370 0 0 {name=l121 lab=x3}
-C {devices/lab_pin.sym} 640 430 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPs4
+C {devices/lab_pin.sym} 320 370 0 0 {name=l113 lab=x2}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=MPs3
 l=4u
 w=0.3u
 ng=1
@@ -440,11 +416,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 430 0 0 {name=l123 lab=ps4}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l124 lab=pb}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MPi4
+C {devices/lab_pin.sym} 500 430 0 0 {name=l115 lab=ps3}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l116 lab=pb}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MPi3
 l=0.13u
 w=0.15u
 ng=1
@@ -452,11 +428,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 430 0 0 {name=l127 lab=x4}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l128 lab=x3}
-C {devices/lab_pin.sym} 980 370 0 0 {name=l129 lab=ps4}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=MNs4
+C {devices/lab_pin.sym} 660 430 0 0 {name=l119 lab=x3}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l120 lab=x2}
+C {devices/lab_pin.sym} 660 370 0 0 {name=l121 lab=ps3}
+C {devices/lab_pin.sym} 660 400 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNs3
 l=4u
 w=0.3u
 ng=1
@@ -464,11 +440,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 370 0 0 {name=l131 lab=ns4}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=l132 lab=nb}
-C {devices/lab_pin.sym} 1140 430 0 0 {name=l133 lab=vss}
-C {devices/lab_pin.sym} 1140 400 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNi4
+C {devices/lab_pin.sym} 820 370 0 0 {name=l123 lab=ns3}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l124 lab=nb}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MNi3
 l=0.13u
 w=0.15u
 ng=1
@@ -476,19 +452,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 370 0 0 {name=l135 lab=x4}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l136 lab=x3}
-C {devices/lab_pin.sym} 1300 430 0 0 {name=l137 lab=ns4}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=Cx4
+C {devices/lab_pin.sym} 980 370 0 0 {name=l127 lab=x3}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l128 lab=x2}
+C {devices/lab_pin.sym} 980 430 0 0 {name=l129 lab=ns3}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1120 400 0 0 {name=Cx3
 model=cap_cmim
 w=1.5e-6
 l=1.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 370 0 0 {name=l139 lab=x4}
-C {devices/lab_pin.sym} 1440 430 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPs5
+C {devices/lab_pin.sym} 1120 370 0 0 {name=l131 lab=x3}
+C {devices/lab_pin.sym} 1120 430 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MPs4
 l=4u
 w=0.3u
 ng=1
@@ -496,11 +472,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l141 lab=ps5}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l142 lab=pb}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MPi5
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l133 lab=ps4}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l134 lab=pb}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=MPi4
 l=0.13u
 w=0.15u
 ng=1
@@ -508,11 +484,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 430 0 0 {name=l145 lab=x5}
-C {devices/lab_pin.sym} 1740 400 0 0 {name=l146 lab=x4}
-C {devices/lab_pin.sym} 1780 370 0 0 {name=l147 lab=ps5}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=MNs5
+C {devices/lab_pin.sym} 1460 430 0 0 {name=l137 lab=x4}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l138 lab=x3}
+C {devices/lab_pin.sym} 1460 370 0 0 {name=l139 lab=ps4}
+C {devices/lab_pin.sym} 1460 400 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNs4
 l=4u
 w=0.3u
 ng=1
@@ -520,11 +496,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 370 0 0 {name=l149 lab=ns5}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l150 lab=nb}
-C {devices/lab_pin.sym} 1940 430 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1940 400 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MNi5
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l141 lab=ns4}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l142 lab=nb}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 400 0 0 {name=MNi4
 l=0.13u
 w=0.15u
 ng=1
@@ -532,19 +508,75 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l153 lab=x5}
-C {devices/lab_pin.sym} 2060 400 0 0 {name=l154 lab=x4}
-C {devices/lab_pin.sym} 2100 430 0 0 {name=l155 lab=ns5}
-C {devices/lab_pin.sym} 2100 400 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 400 0 0 {name=Cx5
+C {devices/lab_pin.sym} 1780 370 0 0 {name=l145 lab=x4}
+C {devices/lab_pin.sym} 1740 400 0 0 {name=l146 lab=x3}
+C {devices/lab_pin.sym} 1780 430 0 0 {name=l147 lab=ns4}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1920 400 0 0 {name=Cx4
 model=cap_cmim
 w=1.5e-6
 l=1.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 370 0 0 {name=l157 lab=x5}
-C {devices/lab_pin.sym} 2240 430 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MPsb1
+C {devices/lab_pin.sym} 1920 370 0 0 {name=l149 lab=x4}
+C {devices/lab_pin.sym} 1920 430 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 400 0 0 {name=MPs5
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l151 lab=ps5}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l152 lab=pb}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2100 400 0 0 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 0 {name=MPi5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 430 0 0 {name=l155 lab=x5}
+C {devices/lab_pin.sym} 2220 400 0 0 {name=l156 lab=x4}
+C {devices/lab_pin.sym} 2260 370 0 0 {name=l157 lab=ps5}
+C {devices/lab_pin.sym} 2260 400 0 0 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MNs5
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l159 lab=ns5}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l160 lab=nb}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNi5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l163 lab=x5}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l164 lab=x4}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l165 lab=ns5}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 600 0 0 {name=Cx5
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 570 0 0 {name=l167 lab=x5}
+C {devices/lab_pin.sym} 160 630 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPsb1
 l=4u
 w=1.2u
 ng=1
@@ -552,11 +584,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 430 0 0 {name=l159 lab=psb1}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l160 lab=pb}
-C {devices/lab_pin.sym} 2420 370 0 0 {name=l161 lab=vdd}
-C {devices/lab_pin.sym} 2420 400 0 0 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPib1
+C {devices/lab_pin.sym} 340 630 0 0 {name=l169 lab=psb1}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l170 lab=pb}
+C {devices/lab_pin.sym} 340 570 0 0 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=MPib1
 l=0.13u
 w=0.15u
 ng=1
@@ -564,11 +596,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 0 {name=l163 lab=xb1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l164 lab=x3}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l165 lab=psb1}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 600 0 0 {name=MNsb1
+C {devices/lab_pin.sym} 500 630 0 0 {name=l173 lab=xb1}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l174 lab=x3}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l175 lab=psb1}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNsb1
 l=4u
 w=1.2u
 ng=1
@@ -576,11 +608,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 570 0 0 {name=l167 lab=nsb1}
-C {devices/lab_pin.sym} 140 600 0 0 {name=l168 lab=nb}
-C {devices/lab_pin.sym} 180 630 0 0 {name=l169 lab=vss}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MNib1
+C {devices/lab_pin.sym} 660 570 0 0 {name=l177 lab=nsb1}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l178 lab=nb}
+C {devices/lab_pin.sym} 660 630 0 0 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNib1
 l=0.13u
 w=0.15u
 ng=1
@@ -588,11 +620,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 570 0 0 {name=l171 lab=xb1}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l172 lab=x3}
-C {devices/lab_pin.sym} 340 630 0 0 {name=l173 lab=nsb1}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=MPsb2
+C {devices/lab_pin.sym} 820 570 0 0 {name=l181 lab=xb1}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l182 lab=x3}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l183 lab=nsb1}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPsb2
 l=4u
 w=4.8u
 ng=1
@@ -600,11 +632,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 630 0 0 {name=l175 lab=psb2}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l176 lab=pb}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l178 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPib2
+C {devices/lab_pin.sym} 980 630 0 0 {name=l185 lab=psb2}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l186 lab=pb}
+C {devices/lab_pin.sym} 980 570 0 0 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=MPib2
 l=0.13u
 w=0.15u
 ng=1
@@ -612,11 +644,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 630 0 0 {name=l179 lab=xb2}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l180 lab=xb1}
-C {devices/lab_pin.sym} 660 570 0 0 {name=l181 lab=psb2}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNsb2
+C {devices/lab_pin.sym} 1140 630 0 0 {name=l189 lab=xb2}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l190 lab=xb1}
+C {devices/lab_pin.sym} 1140 570 0 0 {name=l191 lab=psb2}
+C {devices/lab_pin.sym} 1140 600 0 0 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNsb2
 l=4u
 w=4.8u
 ng=1
@@ -624,11 +656,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 570 0 0 {name=l183 lab=nsb2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l184 lab=nb}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l185 lab=vss}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MNib2
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l193 lab=nsb2}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l194 lab=nb}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MNib2
 l=0.13u
 w=0.15u
 ng=1
@@ -636,11 +668,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 570 0 0 {name=l187 lab=xb2}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l188 lab=xb1}
-C {devices/lab_pin.sym} 980 630 0 0 {name=l189 lab=nsb2}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=MPo1
+C {devices/lab_pin.sym} 1460 570 0 0 {name=l197 lab=xb2}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l198 lab=xb1}
+C {devices/lab_pin.sym} 1460 630 0 0 {name=l199 lab=nsb2}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPf
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l201 lab=xb2}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l202 lab=en}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 600 0 0 {name=MPo1
 l=0.3u
 w=0.3u
 ng=1
@@ -648,11 +692,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 630 0 0 {name=l191 lab=out}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l192 lab=xb2}
-C {devices/lab_pin.sym} 1140 570 0 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l194 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNo1
+C {devices/lab_pin.sym} 1780 630 0 0 {name=l205 lab=out}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l206 lab=xb2}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l207 lab=vdd}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l208 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MNo1
 l=0.3u
 w=0.15u
 ng=1
@@ -660,7 +704,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 570 0 0 {name=l195 lab=out}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l196 lab=xb2}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l197 lab=vss}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 1940 570 0 0 {name=l209 lab=out}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l210 lab=xb2}
+C {devices/lab_pin.sym} 1940 630 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 1940 600 0 0 {name=l212 lab=vss}
