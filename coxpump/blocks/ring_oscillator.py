@@ -140,9 +140,9 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
             _, name, top, bot, w, l, m = e
             if bot != "vss":
                 raise ValueError(f"{cell}: capacitor {name} has its bottom plate on {bot}; the layout expects vss")
-            if m != 1:
-                raise ValueError(f"{cell}: capacitor {name} has m={m}; the layout expects m=1")
-            caps.append((name, top, w, l))
+            if not 1 <= m <= 16:
+                raise ValueError(f"{cell}: capacitor {name} has m={m}; the layout draws m = 1..16")
+            caps.append((name, top, w, l, m))
         elif e[0] == "res":
             res.append(e)
         else:
@@ -153,13 +153,17 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
     if len(set(top_nets)) != len(top_nets):
         raise ValueError(f"{cell}: two capacitors share a top plate net; the layout expects one each")
     enc = nm("Mim_c")
-    # capacitor bank: x of each MIM's lower left corner, the first one clear of the
-    # sheet's left edge
+    # capacitor bank: x of each MIM's lower left corner (m of them side by side for a
+    # capacitor with m > 1, their top plates joined on TopMetal1), the first one clear
+    # of the sheet's left edge
     cap_x, x = [], enc
-    for _, _, w, _ in caps:
+    for _, _, w, _, m in caps:
         wx = max(w, STRAP_W)
-        cap_x.append(x + (wx - w) // 2)
-        x += wx + CAP_GAP
+        xs_ = []
+        for _ in range(m):
+            xs_.append(x + (wx - w) // 2)
+            x += wx + CAP_GAP
+        cap_x.append(xs_)
     bank_w = x - CAP_GAP + enc
     devs = _mirror_first(devs, [e for e in elems if e[0] == "mos"])
     widths = [blk.insts[n].extent.width() for n in devs]
@@ -176,8 +180,8 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
     if cur:
         rows.append(cur)
     spine_x = {}
-    for (name, top, w, l), xc in zip(caps, cap_x):
-        spine_x[top] = snap(xc + w // 2)
+    for (name, top, w, l, m), xc in zip(caps, cap_x):
+        spine_x[top] = snap(xc[0] + w // 2)
     chains = _chains(cell, res, elems)
     chain_ends = {n for c in chains for n in (c[0][2], c[-1][3])}
     row_w = max(sum(blk.insts[n].extent.width() for n in r) for r in rows)
@@ -197,18 +201,24 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
     y_mim = y_c + 400 + nm("Mn_b") + enc + 200
     y_mim = max(y_mim, y_c + 210 + nm("Mim_e") + 100)
     u_max = 0
-    for (name, top, w, l), x0 in zip(caps, cap_x):
-        cv.device("cmim", {"w": pstr(w), "l": pstr(l)}, x0, y_mim)
+    for (name, top, w, l, m), xs_ in zip(caps, cap_x):
+        for x0 in xs_:
+            cv.device("cmim", {"w": pstr(w), "l": pstr(l)}, x0, y_mim)
         xs = spine_x[top]
-        # the strap from the climb pad onto the top plate (centre of the MIM)
-        cv.box("TopMetal1", xs - STRAP_W // 2, y_c, xs + STRAP_W // 2, y_mim + l // 2 + STRAP_W // 2)
+        # the strap from the climb pad onto the top plate (centre of the MIM), on along
+        # the row of MIMs of one capacitor
+        yc = snap(y_mim + l // 2)
+        cv.box("TopMetal1", xs - STRAP_W // 2, y_c, xs + STRAP_W // 2, yc + STRAP_W // 2)
+        if m > 1:
+            xe = snap(xs_[-1] + w // 2)
+            cv.box("TopMetal1", xs - STRAP_W // 2, yc - STRAP_W // 2, xe + STRAP_W // 2, yc + STRAP_W // 2)
         u_max = max(u_max, l)
     sheet = kdb.Box(0, y_mim - enc, max(bank_w, blk.spine_x["vss"] + 600), y_mim + u_max + enc)
     cv.box("Metal5", sheet.left, sheet.bottom, sheet.right, sheet.top)
     # vss reaches the sheet beyond the MIMs (above the shorter ones or right of the bank)
     xv = blk.spine_x["vss"]
     yv = y_mim - enc + 400
-    if any(x0 - 700 < xv < x0 + w + 700 for (_, _, w, _), x0 in zip(caps, cap_x)):
+    if any(x0 - 700 < xv < x0 + c[2] + 700 for c, xs_ in zip(caps, cap_x) for x0 in xs_):
         raise ValueError(f"internal: {cell}: the vss spine runs under a MIM")
     cv.box("Via4", xv - 95, yv - 95, xv + 95, yv + 95)
     extend.setdefault("vss", []).append(yv)
