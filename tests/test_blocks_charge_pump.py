@@ -54,3 +54,16 @@ def test_bypass_drain_open_is_caught():
 
 def test_ring_deleted_is_caught():
     assert pump_layout.ring_deleted_caught("test_pump_reducer_ring_deleted")
+
+
+def test_deterministic(tmp_path):
+    a = layout.write(CELL, {}, tmp_path / "a.gds").read_bytes()
+    b = layout.write(CELL, {}, tmp_path / "b.gds").read_bytes()
+    assert a == b
+
+
+def test_bad_input():
+    with pytest.raises(ValueError, match="row_um"):
+        charge_pump.check_params({"row_um": 5.0})
+    with pytest.raises(ValueError, match="bogus"):
+        charge_pump.check_params({"bogus": 1})
