@@ -240,17 +240,18 @@ def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, _mim_via_
 
 
 def _merge_tree(ly: kdb.Layout, dst: kdb.Cell, src_ly: kdb.Layout, src: kdb.Cell):
-    """Copy src (with its hierarchy) into dst; child cells whose name already exists in
-    `ly` (kit standard cells) are instanced from there instead of copied."""
+    """Copy src (with its hierarchy) into dst. Kit standard cells already in `ly` are
+    instanced from there; any other child whose name is taken gets a new name (suffix
+    _<src>), so two blocks never share a cell that only has the same name."""
     mapping = {}
     for ci in src.called_cells():
         c = src_ly.cell(ci)
         have = ly.cell(c.name)
-        if have is None:
-            have = ly.create_cell(c.name)
-            mapping[ci] = (have, True)
-        else:
+        if have is not None and c.name.startswith("sg13g2_"):
             mapping[ci] = (have, False)
+            continue
+        name = c.name if have is None else f"{c.name}_{src.name}"
+        mapping[ci] = (ly.create_cell(name), True)
     for ci, (have, fresh) in mapping.items():
         if fresh:
             _copy_cell(src_ly.cell(ci), have, mapping)
