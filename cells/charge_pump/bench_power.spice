@@ -13,9 +13,10 @@ Vrst rst_n 0 0
 Vman man 0 {vd}
 Vstg stg_en 0 $stg_v
 Vckar ckar_en 0 $ckar_v
-* 10 ohm series resistance: an ideal capacitor alone on vout stalls the time step
+* 1 kohm series resistance (20 ns with CL, far below the 1 us clock): an ideal or 10 ohm
+* capacitor alone on vout stalls the time step at start-up
 CL vout vcl 20p
-RCL vcl 0 10
+RCL vcl 0 1k
 IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(vout)=$vout_ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic

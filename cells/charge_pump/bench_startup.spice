@@ -16,9 +16,10 @@ Vman man 0 0
 Vstg stg_en 0 0
 Vckar ckar_en 0 0
 * load: 20 pF, write current in state 00, hold current after the counter expires
-* 10 ohm series resistance: an ideal capacitor alone on vout stalls the time step
+* 1 kohm series resistance (20 ns with CL, far below the 1 us clock): an ideal or 10 ohm
+* capacitor alone on vout stalls the time step at start-up
 CL vout vcl 20p
-RCL vcl 0 10
+RCL vcl 0 1k
 IL vout 0 PWL(0 0 $tclk0 0 $til1 $il00 $tsw $il00 $tsw1 $il11)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 * rshunt: 1e12 ohm per node (pA leak) lets the cold ss corner find its first time point
