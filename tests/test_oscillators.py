@@ -98,3 +98,12 @@ def test_monte_carlo_is_reproducible():
     assert math.isfinite(a["freq"]) and a["freq"] > 0
     assert a["freq"] == b["freq"]
     assert c["freq"] != a["freq"]
+
+
+def test_fault_check_passes_on_the_unplanted_ring():
+    """The fault's check must discriminate: the same row passes on the real schematic."""
+    from coxpump.faults import oscillator as fault
+    from coxpump.sizing import spec_table
+    from coxpump.spec.run import judge
+    row = fault.frequency_row(osc.cell_netlist("ring_oscillator", "schematic"))
+    assert judge(row, spec_table.load()["rows"][fault.ROW_ID]), f"unplanted ring: {row.measured} MHz"

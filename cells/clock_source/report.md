@@ -1,0 +1,25 @@
+# clock_source (schematic level)
+
+Ports `vdd vss en sel clk` (sel low: ring, high: relaxation). Contains both oscillators
+(hierarchical instances of their symbols), an enable split (en & !sel, en & sel: only the
+selected oscillator runs and draws current), a NAND-NAND selector and a two-inverter
+driver for the pump's clock input. `gen_schematics.py` here writes all three schematics.
+
+Not here: the pump's two non-overlapping phases. The fixed port list has one clock output,
+so the phase generator belongs to the pump side (charge_pump's `clk` input).
+No divide-by-two: the pump needs about 1 MHz and the oscillators run at about 1 MHz, so
+the duty cycle is the oscillators' own (ring: symmetric starving; relaxation: symmetric
+halves).
+
+## Measured duty at clk (bench `bench_duty.spice`, 20 fF load)
+| corner | sel=0 (ring) | sel=1 (relaxation) |
+|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 49.9 % | 49.0 % |
+| ss/wcs/wcs 85 C 1.08 V | **33.2 % (FAIL)** | **44.0 % (FAIL)** |
+| ff/bcs/bcs -40 C 1.32 V | 53.7 % | 49.9 % |
+
+Limit 45-55 %. The ss/85/1.08 failures are the oscillators' output-buffer trip asymmetry
+(see their reports). A divide-by-two would make the duty exact but halve the clock, which
+breaks the pump's rise-time budget; a 2 MHz core plus divider does not fit 300 nA.
+
+Layout: not done (issue item 6).
