@@ -52,7 +52,7 @@ def monitor() -> tuple[str, dict]:
         vin, vout = nodes[k - 1], nodes[k]
         na, nb = f"xdut.xs{k}.na", f"xdut.xs{k}.nb"
         for tag, a, b in (("nain", na, vin), ("nbin", nb, vin), ("naout", na, vout),
-                          ("nbout", nb, vout), ("nanb", na, nb), ("io", vin, vout)):
+                          ("nbout", nb, vout), ("nanb", na, nb)):
             pairs.append((f"s{k}_{tag}", a, b, "lv"))
         # isolated p-well (at vin) and n-well (at vout) to the p-substrate
         pairs.append((f"s{k}_well", vout, "0", "well"))
@@ -65,6 +65,8 @@ def monitor() -> tuple[str, dict]:
     for d in ("d1a", "d2b", "d3a", "d4b"):
         pairs.append((f"drv_{d}_p", f"xdut.{d}", "xdut.vck", "lv"))
         pairs.append((f"drv_{d}_n", f"xdut.{d}", "0", "lv"))
+    for g in ("ck", "cki", "ga", "gb"):           # driver gates (vdd logic) against their pmos source
+        pairs.append((f"drv_g{g}_p", f"xdut.{g}", "xdut.vck", "lv"))
     for k in (1, 2):
         for tag, a, b in (("tvdd", f"xdut.xckar.t{k}", "vdd"), ("tvck", f"xdut.xckar.t{k}", "xdut.vck"),
                           ("bvck", f"xdut.xckar.b{k}", "xdut.vck"), ("b0", f"xdut.xckar.b{k}", "0"),
