@@ -101,11 +101,16 @@ def _dev(cv: Canvas, kind: str, w: int, l: int, ng: int, x: int, y: int):
 
 
 def _plan(p: dict) -> dict:
-    """Device sizes and the isolbox size (the NMOS row's extent decides it)."""
+    """Device sizes and the isolbox size. The right-hand devices of both rows start at the
+    same x, after the wider of the two left-hand devices, and the gate columns of both rows
+    run inside the isolated well: so the wider row decides the well's width."""
     wn, ln = um_to_nm("wn_um", float(p["wn_um"])), um_to_nm("ln_um", float(p["ln_um"]))
+    wp, lp = um_to_nm("wp_um", float(p["wp_um"])), um_to_nm("lp_um", float(p["lp_um"]))
     cv = Canvas("probe")
     mn = _dev(cv, "nmos", wn, ln, p["ngn"], 0, 0)
-    row_w = 2 * mn["act"].width() + DEV_GAP
+    mp = _dev(cv, "pmos", wp, lp, p["ngp"], 0, 0)
+    col_w = max(mn["act"].width(), mp["act"].width())
+    row_w = 2 * col_w + DEV_GAP
     fw = mn["act"].height()
     top = fw + nm("M1_b") + BAR_H + 40 + 150          # poly pad top above the gate row
     y_tap = -(nm("M1_b") + VPAD + 200) - 2 * TRACK_PITCH - VPAD - nm("M1_b") - TAP_H // 2 - 100
@@ -113,7 +118,7 @@ def _plan(p: dict) -> dict:
     hole_w = snap_up(row_w + 2 * HOLE_MARGIN + 400, 10)
     hole_h = snap_up(top - bottom + 2 * HOLE_MARGIN, 10)
     return {"isolbox": (hole_w + 2100, hole_h + 2100), "hole": (hole_w, hole_h), "bottom": bottom,
-            "y_tap": y_tap}
+            "y_tap": y_tap, "col_w": col_w}
 
 
 def _gate_row(cv: Canvas, dev: dict, up: bool) -> int:
@@ -173,7 +178,7 @@ def generate(_wp_drawn_um: float | None = None, **params):
     # ---- NMOS row inside the isolated well; Activ bottom at y = 0 ----
     x0 = HOLE_MARGIN + 200
     mn1 = _dev(cv, "nmos", wn, ln, p["ngn"], x0, 0)
-    mn2 = _dev(cv, "nmos", wn, ln, p["ngn"], mn1["act"].right + DEV_GAP, 0)
+    mn2 = _dev(cv, "nmos", wn, ln, p["ngn"], mn1["act"].left + plan["col_w"] + DEV_GAP, 0)
     y_gn = _gate_row(cv, mn1, up=True)
     _gate_row(cv, mn2, up=True)
     y_c1n = -(nm("M1_b") + VPAD + 200)
