@@ -37,10 +37,8 @@ from coxpump.primitives._draw import Canvas, pstr, snap, um_to_nm
 from coxpump.tech import layers
 from coxpump.tech.rules import nm
 
-# ngn=4: the cross_coupled_pair primitive shorts c1 to its n-ring when the PMOS row is
-# wider than the NMOS row (ngn=2 with ngp=4); 4 NMOS fingers of 1 um keep the rows equal.
-# W and L are the schematic's (the kit LVS deck compares W and L, not the finger count).
-DEFAULT = {"cap_um": 40.8, "wn_um": 4.0, "ngn": 4, "wp_um": 8.0, "ngp": 4, "l_um": 0.13}
+# The schematic's sizes, fingers included (the kit LVS deck compares W and L only).
+DEFAULT = {"cap_um": 40.8, "wn_um": 4.0, "ngn": 2, "wp_um": 8.0, "ngp": 4, "l_um": 0.13}
 
 RISER_DROP = 1500          # risers go this far below the pair before they turn on Metal4
 TM1_W = 1640               # TopMetal1 minimum width TM1.a
