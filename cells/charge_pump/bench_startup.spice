@@ -2,7 +2,7 @@
 * Template: coxpump.sim.benches.charge_pump fills the template fields (netlists, corner, supply,
 * timing, device-voltage monitor) and runs it. Ideal parts (supply, clock, load) live
 * here, outside the block.
-* Full form: tstop = TC + 90 us; short form: TC + 30 us (v11early vs v11 says how settled).
+* Full form: tstop = TC + 90 us; short form: TC + 12 us (through the state change).
 .include $pump_netlist
 .include $counter_netlist
 .include sg13g2_stdcell.spice
@@ -29,10 +29,10 @@ tran $tstep $tstop
 meas tran v00 avg v(vout) from=$w00a to=$w00b
 meas tran v11 avg v(vout) from=$w11a to=$w11b
 meas tran v11early avg v(vout) from=$w11e to=$w11f
-meas tran vmax00 max v(vout) from=$w00a to=$w00b
-meas tran vmin00 min v(vout) from=$w00a to=$w00b
-meas tran vmax11 max v(vout) from=$w11a to=$w11b
-meas tran vmin11 min v(vout) from=$w11a to=$w11b
+meas tran vmax00 max v(vout) from=$r00a to=$r00b
+meas tran vmin00 min v(vout) from=$r00a to=$r00b
+meas tran vmax11 max v(vout) from=$r11a to=$r11b
+meas tran vmin11 min v(vout) from=$r11a to=$r11b
 meas tran ivdd00 avg i(VDD) from=$w00a to=$w00b
 meas tran ivdd11 avg i(VDD) from=$w11a to=$w11b
 meas tran vck00 avg v(xdut.vck) from=$w00a to=$w00b

@@ -147,12 +147,18 @@ class StartupResult:
 def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str, dict]:
     mon, classes = monitor()
     t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
-    t_stop = t_sw + (30e-6 if quick else 90e-6)
+    # short form: through the state change (the monitor sees the 00 -> 11 transition); the
+    # settled state-11 figures come from the load-line and power benches
+    t_stop = t_sw + (12e-6 if quick else 90e-6)
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
              tsw=_s(t_sw), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD), tstep="10n", tstop=_s(t_stop),
              w00a=_s(t_sw - 8e-6), w00b=_s(t_sw - 1e-6), w11a=_s(t_stop - 6e-6), w11b=_s(t_stop),
-             w11e=_s(t_stop - 16e-6), w11f=_s(t_stop - 10e-6), vhalf=f"{c.vdd_v / 2:g}", monitor=mon)
+             w11e=_s(t_stop - 11e-6), w11f=_s(t_stop - 6e-6),
+             # ripple: peak-to-peak over the last clock period of each state (a longer window
+             # would add the output's own settling drift to it)
+             r00a=_s(t_sw - 2e-6), r00b=_s(t_sw - 1e-6), r11a=_s(t_stop - 1e-6), r11b=_s(t_stop),
+             vhalf=f"{c.vdd_v / 2:g}", monitor=mon)
     return _fill((BENCH_DIR / "bench_startup.spice").read_text(), f), classes
 
 

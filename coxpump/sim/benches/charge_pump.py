@@ -20,7 +20,7 @@ from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
 LOAD_CAP_PF = 20.0
-STATE_T_STOP = 15e-6          # held-state bench length (starts from the hand estimate)
+STATE_T_STOP = 12e-6          # held-state bench length (starts from the hand estimate)
 
 FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
              "1.08/1.2/1.32 V is 135 start-up runs of ~3 min; trimmed to every MOS corner at "
@@ -67,7 +67,7 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
     return [
         _row("vce_state00", 100 * res.v00 / (3 * c.vdd_v), "%", c, view),
         _row("rise_time_90", res.rise_us, "us", c, view),
-        _row("ripple", max(res.ripple00_mv, res.ripple11_mv), "mV", c, view),
+        _row("ripple", max(res.ripple00_mv, res.ripple11_mv), "mV", c, view),   # last period of each state
         _row("device_voltage_margin", res.margin_v, "V", c, view),
         _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
         _row("load_capacitance", LOAD_CAP_PF, "pF", c, view),
