@@ -38,13 +38,13 @@ SYM = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym
 
 # ---- sizes (um); the planted fault and the sizing notes refer to these names ----
 SIZES = dict(
-    r_w=0.5, r_l=1000.0, r_b=0, r_n=8,  # rppd reference: segments in series
-    nb_w=0.6, nb_l=4.0,        # MNr1: the reference Vgs
+    r_w=0.5, r_l=1100.0, r_b=0, r_n=8,  # rppd reference: segments in series
+    nb_w=0.3, nb_l=4.0,        # MNr1: the reference Vgs
     nm_w=0.6, nm_l=4.0,        # MNr2: source follower onto the resistor
     pb_w=0.6, pb_l=4.0,        # PMOS mirror of the reference
     st_w=5.0, st_l=5.0,        # start-up charge capacitor
     cb_w=5.0, cb_l=5.0,        # bias rail decoupling
-    ns_w=0.3, ns_l=4.0,        # starving NMOS of the ring stages
+    ns_w=0.15, ns_l=4.0,        # starving NMOS of the ring stages
     ps_w=0.3, ps_l=4.0,        # starving PMOS of the ring stages
     cap_w=3.0, cap_l=3.0,      # relaxation capacitors
     rc_w=1.5, rc_l=1.5,        # ring node capacitors (MIM: defines the delay, not the devices)
@@ -290,6 +290,10 @@ def relax(z=SIZES) -> Sch:
         # the starved chain floats while the bias is off: hold the latch input high so
         # the latch sits in q=1, qb=0 and leaves that state cleanly at enable
         s.pmos(f"MPf{i}", f"c{i}n", "en", "vdd")
+        # and every node of the chain in its idle state, so that at enable neither
+        # comparator fires (both firing together left the latch metastable)
+        s.pmos(f"MPfx{i}", f"c{i}x", "en", "vdd")
+        s.nmos(f"MNfy{i}", f"c{i}y", "enb", "vss")
     # NAND latch: c1n (low when v1 trips) resets q, c2n sets it; en low forces q high
     s.nand("lq", ["c2n", "qb", "en"], "q")
     s.nand("lqb", ["c1n", "q"], "qb")

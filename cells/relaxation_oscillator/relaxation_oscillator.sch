@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 660 30 0 0 {name=l19 lab=nb}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNr1
 l=4u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,97 +82,97 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l26 lab=r1}
 C {sg13g2_pr/rppd.sym} 1120 0 0 0 {name=R2
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l27 lab=r1}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 lab=r2}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R3
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l29 lab=r2}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l30 lab=r3}
 C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R4
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 lab=r3}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 lab=r4}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R5
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l33 lab=r4}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l34 lab=r5}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=R6
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1760 -30 0 0 {name=l35 lab=r5}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l36 lab=r6}
 C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=R7
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l37 lab=r6}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l38 lab=r7}
 C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=R8
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 2080 -30 0 0 {name=l39 lab=r7}
 C {devices/lab_pin.sym} 2080 30 0 0 {name=l40 lab=vss}
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 820 370 0 0 {name=l127 lab=psc1a}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MNsc1a
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 1460 370 0 0 {name=l143 lab=psc1b}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l144 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNsc1b
 l=4u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -546,7 +546,7 @@ C {devices/lab_pin.sym} 2100 370 0 0 {name=l159 lab=psc1c}
 C {devices/lab_pin.sym} 2100 400 0 0 {name=l160 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MNsc1c
 l=4u
-w=4.8u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -580,19 +580,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l169 lab=c1n}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l170 lab=en}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 600 0 0 {name=MPc2
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 630 0 0 {name=l173 lab=pc2}
-C {devices/lab_pin.sym} 140 600 0 0 {name=l174 lab=pb}
-C {devices/lab_pin.sym} 180 570 0 0 {name=l175 lab=vdd}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPsw2
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 600 0 0 {name=MPfx1
 l=0.13u
 w=0.15u
 ng=1
@@ -600,11 +588,47 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 630 0 0 {name=l177 lab=v2}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l178 lab=q_d}
-C {devices/lab_pin.sym} 340 570 0 0 {name=l179 lab=pc2}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MNd2
+C {devices/lab_pin.sym} 180 630 0 0 {name=l173 lab=c1x}
+C {devices/lab_pin.sym} 140 600 0 0 {name=l174 lab=en}
+C {devices/lab_pin.sym} 180 570 0 0 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MNfy1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 570 0 0 {name=l177 lab=c1y}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l178 lab=enb}
+C {devices/lab_pin.sym} 340 630 0 0 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=MPc2
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l181 lab=pc2}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l182 lab=pb}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPsw2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 630 0 0 {name=l185 lab=v2}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l186 lab=q_d}
+C {devices/lab_pin.sym} 660 570 0 0 {name=l187 lab=pc2}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNd2
 l=0.5u
 w=0.3u
 ng=1
@@ -612,11 +636,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 570 0 0 {name=l181 lab=v2}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l182 lab=q_d}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l183 lab=vss}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNx2
+C {devices/lab_pin.sym} 820 570 0 0 {name=l189 lab=v2}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l190 lab=q_d}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MNx2
 l=0.5u
 w=0.15u
 ng=1
@@ -624,19 +648,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 570 0 0 {name=l185 lab=v2}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l186 lab=enb}
-C {devices/lab_pin.sym} 660 630 0 0 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C2
+C {devices/lab_pin.sym} 980 570 0 0 {name=l193 lab=v2}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l194 lab=enb}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1120 600 0 0 {name=C2
 model=cap_cmim
 w=3e-6
 l=3e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l189 lab=v2}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPsc2a
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l197 lab=v2}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MPsc2a
 l=4u
 w=0.3u
 ng=1
@@ -644,11 +668,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 630 0 0 {name=l191 lab=psc2a}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l192 lab=pb}
-C {devices/lab_pin.sym} 980 570 0 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l194 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=MPic2a
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l199 lab=psc2a}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l200 lab=pb}
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=MPic2a
 l=4u
 w=0.15u
 ng=1
@@ -656,35 +680,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 630 0 0 {name=l195 lab=c2x}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l196 lab=v2}
-C {devices/lab_pin.sym} 1140 570 0 0 {name=l197 lab=psc2a}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l198 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNsc2a
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 570 0 0 {name=l199 lab=nsc2a}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l200 lab=nb}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 lab=vss}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MNic2a
-l=4u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 570 0 0 {name=l203 lab=c2x}
+C {devices/lab_pin.sym} 1460 630 0 0 {name=l203 lab=c2x}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l204 lab=v2}
-C {devices/lab_pin.sym} 1460 630 0 0 {name=l205 lab=nsc2a}
-C {devices/lab_pin.sym} 1460 600 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPsc2b
+C {devices/lab_pin.sym} 1460 570 0 0 {name=l205 lab=psc2a}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNsc2a
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l207 lab=nsc2a}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l208 lab=nb}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 600 0 0 {name=MNic2a
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l211 lab=c2x}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l212 lab=v2}
+C {devices/lab_pin.sym} 1780 630 0 0 {name=l213 lab=nsc2a}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 600 0 0 {name=MPsc2b
 l=4u
 w=1.2u
 ng=1
@@ -692,11 +716,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l207 lab=psc2b}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l208 lab=pb}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 600 0 0 {name=MPic2b
+C {devices/lab_pin.sym} 1940 630 0 0 {name=l215 lab=psc2b}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l216 lab=pb}
+C {devices/lab_pin.sym} 1940 570 0 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 1940 600 0 0 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MPic2b
 l=0.13u
 w=0.15u
 ng=1
@@ -704,71 +728,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 630 0 0 {name=l211 lab=c2y}
-C {devices/lab_pin.sym} 1740 600 0 0 {name=l212 lab=c2x}
-C {devices/lab_pin.sym} 1780 570 0 0 {name=l213 lab=psc2b}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MNsc2b
-l=4u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 570 0 0 {name=l215 lab=nsc2b}
-C {devices/lab_pin.sym} 1900 600 0 0 {name=l216 lab=nb}
-C {devices/lab_pin.sym} 1940 630 0 0 {name=l217 lab=vss}
-C {devices/lab_pin.sym} 1940 600 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MNic2b
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l219 lab=c2y}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l219 lab=c2y}
 C {devices/lab_pin.sym} 2060 600 0 0 {name=l220 lab=c2x}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l221 lab=nsc2b}
-C {devices/lab_pin.sym} 2100 600 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=MPsc2c
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l221 lab=psc2b}
+C {devices/lab_pin.sym} 2100 600 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MNsc2b
 l=4u
-w=4.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2260 630 0 0 {name=l223 lab=psc2c}
-C {devices/lab_pin.sym} 2220 600 0 0 {name=l224 lab=pb}
-C {devices/lab_pin.sym} 2260 570 0 0 {name=l225 lab=vdd}
-C {devices/lab_pin.sym} 2260 600 0 0 {name=l226 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MPic2c
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l227 lab=c2n}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l228 lab=c2y}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l229 lab=psc2c}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNsc2c
-l=4u
-w=4.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 0 0 {name=l231 lab=nsc2c}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l232 lab=nb}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l233 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MNic2c
+C {devices/lab_pin.sym} 2260 570 0 0 {name=l223 lab=nsc2b}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l224 lab=nb}
+C {devices/lab_pin.sym} 2260 630 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 2260 600 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MNic2b
 l=0.13u
 w=0.15u
 ng=1
@@ -776,11 +752,59 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 770 0 0 {name=l235 lab=c2n}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l227 lab=c2y}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l228 lab=c2x}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l229 lab=nsc2b}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l230 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPsc2c
+l=4u
+w=4.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l231 lab=psc2c}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l232 lab=pb}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 800 0 0 {name=MPic2c
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 830 0 0 {name=l235 lab=c2n}
 C {devices/lab_pin.sym} 140 800 0 0 {name=l236 lab=c2y}
-C {devices/lab_pin.sym} 180 830 0 0 {name=l237 lab=nsc2c}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=MPf2
+C {devices/lab_pin.sym} 180 770 0 0 {name=l237 lab=psc2c}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MNsc2c
+l=4u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 770 0 0 {name=l239 lab=nsc2c}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l240 lab=nb}
+C {devices/lab_pin.sym} 340 830 0 0 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 340 800 0 0 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MNic2c
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l243 lab=c2n}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l244 lab=c2y}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l245 lab=nsc2c}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPf2
 l=0.13u
 w=0.15u
 ng=1
@@ -788,35 +812,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 830 0 0 {name=l239 lab=c2n}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l240 lab=en}
-C {devices/lab_pin.sym} 340 770 0 0 {name=l241 lab=vdd}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l242 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MPlq0
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l243 lab=q}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l244 lab=c2n}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l245 lab=vdd}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l246 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPlq1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 830 0 0 {name=l247 lab=q}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l248 lab=qb}
+C {devices/lab_pin.sym} 660 830 0 0 {name=l247 lab=c2n}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l248 lab=en}
 C {devices/lab_pin.sym} 660 770 0 0 {name=l249 lab=vdd}
 C {devices/lab_pin.sym} 660 800 0 0 {name=l250 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MPlq2
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MPfx2
 l=0.13u
 w=0.15u
 ng=1
@@ -824,11 +824,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 830 0 0 {name=l251 lab=q}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l251 lab=c2x}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l252 lab=en}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l253 lab=vdd}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l254 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNlq0
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNfy2
 l=0.13u
 w=0.15u
 ng=1
@@ -836,35 +836,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 770 0 0 {name=l255 lab=q}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l256 lab=c2n}
-C {devices/lab_pin.sym} 980 830 0 0 {name=l257 lab=lq_n0}
+C {devices/lab_pin.sym} 980 770 0 0 {name=l255 lab=c2y}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l256 lab=enb}
+C {devices/lab_pin.sym} 980 830 0 0 {name=l257 lab=vss}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 800 0 0 {name=MNlq1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 770 0 0 {name=l259 lab=lq_n0}
-C {devices/lab_pin.sym} 1100 800 0 0 {name=l260 lab=qb}
-C {devices/lab_pin.sym} 1140 830 0 0 {name=l261 lab=lq_n1}
-C {devices/lab_pin.sym} 1140 800 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MNlq2
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l263 lab=lq_n1}
-C {devices/lab_pin.sym} 1260 800 0 0 {name=l264 lab=en}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l265 lab=vss}
-C {devices/lab_pin.sym} 1300 800 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 800 0 0 {name=MPlqb0
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=MPlq0
 l=0.13u
 w=0.15u
 ng=1
@@ -872,23 +848,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 830 0 0 {name=l267 lab=qb}
-C {devices/lab_pin.sym} 1420 800 0 0 {name=l268 lab=c1n}
+C {devices/lab_pin.sym} 1140 830 0 0 {name=l259 lab=q}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=l260 lab=c2n}
+C {devices/lab_pin.sym} 1140 770 0 0 {name=l261 lab=vdd}
+C {devices/lab_pin.sym} 1140 800 0 0 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MPlq1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l263 lab=q}
+C {devices/lab_pin.sym} 1260 800 0 0 {name=l264 lab=qb}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l265 lab=vdd}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 800 0 0 {name=MPlq2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 830 0 0 {name=l267 lab=q}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l268 lab=en}
 C {devices/lab_pin.sym} 1460 770 0 0 {name=l269 lab=vdd}
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l270 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPlqb1
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l271 lab=qb}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l272 lab=q}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l273 lab=vdd}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l274 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNlqb0
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MNlq0
 l=0.13u
 w=0.15u
 ng=1
@@ -896,11 +884,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 770 0 0 {name=l275 lab=qb}
-C {devices/lab_pin.sym} 1740 800 0 0 {name=l276 lab=c1n}
-C {devices/lab_pin.sym} 1780 830 0 0 {name=l277 lab=lqb_n0}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l271 lab=q}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l272 lab=c2n}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l273 lab=lq_n0}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNlq1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 770 0 0 {name=l275 lab=lq_n0}
+C {devices/lab_pin.sym} 1740 800 0 0 {name=l276 lab=qb}
+C {devices/lab_pin.sym} 1780 830 0 0 {name=l277 lab=lq_n1}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=MNlqb1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=MNlq2
 l=0.13u
 w=0.15u
 ng=1
@@ -908,11 +908,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 770 0 0 {name=l279 lab=lqb_n0}
-C {devices/lab_pin.sym} 1900 800 0 0 {name=l280 lab=q}
+C {devices/lab_pin.sym} 1940 770 0 0 {name=l279 lab=lq_n1}
+C {devices/lab_pin.sym} 1900 800 0 0 {name=l280 lab=en}
 C {devices/lab_pin.sym} 1940 830 0 0 {name=l281 lab=vss}
 C {devices/lab_pin.sym} 1940 800 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPo1
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPlqb0
 l=0.13u
 w=0.15u
 ng=1
@@ -920,11 +920,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 830 0 0 {name=l283 lab=ob}
-C {devices/lab_pin.sym} 2060 800 0 0 {name=l284 lab=q}
+C {devices/lab_pin.sym} 2100 830 0 0 {name=l283 lab=qb}
+C {devices/lab_pin.sym} 2060 800 0 0 {name=l284 lab=c1n}
 C {devices/lab_pin.sym} 2100 770 0 0 {name=l285 lab=vdd}
 C {devices/lab_pin.sym} 2100 800 0 0 {name=l286 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 800 0 0 {name=MNo1
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 800 0 0 {name=MPlqb1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 830 0 0 {name=l287 lab=qb}
+C {devices/lab_pin.sym} 2220 800 0 0 {name=l288 lab=q}
+C {devices/lab_pin.sym} 2260 770 0 0 {name=l289 lab=vdd}
+C {devices/lab_pin.sym} 2260 800 0 0 {name=l290 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MNlqb0
 l=0.13u
 w=0.15u
 ng=1
@@ -932,11 +944,47 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2260 770 0 0 {name=l287 lab=ob}
-C {devices/lab_pin.sym} 2220 800 0 0 {name=l288 lab=q}
-C {devices/lab_pin.sym} 2260 830 0 0 {name=l289 lab=vss}
-C {devices/lab_pin.sym} 2260 800 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPo2
+C {devices/lab_pin.sym} 2420 770 0 0 {name=l291 lab=qb}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l292 lab=c1n}
+C {devices/lab_pin.sym} 2420 830 0 0 {name=l293 lab=lqb_n0}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l294 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNlqb1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l295 lab=lqb_n0}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l296 lab=q}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l297 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=MPo1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 1030 0 0 {name=l299 lab=ob}
+C {devices/lab_pin.sym} 140 1000 0 0 {name=l300 lab=q}
+C {devices/lab_pin.sym} 180 970 0 0 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l302 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MNo1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 970 0 0 {name=l303 lab=ob}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l304 lab=q}
+C {devices/lab_pin.sym} 340 1030 0 0 {name=l305 lab=vss}
+C {devices/lab_pin.sym} 340 1000 0 0 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=MPo2
 l=0.13u
 w=0.3u
 ng=1
@@ -944,11 +992,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 830 0 0 {name=l291 lab=out}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l292 lab=ob}
-C {devices/lab_pin.sym} 2420 770 0 0 {name=l293 lab=vdd}
-C {devices/lab_pin.sym} 2420 800 0 0 {name=l294 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNo2
+C {devices/lab_pin.sym} 500 1030 0 0 {name=l307 lab=out}
+C {devices/lab_pin.sym} 460 1000 0 0 {name=l308 lab=ob}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l310 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MNo2
 l=0.13u
 w=0.15u
 ng=1
@@ -956,7 +1004,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 970 0 0 {name=l295 lab=out}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l296 lab=ob}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l297 lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l298 lab=vss}
+C {devices/lab_pin.sym} 660 970 0 0 {name=l311 lab=out}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l312 lab=ob}
+C {devices/lab_pin.sym} 660 1030 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 660 1000 0 0 {name=l314 lab=vss}

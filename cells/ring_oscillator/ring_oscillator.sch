@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 660 30 0 0 {name=l19 lab=nb}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNr1
 l=4u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,97 +82,97 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l26 lab=r1}
 C {sg13g2_pr/rppd.sym} 1120 0 0 0 {name=R2
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l27 lab=r1}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 lab=r2}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R3
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l29 lab=r2}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l30 lab=r3}
 C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R4
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l31 lab=r3}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32 lab=r4}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R5
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l33 lab=r4}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l34 lab=r5}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=R6
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1760 -30 0 0 {name=l35 lab=r5}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l36 lab=r6}
 C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=R7
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l37 lab=r6}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l38 lab=r7}
 C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=R8
 w=0.5e-6
-l=1000e-6
+l=1100e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=513974
+value=565357
 }
 C {devices/lab_pin.sym} 2080 -30 0 0 {name=l39 lab=r7}
 C {devices/lab_pin.sym} 2080 30 0 0 {name=l40 lab=vss}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1300 170 0 0 {name=l77 lab=ps1}
 C {devices/lab_pin.sym} 1300 200 0 0 {name=l78 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=MNs1
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 2420 170 0 0 {name=l103 lab=ps2}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNs2
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 660 370 0 0 {name=l121 lab=ps3}
 C {devices/lab_pin.sym} 660 400 0 0 {name=l122 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNs3
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 1460 370 0 0 {name=l139 lab=ps4}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNs4
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -546,7 +546,7 @@ C {devices/lab_pin.sym} 2260 370 0 0 {name=l157 lab=ps5}
 C {devices/lab_pin.sym} 2260 400 0 0 {name=l158 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MNs5
 l=4u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -602,7 +602,7 @@ C {devices/lab_pin.sym} 500 570 0 0 {name=l175 lab=psb1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNsb1
 l=4u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -650,7 +650,7 @@ C {devices/lab_pin.sym} 1140 570 0 0 {name=l191 lab=psb2}
 C {devices/lab_pin.sym} 1140 600 0 0 {name=l192 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNsb2
 l=4u
-w=4.8u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
