@@ -20,7 +20,7 @@ def cells() -> list[str]:
 def main() -> int:
     from coxpump.verify.drc import _finished_tile, drc
     from coxpump.verify.lvs import lvs, lvs_netlist
-    from coxpump.verify.pex import pex, summary
+    from coxpump.verify.pex import pex_netlist, summary
 
     failed = 0
     found = cells()
@@ -43,7 +43,7 @@ def main() -> int:
                 print(f"RING {guarded} in {cell}: {'ok' if res.ok else 'FAIL: ' + '; '.join(res.reasons)}",
                       flush=True)
                 failed += not res.ok
-            p = pex(gds, cdl, cell)
+            p = pex_netlist(cell, gds=gds)
             print(f"PEX {cell}: {p.relative_to(env.REPO)} ({summary(p)})", flush=True)
             failed += (n > 0) + (not ok)
         except (env.SetupError, ValueError) as e:

@@ -19,6 +19,10 @@ Two engines:
   clash with the schematic's definitions. The top subcircuit keeps the schematic's
   name and port order. Output build/pex/<cell>.spice; run folder build/lvs/pex_<cell>/.
 
+  Python API: `pex_netlist(cell) -> Path`; `without_wiring`, `pump_state00` and
+  `osc_frequency` are the short re-simulations that tests/test_pex_blocks.py compares
+  with the schematic.
+
 * `pex(gds, cdl, cell)`: klayout-pex (KPEX/2.5D engine, RC), kept for the small
   primitives where its LVS works (inverter_driver):
 
@@ -247,8 +251,15 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
             continue
         if key == ".ENDS":
             pins = ports if cur == cell else [_node(n) for n in defs[cur]]
-            if cur == cell and sorted(pins) != sorted(_node(n) for n in defs[cur]):
-                raise env.SetupError(f"pex: extracted ports of {cell} {defs[cur]} differ from the schematic's {ports}")
+            if cur == cell:
+                have = {_node(n).lower() for n in defs[cur]}
+                extra = sorted(have - set(ports))
+                if extra:
+                    raise env.SetupError(f"pex: extracted ports of {cell} {extra} are not in the schematic's {ports}")
+                # a schematic port with no labelled shape (LVS accepted it: e.g. a bulk
+                # reached only through the substrate) stays a port with no connection inside
+                for n in sorted(set(ports) - have):
+                    body.append(f"* port {n}: no shape in the layout")
             k = 0
             for (circ, net), c in sorted(caps.items()):
                 if circ == cur and c >= MIN_CAP_F and net.lower() not in ("0", "gnd"):
@@ -279,7 +290,7 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
                 conn = [by_pin[pn] for pn in std[sub]]
             else:
                 sub = rename(sub)
-            body.append(f"X{name} {' '.join(_node(n) for n in conn)} {sub}")
+            body.append(f"{name} {' '.join(_node(n) for n in conn)} {sub}")
         else:
             raise env.SetupError(f"pex: extracted element {f[0]} not handled")
     return "\n".join(out) + "\n"
@@ -289,13 +300,13 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     """Generate (unless `gds` is given), LVS with the kit deck, add wiring capacitance;
     return build/pex/<tag or cell>.spice: subcircuit `cell`, the schematic's port order."""
     from coxpump.verify.lvs import lvs, lvs_netlist
-    from coxpump.verify.netlist import netlist
     name = tag or cell
     gds = Path(gds) if gds is not None else cell_gds(cell)
     if not gds.exists():
         raise env.SetupError(f"extraction input not found: {gds}")
     run = f"pex_{name}"
-    if not lvs(gds, lvs_netlist(cell), cell, tag=run):
+    cdl = lvs_netlist(cell)
+    if not lvs(gds, cdl, cell, tag=run):
         raise env.SetupError(f"pex: {cell} does not match its schematic (kit LVS, build/lvs/{run}/run.log)")
     d = env.BUILD / "lvs" / run
     lvsdb = d / f"{cell}.lvsdb"
@@ -303,7 +314,7 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     for p in (lvsdb, extracted):
         if not p.exists():
             raise env.SetupError(f"pex: kit LVS wrote no {p.name} (build/lvs/{run})")
-    ports = _ports(netlist(cell).read_text(), cell)
+    ports = [p.lower() for p in _ports(cdl.read_text(), cell)]   # the schematic's order (same xschem source)
     text = to_spice(extracted, net_caps(lvsdb, gds), cell, ports)
     out = env.build_dir("pex") / f"{name}.spice"
     out.write_text(text)
