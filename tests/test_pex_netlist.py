@@ -42,7 +42,7 @@ def test_devices_ports_stdcells_and_caps(tmp_path):
     assert "XC2 n_5 vss cap_cmim w=5u l=5u m=1" in lines
     # the kit's inverter is `Y A VDD VSS`: pins mapped by name, not by position
     assert "X1 y n_5 vdd vss sg13g2_inv_1" in lines
-    assert "X2 n_5 a top__blk" in lines and ".subckt top__blk p q" in lines
+    assert "X2 n_5 a blk" in lines and ".subckt blk p q" in lines
     assert "Cw1 n_5 0 12.5f" in lines and not any(l.startswith("Cw") and " vss " in l for l in lines)
     assert "Cw1 p 0 2f" in lines                                     # the sub-block's own net
     assert not any("sg13g2_inv_1 VSS" in l or l.startswith(".subckt sg13g2") for l in lines)

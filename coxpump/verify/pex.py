@@ -14,10 +14,10 @@ Two engines:
   on the blocks (an extra `sub!` port on pump_stage and mim_array, std cells), while the
   kit deck matches every block. Kit standard cells stay calls of the kit's SPICE
   subcircuits (their parasitics are the kit's characterisation, not ours): the pin
-  order of each call is mapped by pin name onto the kit's subcircuit. Other sub-blocks
-  (pump_stage inside charge_pump) become `<top>__<name>` subcircuits so they do not
-  clash with the schematic's definitions. The top subcircuit keeps the schematic's
-  name and port order. Output build/pex/<cell>.spice; run folder build/lvs/pex_<cell>/.
+  order of each call is mapped by pin name onto the kit's subcircuit. Sub-blocks
+  (pump_stage inside charge_pump) keep their names, with their extracted contents: the
+  file is self-contained, so a bench includes it instead of the schematic's netlist,
+  never beside it. The top subcircuit keeps the schematic's name and port order. Output build/pex/<cell>.spice; run folder build/lvs/pex_<cell>/.
 
   Python API: `pex_netlist(cell) -> Path`; `without_wiring`, `pump_state00` and
   `osc_frequency` are the short re-simulations that tests/test_pex_blocks.py compares
@@ -45,6 +45,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from coxpump import env
@@ -234,7 +235,6 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
             cur = f[1]
             defs[cur] = [n for n in f[2:]]
             order.append(cur)
-    rename = lambda c: c if c == cell else f"{cell}__{c}"  # noqa: E731
     out = [f"* {cell}: extracted by the kit LVS deck, wiring C to substrate (coxpump.verify.pex)"]
     cur = None
     body: list[str] = []
@@ -265,7 +265,7 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
                 if circ == cur and c >= MIN_CAP_F and net.lower() not in ("0", "gnd"):
                     k += 1
                     body.append(f"Cw{k} {_node(net)} 0 {c * 1e15:.4g}f")
-            out += [f".subckt {rename(cur)} {' '.join(pins)}", *body, ".ends", ""]
+            out += [f".subckt {cur} {' '.join(pins)}", *body, ".ends", ""]
             cur = None
             continue
         name = f[0].replace("$", "")
@@ -288,12 +288,23 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
                     raise env.SetupError(f"pex: standard cell {sub} has no SPICE subcircuit in the kit")
                 by_pin = dict(zip(defs[sub], conn))
                 conn = [by_pin[pn] for pn in std[sub]]
-            else:
-                sub = rename(sub)
             body.append(f"{name} {' '.join(_node(n) for n in conn)} {sub}")
         else:
             raise env.SetupError(f"pex: extracted element {f[0]} not handled")
     return "\n".join(out) + "\n"
+
+
+_DONE: dict = {}
+_LOCK = threading.Lock()
+
+
+def bench_netlist(cell: str) -> Path:
+    """The pex view for a bench: `pex_netlist(cell)` once per process (benches of one
+    `make spec` share it; the lock keeps parallel benches off the same run folder)."""
+    with _LOCK:
+        if cell not in _DONE:
+            _DONE[cell] = pex_netlist(cell)
+        return _DONE[cell]
 
 
 def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
