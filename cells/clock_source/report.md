@@ -14,12 +14,12 @@ halves).
 ## Measured duty at clk (bench `bench_duty.spice`, 20 fF load)
 | corner | sel=0 (ring) | sel=1 (relaxation) |
 |---|---|---|
-| tt/typ/typ 27 C 1.2 V | 49.9 % | 49.0 % |
-| ss/wcs/wcs 85 C 1.08 V | **33.2 % (FAIL)** | **44.0 % (FAIL)** |
-| ff/bcs/bcs -40 C 1.32 V | 53.7 % | 49.9 % |
+| tt/typ/typ 27 C 1.2 V | 53.9 % | 49.8 % |
+| ss/wcs/wcs 85 C 1.08 V | 46.0 % | 48.0 % |
+| ff/bcs/bcs -40 C 1.32 V | **58.3 % (FAIL, +3.3)** | 50.0 % |
 
-Limit 45-55 %. The ss/85/1.08 failures are the oscillators' output-buffer trip asymmetry
-(see their reports). A divide-by-two would make the duty exact but halve the clock, which
-breaks the pump's rise-time budget; a 2 MHz core plus divider does not fit 300 nA.
+Limit 45-55 %. The ring's failure is its own output skew (see ring_oscillator/report.md).
+A divide-by-two would make the duty exact but halve the clock, which breaks the pump's
+rise-time budget; a 2 MHz core plus divider does not fit 300 nA.
 
 Layout: not done (issue item 6).

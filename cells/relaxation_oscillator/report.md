@@ -16,19 +16,24 @@ Ports `vdd vss en out`. Source: `relaxation_oscillator.sch`, written by
 - Output duty ~50 % by symmetry of the two halves.
 
 ## Measured (schematic; bench `bench_freq.spice`)
-| corner | f (MHz) | I (nA) | duty |
+| corner | f (MHz) | I (nA) | duty at clk (sel=1) |
 |---|---|---|---|
-| tt/typ/typ 27 C 1.2 V | 0.789 | 211 | 49.0 % |
-| ss/wcs/wcs 85 C 1.08 V | 0.771 | 159 | 44.4 % |
-| ff/bcs/bcs -40 C 1.32 V | 0.941 | 290 | 49.9 % |
-| ss/wcs/wcs -40 C 1.08 V (dev run) | 1.188 | 210 | 50.2 % |
-| ff/bcs/bcs 85 C 1.32 V (dev run) | **no oscillation (FAIL)** | | |
+| tt/typ/typ 27 C 1.2 V | 0.848 | 212 | 49.8 % |
+| ss/wcs/wcs 85 C 1.08 V | 0.831 | 169 | 48.0 % |
+| ff/bcs/bcs -40 C 1.32 V | 1.154 | 276 | 50.0 % |
+| ss/wcs/wcs -40 C 1.08 V (dev run) | 1.204 | 212 | (50.1 % at out) |
+| ff/bcs/bcs 85 C 1.32 V (dev run) | **0.637 (FAIL, -0.013)** | **305 (FAIL, +5)** | (50.8 % at out) |
 
-Limits 0.65-1.35 MHz, <= 300 nA: current margin at ff/-40/1.32 is 10 nA.
-Monte Carlo (tt, seeds 6000-6004): mean 0.763 MHz, sigma 0.024 MHz, min 0.732, max 0.795.
+Limits 0.65-1.35 MHz, <= 300 nA: current margin at ff/-40/1.32 is 24 nA.
+Monte Carlo (tt, seeds 6000-6004, short form): mean 0.838 MHz, **sigma 0.101 MHz**, min
+0.759, max 0.983. The spread is the comparators' trip mismatch: 0.15/4 um input devices in
+weak inversion (sigma Vt of tens of mV against a ~0.3 V trip). Larger input devices (more
+gate area on the capacitor node, so a smaller MIM) are the fix; not done.
 
 ## Known shortfalls
-- ff, 85 C: the bias collapses as in the ring (see its report); no oscillation.
-- Duty 44 % at ss/85/1.08 (clock_source duty row fails there for sel=1).
-- Current margin 10 nA at ff/-40/1.32.
+- ff, 85 C: 0.637 MHz and 305 nA (bias near its limit, leakage; see the ring's report).
+- Monte Carlo sigma 12 % of the mean: 30 seeds may reach below 0.65 MHz.
+- Before the idle states of the comparator chains were preset, both comparators fired
+  together at enable (their starved nodes float while disabled) and left the latch
+  metastable at ff/-40; fixed by MPf/MPfx/MNfy.
 - Layout not done.
