@@ -20,3 +20,12 @@ Figure held: `reducer_half_level` = vck/VDD in state 11 with the pump as load (l
 over corners and a fixed-seed Monte Carlo of the kit's mismatch sections (MOS lv/hv, CAP,
 RES), seeds 1000.. (`setseed N` + `reset`). Bench: cells/charge_pump/bench_power.spice via
 coxpump/sim/benches/clock_reducer.py. Results: see cells/charge_pump/report.md.
+
+## Results (schematic, short-form corners; see cells/charge_pump/report.md for the runs)
+vck/VDD in state 11 without dc load: 0.497 (tt, 27 °C, 1.2 V), 0.498 (ss/wcs/wcs, 85 °C,
+1.08 V), 0.494 (ff/bcs/bcs, -40 °C, 1.32 V): inside 0.45-0.55 with > 0.04 of margin.
+
+Monte Carlo: seeds are reproducible run to run (checked: seed 1000 run twice gives the same
+vck to 7 digits, seed 1001 differs), mismatch sections of MOS lv/hv, CAP and RES. The
+30-seed full form and the 3-seed short form were not run to completion in this session
+(shared machine at load 25-40); no MC statistics are claimed here.
