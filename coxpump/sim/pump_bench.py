@@ -109,8 +109,9 @@ def _s(t: float) -> str:
 
 def netlists(view: str, pump_netlist: Path | None = None) -> tuple[Path, Path]:
     if view == "pex":
-        raise NotImplementedError("charge_pump view 'pex': no layout of the pump yet "
-                                  "(the layout issue comes later); run with VIEW=schematic")
+        raise NotImplementedError("charge_pump benches, view 'pex': not wired yet (they probe internal "
+                                  "nodes n2, vck, stage and reducer nodes by their schematic names, which "
+                                  "the extracted netlist does not guarantee); run with VIEW=schematic")
     if view != "schematic":
         raise ValueError(f"view '{view}' unknown (schematic or pex)")
     if pump_netlist is None:
