@@ -50,7 +50,12 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   the generator's `schematic_params()` gives, under `build/netlist/<cell>@<hash>/`.
 - DRC runs the full kit deck with `--no_density` (density and fill are a finished tile's rules).
   LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports.
-- Extraction: klayout-pex 0.6.12 (2.5D engine, RC) in its own Python 3.12 venv `.pex-venv`,
+- Extraction (`make pex`, the benches' pex view): the kit's LVS deck extracts the devices as drawn
+  (W, L, AS/AD/PS/PD, MIM w/l, rppd length); `coxpump/verify/pex.py` adds each net's wiring
+  capacitance to substrate (area and perimeter on GatPoly..TopMetal2 times IHP's per-layer
+  figures): C only, no wire R, no net-to-net coupling. Kit std cells stay calls of the kit's
+  SPICE. klayout-pex (below) is kept for small primitives: its bundled LVS fails on the blocks.
+- klayout-pex 0.6.12 (2.5D engine, RC) in its own Python 3.12 venv `.pex-venv`,
   made by `make pex-venv` (part of `make` and `make test`); `PEX_PYTHON=...` overrides the
   interpreter. psutil is installed because the kit's PCell library imports it.
 
