@@ -65,6 +65,15 @@ run from 3.6 V still falling at 3.09 V (85.7%) after 30 µs.
 
 Reducer level vck/VDD: 0.494-0.498 over the three corners above (limit 0.45-0.55).
 
+### Open defect: the start-up bench does not complete
+bench_startup.spice aborts with "Timestep too small ... trouble with node vout" between 7 and
+14 µs at typical (ideal 1 µA current-source load on vout; tried: trap and gear, CL with 10 Ω
+and 1 kΩ series resistance, rshunt 1e12, gmin 1e-11: each moved the abort, none removed it).
+So **rise_time_90, vce_state00 from the start-up, ripple and device_voltage_margin have no
+measured value** in this session; the bench module raises on the missing measurement, so
+`make spec` fails on it (it does not pass silently). The held-state, load-line and reducer
+benches (no current source on vout, or vout forced) run at every corner tried.
+
 ### Shortfall: input_power_ratio (diagnosed)
 P11/P00 is 0.85 at typical and above 1 at ss/85 °C, against 0.7. The topology saves on the
 pump's own switching loss, alpha_B·N·C·f·Vck² — with the kit's MIM (alpha_B about 0.01,
