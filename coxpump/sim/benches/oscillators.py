@@ -104,7 +104,12 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
                 mc="" if seed is None else f"setseed {seed}\nreset")
     name = (f"osc/{tag or 'run'}/{cell}/{corner.mos}_{corner.cap}_{corner.res}_{corner.temp_c:g}C_"
             f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
-    r = ngspice.run(deck, name, timeout_s=900)
+    try:
+        r = ngspice.run(deck, name, timeout_s=900)
+    except ngspice.SimError as e:
+        # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
+        print(f"oscillators: {' '.join(str(e).split())[:200]}")
+        return {k: float("nan") for k in ("freq", "duty", "current", "t_start")}
     return {k: r.values.get(k, float("nan")) for k in ("freq", "duty", "current", "t_start")}
 
 
