@@ -34,7 +34,10 @@ buffers ~50 nA: about 190 nA at tt. Measured 189 nA.
 
 Limits: 0.65-1.35 MHz (margin at ff/-40/1.32: 0.038 MHz), <= 300 nA (margin 29 nA there).
 Monte Carlo (MOS+CAP+RES mismatch sections, tt, seeds 6000-6004, short form): mean
-0.945 MHz, sigma 0.023 MHz, min 0.911, max 0.971. 30 seeds: see the final report / `make spec`.
+0.945 MHz, sigma 0.023 MHz, min 0.911, max 0.971. Full form (seeds 6000-6029, 2 ns step):
+21 of 30 seeds finished before the deadline on the loaded machine: mean 0.972 MHz, sigma
+0.055 MHz, min 0.894, max 1.079, all inside 0.65-1.35 (worst margin 0.244 MHz). The
+relaxation oscillator's 30 seeds were not reached.
 The full form (135 corners) was started but could not finish on the shared machine before
 the deadline; the two dev-run corners above are the known worst ones.
 Run time: short form of the whole oscillators bench (22 runs) 61 s with 2 jobs.
