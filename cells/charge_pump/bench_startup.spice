@@ -22,7 +22,7 @@ CL vout vcl 20p
 RCL vcl 0 1k
 IL vout 0 PWL(0 0 $tclk0 0 $til1 $il00 $tsw $il00 $tsw1 $il11)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
-* rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11
+* rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-10
 * and reltol 2e-3 (start-up only: ~0.1-0.4 nA per junction) stop the time-step collapse seen
 * on vout mid-start-up (gmin 1e-11 alone did not)
 .option method=gear rshunt=1e12 gmin=1e-10 reltol=2e-3

@@ -69,8 +69,10 @@ Reducer level vck/VDD: 0.494-0.498 over the three corners above (limit 0.45-0.55
 bench_startup.spice aborts with "Timestep too small ... trouble with node vout" between 7 and
 14 µs at typical (ideal 1 µA current-source load on vout; tried: trap and gear, CL with 10 Ω
 and 1 kΩ series resistance, rshunt 1e12, gmin 1e-11: each moved the abort, none removed it).
-So **rise_time_90, vce_state00 from the start-up, ripple and device_voltage_margin have no
-measured value** in this session; the bench module raises on the missing measurement, so
+At the end of the session `gmin 1e-10, reltol 2e-3` (start-up deck only) ran the first 16 µs
+at typical without an abort (vout 2.76 V at 15.9 µs); a complete start-up run was not
+finished before the deadline. So **rise_time_90, vce_state00 from the start-up, ripple and
+device_voltage_margin have no measured value** in this session; if the deck still aborts, the bench module raises on the missing measurement, so
 `make spec` fails on it (it does not pass silently). The held-state, load-line and reducer
 benches (no current source on vout, or vout forced) run at every corner tried.
 
