@@ -38,8 +38,8 @@ def test_devices_ports_stdcells_and_caps(tmp_path):
     lines = out.splitlines()
     assert ".subckt top a y vdd vss nc" in lines                    # schematic order, extra port kept
     assert "* port nc: no shape in the layout" in lines
-    assert "XM1 vss a n_5 vss sg13_lv_nmos w=4u l=0.13u as=1.06p ad=1.06p ps=7.06u pd=7.06u ng=1 m=1" in lines
-    assert "XC2 n_5 vss cap_cmim w=5u l=5u m=1" in lines
+    assert "XDM1 vss a n_5 vss sg13_lv_nmos w=4u l=0.13u as=1.06p ad=1.06p ps=7.06u pd=7.06u ng=1 m=1" in lines
+    assert "XDC2 n_5 vss cap_cmim w=5u l=5u m=1" in lines
     # the kit's inverter is `Y A VDD VSS`: pins mapped by name, not by position
     assert "X1 y n_5 vdd vss sg13g2_inv_1" in lines
     assert "X2 n_5 a blk" in lines and ".subckt blk p q" in lines

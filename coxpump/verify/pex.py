@@ -172,6 +172,32 @@ def net_caps(lvsdb: Path, gds: Path) -> dict:
     return caps
 
 
+def _clean(name: str) -> str:
+    return re.sub(r"[^a-z0-9_]", "_", name.lower())
+
+
+def schematic_names(lvsdb: Path) -> dict:
+    """{(circuit, layout net or instance name): the schematic's name} from the LVS
+    cross-reference, so the pex netlist's nets and sub-block instances carry the names the
+    benches probe (xdut.n2, xdut.xs1.na, xdut.xckar.t1 ...). Instances get an X prefix."""
+    import klayout.db as db
+    l2n = db.LayoutVsSchematic()
+    l2n.read(str(lvsdb))
+    xref = l2n.xref()
+    names = {}
+    for cp in xref.each_circuit_pair():
+        lay = cp.first()
+        if lay is None or lay.name.startswith(STD_PREFIX) or cp.second() is None:
+            continue
+        for np in xref.each_net_pair(cp):
+            if np.first() is not None and np.second() is not None:
+                names[(lay.name, np.first().expanded_name())] = _clean(np.second().expanded_name())
+        for sp in xref.each_subcircuit_pair(cp):
+            if sp.first() is not None and sp.second() is not None:
+                names[(lay.name, "X" + sp.first().expanded_name())] = "X" + _clean(sp.second().expanded_name()).upper()
+    return names
+
+
 def _std_ports() -> dict:
     ports = {}
     for line in env.kit_file(STD_SPICE).read_text().splitlines():
@@ -218,15 +244,21 @@ def _resistor(name: str, a: str, b: str, bulk: str, model: str, p: dict) -> list
     of at most RES_SEGMENT_M, which keeps the resistance and spreads the capacitance."""
     length = _si(p["l"])
     n = max(1, math.ceil(length / RES_SEGMENT_M - 1e-9))
-    nodes = [a] + [f"{name}_{i}" for i in range(1, n)] + [b]
-    return [f"X{name}{'' if n == 1 else f'_s{i}'} {nodes[i]} {nodes[i + 1]} {bulk} {model} w={p['w']} "
+    nodes = [a] + [f"{name.lower()}_{i}" for i in range(1, n)] + [b]
+    return [f"XD{name}{'' if n == 1 else f'_s{i}'} {nodes[i]} {nodes[i + 1]} {bulk} {model} w={p['w']} "
             f"l={length / n * 1e6:.6g}u b={p.get('b', '0')} m={p.get('m', '1')}" for i in range(n)]
 
 
-def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
+def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str], names: dict | None = None) -> str:
     """The kit deck's extracted netlist as ngspice text with the kit device subcircuits,
     the wiring capacitances and the top in the schematic's port order."""
     std = _std_ports()
+    names = names or {}
+
+    def node(circ: str, n: str) -> str:
+        n = n.replace("\\", "")
+        return names.get((circ, n), _node(n))
+
     defs: dict[str, list[str]] = {}
     order: list[str] = []
     for card in _cards(extracted.read_text()):
@@ -250,9 +282,9 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
                 cur = None
             continue
         if key == ".ENDS":
-            pins = ports if cur == cell else [_node(n) for n in defs[cur]]
+            pins = ports if cur == cell else [node(cur, n) for n in defs[cur]]
             if cur == cell:
-                have = {_node(n).lower() for n in defs[cur]}
+                have = {node(cur, n).lower() for n in defs[cur]}
                 extra = sorted(have - set(ports))
                 if extra:
                     raise env.SetupError(f"pex: extracted ports of {cell} {extra} are not in the schematic's {ports}")
@@ -264,31 +296,32 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str]) -> str:
             for (circ, net), c in sorted(caps.items()):
                 if circ == cur and c >= MIN_CAP_F and net.lower() not in ("0", "gnd"):
                     k += 1
-                    body.append(f"Cw{k} {_node(net)} 0 {c * 1e15:.4g}f")
+                    body.append(f"Cw{k} {node(cur, net)} 0 {c * 1e15:.4g}f")
             out += [f".subckt {cur} {' '.join(pins)}", *body, ".ends", ""]
             cur = None
             continue
         name = f[0].replace("$", "")
         p = _params(f)
-        nodes = [x for x in f[1:] if "=" not in x]
+        nodes = [node(cur, x) for x in f[1:] if "=" not in x]
         if key.startswith("M"):
             d, g, s, b, model = nodes[:5]
-            body.append(f"X{name} {_node(d)} {_node(g)} {_node(s)} {_node(b)} {model} w={p['w']} l={p['l']} "
+            body.append(f"XD{name} {d} {g} {s} {b} {model} w={p['w']} l={p['l']} "
                         f"as={p['as']} ad={p['ad']} ps={p['ps']} pd={p['pd']} ng=1 m=1")
         elif key.startswith("C"):
             a, b, model = nodes[:3]
-            body.append(f"X{name} {_node(a)} {_node(b)} {model} w={p['w']} l={p['l']} m={p.get('m', '1')}")
+            body.append(f"XD{name} {a} {b} {model} w={p['w']} l={p['l']} m={p.get('m', '1')}")
         elif key.startswith("R"):
             a, b, bulk, model = nodes[:4]
-            body += _resistor(name, _node(a), _node(b), _node(bulk), model, p)
+            body += _resistor(name, a, b, bulk, model, p)
         elif key.startswith("X"):
-            sub, conn = nodes[-1], nodes[:-1]
+            sub, conn = [x for x in f[1:] if "=" not in x][-1], nodes[:-1]
             if sub.startswith(STD_PREFIX):
                 if sub not in std:
                     raise env.SetupError(f"pex: standard cell {sub} has no SPICE subcircuit in the kit")
                 by_pin = dict(zip(defs[sub], conn))
                 conn = [by_pin[pn] for pn in std[sub]]
-            body.append(f"{name} {' '.join(_node(n) for n in conn)} {sub}")
+            inst = names.get((cur, f[0].replace("\\", "")), name)
+            body.append(f"{inst} {' '.join(conn)} {sub}")
         else:
             raise env.SetupError(f"pex: extracted element {f[0]} not handled")
     return "\n".join(out) + "\n"
@@ -326,7 +359,7 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
         if not p.exists():
             raise env.SetupError(f"pex: kit LVS wrote no {p.name} (build/lvs/{run})")
     ports = [p.lower() for p in _ports(cdl.read_text(), cell)]   # the schematic's order (same xschem source)
-    text = to_spice(extracted, net_caps(lvsdb, gds), cell, ports)
+    text = to_spice(extracted, net_caps(lvsdb, gds), cell, ports, schematic_names(lvsdb))
     out = env.build_dir("pex") / f"{name}.spice"
     out.write_text(text)
     return out
