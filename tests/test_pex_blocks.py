@@ -97,3 +97,17 @@ def test_charge_pump_pex(extracted):
           + "; supply uA: " + ", ".join(f"{k} {-v['ivdd'] * 1e6:.2f}" for k, v in res.items()))
     assert px.matches(res["schematic"]["vout"], res["pex"]["vout"], 0.03)
     assert not px.matches(res["schematic"]["vout"], res["fault"]["vout"], 0.03), "planted fault not caught"
+
+
+def test_charge_pump_nodes_named_as_in_schematic(extracted):
+    """The pump benches probe internal nodes by their schematic names (pump_bench.monitor)."""
+    text = extracted["charge_pump"].read_text()
+    top = text[text.index(".subckt charge_pump"):]
+    top = top[:top.index(".ends")]
+    for k in (1, 2, 3, 4):
+        assert re.search(rf"^XS{k} .* pump_stage$", top, re.M)
+    assert re.search(r"^XCKAR .* clock_reducer$", top, re.M)
+    nets = {n for l in top.splitlines() if l.startswith("X") for n in l.split()[1:]}
+    assert {"n1", "n2", "n3", "vck", "g_ma", "lsa", "stg", "stg_n", "ck", "cki"} <= nets
+    stage = text[text.index(".subckt pump_stage"):]
+    assert {"na", "nb"} <= set(stage[:stage.index(".ends")].split())
