@@ -69,10 +69,12 @@ Reducer level vck/VDD: 0.494-0.498 over the three corners above (limit 0.45-0.55
 bench_startup.spice aborts with "Timestep too small ... trouble with node vout" between 7 and
 14 µs at typical (ideal 1 µA current-source load on vout; tried: trap and gear, CL with 10 Ω
 and 1 kΩ series resistance, rshunt 1e12, gmin 1e-11: each moved the abort, none removed it).
-At the end of the session `gmin 1e-10, reltol 2e-3` (start-up deck only) ran the first 16 µs
-at typical without an abort (vout 2.76 V at 15.9 µs); a complete start-up run was not
-finished before the deadline. So **rise_time_90, vce_state00 from the start-up, ripple and
-device_voltage_margin have no measured value** in this session; if the deck still aborts, the bench module raises on the missing measurement, so
+At the end of the session `gmin 1e-10, reltol 2e-3` (start-up deck only) moved the abort to
+20.0 µs (still "trouble with node vout"). Not yet tried: a resistive load in place of the
+ideal current source (a 3 MΩ load ran 16 µs cleanly), `.option method=gear` with a smaller
+`tran` max step, removing the 1 µA ramp corner; the fault lies with the deck, not the circuit
+(the same pump runs in every other bench). So **rise_time_90, vce_state00 from the start-up, ripple and
+device_voltage_margin have no measured value** in this session; the deck aborts, so the bench module raises on the missing measurement, so
 `make spec` fails on it (it does not pass silently). The held-state, load-line and reducer
 benches (no current source on vout, or vout forced) run at every corner tried.
 
