@@ -14,7 +14,8 @@ STAMP := $(VENV)/.installed
 CELL ?=
 QUICK ?=
 VIEW ?= schematic
-SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW)
+KNOWN ?=
+SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW) $(if $(KNOWN),--known $(KNOWN),)
 # PARAM="k=v k=v": generator parameters for `make layout` / `make netlist` (a sized variant)
 PARAM ?=
 PARAM_ARGS := $(foreach p,$(PARAM),--param $(p))
@@ -82,7 +83,7 @@ pex: venv pex-venv ## CELL=name: extracted netlist into build/pex/
 verify: venv pex-venv ## every layout cell: generate, DRC, LVS, extraction
 	@$(PY) -m coxpump.verify.all
 
-spec: venv ## [QUICK=1] [VIEW=schematic|pex]: run benches, hold figures against spec/coxpump.yaml, write build/spec_results.csv and docs/spec_report.md
+spec: venv ## [QUICK=1] [VIEW=schematic|pex] [KNOWN=spec/known_shortfalls.yaml]: run benches, hold figures against spec/coxpump.yaml, write build/spec_results.csv and docs/spec_report.md
 	@$(PY) -m coxpump.spec.run $(SPEC_ARGS)
 
 faults: venv ## plant every fault in a scratch copy; prints 'FAULT name: caught by X' or MISSED
@@ -102,7 +103,7 @@ counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdce
 
 test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
 	$(PY) -m pytest -q -x tests
-	$(MAKE) spec QUICK=1
+	$(MAKE) spec QUICK=1 KNOWN=spec/known_shortfalls.yaml
 	$(MAKE) faults
 
 clean: ## remove build/

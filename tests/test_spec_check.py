@@ -155,3 +155,41 @@ def test_other_view_rows_are_kept(tmp_path, capsys):
 def test_bad_view_is_one_line_error(tmp_path, capsys):
     assert run.main(["--view", "layout", "--csv", str(tmp_path / "x.csv"), "--report", str(tmp_path / "x.md")]) == 2
     assert "--view must be one of" in capsys.readouterr().err
+
+
+def _known(tmp_path, entries: dict):
+    p = tmp_path / "known.yaml"
+    p.write_text(yaml.safe_dump({"shortfalls": entries}))
+    return p
+
+
+def _run_known(tmp_path, pkg, known):
+    return run.main(["--quick", "--benches", pkg, "--csv", str(tmp_path / "r.csv"),
+                     "--report", str(tmp_path / "r.md"), "--known", str(known)])
+
+
+def test_known_shortfall_accepts_only_the_listed_row(tmp_path, capsys):
+    extra = "rows.append(Row(block='charge_pump', parameter='ripple', measured=51.0, unit='mV', corner='ss/wcs/wcs'))"
+    pkg = make_pkg(tmp_path, "bench_known", {"all": extra}, env.SPEC_YAML)
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": {"reason": "diagnosed: test"}})) == 0
+    out = capsys.readouterr().out
+    assert "KNOWN FAIL charge_pump/ripple" in out
+    # the report and CSV still say fail
+    with open(tmp_path / "r.csv") as fh:
+        assert any(r["parameter"] == "ripple" and r["pass"] == "no" for r in csv.DictReader(fh))
+    # another row listed instead: the ripple failure is not excused, and the listed row is stale
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"osc_duty": {"reason": "x"}})) == 1
+    out = capsys.readouterr().out
+    assert "STALE known shortfall 'osc_duty'" in out and "\nFAIL charge_pump/ripple" in out
+
+
+def test_known_shortfall_needs_a_reason(tmp_path):
+    pkg = make_pkg(tmp_path, "bench_known2", {"all": ""}, env.SPEC_YAML)
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": {"reason": ""}})) == 2
+
+
+def test_bench_error_is_never_excused(tmp_path):
+    extra = "raise RuntimeError('bench aborted')"
+    pkg = make_pkg(tmp_path, "bench_known3", {"all": extra}, env.SPEC_YAML)
+    rows_known = {rid: {"reason": "x"} for rid in spec_table.load(env.SPEC_YAML)["rows"]}
+    assert _run_known(tmp_path, pkg, _known(tmp_path, rows_known)) == 1

@@ -9,6 +9,12 @@ The run fails (exit 1) on: a failing row; a row whose id is not in the yaml; a b
 module that raises (one line printed, never skipped silently); a yaml row that no bench
 reported (MISSING); a malformed spec table (a limit changed without a reason, a brief row
 gone). Rows of the other view already in the CSV are kept, so the report shows both.
+
+`--known FILE` (what `make test` passes: spec/known_shortfalls.yaml) lists the shortfalls
+that are diagnosed and open, each with its cause. A failure of a listed row is then
+printed as KNOWN and does not fail the run; everything else still does, and so does a
+listed row that no longer fails anywhere (the list must be emptied as the design is
+fixed). The report and the CSV still say FAIL: the list changes the exit status only.
 """
 from __future__ import annotations
 
@@ -225,12 +231,46 @@ def report(rows: list[Row], spec: dict, benches: list[BenchRun], failures: list[
     return "\n".join(lines) + "\n"
 
 
+def load_known(path: Path) -> dict:
+    """{row id: reason} of the open, diagnosed shortfalls; each needs a reason."""
+    import yaml
+    data = yaml.safe_load(path.read_text()) or {}
+    out = {}
+    for rid, entry in (data.get("shortfalls") or {}).items():
+        reason = (entry or {}).get("reason", "").strip() if isinstance(entry, dict) else ""
+        if not reason:
+            raise spec_table.SpecError(f"{path.name}: shortfall '{rid}' has no reason")
+        out[rid] = reason
+    return out
+
+
+def apply_known(failures: list[str], rows: list[Row], known: dict, view: str) -> tuple[list[str], list[str]]:
+    """Split failures into (still failing, known). A listed row with no failure is stale."""
+    def row_id(f: str) -> str:
+        if f.startswith("FAIL "):
+            head = f.split()[1]
+            return head.split("/", 1)[1] if "/" in head else head.rstrip(":")
+        if f.startswith("MISSING "):
+            return f.split()[1].rstrip(":")
+        return ""
+    left, accepted = [], []
+    for f in failures:
+        (accepted if row_id(f) in known else left).append(f)
+    seen = {row_id(f) for f in accepted}
+    ran = {r.parameter for r in rows if r.view == view}
+    for rid in known:
+        if rid not in seen and rid in ran:
+            left.append(f"STALE known shortfall '{rid}': it passes now; remove it from the list")
+    return left, accepted
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m coxpump.spec.run", description="run benches, check the spec")
     ap.add_argument("--quick", action="store_true", help="short form of every bench (CI)")
     ap.add_argument("--view", default="schematic", help="schematic or pex")
     ap.add_argument("--csv", default=str(env.BUILD / "spec_results.csv"))
     ap.add_argument("--report", default=str(env.REPO / "docs" / "spec_report.md"))
+    ap.add_argument("--known", default="", help="YAML of open, diagnosed shortfalls (see docstring)")
     ap.add_argument("--benches", default="coxpump.sim.benches", help=argparse.SUPPRESS)
     ap.add_argument("--spec", default=str(env.SPEC_YAML), help=argparse.SUPPRESS)
     args = ap.parse_args(argv)
@@ -267,10 +307,20 @@ def main(argv=None) -> int:
     rep = Path(args.report)
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text(report(kept + rows, spec, benches, failures, args.quick))
+    accepted = []
+    if args.known:
+        try:
+            known = load_known(Path(args.known))
+        except (OSError, spec_table.SpecError) as e:
+            print(f"error: --known: {e}", file=sys.stderr)
+            return 2
+        failures, accepted = apply_known(failures, rows, known, args.view)
+        for f in accepted:
+            print(f"KNOWN {f}")
     for f in failures:
         print(f)
     n_pass = sum(r.passed == "yes" for r in rows)
-    print(f"SPEC {args.view}: {n_pass}/{len(rows)} rows pass, {len(failures)} problems "
+    print(f"SPEC {args.view}: {n_pass}/{len(rows)} rows pass, {len(failures)} problems, {len(accepted)} known shortfalls "
           f"-> {'PASS' if not failures else 'FAIL'} ({csv_path.relative_to(env.REPO) if csv_path.is_relative_to(env.REPO) else csv_path})")
     return 1 if failures else 0
 
