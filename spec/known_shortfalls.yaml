@@ -17,3 +17,16 @@ shortfalls:
       stages' NMOS and PMOS trip points differ at that corner and skew the ring itself.
       Fix in view: a divide-by-two duty stage with the ring at 2 MHz, within the current
       budget only after the bias is reworked (cells/ring_oscillator/report.md).
+  vce_state00: &startup_abort
+    reason: >-
+      The start-up transient (cells/charge_pump/bench_startup.spice) aborts with "timestep
+      too small" on node vout between 6 and 20 us, at a clock edge, with the ideal 1 uA
+      load source and a 1 kOhm series resistance on the 20 pF load: the rows of this bench
+      come out NaN. Diagnosis so far: vout then has only device capacitance and the output
+      switch turns on abruptly; gear, gmin, rshunt and reltol did not help. A resistive
+      2.88 MOhm load (1 uA at 80 % of 3 VDD) ran past 20 us in a trial: the fix in view.
+      The hand model's own transistor-level check (coxpump/sizing/simcheck.py) meets
+      t90 and VCE(00) with ideal clocks.
+  rise_time_90: *startup_abort
+  ripple: *startup_abort
+  device_voltage_margin: *startup_abort

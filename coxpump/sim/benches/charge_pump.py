@@ -15,6 +15,7 @@ import re
 from pathlib import Path
 
 from coxpump.sim import corners as cn
+from coxpump.sim import ngspice
 from coxpump.sim import pump_bench as pb
 from coxpump.spec.results import Row
 
@@ -83,7 +84,12 @@ def run(quick: bool, view: str) -> list[Row]:
     def one(job):
         kind, arg = job
         if kind == "startup":
-            return pb.run_startup(arg, quick, pump, cnt)
+            # An aborted transient is a measured outcome, not a crash of the checker: its
+            # rows come out NaN, so they fail and the report says why (spec/known_shortfalls.yaml).
+            try:
+                return pb.run_startup(arg, quick, pump, cnt)
+            except (RuntimeError, ngspice.SimError) as e:
+                return e
         if kind == "line":
             # state 11's own settling (Rout*CL ~ 50 us) outlasts the start-up bench: its VCE
             # comes from the load line, which is settled in 15 us
@@ -95,7 +101,15 @@ def run(quick: bool, view: str) -> list[Row]:
     rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
     by_state = {}
     for job, res in zip(jobs, results):
-        if job[0] == "startup":
+        if job[0] == "startup" and isinstance(res, Exception):
+            c = job[1]
+            nan = float("nan")
+            rows += [_row("vce_state00", nan, "%", c, view), _row("rise_time_90", nan, "us", c, view),
+                     _row("ripple", nan, "mV", c, view), _row("device_voltage_margin", nan, "V", c, view),
+                     _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
+                     _row("load_capacitance", LOAD_CAP_PF, "pF", c, view)]
+            print(f"  charge_pump startup {c.name} {c.temp_c:g}C {c.vdd_v:g}V: ABORTED: {res}")
+        elif job[0] == "startup":
             rows += startup_rows(res, view)
             print(f"  charge_pump startup {res.corner.name} {res.corner.temp_c:g}C {res.corner.vdd_v:g}V: "
                   f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
