@@ -5,85 +5,85 @@ DIVIDERCHAR "/" ;
 MACRO cross_coupled_pair
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 9.430 BY 14.225 ;
+  SIZE 10.080 BY 14.700 ;
   PIN c1
     DIRECTION INOUT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 3.440 0.290 8.635 ;
+        RECT 0.405 3.530 0.695 8.725 ;
       LAYER Metal3 ;
-        RECT 0.000 8.635 6.375 8.925 ;
+        RECT 0.405 8.725 6.780 9.015 ;
       LAYER Metal3 ;
-        RECT 0.000 8.925 0.290 12.715 ;
+        RECT 0.405 9.015 0.695 12.805 ;
     END
   END c1
   PIN c2
     DIRECTION INOUT ;
     PORT
       LAYER Metal3 ;
-        RECT 9.140 2.880 9.430 7.385 ;
+        RECT 9.545 2.970 9.835 7.475 ;
       LAYER Metal3 ;
-        RECT 3.055 7.385 9.430 7.675 ;
+        RECT 3.460 7.475 9.835 7.765 ;
       LAYER Metal3 ;
-        RECT 9.140 7.675 9.430 13.275 ;
+        RECT 9.545 7.765 9.835 13.365 ;
     END
   END c2
   PIN in
     DIRECTION INOUT ;
     PORT
       LAYER Metal2 ;
-        RECT 2.800 2.320 6.630 2.610 ;
+        RECT 3.205 2.410 7.035 2.700 ;
     END
   END in
   PIN isow
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.635 1.730 6.795 1.990 ;
+        RECT 3.040 1.820 7.200 2.080 ;
     END
   END isow
   PIN nring
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.315 0.370 8.115 0.650 ;
+        RECT 1.720 0.460 8.520 0.740 ;
       LAYER Metal1 ;
-        RECT 1.315 0.650 1.595 6.630 ;
+        RECT 1.720 0.740 2.000 6.720 ;
       LAYER Metal1 ;
-        RECT 7.835 0.650 8.115 6.630 ;
+        RECT 8.240 0.740 8.520 6.720 ;
       LAYER Metal1 ;
-        RECT 1.315 6.630 8.115 6.910 ;
+        RECT 1.720 6.720 8.520 7.000 ;
     END
   END nring
   PIN out
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.865 10.045 3.025 13.605 ;
+        RECT 3.270 10.135 3.430 13.695 ;
       LAYER Metal1 ;
-        RECT 3.885 10.045 4.045 13.605 ;
+        RECT 4.290 10.135 4.450 13.695 ;
       LAYER Metal1 ;
-        RECT 5.385 10.045 5.545 13.605 ;
+        RECT 5.790 10.135 5.950 13.695 ;
       LAYER Metal1 ;
-        RECT 6.405 10.045 6.565 13.605 ;
+        RECT 6.810 10.135 6.970 13.695 ;
       LAYER Metal1 ;
-        RECT 2.235 13.605 7.195 13.865 ;
+        RECT 2.640 13.695 7.600 13.955 ;
     END
   END out
   PIN vss
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.985 7.930 8.445 8.190 ;
+        RECT 1.390 8.020 8.850 8.280 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 9.430 14.225 ;
+      RECT 0.000 0.000 10.080 14.700 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 9.430 14.225 ;
+      RECT 0.000 0.000 10.080 14.700 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 9.430 14.225 ;
+      RECT 0.000 0.000 10.080 14.700 ;
   END
 END cross_coupled_pair
 

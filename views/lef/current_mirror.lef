@@ -5,55 +5,55 @@ DIVIDERCHAR "/" ;
 MACRO current_mirror
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 20.870 BY 3.400 ;
+  SIZE 21.600 BY 3.780 ;
   PIN iout
     DIRECTION INOUT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.630 1.225 20.240 1.525 ;
+        RECT 0.965 1.425 20.575 1.725 ;
     END
   END iout
   PIN iref
     DIRECTION INOUT ;
     PORT
       LAYER Metal2 ;
-        RECT 6.150 0.665 14.720 0.965 ;
+        RECT 6.485 0.865 15.055 1.165 ;
     END
   END iref
   PIN rail
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.070 0.080 20.800 0.340 ;
+        RECT 0.405 0.280 21.135 0.540 ;
       LAYER Metal1 ;
-        RECT 2.075 0.340 2.235 2.900 ;
+        RECT 2.410 0.540 2.570 3.100 ;
       LAYER Metal1 ;
-        RECT 4.835 0.340 4.995 2.900 ;
+        RECT 5.170 0.540 5.330 3.100 ;
       LAYER Metal1 ;
-        RECT 7.595 0.340 7.755 2.900 ;
+        RECT 7.930 0.540 8.090 3.100 ;
       LAYER Metal1 ;
-        RECT 10.355 0.340 10.515 2.900 ;
+        RECT 10.690 0.540 10.850 3.100 ;
       LAYER Metal1 ;
-        RECT 13.115 0.340 13.275 2.900 ;
+        RECT 13.450 0.540 13.610 3.100 ;
       LAYER Metal1 ;
-        RECT 15.875 0.340 16.035 2.900 ;
+        RECT 16.210 0.540 16.370 3.100 ;
       LAYER Metal1 ;
-        RECT 18.635 0.340 18.795 2.900 ;
+        RECT 18.970 0.540 19.130 3.100 ;
       LAYER Metal1 ;
-        RECT 0.230 0.340 0.430 3.120 ;
+        RECT 0.565 0.540 0.765 3.320 ;
       LAYER Metal1 ;
-        RECT 20.440 0.340 20.640 3.120 ;
+        RECT 20.775 0.540 20.975 3.320 ;
       LAYER Metal1 ;
-        RECT 0.230 3.120 1.595 3.380 ;
+        RECT 0.565 3.320 1.930 3.580 ;
       LAYER Metal1 ;
-        RECT 19.275 3.120 20.640 3.380 ;
+        RECT 19.610 3.320 20.975 3.580 ;
     END
   END rail
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 20.870 3.400 ;
+      RECT 0.000 0.000 21.600 3.780 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 20.870 3.400 ;
+      RECT 0.000 0.000 21.600 3.780 ;
   END
 END current_mirror
 

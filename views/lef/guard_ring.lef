@@ -5,56 +5,56 @@ DIVIDERCHAR "/" ;
 MACRO guard_ring
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 2.400 BY 5.040 ;
+  SIZE 7.200 BY 9.240 ;
   PIN in
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.585 1.970 1.355 2.230 ;
+        RECT 2.985 4.070 3.755 4.330 ;
     END
   END in
   PIN out
     DIRECTION INOUT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.870 1.095 1.070 3.165 ;
+        RECT 3.270 3.195 3.470 5.265 ;
     END
   END out
   PIN vdd
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.380 2.520 0.540 4.080 ;
+        RECT 2.780 4.620 2.940 6.180 ;
       LAYER Metal1 ;
-        RECT 1.400 2.520 1.560 4.080 ;
+        RECT 3.800 4.620 3.960 6.180 ;
       LAYER Metal1 ;
-        RECT 0.000 4.080 2.400 4.440 ;
+        RECT 2.400 6.180 4.800 6.540 ;
     END
   END vdd
   PIN vss
     DIRECTION INOUT ;
     PORT
       LAYER Metal1 ;
-        RECT -1.920 -1.680 4.320 -1.200 ;
+        RECT 0.480 0.420 6.720 0.900 ;
       LAYER Metal1 ;
-        RECT -1.920 -1.200 -1.440 6.240 ;
+        RECT 0.480 0.900 0.960 8.340 ;
       LAYER Metal1 ;
-        RECT 3.840 -1.200 4.320 6.240 ;
+        RECT 6.240 0.900 6.720 8.340 ;
       LAYER Metal1 ;
-        RECT -1.920 6.240 4.320 6.720 ;
+        RECT 0.480 8.340 6.720 8.820 ;
       LAYER Metal1 ;
-        RECT 0.000 0.150 2.400 0.510 ;
+        RECT 2.400 2.250 4.800 2.610 ;
       LAYER Metal1 ;
-        RECT 0.380 0.510 0.540 1.490 ;
+        RECT 2.780 2.610 2.940 3.590 ;
       LAYER Metal1 ;
-        RECT 1.400 0.510 1.560 1.490 ;
+        RECT 3.800 2.610 3.960 3.590 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 2.400 5.040 ;
+      RECT 0.000 0.000 7.200 9.240 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 2.400 5.040 ;
+      RECT 0.000 0.000 7.200 9.240 ;
   END
 END guard_ring
 
