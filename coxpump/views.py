@@ -100,17 +100,14 @@ def write_lef(gds: Path, cell: str, out: Path) -> Path:
     pins: dict = {}
     for name, drawn, text in metals:
         shapes = kdb.Region(top.begin_shapes_rec(ly.layer(*drawn))).merged()
-        it = top.begin_shapes_rec(ly.layer(*text))
-        while not it.at_end():
-            sh = it.shape()
+        # Only the top cell's own labels are ports: sub-cells (std cells) carry their own.
+        for sh in top.shapes(ly.layer(*text)).each():
             if sh.is_text():
                 pt = sh.text.trans.disp.to_p()
-                pt = it.trans() * pt
                 hit = shapes.interacting(kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
                 # Manhattan shapes decompose into rectangles: the pin claims no more than the metal.
                 rects = hit.decompose_trapezoids_to_region()
                 pins.setdefault(sh.text.string, []).extend((name, p.bbox()) for p in rects.each())
-            it.next()
     for pin in sorted(pins):
         lines += [f"  PIN {pin}", "    DIRECTION INOUT ;", "    PORT"]
         for name, b in pins[pin]:
