@@ -74,3 +74,16 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
 - `make picture` writes `build/views/<top>.png` with the kit's layer properties.
 - The pump core's area row (`core_area`) is the prBoundary of `charge_pump`
   (`coxpump/sim/benches/core_area.py`).
+
+## Specification and its state
+- `spec/coxpump.yaml` is the table (brief figure beside the limit in force; milestone 1's
+  reasons in `docs/milestone1.md`). `make spec` runs every bench and exits non-zero on any
+  failing row; `docs/spec_report.md` and `build/spec_results.csv` say what was measured.
+- `spec/known_shortfalls.yaml` lists the rows that fail today, each with its diagnosed cause
+  and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
+  any other failure (or a listed row that passes again) fails CI. The limits are not moved
+  and the report still prints FAIL with the margin. Open today: the state-11/state-00 power
+  ratio, the ring clock's duty at ff/-40 C, and the start-up bench's figures (the transient
+  aborts; see the file).
+- Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
+  OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.
