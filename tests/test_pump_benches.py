@@ -69,9 +69,9 @@ def test_pump_capacitance_read_and_catches_a_cut(nets, tmp_path):
     assert cp.pump_capacitance_pf(cut) < 0.8 * c
 
 
-def test_pex_view_is_not_silent():
-    with pytest.raises(NotImplementedError, match="pex"):
-        pb.netlists("pex")
+def test_pex_view_is_the_extracted_pump():
+    pump, _ = pb.netlists("pex")
+    assert "build/pex" in str(pump) and ".subckt charge_pump vdd vss vout clk" in pump.read_text()
     with pytest.raises(ValueError, match="view"):
         pb.netlists("layout")
 

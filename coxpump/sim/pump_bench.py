@@ -109,9 +109,9 @@ def _s(t: float) -> str:
 
 def netlists(view: str, pump_netlist: Path | None = None) -> tuple[Path, Path]:
     if view == "pex":
-        raise NotImplementedError("charge_pump benches, view 'pex': not wired yet (they probe internal "
-                                  "nodes n2, vck, stage and reducer nodes by their schematic names, which "
-                                  "the extracted netlist does not guarantee); run with VIEW=schematic")
+        # extracted by coxpump.verify.pex: same subcircuit name, ports and probe node names
+        from coxpump.verify.pex import bench_netlist
+        return bench_netlist("charge_pump"), counter.spice_netlist("typ")
     if view != "schematic":
         raise ValueError(f"view '{view}' unknown (schematic or pex)")
     if pump_netlist is None:

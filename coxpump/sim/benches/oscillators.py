@@ -64,10 +64,8 @@ def cell_netlist(cell: str, view: str) -> Path:
         from coxpump.verify.netlist import netlist
         return netlist(cell)
     if view == "pex":
-        p = env.BUILD / "pex" / f"{cell}.spice"
-        if not p.exists():
-            raise env.SetupError(f"no extracted netlist for {cell}: build/pex/{cell}.spice (make pex CELL={cell})")
-        return p
+        from coxpump.verify.pex import bench_netlist
+        return bench_netlist(cell)
     raise ValueError(f"view: unknown view '{view}' (schematic or pex)")
 
 
