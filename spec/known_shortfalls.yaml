@@ -23,10 +23,13 @@ shortfalls:
       too small" on node vout between 6 and 20 us, at a clock edge, with the ideal 1 uA
       load source and a 1 kOhm series resistance on the 20 pF load: the rows of this bench
       come out NaN. Diagnosis so far: vout then has only device capacitance and the output
-      switch turns on abruptly; gear, gmin, rshunt and reltol did not help. A resistive
-      2.88 MOhm load (1 uA at 80 % of 3 VDD) ran past 20 us in a trial: the fix in view.
-      The hand model's own transistor-level check (coxpump/sizing/simcheck.py) meets
-      t90 and VCE(00) with ideal clocks.
+      switch turns on abruptly; gear, gmin, rshunt and reltol did not help. Trials at tt
+      (build/sim/try_startup_*): 20 pF straight on vout aborted at 4 us, 100 fF added on
+      vout at 33.5 us, a resistive 2.88 MOhm load instead of the current source at 38 us,
+      both together at 9 us: the load is not the cause. Next step: find the device that
+      switches at the failing edge (save all node currents around it). The hand model's
+      own transistor-level check (coxpump/sizing/simcheck.py: stages and ideal clocks, no
+      counter or reducer) runs through and meets t90 and VCE(00).
   rise_time_90: *startup_abort
   ripple: *startup_abort
   device_voltage_margin: *startup_abort
