@@ -33,3 +33,9 @@ shortfalls:
   rise_time_90: *startup_abort
   ripple: *startup_abort
   device_voltage_margin: *startup_abort
+  reducer_half_level:
+    reason: >-
+      The level itself measures 0.494-0.498 of VDD at every short-form corner, but 2 of the
+      3 Monte Carlo seeds (1000, 1002; state 11, no load) abort with "timestep too small"
+      at about 5 us, the same time-step collapse as the start-up bench: their rows are NaN.
+      Fix in view: the same as for the start-up bench.

@@ -38,6 +38,25 @@ class Run:
         return self.values[key]
 
 
+def parse_log(text: str) -> dict:
+    """Measured values of an ngspice log: `.measure` lines and `RESULT name value` lines."""
+    values: dict = {}
+    for line in text.splitlines():
+        m = _RESULT.match(line)
+        if m:
+            v = m.group(2).lower()
+            values[m.group(1)] = float("nan") if v in ("nan", "failed") else float(v)
+            continue
+        m = _MEAS.match(line)
+        if m and not line.lstrip().startswith(("Reference", "Doing", "Note")):
+            values.setdefault(m.group(1).lower(), float(m.group(2)))
+    if "simulation(s) aborted" in text:
+        # ngspice still prints every .measure after an aborted transient, over the part
+        # that ran (an average over nothing reads 0): none of them is a measurement.
+        values = {k: float("nan") for k in values}
+    return values
+
+
 def run(deck: str, name: str, timeout_s: float = 1800.0) -> Run:
     """Write `deck` to build/sim/<name>/deck.spice, run ngspice -b, parse the results."""
     folder = env.build_dir("sim", *name.split("/"))
@@ -55,16 +74,7 @@ def run(deck: str, name: str, timeout_s: float = 1800.0) -> Run:
             raise SimError(f"ngspice {name}: timed out after {timeout_s:.0f} s (log {log})")
     dt = time.monotonic() - t0
     text = log.read_text(errors="replace")
-    values: dict = {}
-    for line in text.splitlines():
-        m = _RESULT.match(line)
-        if m:
-            v = m.group(2).lower()
-            values[m.group(1)] = float("nan") if v in ("nan", "failed") else float(v)
-            continue
-        m = _MEAS.match(line)
-        if m and not line.lstrip().startswith(("Reference", "Doing", "Note")):
-            values.setdefault(m.group(1).lower(), float(m.group(2)))
+    values = parse_log(text)
     if proc.returncode != 0 and not values:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise SimError(f"ngspice {name}: exit {proc.returncode}: {tail}")

@@ -168,7 +168,7 @@ def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "")
     name = f"charge_pump/startup{tag}/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
     r = ng_run(deck, name, timeout_s=3600)
     for key in ("v00", "v11", "t90abs", "tdone"):
-        if key not in r.values:
+        if key not in r.values or r.values[key] != r.values[key]:   # missing or NaN (aborted run)
             raise RuntimeError(f"startup bench {name}: '{key}' not measured (log {r.log})")
     m, who = margin(r, classes)
     return StartupResult(c, r, r["v00"], r["v11"], (r["t90abs"] - T_CLK0) * 1e6,
