@@ -39,3 +39,11 @@ shortfalls:
       3 Monte Carlo seeds (1000, 1002; state 11, no load) abort with "timestep too small"
       at about 5 us, the same time-step collapse as the start-up bench: their rows are NaN.
       Fix in view: the same as for the start-up bench.
+  vce_state11:
+    reason: >-
+      77.5 % at ss/wcs/wcs 85C 1.08 V (limit 80 %; tt 90.4 %, ff -40C 85.1 %): the state-11
+      load line there has Voc 3.02 V (93 % of 3 VDD) and Rout 2.55 MOhm against the hand
+      2.4 MOhm, so 0.2 uA costs 0.51 V. At a 0.54 V clock amplitude the slow, hot switches
+      of the stages and the reducer no longer settle and leak: the output impedance grows.
+      Fix in view: lower-Vt / wider reducer switches or a larger C_CKAR (milestone 1's
+      trade-off table: 20 pF gives 89.5 % at hand level, costing the power ratio).
