@@ -15,7 +15,7 @@ CELL ?=
 QUICK ?=
 VIEW ?= schematic
 KNOWN ?=
-SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW) $(if $(KNOWN),--known $(KNOWN),)
+SPEC_ARGS := $(if $(QUICK),--quick,) --view $(VIEW) $(if $(KNOWN),--known $(abspath $(KNOWN)),)
 # PARAM="k=v k=v": generator parameters for `make layout` / `make netlist` (a sized variant)
 PARAM ?=
 PARAM_ARGS := $(foreach p,$(PARAM),--param $(p))

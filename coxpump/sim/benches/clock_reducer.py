@@ -40,9 +40,12 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
                         vdd_v=c.vdd_v, seed="" if seed is None else str(seed)))
         if seed is not None:
             mc.append(level)
+    ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
+        print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows)")
+    if ok:
         import statistics
-        sd = statistics.pstdev(mc) if len(mc) > 1 else 0.0
-        print(f"  clock_reducer MC ({len(mc)} seeds from {SEED0}): vck/vdd mean {statistics.mean(mc):.4f}, "
-              f"sigma {sd:.4f}, min {min(mc):.4f}, max {max(mc):.4f}")
+        sd = statistics.pstdev(ok) if len(ok) > 1 else 0.0
+        print(f"  clock_reducer MC ({len(ok)} seeds from {SEED0}): vck/vdd mean {statistics.mean(ok):.4f}, "
+              f"sigma {sd:.4f}, min {min(ok):.4f}, max {max(ok):.4f}")
     return rows
