@@ -107,3 +107,17 @@ def test_fault_check_passes_on_the_unplanted_ring():
     from coxpump.spec.run import judge
     row = fault.frequency_row(osc.cell_netlist("ring_oscillator", "schematic"))
     assert judge(row, spec_table.load()["rows"][fault.ROW_ID]), f"unplanted ring: {row.measured} MHz"
+
+
+def test_clock_select_row_follows_the_selected_source():
+    from coxpump.sim.benches import oscillators as o
+    from coxpump.sim import corners as cn
+    c = cn.TYPICAL
+    res = [(("freq", "ring_oscillator", c, None, None), {"freq": 0.98e6}),
+           (("freq", "relaxation_oscillator", c, None, None), {"freq": 0.85e6}),
+           (("duty", "clock_source", c, None, 0), {"freq": 0.979e6}),
+           (("duty", "clock_source", c, None, 1), {"freq": 0.851e6})]
+    assert [r.measured for r in o.select_rows(res, "schematic")] == [1.0]
+    # planted fault: the selector passes the relaxation clock at sel=0
+    res[2] = (("duty", "clock_source", c, None, 0), {"freq": 0.851e6})
+    assert [r.measured for r in o.select_rows(res, "schematic")] == [0.0]

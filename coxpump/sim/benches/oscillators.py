@@ -155,7 +155,30 @@ def run(quick: bool, view: str) -> list[Row]:
         else:
             rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c))
             rows.append(_row(cell, i_id, m["current"] * 1e9, "nA", view, c))
+    rows += select_rows(results, view)
     return rows
+
+
+def select_rows(results, view: str) -> list[Row]:
+    """clock_select per corner: 1 when clk at sel=0 runs at the ring's frequency and at sel=1
+    at the relaxation oscillator's (each closer to its own source than to the other)."""
+    f = {}
+    for (kind, cell, c, seed, sel), m in results:
+        if kind == "duty":
+            f[(c, "clk", sel)] = m["freq"]
+        elif kind != "mc":
+            f[(c, cell, None)] = m["freq"]
+    out = []
+    for (c, what, sel) in list(f):
+        if what != "clk" or sel != 0 or (c, "clk", 1) not in f:
+            continue
+        ring, relax = f.get((c, "ring_oscillator", None)), f.get((c, "relaxation_oscillator", None))
+        if ring is None or relax is None:
+            continue
+        c0, c1 = f[(c, "clk", 0)], f[(c, "clk", 1)]
+        ok = abs(c0 - ring) < abs(c0 - relax) and abs(c1 - relax) < abs(c1 - ring)
+        out.append(_row("clock_source", "clock_select", 1.0 if ok else 0.0, "bool", view, c))
+    return out
 
 
 def mc_summary(rows: list[Row]) -> dict:
