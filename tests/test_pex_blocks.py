@@ -88,8 +88,9 @@ def test_oscillators_pex(extracted):
 def test_charge_pump_pex(extracted):
     cp = extracted["charge_pump"]
     dev = px.without_wiring(cp, _scratch("charge_pump_devices.spice"))
-    # planted fault: a clock driver's PMOS removed (its stage pumps on one phase only)
-    fault = _drop_first(dev, r"X\S+ .* sg13_lv_pmos w=8u ", _scratch("charge_pump_fault.spice"))
+    # planted fault: the pull-up of stage 3's branch-a clock driver removed (that stage
+    # pumps on one phase only). Stage 3, not stage 1: stages 1-2 idle in state 00.
+    fault = _drop_first(dev, r"X\S+ vck \S+ d3a vck sg13_lv_pmos w=8u ", _scratch("charge_pump_fault.spice"))
     jobs = [("schematic", netlist("charge_pump")), ("pex", cp), ("fault", fault)]
     with ThreadPoolExecutor(max_workers=2) as ex:
         res = dict(zip([j[0] for j in jobs], ex.map(lambda j: px.pump_state00(j[1], f"cp_{j[0]}"), jobs)))
