@@ -17,28 +17,24 @@ shortfalls:
       stages' NMOS and PMOS trip points differ at that corner and skew the ring itself.
       Fix in view: a divide-by-two duty stage with the ring at 2 MHz, within the current
       budget only after the bias is reworked (cells/ring_oscillator/report.md).
-  vce_state00: &startup_abort
+  device_voltage_margin:
     reason: >-
-      The start-up transient (cells/charge_pump/bench_startup.spice) aborts with "timestep
-      too small" on node vout between 6 and 20 us, at a clock edge, with the ideal 1 uA
-      load source and a 1 kOhm series resistance on the 20 pF load: the rows of this bench
-      come out NaN. Diagnosis so far: vout then has only device capacitance and the output
-      switch turns on abruptly; gear, gmin, rshunt and reltol did not help. Trials at tt
-      (build/sim/try_startup_*): 20 pF straight on vout aborted at 4 us, 100 fF added on
-      vout at 33.5 us, a resistive 2.88 MOhm load instead of the current source at 38 us,
-      both together at 9 us: the load is not the cause. Next step: find the device that
-      switches at the failing edge (save all node currents around it). The hand model's
-      own transistor-level check (coxpump/sizing/simcheck.py: stages and ideal clocks, no
-      counter or reducer) runs through and meets t90 and VCE(00).
-  rise_time_90: *startup_abort
-  ripple: *startup_abort
-  device_voltage_margin: *startup_abort
+      Start-up bench, short form: -0.016 V (tt, 1.2 V) and -0.153 V (ff -40C 1.32 V), +0.108 V
+      (ss 85C 1.08 V). The worst pair is the reducer's flying-capacitor top plate to ground
+      (xckar.t2: 1.52 V at tt, 1.65 V at ff) against the 1.5 V lv limit (drain-bulk of MS3n,
+      drain of MS1), at 49.00 us exactly: the clock edge on which reduction starts. In
+      transparency each flying cap sits charged to VDD (top at VDD, bottom at 0); the first
+      reduction phase ties the bottom to vck (still at VDD), so the top is kicked toward 2 VDD
+      until charge sharing with vck pulls it down. Fix in view: precharge the flying caps to
+      VDD/2 (or hold the bottom plate at vss for the first phase) when ckar_en rises.
   reducer_half_level:
     reason: >-
       The level itself measures 0.494-0.498 of VDD at every short-form corner, but 2 of the
       3 Monte Carlo seeds (1000, 1002; state 11, no load) abort with "timestep too small"
-      at about 5 us, the same time-step collapse as the start-up bench: their rows are NaN.
-      Fix in view: the same as for the start-up bench.
+      at about 5 us with "timestep too small" at a clock edge: their rows are NaN. Cause: the
+      numerical failure of ngspice 45 on the kit's standard-cell netlists at clock edges
+      (cells/charge_pump/report.md, start-up bench). Fix in view: the start-up bench's
+      fallback numerics (trap, then backward Euler, with 1 fF cshunt) in the held-state bench.
   vce_state11:
     reason: >-
       77.5 % at ss/wcs/wcs 85C 1.08 V (limit 80 %; tt 90.4 %, ff -40C 85.1 %): the state-11

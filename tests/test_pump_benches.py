@@ -98,3 +98,35 @@ def test_load_line_fit():
     assert ll.vout_at(0.2e-6) == pytest.approx(3.42)
     with pytest.raises(RuntimeError, match="equal currents"):
         pb.fit_line([(2.7, 1e-6), (3.2, 1e-6)])
+
+
+def test_startup_deck_pins_the_state_change_and_reads_ripple_on_the_cap(nets):
+    deck, _ = pb.startup_deck(cn.TYPICAL, True, *nets, pb.STARTUP_NUMERICS[1])
+    assert "Vman man 0 {vd}" in deck and "Vstg stg_en 0 PWL(" in deck
+    assert ".option " + pb.STARTUP_NUMERICS[1][1] in deck
+    assert "meas tran vmax00 max vcap" in deck and "RCL vcl 0 10\n" in deck
+
+
+def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
+    """An aborted run (NaN) moves to the next numerical setting; a run that completes ends
+    the list; when every setting aborts the bench raises (the rows come out NaN)."""
+    _, classes = pb.monitor()
+    good = {k: 1.0 for k in classes} | {"v00": 3.1, "v11": 3.0, "v11early": 3.0, "t90abs": 14e-6,
+                                         "tdone": 49e-6, "vmax00": 3.12, "vmin00": 3.09,
+                                         "vmax11": 3.01, "vmin11": 3.0}
+    nan = {k: float("nan") for k in good}
+    calls = []
+
+    def fake(results):
+        def run(deck, name, timeout_s=0):
+            calls.append(name)
+            return Run(tmp_path, tmp_path / "log", 0, results[len(calls) - 1])
+        return run
+    monkeypatch.setattr(pb, "ng_run", fake([nan, good, good]))
+    res = pb.run_startup(cn.TYPICAL, True, *nets)
+    assert res.numerics == pb.STARTUP_NUMERICS[1][0] and res.aborted_before == 1
+    assert len(calls) == 2 and res.ripple00_mv == pytest.approx(30.0)
+    calls.clear()
+    monkeypatch.setattr(pb, "ng_run", fake([nan] * len(pb.STARTUP_NUMERICS)))
+    with pytest.raises(RuntimeError, match="every numerical setting aborted"):
+        pb.run_startup(cn.TYPICAL, True, *nets)

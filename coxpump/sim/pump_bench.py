@@ -143,9 +143,23 @@ class StartupResult:
     settle_err: float          # |v11 - v11early| / v11: how far state 11 still moves
     margin_v: float
     margin_at: str
+    numerics: str = ""         # the STARTUP_NUMERICS entry that completed
+    aborted_before: int = 0    # how many settings aborted before it
 
 
-def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str, dict]:
+# Numerical settings of the start-up transient, tried in order: the next one runs only when the
+# transient aborts ("timestep too small" at a clock edge, a numerical failure of ngspice 45 with
+# the kit's PSP models; see cells/charge_pump/report.md). cshunt puts 1 fF on every node, below
+# the 5-9 fF of wiring that extraction finds on the pump's nodes. The method used is reported.
+STARTUP_NUMERICS = (
+    ("trap", "method=trap rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
+    ("euler", "method=gear maxord=1 rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
+    ("gear2", "method=gear rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
+)
+
+
+def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
+                 numerics: tuple[str, str] = STARTUP_NUMERICS[0]) -> tuple[str, dict]:
     mon, classes = monitor()
     t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
     # short form: through the state change (the monitor sees the 00 -> 11 transition); the
@@ -153,7 +167,9 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str,
     t_stop = t_sw + (12e-6 if quick else 90e-6)
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
-             tsw=_s(t_sw), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD), tstep="10n", tstop=_s(t_stop),
+             tsw=_s(t_sw), tswr=_s(t_sw + 1e-9), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD),
+             tstep="10n", tstop=_s(t_stop), options=numerics[1],
+             method_note=f"numerical setting '{numerics[0]}' ({', '.join(n for n, _ in STARTUP_NUMERICS)} tried in turn)",
              w00a=_s(t_sw - 8e-6), w00b=_s(t_sw - 1e-6), w11a=_s(t_stop - 6e-6), w11b=_s(t_stop),
              w11e=_s(t_stop - 11e-6), w11f=_s(t_stop - 6e-6),
              # ripple: peak-to-peak over the last clock period of each state (a longer window
@@ -164,16 +180,23 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path) -> tuple[str,
 
 
 def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "") -> StartupResult:
-    deck, classes = startup_deck(c, quick, pump, cnt)
     name = f"charge_pump/startup{tag}/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
-    r = ng_run(deck, name, timeout_s=3600)
-    for key in ("v00", "v11", "t90abs", "tdone"):
-        if key not in r.values or r.values[key] != r.values[key]:   # missing or NaN (aborted run)
-            raise RuntimeError(f"startup bench {name}: '{key}' not measured (log {r.log})")
+    aborted = []
+    for numerics in STARTUP_NUMERICS:
+        deck, classes = startup_deck(c, quick, pump, cnt, numerics)
+        r = ng_run(deck, f"{name}/{numerics[0]}", timeout_s=3600)
+        missing = [k for k in ("v00", "v11", "t90abs", "tdone")
+                   if k not in r.values or r.values[k] != r.values[k]]   # missing or NaN (aborted run)
+        if not missing:
+            break
+        aborted.append(f"{numerics[0]}: '{missing[0]}' not measured (log {r.log})")
+    else:
+        raise RuntimeError(f"startup bench {name}: every numerical setting aborted: " + "; ".join(aborted))
     m, who = margin(r, classes)
     return StartupResult(c, r, r["v00"], r["v11"], (r["t90abs"] - T_CLK0) * 1e6,
                          (r["vmax00"] - r["vmin00"]) * 1e3, (r["vmax11"] - r["vmin11"]) * 1e3,
-                         abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who)
+                         abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who,
+                         numerics[0], len(aborted))
 
 
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,

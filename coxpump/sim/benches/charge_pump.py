@@ -114,7 +114,8 @@ def run(quick: bool, view: str) -> list[Row]:
             print(f"  charge_pump startup {res.corner.name} {res.corner.temp_c:g}C {res.corner.vdd_v:g}V: "
                   f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
                   f"t90 {res.rise_us:.1f} us, ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
-                  f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.run.seconds:.0f} s]")
+                  f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.numerics}, "
+                  f"{res.aborted_before} aborted before; {res.run.seconds:.0f} s]")
         elif job[0] == "line":
             c = job[1]
             v = res.vout_at(pb.IL_HOLD)

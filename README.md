@@ -83,7 +83,10 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
   any other failure (or a listed row that passes again) fails CI. The limits are not moved
   and the report still prints FAIL with the margin. Open today: the state-11/state-00 power
-  ratio, the ring clock's duty at ff/-40 C, and the start-up bench's figures (the transient
-  aborts; see the file).
+  ratio, the ring clock's duty at ff/-40 C, VCE(11) at ss/85 C, the device-voltage margin at
+  the reducer's first reduction edge, and the reducer Monte Carlo seeds that abort (see the file).
+- Start-up bench: the state change is made by the pins at the counter's expiry time, and the
+  numerical setting falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
+  `cells/charge_pump/report.md`.
 - Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
   OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.

@@ -65,51 +65,39 @@ run from 3.6 V still falling at 3.09 V (85.7%) after 30 µs.
 
 Reducer level vck/VDD: 0.494-0.498 over the three corners above (limit 0.45-0.55).
 
-### Open defect: the start-up bench does not complete
-bench_startup.spice aborts with "Timestep too small ... trouble with node vout" between 7 and
-14 µs at typical (ideal 1 µA current-source load on vout; tried: trap and gear, CL with 10 Ω
-and 1 kΩ series resistance, rshunt 1e12, gmin 1e-11: each moved the abort, none removed it).
-At the end of the session `gmin 1e-10, reltol 2e-3` (start-up deck only) moved the abort to
-20.0 µs (still "trouble with node vout"). Not yet tried: a resistive load in place of the
-ideal current source (a 3 MΩ load ran 16 µs cleanly), `.option method=gear` with a smaller
-`tran` max step, removing the 1 µA ramp corner; the fault lies with the deck, not the circuit
-(the same pump runs in every other bench). So **rise_time_90, vce_state00 from the start-up, ripple and
-device_voltage_margin have no measured value** in this session; the deck aborts, so the bench module raises on the missing measurement, so
-`make spec` fails on it (it does not pass silently). The held-state, load-line and reducer
-benches (no current source on vout, or vout forced) run at every corner tried.
+### Start-up bench: the abort diagnosed (session 2)
+The "timestep too small" abort is a numerical failure of ngspice 45 with the kit's PSP models
+on the kit's standard-cell netlists at clock edges, not a fault of the pump:
+- The counter alone (7 dfrbpq_1 + 16 gates, ideal 1 MHz clock, no pump) reproduces it in
+  10-20 s, at a clock edge, at gear, trap, gear+gmin/rshunt, KLU, pivot and tolerance changes,
+  cshunt 0.1-1 fF, 0.1-20 ns clock edges (trial decks were run outside the repo).
+- Under gear-2 a single toggling dfrbpq_1 changes state on *falling* clock edges at a 10 ns
+  or 1 ns max step; trap at 10 ns, or any method at 0.1 ns (828 s for 20 us of the counter),
+  toggles it on rising edges. Backward Euler at 10 ns counted right in some runs and aborted
+  in others.
+- In the pump, the run completes when the counter's `done` no longer reaches the state
+  muxes (man = 1, or done cut in a scratch netlist) and aborts at random clock edges otherwise;
+  held in state 00 by the pins, the ss and ff corners still aborted under gear (44 us).
 
-### Shortfall: input_power_ratio (diagnosed)
-P11/P00 is 0.85 at typical and above 1 at ss/85 °C, against 0.7. The topology saves on the
-pump's own switching loss, alpha_B·N·C·f·Vck² — with the kit's MIM (alpha_B about 0.01,
-milestone 1) that term is only 0.1-0.3 µW here. What state 11 adds is larger: the reducer's
-logic (about twenty standard cells and the non-overlap generator toggling at 1 MHz), the gate
-charge of its switches, and four more drivers whose inputs swing the full VDD (8 drivers in
-state 11, 4 in state 00); at 85 °C the leakage of the bypass switch Ma (n2 = 2·VDD on its
-drain in state 11) and of the upper stages is a further load the pump must supply. A fix
-needs the overheads cut below the switching saving: drivers whose input swings only vck
-(pre-drivers on vck), a leaner reducer (no delay cells, shared gating), a longer-L or hv Ma
-against leakage; or a clock frequency / capacitance point where switching loss dominates.
-No limit was moved.
+What the bench does now (bench_startup.spice, coxpump/sim/pump_bench.py):
+- The state change 00 -> 11 is made by the pins (man = 1; stg_en and ckar_en rise at
+  TC = 48 clock cycles): the bypass switch, level shifter, reducer and drivers all switch at
+  transistor level; the counter's expiry itself is checked by Icarus at RTL and gate level
+  (make counter). A transistor-level run of the counter that completes reliably was not found.
+- Numerics tried in turn, the next only when a run aborts: trap, backward Euler, gear-2, each
+  with cshunt = 1 fF on every node (extraction finds 5-9 fF of wiring per pump node). The
+  setting used is printed with each corner.
+- Load: 20 pF with a 10 ohm series resistance (was 1 kOhm, which added I x 1 kOhm spikes to
+  vout); ripple is read on the capacitor voltage.
 
-### Run times
-Short form of the pump (3 start-up runs of ~61 µs, 3 two-point load lines of 15 µs, 6 held
-states of 12 µs) and the reducer (3 MC seeds of 12 µs, corners shared with the pump's
-held-state runs): ~420 µs of transistor-level simulation (~450 PSP devices, most in the
-counter and the reducer logic). On this loaded machine ngspice ran 0.03-0.1 µs of simulated
-time per second per process; the planted fault (two 15 µs load-line runs in parallel) took
-8 min 49 s wall (6 min CPU). The CI budget of ~12 minutes on 2 idle cores could NOT be
-confirmed here: at the ~0.3-0.5 µs/s seen early in the session (lightly loaded) the short
-form is ~15-25 min of CPU, i.e. roughly 8-12 min on 2 cores, at or over the budget.
-pytest of this area (tests/test_counter.py, tests/test_pump_benches.py): 6 s.
+Short form, schematic (this session, 8-core machine shared with CI):
 
+| corner | VCE 00 (>= 80 %) | t90 (<= 30 us) | ripple 00 / 11 (<= 50 mV) | device margin (>= 0) | numerics | run |
+|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 85.0 % | 14.0 us | 32.4 / 9.4 mV | **-0.016 V** (xckar.t2) | euler (trap aborted) | 203 s |
+| ss/wcs/wcs 85 C 1.08 V | 86.6 % | 14.0 us | 31.3 / 10.1 mV | 0.108 V | trap | 110 s |
+| ff/bcs/bcs -40 C 1.32 V | 86.2 % | 18.0 us | 39.1 / 13.9 mV | **-0.153 V** (xckar.t2) | trap | 86 s |
 
-## Planted fault
-`coxpump/faults/pump.py`: MP1/MP2 of pump_stage cut to 0.15 µm (one finger) in a scratch copy
-(build/faults/pump_pmos_min/cells), netlisted by xschem, load-line bench in state 11 at the
-hold load at ss/wcs/wcs, -40 °C, 1.08 V (least gate drive, a corner of the full form):
-the faulted pump delivers 45 nA at 75% of 3·VDD against the 200 nA hold load (the
-intact pump: 400 nA there), its load-line VCE at 0.2 µA is far below 80% ->
-`FAULT pump_pmos_min_width: caught by spec vce_state11 (ss/wcs/wcs -40C 1.08V)`.
-At typical the cut costs only ~2 points (VCE11 88.6% vs 90.3%; in state 00 the smaller
-parasitics even help: 87.7% vs 84.5%): at 1 MHz and sub-µA loads even a 0.15 µm PMOS moves
-most of the charge when it has a full VDD of gate drive.
+The device-voltage shortfall is real: at the clock edge where reduction starts (49.00 us) the
+reducer's flying-capacitor top plate reaches 1.52 V (tt) / 1.65 V (ff) against the 1.5 V lv
+limit, because each flying cap enters reduction still charged to VDD (spec/known_shortfalls.yaml).
