@@ -24,10 +24,12 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
+import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from coxpump import env
@@ -113,15 +115,23 @@ def netlist(cell: str, cdl: bool = False, params: dict | None = None) -> Path:
     # lvs_ignore: instances marked lvs_ignore=open (simulation-only parts) stay out of the CDL.
     tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1; set lvs_ignore 1" if cdl else "")
     log = out_dir / f"{name}.xschem.log"
-    cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()),
-           "-o", str(out_dir), "-N", name, "--tcl", tcl, str(sch)]
-    if out.exists():
-        out.unlink()
-    with open(log, "w") as fh:
-        proc = subprocess.run(cmd, cwd=out_dir, env=env.tool_env(), stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=300)
-    if proc.returncode != 0 or not out.exists() or ".subckt" not in out.read_text().lower():
-        raise env.SetupError(f"xschem could not netlist {sch.name} (log {log})")
+    # xschem writes into a private folder and the result is moved into place in one step:
+    # benches and extraction running in parallel threads read these files while another
+    # thread netlists the same cell (a hierarchy shares its sub-cells).
+    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out_dir))
+    try:
+        cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()),
+               "-o", str(tmp), "-N", name, "--tcl", tcl, str(sch)]
+        with open(tmp / "xschem.log", "w") as fh:
+            proc = subprocess.run(cmd, cwd=tmp, env=env.tool_env(), stdout=fh,
+                                  stderr=subprocess.STDOUT, timeout=300)
+        os.replace(tmp / "xschem.log", log)
+        made = tmp / name
+        if proc.returncode != 0 or not made.exists() or ".subckt" not in made.read_text().lower():
+            raise env.SetupError(f"xschem could not netlist {sch.name} (log {log})")
+        os.replace(made, out)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     return out
 
 
