@@ -27,14 +27,6 @@ shortfalls:
       reduction phase ties the bottom to vck (still at VDD), so the top is kicked toward 2 VDD
       until charge sharing with vck pulls it down. Fix in view: precharge the flying caps to
       VDD/2 (or hold the bottom plate at vss for the first phase) when ckar_en rises.
-  reducer_half_level:
-    reason: >-
-      The level itself measures 0.494-0.498 of VDD at every short-form corner, but 2 of the
-      3 Monte Carlo seeds (1000, 1002; state 11, no load) abort with "timestep too small"
-      at about 5 us with "timestep too small" at a clock edge: their rows are NaN. Cause: the
-      numerical failure of ngspice 45 on the kit's standard-cell netlists at clock edges
-      (cells/charge_pump/report.md, start-up bench). Fix in view: the start-up bench's
-      fallback numerics (trap, then backward Euler, with 1 fF cshunt) in the held-state bench.
   vce_state11:
     reason: >-
       77.5 % at ss/wcs/wcs 85C 1.08 V (limit 80 %; tt 90.4 %, ff -40C 85.1 %): the state-11

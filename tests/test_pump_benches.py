@@ -130,3 +130,23 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     monkeypatch.setattr(pb, "ng_run", fake([nan] * len(pb.STARTUP_NUMERICS)))
     with pytest.raises(RuntimeError, match="every numerical setting aborted"):
         pb.run_startup(cn.TYPICAL, True, *nets)
+
+
+def test_state_bench_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
+    """The held-state bench (power, reducer level, its Monte Carlo) keeps its own setting and
+    runs the next one only when the transient aborted (NaN); the seed stays the same."""
+    keys = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
+    decks = []
+
+    def run(deck, name, timeout_s=0):
+        decks.append(deck)
+        v = float("nan") if len(decks) == 1 else 0.6
+        return Run(tmp_path, tmp_path / "log", 0, {k: v for k in keys})
+    monkeypatch.setattr(pb, "ng_run", run)
+    pb._STATE_CACHE.clear()
+    r = pb.run_state(cn.Corner(mc="mismatch"), "11", 0.0, *nets, 12e-6, seed=1002)
+    assert r.numerics == pb.STATE_NUMERICS[1][0] and r["vckavg"] == 0.6
+    assert len(decks) == 2 and all("setseed 1002\nreset" in d for d in decks)
+    assert ".option " + pb.STATE_NUMERICS[0][1] in decks[0]
+    assert ".option " + pb.STATE_NUMERICS[1][1] in decks[1]
+    pb._STATE_CACHE.clear()

@@ -199,8 +199,12 @@ def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "")
                          numerics[0], len(aborted))
 
 
+# Held-state bench: its own setting first; the start-up bench's fallbacks only after an abort.
+STATE_NUMERICS = (("gear2", "method=gear rshunt=1e12 gmin=1e-11"),) + STARTUP_NUMERICS[:2]
+
+
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
-               seed: int | None = None) -> str:
+               seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0]) -> str:
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     stg, ckar = state[0] == "1", state[1] == "1"
@@ -218,7 +222,8 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}", il=_s(il),
              vout_ic=f"{vout:.4g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
-             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon)
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon, options=numerics[1],
+             method_note=f"numerical setting '{numerics[0]}' ({', '.join(n for n, _ in STATE_NUMERICS)} tried in turn)")
     return _fill((BENCH_DIR / "bench_power.spice").read_text(), f)
 
 
@@ -230,10 +235,16 @@ def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop
     s = f"_seed{seed}" if seed is not None else ""
     name = (f"charge_pump/state{tag}/{state}_{il * 1e6:g}uA_{c.mos}{('_' + c.mc) if c.mc else ''}_{c.cap}_"
             f"{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{s}")
-    r = ng_run(deck, name, timeout_s=3600)
-    for key in ("vavg", "ivdd", "vckavg", "vmax", "vmin"):
-        if key not in r.values:
-            raise RuntimeError(f"state bench {name}: '{key}' not measured (log {r.log})")
+    for numerics in STATE_NUMERICS:
+        d = state_deck(c, state, il, pump, cnt, t_stop, seed, numerics)
+        sub = name if numerics is STATE_NUMERICS[0] else f"{name}/{numerics[0]}"
+        r = ng_run(d, sub, timeout_s=3600)
+        for key in ("vavg", "ivdd", "vckavg", "vmax", "vmin"):
+            if key not in r.values:
+                raise RuntimeError(f"state bench {sub}: '{key}' not measured (log {r.log})")
+        if r.values["vckavg"] == r.values["vckavg"]:      # not NaN: the transient completed
+            break
+    r.numerics = numerics[0]            # which setting completed (reported by the benches)
     _STATE_CACHE[deck] = r
     return r
 

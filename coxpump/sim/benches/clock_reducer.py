@@ -42,7 +42,10 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
-        print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows)")
+        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if seed is not None
+                        and getattr(r, "numerics", pb.STATE_NUMERICS[0][0]) != pb.STATE_NUMERICS[0][0])
+        print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows); "
+              f"{fell_back} completed only under a fallback numerical setting")
     if ok:
         import statistics
         sd = statistics.pstdev(ok) if len(ok) > 1 else 0.0

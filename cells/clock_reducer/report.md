@@ -29,3 +29,13 @@ Monte Carlo: seeds are reproducible run to run (checked: seed 1000 run twice giv
 vck to 7 digits, seed 1001 differs), mismatch sections of MOS lv/hv, CAP and RES. The
 30-seed full form and the 3-seed short form were not run to completion in this session
 (shared machine at load 25-40); no MC statistics are claimed here.
+
+## Monte Carlo seeds that aborted (session 2)
+Seeds 1000 and 1002 (state 11 held, no load) aborted with "timestep too small" at a clock
+edge: the ngspice 45 failure on the kit's standard-cell netlists diagnosed in
+`cells/charge_pump/report.md`. The held-state bench now keeps its own setting (gear-2) and
+only after an abort re-runs the same seed under trap, then backward Euler, with 1 fF cshunt
+(`pump_bench.STATE_NUMERICS`). Short form, schematic: typical 0.4971, ss/85 C/1.08 V 0.4983,
+ff/-40 C/1.32 V 0.4983; seeds 1000-1002: 0.4929, 0.4974, 0.4929 (mean 0.4944, sigma 0.0021;
+limit 0.45-0.55). Seeds 1000 and 1002 completed under trap; the 0.45 % lower level of those
+two may be partly the change of integration method, not only mismatch: not separated yet.
