@@ -134,19 +134,95 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
 
 def test_state_bench_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     """The held-state bench (power, reducer level, its Monte Carlo) keeps its own setting and
-    runs the next one only when the transient aborted (NaN); the seed stays the same."""
-    keys = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
+    runs the next one only when the transient aborted (NaN); the seed stays the same, and the
+    measuring step starts under the setting that completed the settling step."""
     decks = []
 
     def run(deck, name, timeout_s=0):
         decks.append(deck)
         v = float("nan") if len(decks) == 1 else 0.6
-        return Run(tmp_path, tmp_path / "log", 0, {k: v for k in keys})
+        snaps = {pb._snap_name(n): v for n in pb.SNAP_NODES}
+        return Run(tmp_path, tmp_path / "log", 0, {**{k: v for k in pb.STATE_KEYS}, **snaps})
     monkeypatch.setattr(pb, "ng_run", run)
     pb._STATE_CACHE.clear()
     r = pb.run_state(cn.Corner(mc="mismatch"), "11", 0.0, *nets, 12e-6, seed=1002)
-    assert r.numerics == pb.STATE_NUMERICS[1][0] and r["vckavg"] == 0.6
-    assert len(decks) == 2 and all("setseed 1002\nreset" in d for d in decks)
+    assert r.numerics == pb.STATE_NUMERICS[1][0] and r["vckavg"] == 0.6 and r.aborted_before == 1
+    assert len(decks) == 3 and all("setseed 1002\nreset" in d for d in decks)
     assert ".option " + pb.STATE_NUMERICS[0][1] in decks[0]
     assert ".option " + pb.STATE_NUMERICS[1][1] in decks[1]
+    assert ".option " + pb.STATE_NUMERICS[1][1] in decks[2]
+    pb._STATE_CACHE.clear()
+    decks.clear()
+    monkeypatch.setattr(pb, "ng_run", lambda d, n, timeout_s=0: Run(
+        tmp_path, tmp_path / "log", 0, {k: float("nan") for k in pb.STATE_KEYS}))
+    with pytest.raises(RuntimeError, match="every numerical setting aborted"):
+        pb.run_state(cn.TYPICAL, "11", 0.0, *nets, 12e-6)
+    pb._STATE_CACHE.clear()
+
+
+def test_state_bench_measures_from_the_settled_nodes(nets, tmp_path, monkeypatch):
+    """Step 1 settles with 1 pF on vout from the hand estimate and reads every capacitor node
+    with the clock low; step 2 loads the specified 20 pF and starts each node there (an output
+    still moving would put the charge of CL into the input power)."""
+    decks = []
+    snaps = {pb._snap_name(n): 1.0 + 0.01 * k for k, n in enumerate(pb.SNAP_NODES)}
+
+    def run(deck, name, timeout_s=0):
+        decks.append(deck)
+        return Run(tmp_path, tmp_path / "log", 0, {**{k: 0.6 for k in pb.STATE_KEYS}, **snaps})
+    monkeypatch.setattr(pb, "ng_run", run)
+    pb._STATE_CACHE.clear()
+    pb.run_state(cn.TYPICAL, "11", 0.0, *nets, 12e-6)
+    assert len(decks) == 2
+    assert re.search(r"^CL vout vcl 1p$", decks[0], re.M)
+    assert re.search(r"^\.ic v\(vout\)=3\.6 v\(xdut\.n1\)=1\.8 ", decks[0], re.M)
+    t_snap = pb.SETTLE_T - pb.T_SNAP
+    assert f"meas tran snap_xs3_na find v(xdut.xs3.na) at={t_snap:.6g}" in decks[0]
+    assert f"tran 10n {pb.SETTLE_T:.6g}" in decks[0]
+    # the clock is low at the snapshot, as it is at t = 0 of the measuring step
+    assert (t_snap % 1e-6) < 0.5e-6
+    assert re.search(r"^CL vout vcl 20p$", decks[1], re.M)
+    ic = re.search(r"^\.ic (.*)$", decks[1], re.M).group(1)
+    assert len(ic.split()) == len(pb.SNAP_NODES) and "v(xdut.xckar.b2)=" in ic and "v(vout)=0.6 " in ic
+    assert "snap_" not in decks[1]
+    decks.clear()
+    pb._STATE_CACHE.clear()
+    pb.run_state(cn.TYPICAL, "11", 0.0, *nets, 12e-6, settle_s=0)     # one step: hand estimate, 20 pF
+    assert len(decks) == 1 and "v(vout)=3.6 " in decks[0] and re.search(r"^CL vout vcl 20p$", decks[0], re.M)
+    pb._STATE_CACHE.clear()
+
+
+def test_power_split_changes_only_supply_connections(nets):
+    text = nets[0].read_text()
+    split = pb.split_supply_netlist(text)
+    dev = lambda t: sorted(l.split()[0] for l in t.splitlines() if l[:1] == "X")
+    assert dev(split) == dev(text)
+    for g in pb.SPLIT_GROUPS:
+        assert re.search(rf"^Vp_{g} \w+ \w+ 0$", split, re.M)
+    assert re.search(r"^XMDP_d1a d1a ga vck_drv vck_drv ", split, re.M)
+    assert re.search(r"^XD1 p1d p1 vdd_cells vss sg13g2_\w+$", split, re.M)
+    with pytest.raises(RuntimeError, match="power split"):
+        pb.split_supply_netlist(text.replace(" vdd vss counter", " vdd vss counter_renamed"))
+
+
+def test_power_pair_runs_both_states_under_one_setting(nets, tmp_path, monkeypatch):
+    """State 00 completes under the first setting, state 11 only under the second: 00 is run
+    again from the second, so the ratio never compares two integration methods."""
+    calls = []
+
+    def run(deck, name, timeout_s=0):
+        calls.append((name, deck))
+        first = pb.STATE_NUMERICS[0][1]
+        v = float("nan") if ("/11_" in name and first in deck) else 0.6
+        snaps = {pb._snap_name(n): 1.0 for n in pb.SNAP_NODES}
+        return Run(tmp_path, tmp_path / "log", 0, {**{k: v for k in pb.STATE_KEYS}, **snaps})
+    monkeypatch.setattr(pb, "ng_run", run)
+    pb._STATE_CACHE.clear()
+    runs = pb.run_state_pair(cn.TYPICAL, ("00", "11"), 0.0, *nets, 12e-6)
+    second = pb.STATE_NUMERICS[1][0]
+    assert runs["00"].numerics == runs["11"].numerics == second
+    again = [n for n, _ in calls if "/00_" in n and f"from_{second}" in n]
+    assert again and all(pb.STATE_NUMERICS[1][1] in d for n, d in calls if f"from_{second}" in n)
+    with pytest.raises(ValueError, match="numerical setting 'rk4' unknown"):
+        pb.run_state(cn.TYPICAL, "00", 0.0, *nets, 12e-6, first="rk4")
     pb._STATE_CACHE.clear()

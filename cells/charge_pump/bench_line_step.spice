@@ -21,7 +21,8 @@ XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(vout)=3.1 v(xdut.n1)=1.6 v(xdut.n2)=2.1 v(xdut.n3)=2.6
 * rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11
 * (tens of pA per junction) stops the time-step collapse seen on vout mid-start-up
-.option method=gear rshunt=1e12 gmin=1e-11
+* $method_note
+.option $options
 .control
 tran $tstep 120u
 meas tran vlo1 avg v(vout) from=35u to=40u

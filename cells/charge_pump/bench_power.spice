@@ -1,7 +1,9 @@
 * charge_pump held-state bench (man=1): one of the four states set by the pins, steady
 * input power, output level, ripple and the reducer level. Purely capacitive load by
 * default (input_power_ratio condition) or a dc load current.
-* Starts from the state's hand estimate (.ic) so the short form settles in a few tens of us.
+* Starts from given node voltages (.ic): the hand estimate, or the node voltages a first run
+* read with the clock low (coxpump/sim/pump_bench.py run_state: settle with 1 pF on vout, then
+* measure with 20 pF from the same charge state of every capacitor).
 .include $pump_netlist
 .include $counter_netlist
 .include sg13g2_stdcell.spice
@@ -15,11 +17,11 @@ Vstg stg_en 0 $stg_v
 Vckar ckar_en 0 $ckar_v
 * 1 kohm series resistance (20 ns with CL, far below the 1 us clock): an ideal or 10 ohm
 * capacitor alone on vout stalls the time step at start-up
-CL vout vcl 20p
+CL vout vcl $cl
 RCL vcl 0 1k
 IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
-.ic v(vout)=$vout_ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
+.ic $ic_line
 * rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11
 * (tens of pA per junction) stops the time-step collapse seen on vout mid-start-up
 * $method_note
@@ -33,6 +35,7 @@ meas tran vmin min v(vout) from=$wa to=$wb
 meas tran ivdd avg i(VDD) from=$wa to=$wb
 meas tran vckavg avg v(xdut.vck) from=$wa to=$wb
 meas tran vdrift avg v(vout) from=$wd to=$we
+$snap_meas
 $monitor
 .endc
 .end

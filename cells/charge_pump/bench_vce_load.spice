@@ -21,7 +21,8 @@ XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
 * rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11
 * (tens of pA per junction) stops the time-step collapse seen on vout mid-start-up
-.option method=gear rshunt=1e12 gmin=1e-11
+* $method_note
+.option $options
 .control
 tran $tstep $tstop
 * current out of the pump into the forced node (positive = delivered)

@@ -143,26 +143,29 @@ def clock_reducer():
     s.cell("XI1", "inv_1", {"A": "ck", "Y": "ckn"})
     s.cell("XN1", "nor2_1", {"A": "ckn", "B": "p2d", "Y": "p1"})
     s.cell("XN2", "nor2_1", {"A": "ck", "B": "p1d", "Y": "p2"})
-    s.cell("XD1", "dlygate4sd3_1", {"A": "p1", "X": "p1d"})
-    s.cell("XD2", "dlygate4sd3_1", {"A": "p2", "X": "p2d"})
+    s.cell("XD1", "buf_1", {"A": "p1", "X": "p1d"})
+    s.cell("XD2", "buf_1", {"A": "p2", "X": "p2d"})
     s.cell("XI2", "inv_1", {"A": "ckar_en", "Y": "en_n"})
     s.cell("XI3", "inv_1", {"A": "en_n", "Y": "en"})
+    # Switch gates: one NAND/NOR per phase and its inverse, shared by both caps (8 cells, all
+    # single-stage). ckar_en=0 (transparency): S1 and S4 off, the transmission gates S2 and S3
+    # on, so both caps sit shorted with both plates at vck = vdd. Charged to VDD instead, the
+    # cap in series on the first reduction edge would kick its top plate toward 2 VDD.
+    for p in ("p1", "p2"):
+        s.cell(f"XA_{p}", "nand2_1", {"A": p, "B": "en", "Y": f"na_{p}"})       # low: en & p
+        s.cell(f"XAI_{p}", "inv_1", {"A": f"na_{p}", "Y": f"a_{p}"})
+        s.cell(f"XO_{p}", "nor2_1", {"A": p, "B": "en_n", "Y": f"o_{p}"})       # low: p | !en
+        s.cell(f"XOI_{p}", "inv_1", {"A": f"o_{p}", "Y": f"on_{p}"})
     # cap k is charged in series (top->vdd, bottom->vck) in phase pa and discharged in parallel
     # (top->vck, bottom->vss) in phase pb; cap 2 runs the other way round.
     for k, (pa, pb) in ((1, ("p1", "p2")), (2, ("p2", "p1"))):
         top, bot = f"t{k}", f"b{k}"
-        s.cell(f"XS1_{k}", "nor2_1", {"A": pa, "B": "en_n", "Y": f"g1p_{k}"})      # S1 on: !en | pa
-        s.cell(f"XS4_{k}", "or2_1", {"A": pb, "B": "en_n", "X": f"g4n_{k}"})       # S4 on: !en | pb
-        s.cell(f"XS2a_{k}", "and2_1", {"A": pa, "B": "en", "X": f"g2n_{k}"})       # S2 on: en & pa
-        s.cell(f"XS2b_{k}", "nand2_1", {"A": pa, "B": "en", "Y": f"g2p_{k}"})
-        s.cell(f"XS3a_{k}", "and2_1", {"A": pb, "B": "en", "X": f"g3n_{k}"})       # S3 on: en & pb
-        s.cell(f"XS3b_{k}", "nand2_1", {"A": pb, "B": "en", "Y": f"g3p_{k}"})
-        s.mos(f"MS1_{k}", "lv_pmos", top, f"g1p_{k}", "vdd", "vdd", "4u", "0.13u")
-        s.mos(f"MS4_{k}", "lv_nmos", bot, f"g4n_{k}", "vss", "vss", "2u", "0.13u")
-        s.mos(f"MS2n_{k}", "lv_nmos", bot, f"g2n_{k}", "vck", "vss", "4u", "0.13u")
-        s.mos(f"MS2p_{k}", "lv_pmos", bot, f"g2p_{k}", "vck", "vdd", "8u", "0.13u")
-        s.mos(f"MS3n_{k}", "lv_nmos", top, f"g3n_{k}", "vck", "vss", "4u", "0.13u")
-        s.mos(f"MS3p_{k}", "lv_pmos", top, f"g3p_{k}", "vck", "vdd", "8u", "0.13u")
+        s.mos(f"MS1_{k}", "lv_pmos", top, f"na_{pa}", "vdd", "vdd", "4u", "0.13u")     # en & pa
+        s.mos(f"MS4_{k}", "lv_nmos", bot, f"a_{pb}", "vss", "vss", "2u", "0.13u")      # en & pb
+        s.mos(f"MS2n_{k}", "lv_nmos", bot, f"on_{pa}", "vck", "vss", "4u", "0.13u")    # pa | !en
+        s.mos(f"MS2p_{k}", "lv_pmos", bot, f"o_{pa}", "vck", "vdd", "8u", "0.13u")
+        s.mos(f"MS3n_{k}", "lv_nmos", top, f"on_{pb}", "vck", "vss", "4u", "0.13u")    # pb | !en
+        s.mos(f"MS3p_{k}", "lv_pmos", top, f"o_{pb}", "vck", "vdd", "8u", "0.13u")
         s.cap(f"C{k}", top, bot, CKAR_CAP_W, CKAR_CAP_L)
     # transparency switch
     s.mos("MT", "lv_pmos", "vck", "en", "vdd", "vdd", "20u", "0.13u", ng=4)

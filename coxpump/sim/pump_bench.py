@@ -147,6 +147,30 @@ class StartupResult:
     aborted_before: int = 0    # how many settings aborted before it
 
 
+def _numerics_fields(numerics: tuple[str, str], settings: tuple) -> dict:
+    return dict(options=numerics[1], method_note=f"numerical setting '{numerics[0]}' "
+                f"({', '.join(n for n, _ in settings)} tried in turn)")
+
+
+def run_numerics(settings: tuple, make_deck, name: str, keys: tuple) -> tuple[Run, str, list]:
+    """Run the deck under each numerical setting in turn until one completes.
+
+    make_deck(setting) gives the deck text; the next setting runs only when the transient
+    aborted (a key missing or NaN: ngspice 45 loses the time step at clock edges in the
+    kit's standard cells, see cells/charge_pump/report.md). Returns the run, the name of
+    the setting that completed and the reasons of those that aborted before it."""
+    aborted = []
+    for numerics in settings:
+        sub = name if numerics is settings[0] else f"{name}/{numerics[0]}"
+        r = ng_run(make_deck(numerics), sub, timeout_s=3600)
+        missing = [k for k in keys if k not in r.values or r.values[k] != r.values[k]]
+        if not missing:
+            r.numerics = numerics[0]
+            return r, numerics[0], aborted
+        aborted.append(f"{numerics[0]}: '{missing[0]}' not measured (log {r.log})")
+    raise RuntimeError(f"bench {name}: every numerical setting aborted: " + "; ".join(aborted))
+
+
 # Numerical settings of the start-up transient, tried in order: the next one runs only when the
 # transient aborts ("timestep too small" at a clock edge, a numerical failure of ngspice 45 with
 # the kit's PSP models; see cells/charge_pump/report.md). cshunt puts 1 fF on every node, below
@@ -168,8 +192,7 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
              tsw=_s(t_sw), tswr=_s(t_sw + 1e-9), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD),
-             tstep="10n", tstop=_s(t_stop), options=numerics[1],
-             method_note=f"numerical setting '{numerics[0]}' ({', '.join(n for n, _ in STARTUP_NUMERICS)} tried in turn)",
+             tstep="10n", tstop=_s(t_stop), **_numerics_fields(numerics, STARTUP_NUMERICS),
              w00a=_s(t_sw - 8e-6), w00b=_s(t_sw - 1e-6), w11a=_s(t_stop - 6e-6), w11b=_s(t_stop),
              w11e=_s(t_stop - 11e-6), w11f=_s(t_stop - 6e-6),
              # ripple: peak-to-peak over the last clock period of each state (a longer window
@@ -181,78 +204,202 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
 
 def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "") -> StartupResult:
     name = f"charge_pump/startup{tag}/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
-    aborted = []
-    for numerics in STARTUP_NUMERICS:
-        deck, classes = startup_deck(c, quick, pump, cnt, numerics)
-        r = ng_run(deck, f"{name}/{numerics[0]}", timeout_s=3600)
-        missing = [k for k in ("v00", "v11", "t90abs", "tdone")
-                   if k not in r.values or r.values[k] != r.values[k]]   # missing or NaN (aborted run)
-        if not missing:
-            break
-        aborted.append(f"{numerics[0]}: '{missing[0]}' not measured (log {r.log})")
-    else:
-        raise RuntimeError(f"startup bench {name}: every numerical setting aborted: " + "; ".join(aborted))
+    classes = monitor()[1]
+    r, used, aborted = run_numerics(
+        STARTUP_NUMERICS, lambda n: startup_deck(c, quick, pump, cnt, n)[0], name,
+        ("v00", "v11", "t90abs", "tdone"))
     m, who = margin(r, classes)
     return StartupResult(c, r, r["v00"], r["v11"], (r["t90abs"] - T_CLK0) * 1e6,
                          (r["vmax00"] - r["vmin00"]) * 1e3, (r["vmax11"] - r["vmin11"]) * 1e3,
                          abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who,
-                         numerics[0], len(aborted))
+                         used, len(aborted))
 
 
-# Held-state bench: its own setting first; the start-up bench's fallbacks only after an abort.
-STATE_NUMERICS = (("gear2", "method=gear rshunt=1e12 gmin=1e-11"),) + STARTUP_NUMERICS[:2]
+# Held-state benches (power, reducer level and its Monte Carlo, load line, line step): gear-2
+# with 1 fF on every node, reltol 1e-5. The driver currents of state 00 (crossing and reversion
+# spikes at 1.2 V) are under-resolved at the default reltol: typical P00 (1 pF load, 40 us)
+# reads 828 nW at reltol 1e-3, 1019 at 1e-4 (1055 with 1 ns steps), 1062 at 1e-5, against
+# 1097/1084 nW under trap at 1e-4/1e-5; P11 reads 714/728/737 nW (trap 744). Converged, the
+# two methods agree within 2 %; the run time hardly changes. Trap only after an abort.
+# Both states of a power ratio run under one setting (run_state_pair).
+STATE_NUMERICS = (
+    ("gear2", "method=gear rshunt=1e12 gmin=1e-11 cshunt=1e-15 reltol=1e-5"),
+    ("trap", "method=trap rshunt=1e12 gmin=1e-10 reltol=1e-5 cshunt=1e-15"),
+    ("euler", "method=gear maxord=1 rshunt=1e12 gmin=1e-10 reltol=1e-5 cshunt=1e-15"),
+)
+
+
+def _hand_nodes(c: cn.Corner, state: str) -> dict:
+    """Hand estimate of a held state's nodes (ideal, no load): the first step starts here."""
+    stg, ckar = state[0] == "1", state[1] == "1"
+    vck = c.vdd_v / 2 if ckar else c.vdd_v
+    # stages 1-2 are bypassed in the 2-stage states: n1 = n2 = vdd
+    n1 = c.vdd_v + vck if stg else c.vdd_v
+    n2 = c.vdd_v + 2 * vck if stg else c.vdd_v
+    return {"vout": c.vdd_v + (4 if stg else 2) * vck, "xdut.n1": n1, "xdut.n2": n2, "xdut.n3": n2 + vck}
+
+
+# Every capacitor terminal of the pump that the operating point does not fix: read at the end
+# of the settling step with the clock low (as at t = 0 of the next run), they carry each
+# capacitor's charge into the measuring step (vout itself starts at its average).
+SNAP_NODES = (("vout", "xdut.n1", "xdut.n2", "xdut.n3", "xdut.vck")
+              + tuple(f"xdut.xs{k}.{n}" for k in range(1, 5) for n in ("na", "nb"))
+              + tuple(f"xdut.xckar.{n}{k}" for k in (1, 2) for n in ("t", "b")))
+
+
+def _snap_name(node: str) -> str:
+    return "snap_" + node.replace("xdut.", "").replace(".", "_")
 
 
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
-               seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0]) -> str:
+               seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0],
+               cl: str = "20p", start: dict | None = None, snap_s: float | None = None,
+               extra_meas: str = "") -> str:
+    """Held-state deck: load capacitance cl, nodes started at `start` (default: hand estimate);
+    with snap_s, the SNAP_NODES are read at that time for a following run."""
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     stg, ckar = state[0] == "1", state[1] == "1"
-    vck = c.vdd_v / 2 if ckar else c.vdd_v
-    n_st = 4 if stg else 2
-    # hand estimate of the held state's nodes (ideal, no load): start near steady state
-    vout = c.vdd_v + n_st * vck
-    base = c.vdd_v if stg else c.vdd_v     # stages 1-2 bypassed in 2-stage states: n1 = n2 = vdd
-    n1 = c.vdd_v + vck if stg else c.vdd_v
-    n2 = c.vdd_v + 2 * vck if stg else base
-    n3 = n2 + vck
+    ic = start or _hand_nodes(c, state)
     mon, _ = monitor()
     seed_cmd = f"setseed {seed}\nreset" if seed is not None else ""
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}", il=_s(il),
-             vout_ic=f"{vout:.4g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
+             cl=cl, ic_line=" ".join(f"v({n})={v:.6g}" for n, v in ic.items()),
+             snap_meas="\n".join(f"meas tran {_snap_name(n)} find v({n}) at={_s(snap_s)}" for n in SNAP_NODES)
+             if snap_s is not None else extra_meas,
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
-             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon, options=numerics[1],
-             method_note=f"numerical setting '{numerics[0]}' ({', '.join(n for n, _ in STATE_NUMERICS)} tried in turn)")
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon,
+             **_numerics_fields(numerics, STATE_NUMERICS))
     return _fill((BENCH_DIR / "bench_power.spice").read_text(), f)
 
 
+# Held state in two steps. The output's own settling with the 20 pF load is slow (Rout*CL:
+# 8 us in state 00, about 30-50 us in state 11), and an output still moving adds or removes
+# the charge of CL to the input power (session 2 measured P00 at 12 us from the hand estimate
+# at half its settled value). Step 1 settles the pump with 1 pF on vout and reads every
+# capacitor node with the clock low; step 2 starts there with the specified 20 pF and
+# measures. With no dc load the steady input power does not depend on CL; step 2's drift
+# (vavg - vdrift over 5 us) shows what is left.
+SETTLE_CL = "1p"
+SETTLE_T = 30e-6
+T_SNAP = 0.6e-6                 # before the end of step 1: clock low, 100 ns before its rise
+STATE_KEYS = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
+
+
 def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
-              seed: int | None = None, tag: str = "") -> Run:
-    deck = state_deck(c, state, il, pump, cnt, t_stop, seed)
-    if deck in _STATE_CACHE:              # the pump and reducer rows share the state-11 runs
-        return _STATE_CACHE[deck]
+              seed: int | None = None, tag: str = "", settle_s: float = SETTLE_T,
+              extra_meas: str = "", first: str | None = None) -> Run:
+    """Held state, settled then measured. `first` names the STATE_NUMERICS entry to start
+    from (the ones before it are skipped): two runs compared with each other use one setting."""
+    key = (c, state, il, str(pump), str(cnt), t_stop, seed, settle_s, extra_meas, first)
+    if key in _STATE_CACHE:              # the pump and reducer rows share the state-11 runs
+        return _STATE_CACHE[key]
     s = f"_seed{seed}" if seed is not None else ""
     name = (f"charge_pump/state{tag}/{state}_{il * 1e6:g}uA_{c.mos}{('_' + c.mc) if c.mc else ''}_{c.cap}_"
             f"{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{s}")
-    for numerics in STATE_NUMERICS:
-        d = state_deck(c, state, il, pump, cnt, t_stop, seed, numerics)
-        sub = name if numerics is STATE_NUMERICS[0] else f"{name}/{numerics[0]}"
-        r = ng_run(d, sub, timeout_s=3600)
-        for key in ("vavg", "ivdd", "vckavg", "vmax", "vmin"):
-            if key not in r.values:
-                raise RuntimeError(f"state bench {sub}: '{key}' not measured (log {r.log})")
-        if r.values["vckavg"] == r.values["vckavg"]:      # not NaN: the transient completed
-            break
-    r.numerics = numerics[0]            # which setting completed (reported by the benches)
-    _STATE_CACHE[deck] = r
+    names = [n for n, _ in STATE_NUMERICS]
+    if first is not None and first not in names:
+        raise ValueError(f"numerical setting '{first}' unknown ({', '.join(names)})")
+    settings = STATE_NUMERICS[names.index(first):] if first else STATE_NUMERICS
+    start, aborted = None, []
+    if first:
+        name += f"/from_{first}"
+    if settle_s > 0:
+        snaps = tuple(_snap_name(n) for n in SNAP_NODES)
+        r1, used, aborted = run_numerics(
+            settings, lambda n: state_deck(c, state, il, pump, cnt, settle_s, seed, n, cl=SETTLE_CL,
+                                                 snap_s=settle_s - T_SNAP),
+            f"{name}/settle", STATE_KEYS + snaps)
+        start = {n: r1[k] for n, k in zip(SNAP_NODES, snaps)}
+        # with 1 pF the output swings by tenths of a volt each cycle; under 20 pF it sits at
+        # its average, which is where it starts
+        start["vout"] = r1["vavg"]
+        # the measuring step keeps the setting that completed the settling step
+        settings = tuple(sorted(settings, key=lambda n: n[0] != used))
+    r, used, more = run_numerics(
+        settings, lambda n: state_deck(c, state, il, pump, cnt, t_stop, seed, n, start=start,
+                                       extra_meas=extra_meas),
+        name, STATE_KEYS)
+    r.aborted_before = len(aborted) + len(more)
+    _STATE_CACHE[key] = r
     return r
+
+
+def run_state_pair(c: cn.Corner, states: tuple, il: float, pump: Path, cnt: Path, t_stop: float,
+                   done: dict | None = None, **kw) -> dict:
+    """Two held states under one numerical setting (their power is compared): when they
+    completed under different settings, the one that ran under the earlier setting is
+    re-run from the later one. `done` may hold runs already made ({state: Run})."""
+    runs = dict(done or {})
+    for s in states:
+        if s not in runs:
+            runs[s] = run_state(c, s, il, pump, cnt, t_stop, **kw)
+    names = [n for n, _ in STATE_NUMERICS]
+    for _ in range(len(names)):
+        order = {s: names.index(r.numerics) for s, r in runs.items()}
+        late = max(order.values())
+        if min(order.values()) == late:
+            break
+        for s, k in order.items():
+            if k < late:
+                runs[s] = run_state(c, s, il, pump, cnt, t_stop, first=names[late], **kw)
+    return runs
+
+
+# ---- where the input power goes (diagnostic, full form) ------------------------------------
+# The pump's netlist with its supply split by 0 V sources into the groups whose power the
+# state change trades: the reducer's switches (vdd -> vck, whatever the drivers do not take),
+# the reducer's standard cells (phase generator and switch gates), the stage drivers (on vck),
+# the pump's own clock and state logic, and the counter. Only supply connections change.
+SPLIT_GROUPS = ("reducer_cells", "reducer_switches", "drivers", "clock_logic", "counter")
+
+
+def split_supply_netlist(text: str) -> str:
+    a = text.index(".subckt clock_reducer")
+    b = text.index(".ends", a)
+    red = re.sub(r"^(X\w+ .*) vdd vss (sg13g2_\w+)$", r"\1 vdd_cells vss \2", text[a:b], flags=re.M)
+    red = red.replace(".subckt clock_reducer vdd vss vck ck ckar_en",
+                      ".subckt clock_reducer vdd vss vck ck ckar_en vdd_cells", 1)
+    text = text[:a] + red + text[b:]
+    a = text.index(".subckt charge_pump ")
+    b = text.index(".ends", a)
+    top = text[a:b]
+    n0 = len(re.findall(r"^X", top, re.M))
+    top = re.sub(r"^(X\w+ .*) vdd vss (sg13g2_\w+)$", r"\1 vdd_logic vss \2", top, flags=re.M)
+    top = re.sub(r"^(XMD[PN]_\w+ \w+ \w+) vck vck", r"\1 vck_drv vck_drv", top, flags=re.M)
+    top = re.sub(r"^XCNT (.*) vdd vss counter$", r"XCNT \1 vdd_cnt vss counter", top, flags=re.M)
+    top = re.sub(r"^XCKAR vdd vss vck ck (\w+) clock_reducer$",
+                 r"XCKAR vdd_sw vss vck ck \1 vdd_rcells clock_reducer", top, flags=re.M)
+    if len(re.findall(r"^X", top, re.M)) != n0 or "vdd_rcells" not in top or "vdd_cnt" not in top:
+        raise RuntimeError("power split: the charge_pump netlist no longer has the expected lines")
+    top += ("Vp_reducer_switches vdd vdd_sw 0\nVp_reducer_cells vdd vdd_rcells 0\n"
+            "Vp_drivers vck vck_drv 0\nVp_clock_logic vdd vdd_logic 0\nVp_counter vdd vdd_cnt 0\n")
+    return text[:a] + top + text[b:]
+
+
+def power_breakdown(c: cn.Corner, state: str, pump: Path, cnt: Path, t_stop: float) -> dict:
+    """Input power of one held state by group (W); 'reducer_switches' is what passes the
+    reducer's switches minus what the drivers take at vck (its conversion loss)."""
+    split = env.BUILD / "sim" / "charge_pump" / "power_split.spice"
+    split.parent.mkdir(parents=True, exist_ok=True)
+    split.write_text(split_supply_netlist(Path(pump).read_text()))
+    meas = "\n".join(f"meas tran i_{g} avg i(v.xdut.vp_{g}) from={_s(t_stop - 5e-6)} to={_s(t_stop)}"
+                      for g in SPLIT_GROUPS)
+    r = run_state(c, state, 0.0, split, cnt, t_stop, tag="_split", extra_meas=meas)
+    vd, vck = c.vdd_v, r["vckavg"]
+    p = {g: r[f"i_{g}"] * vd for g in SPLIT_GROUPS}
+    p["drivers"] = r["i_drivers"] * vck
+    p["reducer_switches"] -= p["drivers"]
+    p["total"] = -r["ivdd"] * vd
+    return p
 
 
 _STATE_CACHE: dict = {}
 
 
-def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, t_stop: float) -> str:
+def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, t_stop: float,
+                  numerics: tuple[str, str] = STATE_NUMERICS[0]) -> str:
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     if not 0.3 <= frac <= 1.2:
@@ -268,7 +415,7 @@ def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, 
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}",
              vforce=f"{vf:.5g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
-             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6))
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), **_numerics_fields(numerics, STATE_NUMERICS))
     return _fill((BENCH_DIR / "bench_vce_load.spice").read_text(), f)
 
 
@@ -287,12 +434,10 @@ class LoadLine:
 def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0.9),
                  t_stop: float = 15e-6, tag: str = "", workers: int | None = None) -> LoadLine:
     def one(frac):
-        deck = loadline_deck(c, state, frac, pump, cnt, t_stop)
         name = (f"charge_pump/loadline{tag}/{state}_{frac:g}_{c.mos}_{c.cap}_{c.res}_"
                 f"{c.temp_c:g}C_{c.vdd_v:g}V")
-        r = ng_run(deck, name, timeout_s=3600)
-        if "iout" not in r.values:
-            raise RuntimeError(f"load-line bench {name}: 'iout' not measured (log {r.log})")
+        r, _, _ = run_numerics(STATE_NUMERICS, lambda n: loadline_deck(c, state, frac, pump, cnt, t_stop, n),
+                               name, ("iout",))
         # ngspice's i(V) is positive into the + terminal: what the pump pushes into vf
         return frac * 3 * c.vdd_v, r["iout"]
     pts = parallel(one, list(fracs), workers)
@@ -316,14 +461,12 @@ def fit_line(pts: list, what: str = "") -> LoadLine:
 def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:
     """VDD 1.08 -> 1.32 -> 1.08 V in held state 11 at the hold load (bench_line_step.spice)."""
     mon, _ = monitor()
-    f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), il=_s(IL_HOLD),
-             tstep="10n", monitor=mon)
-    deck = _fill((BENCH_DIR / "bench_line_step.spice").read_text(), f)
-    r = ng_run(deck, "charge_pump/line_step", timeout_s=3600)
-    for key in ("vlo1", "vhi", "vlo2", "vpk"):
-        if key not in r.values:
-            raise RuntimeError(f"line-step bench: '{key}' not measured (log {r.log})")
-    return r
+
+    def deck(numerics):
+        f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), il=_s(IL_HOLD),
+                 tstep="10n", monitor=mon, **_numerics_fields(numerics, STATE_NUMERICS))
+        return _fill((BENCH_DIR / "bench_line_step.spice").read_text(), f)
+    return run_numerics(STATE_NUMERICS, deck, "charge_pump/line_step", ("vlo1", "vhi", "vlo2", "vpk"))[0]
 
 
 def parallel(fn, items: list, workers: int | None = None) -> list:

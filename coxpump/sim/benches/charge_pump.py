@@ -21,7 +21,7 @@ from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
 LOAD_CAP_PF = 20.0
-STATE_T_STOP = 12e-6          # held-state bench length (starts from the hand estimate)
+STATE_T_STOP = 12e-6          # held-state measuring step (after pump_bench.SETTLE_T of settling)
 
 FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
              "1.08/1.2/1.32 V is 135 start-up runs of ~3 min; trimmed to every MOS corner at "
@@ -83,57 +83,74 @@ def run(quick: bool, view: str) -> list[Row]:
 
     def one(job):
         kind, arg = job
-        if kind == "startup":
-            # An aborted transient is a measured outcome, not a crash of the checker: its
-            # rows come out NaN, so they fail and the report says why (spec/known_shortfalls.yaml).
-            try:
+        # An aborted transient is a measured outcome, not a crash of the checker: its rows
+        # come out NaN, so they fail and the report says why (spec/known_shortfalls.yaml).
+        try:
+            if kind == "startup":
                 return pb.run_startup(arg, quick, pump, cnt)
-            except (RuntimeError, ngspice.SimError) as e:
-                return e
-        if kind == "line":
-            # state 11's own settling (Rout*CL ~ 50 us) outlasts the start-up bench: its VCE
-            # comes from the load line, which is settled in 15 us
-            return pb.run_loadline(arg, "11", pump, cnt, workers=1)
-        c, s = arg
-        return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
+            if kind == "line":
+                # state 11's own settling (Rout*CL ~ 50 us) outlasts the start-up bench: its
+                # VCE comes from the load line, which is settled in 15 us
+                return pb.run_loadline(arg, "11", pump, cnt, workers=1)
+            c, s = arg
+            return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
+        except (RuntimeError, ngspice.SimError) as e:
+            return e
 
     results = pb.parallel(one, jobs)
     rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
     by_state = {}
+    nan = float("nan")
     for job, res in zip(jobs, results):
+        c = job[1] if job[0] != "state" else job[1][0]
+        where = f"{c.name} {c.temp_c:g}C {c.vdd_v:g}V"
+        if isinstance(res, Exception):
+            print(f"  charge_pump {job[0]} {where}: ABORTED: {res}")
         if job[0] == "startup" and isinstance(res, Exception):
-            c = job[1]
-            nan = float("nan")
             rows += [_row("vce_state00", nan, "%", c, view), _row("rise_time_90", nan, "us", c, view),
                      _row("ripple", nan, "mV", c, view), _row("device_voltage_margin", nan, "V", c, view),
                      _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
                      _row("load_capacitance", LOAD_CAP_PF, "pF", c, view)]
-            print(f"  charge_pump startup {c.name} {c.temp_c:g}C {c.vdd_v:g}V: ABORTED: {res}")
         elif job[0] == "startup":
             rows += startup_rows(res, view)
-            print(f"  charge_pump startup {res.corner.name} {res.corner.temp_c:g}C {res.corner.vdd_v:g}V: "
+            print(f"  charge_pump startup {where}: "
                   f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
                   f"t90 {res.rise_us:.1f} us, ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
                   f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.numerics}, "
                   f"{res.aborted_before} aborted before; {res.run.seconds:.0f} s]")
+        elif job[0] == "line" and isinstance(res, Exception):
+            rows.append(_row("vce_state11", nan, "%", c, view))
         elif job[0] == "line":
-            c = job[1]
             v = res.vout_at(pb.IL_HOLD)
             rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view))
-            print(f"  charge_pump state 11 load line {c.name} {c.temp_c:g}C {c.vdd_v:g}V: "
+            print(f"  charge_pump state 11 load line {where}: "
                   f"Voc {res.voc:.3f} V, Rout {res.rout / 1e6:.2f} MOhm, vout(0.2 uA) {v:.3f} V")
         else:
             by_state[(job[1][0], job[1][1])] = res
     for c in cs:
         r00, r11 = by_state[(c, "00")], by_state[(c, "11")]
+        if not isinstance(r00, Exception) and not isinstance(r11, Exception):
+            try:   # both states under one numerical setting (integration methods bias power)
+                pair = pb.run_state_pair(c, ("00", "11"), 0.0, pump, cnt, STATE_T_STOP,
+                                         done={"00": r00, "11": r11})
+                r00, r11 = pair["00"], pair["11"]
+            except (RuntimeError, ngspice.SimError) as e:
+                print(f"  charge_pump power {c.name}: no common numerical setting: {e}")
+                r00 = e
+        if isinstance(r00, Exception) or isinstance(r11, Exception):
+            rows.append(_row("input_power_ratio", nan, "ratio", c, view))
+            continue
         p00, p11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
         rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view))
         print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
-              f"{r00['vavg']:.3f} V, P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V, "
-              f"vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}")
+              f"{r00['vavg']:.3f} V (drift {1e3 * (r00['vavg'] - r00['vdrift']):+.1f} mV/5 us) [{r00.numerics}], "
+              f"P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V (drift {1e3 * (r11['vavg'] - r11['vdrift']):+.1f} "
+              f"mV/5 us) [{r11.numerics}], vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}")
     if not quick:
         load_sweep(pump, cnt)
         line_steps(pump, cnt)
+        if view == "schematic":
+            power_split(pump, cnt)
     return rows
 
 
@@ -156,3 +173,12 @@ def line_steps(pump: Path, cnt: Path) -> None:
     r = pb.run_line_step(pump, cnt)
     print(f"  charge_pump line step (state 11, 0.2 uA): vout {r['vlo1']:.3f} V at 1.08 V -> "
           f"{r['vhi']:.3f} V at 1.32 V -> {r['vlo2']:.3f} V at 1.08 V; max {r['vpk']:.3f} V")
+
+
+def power_split(pump: Path, cnt: Path) -> None:
+    """Full form: where the input power of each held state goes, at typical (printed)."""
+    c = cn.TYPICAL
+    for s in ("00", "11"):
+        p = pb.power_breakdown(c, s, pump, cnt, STATE_T_STOP)
+        print(f"  charge_pump power split, state {s} at typical (nW): "
+              + ", ".join(f"{k} {v * 1e9:.0f}" for k, v in p.items()))

@@ -30,11 +30,18 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
     cs = pump_corners(quick)
     n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
     jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
-    res = pb.parallel(lambda j: pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag=""), jobs)
+
+    def one(j):
+        try:
+            return pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag="")
+        except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
+            print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
+            return None
+    res = pb.parallel(one, jobs)
     rows = []
     mc = []
     for (c, seed), r in zip(jobs, res):
-        level = r["vckavg"] / c.vdd_v
+        level = r["vckavg"] / c.vdd_v if r is not None else float("nan")
         rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
                         view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
                         vdd_v=c.vdd_v, seed="" if seed is None else str(seed)))
@@ -42,8 +49,8 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
-        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if seed is not None
-                        and getattr(r, "numerics", pb.STATE_NUMERICS[0][0]) != pb.STATE_NUMERICS[0][0])
+        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if seed is not None and r is not None
+                        and r.aborted_before > 0)
         print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows); "
               f"{fell_back} completed only under a fallback numerical setting")
     if ok:
