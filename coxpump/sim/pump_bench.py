@@ -282,16 +282,20 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
 # measures. With no dc load the steady input power does not depend on CL; step 2's drift
 # (vavg - vdrift over 5 us) shows what is left.
 SETTLE_CL = "1p"
-SETTLE_T = 30e-6
+# state 11 at ss/85 C drifted +5.7 mV per 5 us after 20 us (P11 679 nW) and +2.0 after 30 us (618)
+SETTLE_T = 30e-6               # 4-stage states
+SETTLE_T_2STAGE = 15e-6        # 2-stage states settle about 4 times faster (N squared)
 T_SNAP = 0.6e-6                 # before the end of step 1: clock low, 100 ns before its rise
 STATE_KEYS = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
 
 
 def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
-              seed: int | None = None, tag: str = "", settle_s: float = SETTLE_T,
+              seed: int | None = None, tag: str = "", settle_s: float | None = None,
               extra_meas: str = "", first: str | None = None) -> Run:
     """Held state, settled then measured. `first` names the STATE_NUMERICS entry to start
     from (the ones before it are skipped): two runs compared with each other use one setting."""
+    if settle_s is None:
+        settle_s = SETTLE_T if state[0] == "1" else SETTLE_T_2STAGE
     key = (c, state, il, str(pump), str(cnt), t_stop, seed, settle_s, extra_meas, first)
     if key in _STATE_CACHE:              # the pump and reducer rows share the state-11 runs
         return _STATE_CACHE[key]

@@ -30,18 +30,28 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
     cs = pump_corners(quick)
     n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
     jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
+    if n:
+        jobs.append((cn.TYPICAL, "reference"))     # the seeds' one-step run without mismatch
 
     def one(j):
         try:
-            return pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, seed=j[1], tag="")
+            # the corners share the power rows' settled runs; the seeds need vck only, which
+            # settles within a few cycles whatever vout does: one step from the hand estimate
+            return pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, tag="",
+                                seed=j[1] if isinstance(j[1], int) else None,
+                                settle_s=None if j[1] is None else 0.0)
         except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
             print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
             return None
     res = pb.parallel(one, jobs)
     rows = []
     mc = []
+    ref = None
     for (c, seed), r in zip(jobs, res):
         level = r["vckavg"] / c.vdd_v if r is not None else float("nan")
+        if seed == "reference":
+            ref = level
+            continue
         rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
                         view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
                         vdd_v=c.vdd_v, seed="" if seed is None else str(seed)))
@@ -49,7 +59,7 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
-        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if seed is not None and r is not None
+        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if isinstance(seed, int) and r is not None
                         and r.aborted_before > 0)
         print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows); "
               f"{fell_back} completed only under a fallback numerical setting")
@@ -57,5 +67,7 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
         import statistics
         sd = statistics.pstdev(ok) if len(ok) > 1 else 0.0
         print(f"  clock_reducer MC ({len(ok)} seeds from {SEED0}): vck/vdd mean {statistics.mean(ok):.4f}, "
-              f"sigma {sd:.4f}, min {min(ok):.4f}, max {max(ok):.4f}")
+              f"sigma {sd:.4f}, min {min(ok):.4f}, max {max(ok):.4f}; the same one-step run without "
+              f"mismatch {'ABORTED' if ref is None or ref != ref else f'{ref:.4f}'} "
+              f"(the corner rows come from the settled two-step runs)")
     return rows

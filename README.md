@@ -83,10 +83,11 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
   any other failure (or a listed row that passes again) fails CI. The limits are not moved
   and the report still prints FAIL with the margin. Open today: the state-11/state-00 power
-  ratio, the ring clock's duty at ff/-40 C, VCE(11) at ss/85 C, the device-voltage margin at
-  the reducer's first reduction edge, and the reducer Monte Carlo seeds that abort (see the file).
+  ratio at ss/85 C/1.08 V (0.772; typical 0.697 and ff 0.664 pass) and the ring clock's duty
+  at ff/-40 C (see the file).
 - Start-up bench: the state change is made by the pins at the counter's expiry time, and the
   numerical setting falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
-  `cells/charge_pump/report.md`.
+  `cells/charge_pump/report.md`. Held-state benches (power, reducer level, load line, line
+  step) settle first and measure at steady state, under gear-2 at reltol 1e-5 (converged).
 - Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
   OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.

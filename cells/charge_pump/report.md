@@ -50,7 +50,8 @@ Measured in this session on a shared, heavily loaded machine (load average 25-40
 cores); partial short-form runs (the other results of the same corners are in the final
 `make spec QUICK=1` CSV, build/spec_results.csv).
 
-Held states, no dc load (bench_power, 12-30 µs from the hand-estimate start):
+Held states, no dc load (bench_power, 12-30 µs from the hand-estimate start; superseded:
+these runs measured before the output had settled, see "Session 3" below):
 
 | corner | P00 | vout 00 | P11 | vout 11 | P11/P00 (limit 0.7) | vck/VDD (limit 0.45-0.55) |
 |---|---|---|---|---|---|---|
@@ -101,3 +102,60 @@ Short form, schematic (this session, 8-core machine shared with CI):
 The device-voltage shortfall is real: at the clock edge where reduction starts (49.00 us) the
 reducer's flying-capacitor top plate reaches 1.52 V (tt) / 1.65 V (ff) against the 1.5 V lv
 limit, because each flying cap enters reduction still charged to VDD (spec/known_shortfalls.yaml).
+
+## Session 3: input power measured at steady state, reducer reworked
+
+### The power bench measured a moving output
+The held-state power was read 7-12 µs after starting from the hand estimate. With 20 pF on
+vout the output settles with Rout·CL (8 µs in state 00, 30-50 µs in state 11), and while it
+moves the charge of CL enters or leaves the input power: typical P00 read 458 nW at 12 µs and
+948 nW at 60 µs. The ratios of session 2 (1.47 tt / 1.89 ss / 1.29 ff) were this artefact.
+Now (pump_bench.run_state): step 1 settles with 1 pF on vout (30 µs in the 4-stage states,
+15 µs in the 2-stage ones) and reads every capacitor node with the clock low; step 2 starts
+each node there, with vout at its average, loads the specified 20 pF and measures over its
+last 5 µs. The drift left is printed (at most 2.0 mV per 5 µs in the short form). After 20 µs
+of settling ss state 11 still drifted 5.7 mV per 5 µs and read 679 nW instead of 618: hence 30.
+
+### Numerics of the held-state benches
+The state-00 driver currents (crossing and reversion spikes at 1.2 V) are under-resolved at
+the default reltol. Typical, 1 pF load, 40 µs (scratch runs, same netlist):
+
+| setting | P00 | P11 |
+|---|---|---|
+| gear-2, reltol 1e-3 | 828 nW | 714 nW |
+| gear-2, reltol 1e-4 (1 ns max step) | 1019 (1055) nW | 728 nW |
+| gear-2, reltol 1e-5 | 1062 nW | 737 nW |
+| trap, reltol 1e-4 / 1e-5 | 1097 / 1084 nW | 744 nW |
+| trap, reltol 2e-3, cshunt 1 fF (session 2's fallback) | — | 918 nW |
+
+So the held-state, load-line and line-step benches now run gear-2 with 1 fF cshunt at reltol
+1e-5 first (`pump_bench.STATE_NUMERICS`; run time hardly changes), trap at 1e-5 only after an
+abort, and the two states of a ratio are forced onto one setting (`run_state_pair`). The load
+line at ss moved by numerics from 81.5 % (session 2's setting, new reducer) to 82.9 %.
+
+### Reducer reworked (cells/clock_reducer/report.md)
+A supply split of the held states (`pump_bench.power_breakdown`: the pump netlist with 0 V
+sources in each supply group, only supply connections changed; full form prints it) showed
+the reducer's standard cells at 386 nW in state 11 (phase generator 178, of which the two
+dlygate4sd3 cells 122; switch-gate cells 208) against 220 nW for all eight drivers. Changes:
+shared single-stage switch gates (8 cells, was 12), buf_1 instead of dlygate4sd3 in the
+non-overlap latch, and both flying caps shorted at vck in transparency. The last removed the
+device-voltage shortfall of session 2 (top plate kicked to 1.52-1.65 V on the first reduction
+edge): the worst device is now stage 4's PMOS (vout to its flying node).
+Layout regenerated from the schematic: DRC 0 errors, LVS match (clock_reducer, charge_pump).
+
+### Results, short form, schematic (session 3)
+
+| corner | VCE 00 | t90 | ripple 00/11 | device margin | VCE 11 (0.2 µA) | P00 | P11 | P11/P00 (<= 0.7) | vck/VDD |
+|---|---|---|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 86.1 % | 15.5 µs | 28.0/7.3 mV | 0.148 V (s4) | 91.4 % | 1057 nW | 736 nW | 0.697 (+0.003) | 0.495 |
+| ss/wcs/wcs 85 C 1.08 V | 86.6 % | 14.0 µs | 31.3/9.4 mV | 0.164 V (s4) | 82.9 % | 801 nW | 618 nW | **0.772 FAIL** (-0.072) | 0.495 |
+| ff/bcs/bcs -40 C 1.32 V | 86.1 % | 18.0 µs | 39.3/16.5 mV | 0.046 V (s4) | 91.3 % | 1422 nW | 944 nW | 0.664 (+0.036) | 0.495 |
+
+Start-up runs 276-369 s each (trap completed at every corner), held states under gear-2 at
+every corner; the whole short form of charge_pump took 841 s on 8 cores (other jobs light).
+Supply split at typical (nW): state 00 drivers 812, clock logic 162, reducer cells 88,
+counter 5 (1058); state 11 drivers 191, reducer cells 273, clock logic 245, reducer switches
+23, counter 5 (736). At ss: 00 drivers 613, clock logic 121, reducer cells 68 (798); 11
+drivers 186, reducer cells 214, clock logic 185, switches 20 (616). The ss shortfall and its
+fix in view are in spec/known_shortfalls.yaml.
