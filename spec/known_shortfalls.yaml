@@ -3,18 +3,17 @@
 # fails the run until it is removed. The limits are untouched (spec/coxpump.yaml) and the
 # report still prints FAIL with the margin. Each entry: the cause found and the fix in view.
 shortfalls:
-  input_power_ratio:
+  device_voltage_margin:
     reason: >-
-      0.772 at ss/wcs/wcs 85C 1.08 V (limit 0.7; typical 0.697 and ff -40C 1.32 V 0.664 pass).
-      Supply split at ss (nW, bench power_breakdown): state 00 drivers 613, clock logic 121,
-      reducer cells 68, counter 4 (total 798); state 11 drivers 186, reducer cells 214, clock
-      logic 185, reducer switches 20 (616). State 11 saves 427 nW on the drivers but adds 146 nW
-      in the reducer's switch-gate cells, 64 nW of clock gating for stages 1-2 (supplied from VDD)
-      and 20 nW of reducer conduction; at ss, hot and 1.08 V the drivers' crossing and reversion
-      currents (which grow faster than Vck squared) are small, so this fixed digital overhead
-      weighs more. Fix in view: the stage 1-2 clock gating supplied from vck (milestone 1's plan;
-      its cells need their own row in the layout), or the reducer clocked at f/2 (halves its
-      cells' power, doubles its output resistance: VCE11 at ss has 2.9 points of margin).
+      -0.033 V at ff/bcs/bcs -40C 1.32 V (tt +0.097 V, ss/85C/1.08 V +0.181 V pass), start-up
+      bench: stage 4's cross-coupled PMOS sees 1.533 V from its flying node nb to vout at
+      49.0017 us, the clock edge on which the pins switch 00 -> 11, against the 1.5 V lv limit.
+      Entering reduction, a flying cap of the reducer (shorted in transparency since session 3)
+      is put across vck and pulls vck from VDD toward VDD/2 within one edge, so the stage
+      drivers' high level drops while vout holds on 20 pF. The margin was +0.046 V with the stage
+      1-2 clock gating on VDD and -0.153 V with the reducer caps charged in transparency. Fix in
+      view: let vck step down over a few cycles (reducer enable synchronised to one phase, or MT
+      released gradually), or stage 4's PMOS pair in sg13_hv at the cost of its Ron.
   osc_duty:
     reason: >-
       Ring oscillator clock duty 58.3 % at ff -40C 1.32 V (limit 45-55 %): the starved

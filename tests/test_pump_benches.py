@@ -200,6 +200,7 @@ def test_power_split_changes_only_supply_connections(nets):
     for g in pb.SPLIT_GROUPS:
         assert re.search(rf"^Vp_{g} \w+ \w+ 0$", split, re.M)
     assert re.search(r"^XMDP_d1a d1a ga vck_drv vck_drv ", split, re.M)
+    assert re.search(r"^XG1 ga ck stg vck_drv vss sg13g2_nand2_1$", split, re.M)
     assert re.search(r"^XD1 p1d p1 vdd_cells vss sg13g2_\w+$", split, re.M)
     with pytest.raises(RuntimeError, match="power split"):
         pb.split_supply_netlist(text.replace(" vdd vss counter", " vdd vss counter_renamed"))

@@ -49,11 +49,11 @@ C {devices/lab_pin.sym} 300 320 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 340 0 0 {name=l26 sig_type=std_logic lab=vck}
 C {devices/lab_pin.sym} 300 360 0 0 {name=l27 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 300 380 0 0 {name=l28 sig_type=std_logic lab=ckar}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 300 0 0 {name=XG1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 300 0 0 {name=XG1 VDD=vck VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 740 280 0 0 {name=l29 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 740 320 0 0 {name=l30 sig_type=std_logic lab=stg}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l31 sig_type=std_logic lab=ga}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 300 0 0 {name=XG2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 300 0 0 {name=XG2 VDD=vck VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 1140 280 0 0 {name=l32 sig_type=std_logic lab=cki}
 C {devices/lab_pin.sym} 1140 320 0 0 {name=l33 sig_type=std_logic lab=stg}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l34 sig_type=std_logic lab=gb}

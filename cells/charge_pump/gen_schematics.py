@@ -199,9 +199,11 @@ def charge_pump():
     s.cell("XM3", "inv_1", {"A": "stg", "Y": "stg_n"})
     s.add("clock_reducer/clock_reducer.sym", "name=XCKAR",
           {"vdd": "vdd", "vss": "vss", "vck": "vck", "ck": "ck", "ckar_en": "ckar"})
-    # gated phases of stages 1-2 (held low when stg=0), free phases of stages 3-4
-    s.cell("XG1", "nand2_1", {"A": "ck", "B": "stg", "Y": "ga"})
-    s.cell("XG2", "nand2_1", {"A": "cki", "B": "stg", "Y": "gb"})
+    # gated phases of stages 1-2 (held low when stg=0), free phases of stages 3-4. The gating
+    # cells run from vck (milestone 1): at VDD they swung four drivers' gates by VDD in
+    # state 11, 70 nW of its 611 nW at ss/85 C (supply split, session 3).
+    s.cell("XG1", "nand2_1", {"A": "ck", "B": "stg", "Y": "ga"}, vdd="vck")
+    s.cell("XG2", "nand2_1", {"A": "cki", "B": "stg", "Y": "gb"}, vdd="vck")
     drv_in = {"d1a": "ga", "d1b": "gb", "d2a": "gb", "d2b": "ga",
               "d3a": "cki", "d3b": "ck", "d4a": "ck", "d4b": "cki"}
     for out, inp in drv_in.items():

@@ -189,7 +189,18 @@ def generate(_bypass_drain_open: bool = False, _no_ring: bool = False, _mim_via_
     if not _no_ring:
         clock_reducer.draw_ring(blk.cv, ring.moved(kdb.Vector(red_x, red_y)))
 
-    rows = _rows(blk, logic, float(p["row_um"])) + [drv_n, drv_p, bypass]
+    # cells supplied from vck (the drivers' clock gating) get rows of their own: a row's
+    # abutted cells share one VDD rail and one n-well
+    logic_vdd = [n for n in logic if blk.insts[n].conns.get("VDD") == "vdd"]
+    logic_other = [n for n in logic if n not in logic_vdd]
+    if logic_other:
+        # two small cells leave their rail no via spot between their pin stubs: a fill cell
+        # (no devices) at the row's start carries the rail's via
+        net = blk.insts[logic_other[0]].conns["VDD"]
+        blk.std(f"XFILL_{net}", "sg13g2_fill_4", {"VDD": net, "VSS": "vss"})
+        logic_other.insert(0, f"XFILL_{net}")
+    rows = (_rows(blk, logic_vdd, float(p["row_um"])) + _rows(blk, logic_other, float(p["row_um"]))
+            + [drv_n, drv_p, bypass])
     red_nets = red[3]
     y_rows = red_top + 1000 + 700 * len(red_nets) + 1500
     blk.place_and_route(rows, ports=set(ports) | set(red_nets), spine_x=spine_x, x0=x_rows, y0=y_rows)

@@ -354,7 +354,8 @@ def run_state_pair(c: cn.Corner, states: tuple, il: float, pump: Path, cnt: Path
 # ---- where the input power goes (diagnostic, full form) ------------------------------------
 # The pump's netlist with its supply split by 0 V sources into the groups whose power the
 # state change trades: the reducer's switches (vdd -> vck, whatever the drivers do not take),
-# the reducer's standard cells (phase generator and switch gates), the stage drivers (on vck),
+# the reducer's standard cells (phase generator and switch gates), the stage drivers and the
+# stage 1-2 clock gating (on vck),
 # the pump's own clock and state logic, and the counter. Only supply connections change.
 SPLIT_GROUPS = ("reducer_cells", "reducer_switches", "drivers", "clock_logic", "counter")
 
@@ -371,6 +372,8 @@ def split_supply_netlist(text: str) -> str:
     top = text[a:b]
     n0 = len(re.findall(r"^X", top, re.M))
     top = re.sub(r"^(X\w+ .*) vdd vss (sg13g2_\w+)$", r"\1 vdd_logic vss \2", top, flags=re.M)
+    # the clock gating of stages 1-2 runs from vck: it counts with the drivers
+    top = re.sub(r"^(X\w+ .*) vck vss (sg13g2_\w+)$", r"\1 vck_drv vss \2", top, flags=re.M)
     top = re.sub(r"^(XMD[PN]_\w+ \w+ \w+) vck vck", r"\1 vck_drv vck_drv", top, flags=re.M)
     top = re.sub(r"^XCNT (.*) vdd vss counter$", r"XCNT \1 vdd_cnt vss counter", top, flags=re.M)
     top = re.sub(r"^XCKAR vdd vss vck ck (\w+) clock_reducer$",

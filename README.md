@@ -82,9 +82,9 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
 - `spec/known_shortfalls.yaml` lists the rows that fail today, each with its diagnosed cause
   and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
   any other failure (or a listed row that passes again) fails CI. The limits are not moved
-  and the report still prints FAIL with the margin. Open today: the state-11/state-00 power
-  ratio at ss/85 C/1.08 V (0.772; typical 0.697 and ff 0.664 pass) and the ring clock's duty
-  at ff/-40 C (see the file).
+  and the report still prints FAIL with the margin. Open today: the device-voltage margin at
+  ff/-40 C/1.32 V (-0.033 V, stage 4 PMOS on the 00 -> 11 edge) and the ring clock's duty at
+  ff/-40 C (see the file).
 - Start-up bench: the state change is made by the pins at the counter's expiry time, and the
   numerical setting falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
   `cells/charge_pump/report.md`. Held-state benches (power, reducer level, load line, line

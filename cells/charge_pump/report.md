@@ -159,3 +159,23 @@ counter 5 (1058); state 11 drivers 191, reducer cells 273, clock logic 245, redu
 23, counter 5 (736). At ss: 00 drivers 613, clock logic 121, reducer cells 68 (798); 11
 drivers 186, reducer cells 214, clock logic 185, switches 20 (616). The ss shortfall and its
 fix in view are in spec/known_shortfalls.yaml.
+
+### Stage 1-2 clock gating supplied from vck (session 3, second step)
+Milestone 1 put the clock gating and pre-drivers on vck so that all per-cycle gate charge
+scales with Vck²; the schematic had the two gating NANDs (XG1, XG2) on VDD. Moved to vck
+(their own standard-cell row in the layout, with a fill cell carrying the row's rail via;
+DRC 0 errors and LVS match for charge_pump and coxpump_top). Scratch supply split at ss/85 C,
+state 11 (1 pF load, 40 us, gear-2 reltol 1e-5): 611 -> 541 nW.
+
+Short form, schematic, after the move (this is the state committed):
+
+| corner | VCE 00 | t90 | ripple 00/11 | device margin | VCE 11 (0.2 µA) | P00 | P11 | P11/P00 (<= 0.7) | vck/VDD |
+|---|---|---|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 86.1 % | 15.5 µs | 28.1/8.4 mV | 0.097 V (s4) | 91.6 % | 1058 nW | 717 nW | 0.677 (+0.023) | 0.493 |
+| ss/wcs/wcs 85 C 1.08 V | 85.9 % | 14.0 µs | 30.3/12.4 mV | 0.181 V (s4) | 91.6 % | 798 nW | 540 nW | 0.676 (+0.024) | 0.492 |
+| ff/bcs/bcs -40 C 1.32 V | 86.2 % | 18.0 µs | 39.2/15.4 mV | **-0.033 V** (s4) | 91.1 % | 1423 nW | 914 nW | 0.642 (+0.058) | 0.491 |
+
+The state-11 load line at ss moved from Voc 3.161 V / Rout 2.37 MOhm to 3.228 V / 1.30 MOhm.
+The device-voltage shortfall at ff is stage 4's PMOS (nb to vout, 1.533 V) on the 00 -> 11 edge
+(spec/known_shortfalls.yaml). Start-up at ss needed the backward-Euler fallback (trap aborted).
+The charge_pump short form took 1020 s on 8 cores shared with a CI run.

@@ -59,3 +59,6 @@ without mismatch gives 0.4990, so the 0.4 % offset from the corner rows is the o
 not mismatch. The earlier 0.4929 of seeds 1000/1002 was the trap fallback at reltol 2e-3.
 Power of the reducer's cells in state 11 at typical: 273 nW (was 386 nW); conduction loss of
 its switches 23 nW at 0.36 µA delivered to the drivers.
+After the stage 1-2 clock gating moved onto vck (it now loads vck too): vck/VDD 0.4928 (tt),
+0.4916 (ss), 0.4913 (ff); seeds 1000-1002 0.4988, 0.4995, 0.4991 (sigma 0.0003) against the
+one-step reference 0.4992.
