@@ -14,9 +14,3 @@ shortfalls:
       1-2 clock gating on VDD and -0.153 V with the reducer caps charged in transparency. Fix in
       view: let vck step down over a few cycles (reducer enable synchronised to one phase, or MT
       released gradually), or stage 4's PMOS pair in sg13_hv at the cost of its Ron.
-  osc_duty:
-    reason: >-
-      Ring oscillator clock duty 58.3 % at ff -40C 1.32 V (limit 45-55 %): the starved
-      stages' NMOS and PMOS trip points differ at that corner and skew the ring itself.
-      Fix in view: a divide-by-two duty stage with the ring at 2 MHz, within the current
-      budget only after the bias is reworked (cells/ring_oscillator/report.md).

@@ -44,9 +44,10 @@ SIZES = dict(
     pb_w=0.6, pb_l=4.0,        # PMOS mirror of the reference
     st_w=5.0, st_l=5.0,        # start-up charge capacitor
     cb_w=5.0, cb_l=5.0,        # bias rail decoupling
-    ns_w=0.15, ns_l=4.0,        # starving NMOS of the ring stages
-    ps_w=0.3, ps_l=4.0,        # starving PMOS of the ring stages
+    ns_w=0.15, ns_l=4.0,        # starving NMOS of the ring stages (the mirror unit)
+    ps_w=0.3, ps_l=4.0,        # starving PMOS of the ring stages (the mirror unit)
     cap_w=3.0, cap_l=3.0,      # relaxation capacitors
+    b1_nmult=3, b1_pmult=2,  # ring's first buffer: starving multiples (see ring())
     rc_w=1.5, rc_l=1.5,        # ring node capacitors (MIM: defines the delay, not the devices)
 )
 
@@ -215,14 +216,14 @@ def toggle(s: Sch, ck: str, q: str, pre="t"):
 RING_STAGES = 5
 
 
-def starved_inv(s: Sch, name, a, y, z, mult=1, l_in=0.13):
+def starved_inv(s: Sch, name, a, y, z, mult=1, l_in=0.13, pmult=None):
     """Inverter whose pull-up and pull-down are capped at mult x the stage current.
 
     A slow ramp at its input then draws at most that current while it crosses, and
     the output turns when the input is the same distance from either rail, so the
     duty cycle of a symmetric ramp is kept.
     """
-    s.pmos(f"MPs{name}", f"ps{name}", "pb", "vdd", w=z["ps_w"] * mult, l=z["ps_l"])
+    s.pmos(f"MPs{name}", f"ps{name}", "pb", "vdd", w=z["ps_w"] * (pmult or mult), l=z["ps_l"])
     s.pmos(f"MPi{name}", y, a, f"ps{name}", l=l_in)
     s.nmos(f"MNs{name}", f"ns{name}", "nb", "vss", w=z["ns_w"] * mult, l=z["ns_l"])
     s.nmos(f"MNi{name}", y, a, f"ns{name}", l=l_in)
@@ -251,7 +252,13 @@ def ring(z=SIZES) -> Sch:
     # each buffer may draw k x the stage current while its input crosses; k grows by
     # 4 per stage so each output edge is 4x faster than its input and the trip
     # offsets (NMOS vs PMOS threshold) shrink along the chain, keeping the duty cycle
-    starved_inv(s, "b1", "x3", "xb1", z, mult=4)
+    # b1 sees the ring's slowest ramp: a starved inverter trips near the threshold of
+    # whichever input device leaves last, set by which starving current is the larger.
+    # With equal multiples (PMOS 4x, NMOS 4x the stage current) it tripped high and put
+    # +3 % (tt) to +12 % (ff, -40 C) on the duty while the ring nodes sat at 47-49 %.
+    # PMOS 2x / NMOS 3x was the best of a sweep (2..8 each) at tt, ff/-40 C, fs/-40 C,
+    # ss/85 C, ss/-40 C, sf/85 C: duty 48.5-52.4 % there (cells/ring_oscillator/report.md).
+    starved_inv(s, "b1", "x3", "xb1", z, mult=z["b1_nmult"], pmult=z["b1_pmult"])
     starved_inv(s, "b2", "xb1", "xb2", z, mult=16)
     # disabled, the starved buffers float: hold the output inverter's input at vdd
     # (no crossing current in the idle oscillator of clock_source)

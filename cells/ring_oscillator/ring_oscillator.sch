@@ -578,7 +578,7 @@ C {devices/lab_pin.sym} 160 570 0 0 {name=l167 lab=x5}
 C {devices/lab_pin.sym} 160 630 0 0 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPsb1
 l=4u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -602,7 +602,7 @@ C {devices/lab_pin.sym} 500 570 0 0 {name=l175 lab=psb1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNsb1
 l=4u
-w=0.6u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos

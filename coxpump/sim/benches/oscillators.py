@@ -40,15 +40,21 @@ class Form:
     tstep: str
     nper: int          # periods measured
     tmeas_us: float    # window starts here (start-up from enable is < 1 us)
-    f_min_hz: float = 0.4e6  # the run is long enough for nper+1 periods down to this
+    # the run is long enough for nper+1 periods down to this (below the 0.65 MHz limit,
+    # so a slow oscillator still gives a failing figure, not a missing one); no longer:
+    # relaxation seed 6002 aborted (time step, node enb) at 15.4 us, after its window
+    f_min_hz: float = 0.5e6
 
     @property
     def tstop(self) -> str:
         return f"{self.tmeas_us + (self.nper + 1.5) / self.f_min_hz * 1e6:.3g}u"
 
 
-SHORT = Form(tstep="4n", nper=3, tmeas_us=3.0)
-FULL = Form(tstep="2n", nper=5, tmeas_us=3.0)
+# The window opens at 6 us: after enable the bias loop settles for a few periods (ring
+# at ss/85 C/1.08 V: periods 1.42, 1.06, 1.13, 1.17, 1.13, 1.16 us, the duty of single
+# periods 38-53 % before 5 us, 48 % after). The start-up itself is the t_start figure.
+SHORT = Form(tstep="4n", nper=3, tmeas_us=6.0)
+FULL = Form(tstep="2n", nper=5, tmeas_us=6.0)
 
 
 def _jobs() -> int:

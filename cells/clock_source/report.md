@@ -14,12 +14,13 @@ halves).
 ## Measured duty at clk (bench `bench_duty.spice`, 20 fF load)
 | corner | sel=0 (ring) | sel=1 (relaxation) |
 |---|---|---|
-| tt/typ/typ 27 C 1.2 V | 53.9 % | 49.8 % |
-| ss/wcs/wcs 85 C 1.08 V | 46.0 % | 48.0 % |
-| ff/bcs/bcs -40 C 1.32 V | **58.3 % (FAIL, +3.3)** | 50.0 % |
+| tt/typ/typ 27 C 1.2 V | 49.2 % | 50.0 % |
+| ss/wcs/wcs 85 C 1.08 V | 48.7 % | 50.2 % |
+| ff/bcs/bcs -40 C 1.32 V | 52.5 % | 49.8 % |
 
-Limit 45-55 %. The ring's failure is its own output skew (see ring_oscillator/report.md).
+Limit 45-55 % (worst margin 2.5 %). Session 3's 58.3 % at ff/-40 C came from the ring's
+first buffer, now re-ratioed; window opens at 6 us (see ring_oscillator/report.md).
 A divide-by-two would make the duty exact but halve the clock, which breaks the pump's
 rise-time budget; a 2 MHz core plus divider does not fit 300 nA.
 
-Layout: not done (issue item 6).
+Layout: `coxpump/blocks/clock_source.py` (DRC 0, LVS match, session 4 re-checked).
