@@ -35,6 +35,11 @@ def test_templates_fill(nets):
     deck, classes = pb.startup_deck(cn.TYPICAL, True, *nets)
     assert "$" not in deck.replace("$&v90", "")
     assert {"lv", "hv", "well"} <= set(classes.values())
+    # the device-voltage peaks on the state-change edge need reltol 1e-4 (2e-3 read them
+    # 58 mV high at ff, report session 5): no start-up setting may be looser
+    for _, opts in pb.STARTUP_NUMERICS:
+        assert float(re.search(r"reltol=([\d.e+-]+)", opts).group(1)) <= 1e-4, opts
+    assert "reltol=1e-4" in deck
     deck = pb.state_deck(cn.Corner(mc="mismatch"), "11", 0.2e-6, *nets, 20e-6, seed=1003)
     assert "setseed 1003\nreset" in deck and "cap_typ_mismatch" in deck and "mos_tt_mismatch" in deck
     with pytest.raises(ValueError, match="state"):

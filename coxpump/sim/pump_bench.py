@@ -175,10 +175,13 @@ def run_numerics(settings: tuple, make_deck, name: str, keys: tuple) -> tuple[Ru
 # transient aborts ("timestep too small" at a clock edge, a numerical failure of ngspice 45 with
 # the kit's PSP models; see cells/charge_pump/report.md). cshunt puts 1 fF on every node, below
 # the 5-9 fF of wiring that extraction finds on the pump's nodes. The method used is reported.
+# reltol 1e-4: at 2e-3 the device-voltage peaks on the 00 -> 11 edge were off by tens of mV
+# (ff/-40 C/1.32 V, stage 4 PMOS nb-vout: 1.533 V at 2e-3, 1.475 V at 1e-4) and VCE00 read
+# 2.4 points high there (86.2 against 83.8 %); the run takes 15-20 % longer (report, session 5).
 STARTUP_NUMERICS = (
-    ("trap", "method=trap rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
-    ("euler", "method=gear maxord=1 rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
-    ("gear2", "method=gear rshunt=1e12 gmin=1e-10 reltol=2e-3 cshunt=1e-15"),
+    ("trap", "method=trap rshunt=1e12 gmin=1e-10 reltol=1e-4 cshunt=1e-15"),
+    ("euler", "method=gear maxord=1 rshunt=1e12 gmin=1e-10 reltol=1e-4 cshunt=1e-15"),
+    ("gear2", "method=gear rshunt=1e12 gmin=1e-10 reltol=1e-4 cshunt=1e-15"),
 )
 
 

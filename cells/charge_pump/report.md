@@ -179,3 +179,27 @@ The state-11 load line at ss moved from Voc 3.161 V / Rout 2.37 MOhm to 3.228 V 
 The device-voltage shortfall at ff is stage 4's PMOS (nb to vout, 1.533 V) on the 00 -> 11 edge
 (spec/known_shortfalls.yaml). Start-up at ss needed the backward-Euler fallback (trap aborted).
 The charge_pump short form took 1020 s on 8 cores shared with a CI run.
+
+## Session 5: the ff device-voltage shortfall was the start-up bench's tolerance
+The last open shortfall (device_voltage_margin -0.033 V at ff/bcs/bcs -40 C 1.32 V: stage 4's
+PMOS nb -> vout at 1.533 V on the 00 -> 11 edge) was examined with scratch runs of
+`pump_bench.run_startup` (short form) on the committed netlist, the start-up setting (trap)
+at reltol 2e-3 and 1e-4:
+
+| corner | reltol | VCE 00 | t90 | ripple 00/11 | device margin (worst pair) |
+|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 2e-3 | 86.06 % | 15.5 µs | 28.1/8.4 mV | 0.097 V (s4 nb-vout) |
+| tt/typ/typ 27 C 1.2 V | 1e-4 | 85.03 % | 14.0 µs | 33.1/12.4 mV | 0.102 V (s4 nb-vout) |
+| ss/wcs/wcs 85 C 1.08 V | 1e-4 | 85.99 % | 14.0 µs | 30.8/12.7 mV | 0.172 V (s4 nb-vout) |
+| ff/bcs/bcs -40 C 1.32 V | 2e-3 | 86.18 % | 18.0 µs | 39.2/15.4 mV | **-0.033 V** (s4 nb-vout 1.533 V) |
+| ff/bcs/bcs -40 C 1.32 V | 1e-4 | 83.79 % | 16.0 µs | 35.9/21.2 mV | 0.025 V (s4 nb-vout 1.475 V) |
+
+At 2e-3 the edge peaks and VCE00 (2.4 points high at ff) were under-resolved; the start-up
+settings now run at reltol 1e-4 (run time +15-20 %: 168 s against 147 s at ff on a quiet
+machine). The margin at ff is small (+25 mV) but positive; the shortfall list is empty.
+
+Tried and dropped: delaying the reducer's entry into reduction by one to two clock periods
+(two dfrbp_1 on ck in the reducer's enable, so stages 1-2 lift n2 at full clock before vck
+drops). At reltol 2e-3 it read +0.064 V at ff, at 1e-4 **-0.189 V**: stage 3's flying nodes
+(na-nb 1.69 V) at the edge where vck drops, n2 having risen a period ahead of n3. It also
+added 51-88 nW to both states (flops clocked in every state). Not committed.
