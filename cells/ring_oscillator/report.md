@@ -91,3 +91,55 @@ Run time: short form of the whole oscillators bench (22 runs) 61 s with 2 jobs.
   not done.
 - Current margin is thin (15 nA at ff/-40/1.32).
 - Area: the 4.2 MOhm rppd is 8 mm of 0.5 um poly (~4000 um2 with spacing).
+
+## Session 5: PTAT bias designed, not landed (patch kept: `../clock_source/ptat_bias_not_landed.patch`)
+A redesign of the shared bias was made and measured in a separate clone; it is **not** on
+main, because it makes `tests/test_pex_blocks.py::test_oscillators_pex` fail and the ring's
+duty fails at two hot corners. `git apply` the patch, re-run
+`cells/clock_source/gen_schematics.py`, and the figures below come back from the oscillators
+bench (`coxpump.sim.benches.oscillators`, short-form settings, scratch corner list).
+What was found (scratch decks, each from a simulation):
+1. I = Vgs(MNr1)/R halves from -40 C to 85 C (bias alone, 1.32 V): ff/bcs 58.7 -> 28.1 nA,
+   tt 66.2 -> 41.8, fs 58.9 -> 33.0, sf 73.5 -> 50.2; rppd moves only +2 %.
+2. At a forced current the ring's frequency falls 12-19 % from -40 C to 85 C and falls with
+   supply (tt: 0.949/0.813/0.710 MHz at 1.08/1.2/1.32 V): the bias must rise with temperature.
+3. The 320 nA at ff/85 C was mostly the unstarved output inverter's crossing current
+   (95-130 nA on slow edges), not leakage (the disabled cell leaks 7.5 nA there).
+4. Mirror outputs of a different width from the reference (0.3 vs 0.72 um) move their ratio
+   with the corner in weak inversion (1.75 at ff/-40 C, 2.5 at ss/-40 C); equal 0.3 um
+   fingers hold 2.0.
+Change in the patch: a weak-inversion beta multiplier (I = n*Ut*ln6/R, PTAT, same rppd),
+all PMOS mirror outputs as 0.3 um fingers, starving NMOS from their own diode, start-up caps
+10 x 10 um, ring inputs and the enable inverter at L = 0.3 um, output inverter starved (16x),
+b1 NMOS 3x / PMOS 1.5x, relaxation caps 3.15 um.
+
+| corner | ring f / I / duty (patch) | ring f / I (main) | relax f / I / duty (patch) | relax f / I (main) |
+|---|---|---|---|---|
+| tt 27 C 1.2 V | 1.012 / 166 / 46.6 | 0.990 / 194 | 1.034 / 192 / 49.0 | 0.848 / 211 |
+| ff/bcs 85 C 1.32 V | 1.032 / 260 / 49.5 | **0.604** / 291 | 0.974 / 287 / 49.0 | **0.623** / 298 |
+| tt 85 C 1.32 V | 0.989 / 208 / **44.5** | **0.644** / 200 | 1.046 / 247 / 48.7 | **0.576** / 201 |
+| fs 85 C 1.32 V | 0.960 / 205 / 47.0 | **0.538** / 180 | 1.019 / 232 / 49.1 | **0.614** / 174 |
+| sf 85 C 1.32 V | 1.046 / 219 / **43.3** | 0.710 / 217 | 1.063 / 278 / 48.4 | **0.589** / 237 |
+| sf 85 C 1.08 V | 1.301 / 196 / 46.1 | - | 1.327 / 232 / 49.4 | - |
+| ff/bcs -40 C 1.32 V | 0.804 / 152 / 53.3 | 1.317 / 286 | 0.783 / 178 / 48.5 | 1.153 / 277 |
+| ss/wcs 85 C 1.08 V | 1.215 / 159 / 47.2 | 0.870 / 154 | 1.286 / 172 / 49.9 | 0.823 / 168 |
+| ss/wcs -40 C 1.08 V | 1.015 / 109 / 49.1 | 1.229 / 192 | 0.967 / 117 / 50.7 | 1.205 / 212 |
+
+(f in MHz, I in nA, duty in % at clock_source's clk.) Patch: DRC 0 / LVS match for
+ring_oscillator, relaxation_oscillator, clock_source, coxpump_top; test_oscillators and
+test_blocks_oscillators pass; the starving-mirror fault is caught (3.342 MHz). Short-form MC
+(seeds 6000-6004): ring 1.046 MHz sigma 0.032, relaxation 1.065 sigma 0.027 (was 0.101).
+Why not landed:
+- **Extraction merges fingers**: the kit LVS deck reports a 2-finger 0.6 um PMOS as one
+  w=0.6u device and `coxpump/verify/pex.py` writes it with ng=1, which brings back the ratio
+  error of finding 4: extracted devices run 8 % slow (ring 0.929 against 1.012 MHz; relax
+  0.952 against 1.034), over test_oscillators_pex's 5 % tolerance. The fix belongs in the
+  extraction (carry the finger count from the LVS cross-reference), not in the test.
+- **Ring duty** at tt/85 C/1.32 V 44.5 % and sf/85 C/1.32 V 43.3 % (limit 45): b1's trip point
+  follows the process by about 10 % of duty; no b1 ratio of six tried fits every corner.
+  Next step: an output stage whose duty does not rest on one inverter's trip.
+
+**Open on main too (pex view, found while checking the patch):** with wiring capacitance the
+main design's ring runs at 0.477 MHz at typical (devices only 0.972, schematic 0.990): the
+pex view fails the frequency row (limit 0.65 MHz). `make spec VIEW=pex` is not part of CI;
+the oscillators need resizing for the extracted node capacitance (issue 6).
