@@ -194,7 +194,9 @@ at reltol 2e-3 and 1e-4:
 | ff/bcs/bcs -40 C 1.32 V | 2e-3 | 86.18 % | 18.0 µs | 39.2/15.4 mV | **-0.033 V** (s4 nb-vout 1.533 V) |
 | ff/bcs/bcs -40 C 1.32 V | 1e-4 | 83.79 % | 16.0 µs | 35.9/21.2 mV | 0.025 V (s4 nb-vout 1.475 V) |
 
-At 2e-3 the edge peaks and VCE00 (2.4 points high at ff) were under-resolved; the start-up
+Converged: at reltol 1e-5 the ff run gives VCE00 83.83 %, t90 16.0 µs, ripple 35.8/21.1 mV and
+margin 0.023 V (s4 nb-vout), within 2 mV of 1e-4. At 2e-3 the edge peaks and VCE00 (2.4 points
+high at ff) were under-resolved; the start-up
 settings now run at reltol 1e-4 (run time +15-20 %: 168 s against 147 s at ff on a quiet
 machine). The margin at ff is small (+25 mV) but positive; the shortfall list is empty.
 
