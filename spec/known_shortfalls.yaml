@@ -2,7 +2,18 @@
 # exactly these rows fail and nothing else; a row listed here that passes everywhere
 # fails the run until it is removed. The limits are untouched (spec/coxpump.yaml) and the
 # report still prints FAIL with the margin. Each entry: the cause found and the fix in view.
-# Empty since session 5: the last entry, device_voltage_margin at ff/-40 C/1.32 V (-0.033 V),
-# was the start-up bench's loose tolerance (reltol 2e-3), not the pump: at reltol 1e-4 the
-# same netlist gives +0.025 V there (cells/charge_pump/report.md, session 5).
-shortfalls: {}
+shortfalls:
+  device_voltage_margin:
+    reason: >-
+      -0.098 V at ss/bcs/bcs -40 C 1.32 V (the short form's stress corner, charge_pump
+      STRESS), start-up bench at reltol 1e-4: stage 4's cross-coupled PMOS sees more than
+      1.5 V from its flying node to vout on the 00 -> 11 edge. vout holds the state-00 level
+      on 20 pF while n3 drops toward n2 + VDD/2 (n2 released from VDD by the bypass switch,
+      vck halved on the same edge), so vout minus stage 4's low flying node exceeds the lv
+      limit for a few periods. Scan of the {bcs, -40 C, 1.32 V} corners: ss -0.098, fs -0.070,
+      tt -0.041, sf +0.005, ff +0.025 V; tt/ss/ff of the QUICK set pass. The earlier -0.033 V
+      at ff was the bench's loose tolerance (2e-3), not this. Tried and dropped: entering
+      reduction one to two periods late (two flops on ck): stage 3 then saw 1.69 V at ff.
+      Fix in view: let vck step down over several periods (reducer's MT released through a
+      slow gate ramp) so n3 and vout fall together, or a clamp from vout to n3 during the
+      transition; both need a stress-corner sweep before landing.

@@ -93,7 +93,10 @@ def test_fault_is_planted_in_a_copy_only(tmp_path):
 
 def test_corner_sets():
     assert len(cp.corners(True)) == 3
+    # the short start-up form carries the device-voltage stress corner; the full form has it anyway
+    assert cp.startup_corners(True) == list(cn.QUICK) + [cp.STRESS]
     full = cp.corners(False)
+    assert cp.STRESS in full and cp.startup_corners(False) == full
     assert {c.mos for c in full} == set(cn.MOS) and {c.vdd_v for c in full} == {1.08, 1.2, 1.32}
 
 

@@ -40,8 +40,20 @@ def full_corners() -> list[cn.Corner]:
     return out
 
 
+# Device-voltage stress corner of the short form: the worst of the {bcs, -40 C, 1.32 V} corners
+# in a start-up scan (session 5, reltol 1e-4, device margin: ss -0.098 V, fs -0.070, tt -0.041,
+# ff +0.025, sf +0.005 V). The QUICK extremes (ss hot and low, ff cold and high) miss it: the
+# over-voltage on the 00 -> 11 edge grows with a slow NMOS at a high, cold supply.
+STRESS = cn.Corner(mos="ss", cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32)
+
+
 def corners(quick: bool) -> list[cn.Corner]:
     return list(cn.QUICK) if quick else full_corners()
+
+
+def startup_corners(quick: bool) -> list[cn.Corner]:
+    """The start-up bench's corners: the short form adds the stress corner (full form has it)."""
+    return corners(quick) + ([STRESS] if quick else [])
 
 
 def pump_capacitance_pf(netlist: Path) -> float:
@@ -78,7 +90,7 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
 def run(quick: bool, view: str) -> list[Row]:
     pump, cnt = pb.netlists(view)
     cs = corners(quick)
-    jobs = ([("startup", c) for c in cs] + [("line", c) for c in cs]
+    jobs = ([("startup", c) for c in startup_corners(quick)] + [("line", c) for c in cs]
             + [("state", (c, s)) for c in cs for s in ("00", "11")])
 
     def one(job):

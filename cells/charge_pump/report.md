@@ -198,7 +198,25 @@ Converged: at reltol 1e-5 the ff run gives VCE00 83.83 %, t90 16.0 µs, ripple 3
 margin 0.023 V (s4 nb-vout), within 2 mV of 1e-4. At 2e-3 the edge peaks and VCE00 (2.4 points
 high at ff) were under-resolved; the start-up
 settings now run at reltol 1e-4 (run time +15-20 %: 168 s against 147 s at ff on a quiet
-machine). The margin at ff is small (+25 mV) but positive; the shortfall list is empty.
+machine). The margin at ff is small (+25 mV) but positive.
+
+The over-voltage itself is real at other corners. Start-up scan (short form, reltol 1e-4,
+scratch script calling `run_startup`) of the {bcs, -40 C, 1.32 V} corners of the full form:
+
+| corner | VCE 00 | t90 | ripple 00/11 | device margin (s4 nb-vout) | run |
+|---|---|---|---|---|---|
+| tt/bcs/bcs -40 C 1.32 V | 83.99 % | 20.0 µs | 35.5/11.9 mV | **-0.041 V** | 104 s |
+| ss/bcs/bcs -40 C 1.32 V | 83.98 % | 24.5 µs | 35.4/14.5 mV | **-0.098 V** | 104 s |
+| sf/bcs/bcs -40 C 1.32 V | 83.84 % | 21.5 µs | 35.8/16.7 mV | 0.005 V | 107 s |
+| fs/bcs/bcs -40 C 1.32 V | 84.02 % | 19.5 µs | 35.3/13.6 mV | **-0.070 V** | 105 s |
+
+The short form's extremes (ss hot/low, ff cold/high) miss it, so the start-up bench's short
+form now adds the worst of these, ss/bcs/bcs -40 C 1.32 V (`charge_pump.STRESS`), and the
+row is back in spec/known_shortfalls.yaml with this diagnosis: on the 00 -> 11 edge vout holds
+its state-00 level on 20 pF while n3 falls toward n2 + VDD/2 (Ma releases n2 from VDD and vck
+halves on the same edge), so vout minus stage 4's low flying node passes 1.5 V for a few
+periods. Fix in view (not done): step vck down over several periods (MT released through a
+slow gate ramp) or clamp vout to n3 during the transition, then sweep the stress corners.
 
 Tried and dropped: delaying the reducer's entry into reduction by one to two clock periods
 (two dfrbp_1 on ck in the reducer's enable, so stages 1-2 lift n2 at full clock before vck
