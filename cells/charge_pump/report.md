@@ -215,7 +215,19 @@ form now adds the worst of these, ss/bcs/bcs -40 C 1.32 V (`charge_pump.STRESS`)
 row is back in spec/known_shortfalls.yaml with this diagnosis: on the 00 -> 11 edge vout holds
 its state-00 level on 20 pF while n3 falls toward n2 + VDD/2 (Ma releases n2 from VDD and vck
 halves on the same edge), so vout minus stage 4's low flying node passes 1.5 V for a few
-periods. Fix in view (not done): step vck down over several periods (MT released through a
+periods. Checked at the stress corner (scratch: the start-up deck with per-period measures
+added; the pins switch at 49 us; column k covers 48 + k to 49 + k us, so column 0 is the last
+period of state 00):
+
+| period k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| n2 min (V) | 1.208 | 1.262 | 1.451 | 1.610 | 1.699 | 1.716 | 1.718 | 1.719 |
+| n3 min (V) | 1.968 | 1.723 | 1.620 | 1.590 | 1.655 | 1.722 | 1.773 | 1.813 |
+| vout max (V) | 3.356 | 3.324 | 3.220 | 3.204 | 3.180 | 3.158 | 3.147 | 3.136 |
+| max vout - s4.nb (V) | 1.133 | 1.563 | 1.586 | **1.598** | 1.513 | 1.428 | 1.367 | 1.318 |
+
+n3 falls by 0.38 V in three periods while vout falls by 0.15 V; the stress is over after
+five periods. Fix in view (not done): step vck down over several periods (MT released through a
 slow gate ramp) or clamp vout to n3 during the transition, then sweep the stress corners.
 
 Tried and dropped: delaying the reducer's entry into reduction by one to two clock periods
