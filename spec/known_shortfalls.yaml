@@ -14,6 +14,11 @@ shortfalls:
       tt -0.041, sf +0.005, ff +0.025 V; tt/ss/ff of the QUICK set pass. The earlier -0.033 V
       at ff was the bench's loose tolerance (2e-3), not this. Tried and dropped: entering
       reduction one to two periods late (two flops on ck): stage 3 then saw 1.69 V at ff.
-      Fix in view: let vck step down over several periods (reducer's MT released through a
-      slow gate ramp) so n3 and vout fall together, or a clamp from vout to n3 during the
-      transition; both need a stress-corner sweep before landing.
+      vck collapses within one period (min 0.37 V) and stage 3's high flying node drags n3
+      down with it. Fix in view (scratch netlist edits, session 5, not in the layout yet):
+      16 pF cap_cmim from vck to vss (4 x 51.6 um) so vck falls over two periods, and Ma
+      doubled (20u ng=8) against the n2 ripple a stiffer vck gives in state 00: margin +0.044
+      to +0.050 V over ss/fs/tt/sf/ff bcs -40 C 1.32 V, power ratio 0.603 tt / 0.626 ss;
+      needs its layout (about 10,700 um2 of MIM), DRC/LVS and the full corner form. Tried and
+      worse: a slow release of the reducer's MT (-0.169 V, reducer cap kick), stages 1-3 kept
+      on vdd for a few periods (-0.21 to -0.41 V), diode clamps (leak 0.75-2 uA at ff).

@@ -235,3 +235,38 @@ Tried and dropped: delaying the reducer's entry into reduction by one to two clo
 drops). At reltol 2e-3 it read +0.064 V at ff, at 1e-4 **-0.189 V**: stage 3's flying nodes
 (na-nb 1.69 V) at the edge where vck drops, n2 having risen a period ahead of n3. It also
 added 51-88 nW to both states (flops clocked in every state). Not committed.
+
+### Fix in view for the 00 -> 11 over-voltage (scratch netlist edits, not landed)
+Explored in a scratch clone with edited copies of the schematic netlist, start-up bench
+settings (trap, reltol 1e-4), `run_startup` / `run_state`. The cause, refined: vck has almost
+no capacitance of its own and collapses within the first period after the edge (0.37 V), so
+stage 3's high flying node pulls n3 down while n2 has only just been released.
+
+| candidate (edit) | margin at ss/bcs/bcs -40 C 1.32 V (worst pair) | why not |
+|---|---|---|
+| none (today) | -0.098 V (s4 nb-vout) | |
+| MT released by a slow gate ramp (40 um-long PMOS + 1 pF MIM on its gate) | -0.169 V (reducer cap top plate) | flying caps charged to a high vck kick to 1.67 V; n2 dips |
+| stage 3 drivers on vdd for 3.5-6 us after stg | -0.235 V (stage 3) | n2 dips to 1.08 V |
+| stages 1-2 on vdd for 1.5-3.5 us | -0.414 / -0.141 V (Ma, stage 2) | n2 overshoots |
+| stages 1-3 on vdd for 1.5-3.5 us | -0.211 / -0.238 V (stage 3) | a full-clock stage 3 with n2 floating |
+| diode clamps vout -> flying node (dc only) | | 0.75-2 uA leakage at ff, a second load |
+| 5 pF cap_cmim on vck | -0.062 V | not enough |
+| 20 pF on vck | +0.009 (ss), -0.002 (fs: Ma gate-source in state 00) | reducer kick 1.49 V; n2 ripple |
+| **16 pF on vck + Ma 20u ng=8** | **+0.049 V** (reducer cap top) | (recommended) |
+
+Recommended change, measured over the stress corners (bcs/bcs -40 C 1.32 V): margin ss +0.049,
+fs +0.044, tt +0.046, sf +0.049, ff +0.050 V (stage 4 itself +0.105..+0.130); VCE00
+83.5-83.7 %, t90 16.0-24.5 us, ripple <= 36.5/18.4 mV; ss/wcs/wcs 85 C 1.08 V margin +0.295 V.
+Held-state power: tt P00 1120 / P11 676 nW (ratio 0.603, was 0.677), ss 843 / 528 nW (0.626,
+was 0.676): P00 rises 6 % (not separated between the cap and Ma). Not yet done: layout of the
+16 pF (about 10,700 um2; core area would go from 0.0405 to about 0.052 mm2 of the 0.06 limit),
+DRC/LVS, the state-11 load line, the 11 -> 00 edge, the full corner form, the reducer MC.
+
+### Session 5 short form in CI (clean clone of 9a82b18, `make spec QUICK=1`)
+Start-up (reltol 1e-4): tt VCE00 85.0 %, t90 14.0 us, ripple 33.1/12.4 mV, margin +0.102 V;
+ss/wcs/wcs 85 C 1.08 V 86.0 %, 14.0 us, 30.8/12.7 mV, +0.172 V; ff/bcs/bcs -40 C 1.32 V 83.8 %,
+16.0 us, 35.9/21.2 mV, +0.025 V; ss/bcs/bcs -40 C 1.32 V (stress) 84.0 %, 24.5 us,
+35.4/14.5 mV, **-0.098 V** (known shortfall). Load line and power unchanged from session 3
+(VCE11 91.6/91.6/91.1 %, P11/P00 0.677/0.676/0.642). The start-up runs took 1054-1230 s each
+and the whole charge_pump short form 1917 s, on 8 cores shared with two exploration jobs
+(quiet: about 170 s per start-up run); `bash .ci/run` took 3389 s in all.
