@@ -101,10 +101,14 @@ datasheet: venv ## docs/datasheet.md from the spec results
 counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdcell typ/slow/fast, gate-level bench, SPICE netlist
 	@$(PY) -m coxpump.sim.counter
 
-test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults
-	$(PY) -m pytest -q -x tests
-	$(MAKE) spec QUICK=1 KNOWN=spec/known_shortfalls.yaml
-	$(MAKE) faults
+test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list
+	@t0=$$(date +%s); $(PY) -m pytest -q -x --durations=25 tests; rc=$$?; \
+	  echo "TIME pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc
+	@t0=$$(date +%s); $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml; rc=$$?; \
+	  echo "TIME spec (short form): $$(( $$(date +%s) - t0 )) s"; exit $$rc
+	@t0=$$(date +%s); $(MAKE) --no-print-directory faults; rc=$$?; \
+	  echo "TIME faults: $$(( $$(date +%s) - t0 )) s"; exit $$rc
+	@echo "Known shortfalls (spec/known_shortfalls.yaml):"; grep -v '^#' spec/known_shortfalls.yaml
 
 clean: ## remove build/
 	rm -rf build

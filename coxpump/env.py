@@ -65,7 +65,33 @@ def tool_env() -> dict:
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(pdk_root().parent)
     env["KLAYOUT_PATH"] = str(pdk_root() / "libs.tech" / "klayout")
+    # ngspice links OpenMP and starts one thread per core otherwise; the run folder's
+    # .spiceinit says so too (coxpump.sim.ngspice). One thread per run, one run per core.
+    env["OMP_NUM_THREADS"] = "1"
     return env
+
+
+def cores() -> int:
+    """The cores this process may run on (taskset, cgroup cpusets): the number of parallel
+    jobs. os.cpu_count() counts the machine's cores and ignores an affinity mask, so a run
+    pinned to two cores of an eight-core machine would start eight jobs on two cores."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # not Linux
+        return max(1, os.cpu_count() or 1)
+
+
+def parallel(fn, items: list, workers: int | None = None) -> list:
+    """fn over items in threads, one per core this process may use (order kept). Each
+    job runs its tool as a subprocess; coxpump.sim.ngspice also caps the ngspice processes
+    of the whole process at cores(), so nested pools cannot oversubscribe."""
+    from concurrent.futures import ThreadPoolExecutor
+    items = list(items)
+    n = max(1, min(len(items) or 1, workers or cores()))
+    if n == 1:
+        return [fn(x) for x in items]
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        return list(ex.map(fn, items))
 
 
 def build_dir(*parts: str) -> Path:

@@ -5,6 +5,13 @@ from coxpump.verify.lvs import lvs
 from coxpump.verify.netlist import netlist
 
 
+def cases(cell: str) -> dict:
+    """The cell's parameter cases from tests/cases/primitive_sweeps.yaml."""
+    import yaml
+    data = yaml.safe_load((env.REPO / "tests" / "cases" / "primitive_sweeps.yaml").read_text())
+    return {name: dict(params or {}) for name, params in data[cell].items()}
+
+
 def gds_of(cell: str, tag: str, params: dict):
     return layout.write(cell, params, env.build_dir("test", cell) / f"{tag}.gds")
 

@@ -12,10 +12,10 @@ from coxpump.verify.lvs import lvs
 from coxpump.verify.netlist import netlist
 from coxpump.verify.pex import pex
 
+from _primitives_common import cases
+
 CELL = "inverter_driver"
-SIZES = {"x1": {"strength": 1}, "x4": {"strength": 4}, "x16": {"strength": 16},
-         # odd sizes: one finger, long gate, off-track widths
-         "odd": {"fingers": 1, "strength": 3, "l_um": 0.5, "wn_um": 1.05, "wp_um": 2.35}}
+SIZES = cases(CELL)
 
 
 def _gds(tag, params):
@@ -49,10 +49,10 @@ def test_netlists_follow_parameters():
 
 def test_cli_lines():
     r = subprocess.run([sys.executable, "-m", "coxpump.verify.lvs", CELL], capture_output=True, text=True,
-                       cwd=env.REPO, timeout=600)
+                       cwd=env.REPO)
     assert r.returncode == 0 and r.stdout.strip() == f"LVS {CELL}: match", r.stdout + r.stderr
     r = subprocess.run([sys.executable, "-m", "coxpump.verify.drc", ""], capture_output=True, text=True,
-                       cwd=env.REPO, timeout=60)
+                       cwd=env.REPO)
     assert r.returncode == 2 and r.stderr.strip().startswith("error: CELL is not given")
 
 

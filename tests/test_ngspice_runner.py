@@ -1,17 +1,14 @@
 """The ngspice runner's reading of a log: measurements, RESULT lines, and an aborted run."""
 import math
 
+from coxpump import env
 from coxpump.sim import ngspice
 
-LOG_OK = """vavg                =  3.568760e+00 from=  7.000000e-06 to=  1.200000e-05
-RESULT t0 1e-06
-"""
-# what ngspice prints after a time-step collapse: the measures still come, over nothing
-LOG_ABORTED = """doAnalyses: TRAN:  Timestep too small; time = 5.0e-06, timestep = 1.25e-20: trouble with node "vout"
-tran simulation(s) aborted
-vavg                =  0.000000e+00 from=  7.000000e-06 to=  2.500600e-06
-RESULT t0 1e-06
-"""
+FIXTURES = env.REPO / "tests" / "fixtures"
+# lines of ngspice 45 logs (tests/fixtures/README.md): a .measure line and a RESULT echo
+LOG_OK = (FIXTURES / "ngspice45_measure.out").read_text()
+# after a time-step collapse the measures still come, over nothing
+LOG_ABORTED = (FIXTURES / "ngspice45_aborted.out").read_text()
 
 
 def test_measurements_read():

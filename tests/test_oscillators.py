@@ -105,7 +105,7 @@ def test_fault_check_passes_on_the_unplanted_ring():
     from coxpump.faults import oscillator as fault
     from coxpump.sizing import spec_table
     from coxpump.spec.run import judge
-    row = fault.frequency_row(osc.cell_netlist("ring_oscillator", "schematic"))
+    row = fault.frequency_row(osc.cell_netlist("ring_oscillator", "schematic"), tag="fault_unplanted")
     assert judge(row, spec_table.load()["rows"][fault.ROW_ID]), f"unplanted ring: {row.measured} MHz"
 
 

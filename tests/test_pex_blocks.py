@@ -11,12 +11,12 @@ Two checks per simulated block, both at the typical corner, short forms:
 from __future__ import annotations
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from coxpump import env
+from coxpump.verify import cache
 from coxpump.verify import pex as px
 from coxpump.verify.netlist import netlist
 
@@ -28,9 +28,7 @@ DEVICES_TOL = 0.05      # devices-only netlist vs schematic: sizes as drawn, AS/
 
 @pytest.fixture(scope="module")
 def extracted() -> dict:
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        paths = dict(zip(BLOCKS, ex.map(lambda c: px.pex_netlist(c, tag=f"test_{c}"), BLOCKS)))
-    return paths
+    return dict(zip(BLOCKS, env.parallel(lambda c: px.pex_netlist(c, tag=f"test_{c}"), BLOCKS)))
 
 
 def _scratch(name: str) -> Path:
@@ -48,7 +46,8 @@ def test_subckt_name_and_ports(extracted, cell):
 
 
 def test_same_input_same_netlist(extracted):
-    again = px.pex_netlist("pump_stage", tag="test_pump_stage_again")
+    with cache.bypass():          # made anew, not read back from the first run
+        again = px.pex_netlist("pump_stage", tag="test_pump_stage_again")
     assert again.read_bytes() == extracted["pump_stage"].read_bytes()
 
 
@@ -72,8 +71,7 @@ def test_oscillators_pex(extracted):
         fault = _drop_first(dev, r"X\S+ .* cap_cmim ", _scratch(f"{cell}_fault.spice"))
         jobs += [(cell, "schematic", netlist(cell)), (cell, "devices", dev),
                  (cell, "pex", extracted[cell]), (cell, "fault", fault)]
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        res = list(ex.map(lambda j: px.osc_frequency(j[0], j[2], f"{j[0]}_{j[1]}"), jobs))
+    res = env.parallel(lambda j: px.osc_frequency(j[0], j[2], f"{j[0]}_{j[1]}"), jobs)
     m = {(j[0], j[1]): r for j, r in zip(jobs, res)}
     for cell in OSCS:
         f = {v: m[(cell, v)]["freq"] for v in ("schematic", "devices", "pex", "fault")}
@@ -92,8 +90,7 @@ def test_charge_pump_pex(extracted):
     # pumps on one phase only). Stage 3, not stage 1: stages 1-2 idle in state 00.
     fault = _drop_first(dev, r"X\S+ vck \S+ d3a vck sg13_lv_pmos w=8u ", _scratch("charge_pump_fault.spice"))
     jobs = [("schematic", netlist("charge_pump")), ("pex", cp), ("fault", fault)]
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        res = dict(zip([j[0] for j in jobs], ex.map(lambda j: px.pump_state00(j[1], f"cp_{j[0]}"), jobs)))
+    res = dict(zip([j[0] for j in jobs], env.parallel(lambda j: px.pump_state00(j[1], f"cp_{j[0]}"), jobs)))
     print("charge_pump state 00 vout V: " + ", ".join(f"{k} {v['vout']:.4f}" for k, v in res.items())
           + "; supply uA: " + ", ".join(f"{k} {-v['ivdd'] * 1e6:.2f}" for k, v in res.items()))
     assert px.matches(res["schematic"]["vout"], res["pex"]["vout"], 0.03)

@@ -6,17 +6,10 @@ from coxpump import env
 from coxpump.faults import primitives as faults
 from coxpump.primitives import cross_coupled_pair as ccp
 
-from _primitives_common import drc_lvs
+from _primitives_common import cases, drc_lvs
 
 CELL = "cross_coupled_pair"
-SWEEP = {
-    "smallest": {"wn_um": 0.15, "ngn": 1, "wp_um": 0.15, "ngp": 1},
-    "default": {},
-    "large": {"wn_um": 8.0, "ngn": 8, "ln_um": 0.5, "wp_um": 16.0, "ngp": 8, "lp_um": 0.4},
-    # the pump stage's sizes: the PMOS row is wider than the NMOS row, so the right-hand
-    # gate column lies beyond the NMOS row (once shorted c1 to the isolbox ring)
-    "pmos_row_wider": {"wn_um": 4.0, "ngn": 2, "wp_um": 8.0, "ngp": 4},
-}
+SWEEP = cases(CELL)
 
 
 @pytest.mark.parametrize("tag", list(SWEEP))

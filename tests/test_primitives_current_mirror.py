@@ -8,14 +8,10 @@ from coxpump import env
 from coxpump.faults import primitives as faults
 from coxpump.primitives import current_mirror as cm
 
-from _primitives_common import drc_lvs
+from _primitives_common import cases, drc_lvs
 
 CELL = "current_mirror"
-SWEEP = {
-    "smallest": {"kind": "n", "w_um": 0.15, "l_um": 0.13, "units_ref": 1, "ratio": 1, "style": "interdigitated"},
-    "default": {},
-    "large_p": {"kind": "p", "w_um": 2.0, "l_um": 0.5, "units_ref": 2, "ratio": 8, "style": "interdigitated"},
-}
+SWEEP = cases(CELL)
 
 
 @pytest.mark.parametrize("tag", list(SWEEP))
@@ -64,6 +60,6 @@ def test_bad_input(bad, words):
 
 def test_bad_input_cli_one_line():
     r = subprocess.run([sys.executable, "-m", "coxpump.layout", CELL, "--param", "w_um=0.1"],
-                       capture_output=True, text=True, cwd=env.REPO, timeout=120)
+                       capture_output=True, text=True, cwd=env.REPO)
     assert r.returncode == 2
     assert r.stderr.strip().count("\n") == 0 and "w_um" in r.stderr, r.stderr

@@ -7,15 +7,10 @@ from coxpump.faults import primitives as faults
 from coxpump.primitives import guard_ring as gr
 from coxpump.verify import ring_check
 
-from _primitives_common import drc_lvs, gds_of
+from _primitives_common import cases, drc_lvs, gds_of
 
 CELL = "guard_ring"
-SWEEP = {
-    "default": {},
-    "smallest_ring_mirror": {"wrap": "current_mirror", "ring_net": "rail", "margin_um": 0.5, "ring_um": 0.3},
-    "n_ring_cross_coupled": {"wrap": "cross_coupled_pair", "kind": "n", "margin_um": 2.5, "ring_um": 0.6,
-                             "ring_net": "nguard"},
-}
+SWEEP = cases(CELL)
 
 
 @pytest.mark.parametrize("tag", list(SWEEP))

@@ -9,14 +9,10 @@ from coxpump.tech import gds
 from coxpump.verify.lvs import lvs
 from coxpump.verify.netlist import netlist
 
-from _primitives_common import drc_errors, drc_lvs, gds_of
+from _primitives_common import cases, drc_errors, drc_lvs, gds_of
 
 CELL = "mim_array"
-SWEEP = {
-    "smallest": {"rows": 1, "cols": 1, "unit_um": 2.5},
-    "default": {},
-    "large": {"rows": 4, "cols": 6, "unit_um": 20.0},
-}
+SWEEP = cases(CELL)
 
 
 @pytest.mark.parametrize("tag", list(SWEEP))

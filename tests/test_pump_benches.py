@@ -126,7 +126,7 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     calls = []
 
     def fake(results):
-        def run(deck, name, timeout_s=0):
+        def run(deck, name):
             calls.append(name)
             return Run(tmp_path, tmp_path / "log", 0, results[len(calls) - 1])
         return run
@@ -146,7 +146,7 @@ def test_state_bench_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     measuring step starts under the setting that completed the settling step."""
     decks = []
 
-    def run(deck, name, timeout_s=0):
+    def run(deck, name):
         decks.append(deck)
         v = float("nan") if len(decks) == 1 else 0.6
         snaps = {pb._snap_name(n): v for n in pb.SNAP_NODES}
@@ -161,7 +161,7 @@ def test_state_bench_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     assert ".option " + pb.STATE_NUMERICS[1][1] in decks[2]
     pb._STATE_CACHE.clear()
     decks.clear()
-    monkeypatch.setattr(pb, "ng_run", lambda d, n, timeout_s=0: Run(
+    monkeypatch.setattr(pb, "ng_run", lambda d, n: Run(
         tmp_path, tmp_path / "log", 0, {k: float("nan") for k in pb.STATE_KEYS}))
     with pytest.raises(RuntimeError, match="every numerical setting aborted"):
         pb.run_state(cn.TYPICAL, "11", 0.0, *nets, 12e-6)
@@ -175,7 +175,7 @@ def test_state_bench_measures_from_the_settled_nodes(nets, tmp_path, monkeypatch
     decks = []
     snaps = {pb._snap_name(n): 1.0 + 0.01 * k for k, n in enumerate(pb.SNAP_NODES)}
 
-    def run(deck, name, timeout_s=0):
+    def run(deck, name):
         decks.append(deck)
         return Run(tmp_path, tmp_path / "log", 0, {**{k: 0.6 for k in pb.STATE_KEYS}, **snaps})
     monkeypatch.setattr(pb, "ng_run", run)
@@ -219,7 +219,7 @@ def test_power_pair_runs_both_states_under_one_setting(nets, tmp_path, monkeypat
     again from the second, so the ratio never compares two integration methods."""
     calls = []
 
-    def run(deck, name, timeout_s=0):
+    def run(deck, name):
         calls.append((name, deck))
         first = pb.STATE_NUMERICS[0][1]
         v = float("nan") if ("/11_" in name and first in deck) else 0.6

@@ -3,11 +3,10 @@ numbers (the brief's hand tau, the paper's eq. (8)/(9) examples and Table 1, its
 design values) and against numeric optimisation; the device-voltage table; the cached
 alpha measurement re-measured with ngspice."""
 import math
-import os
-import shutil
 
 import pytest
 
+from coxpump import env
 from coxpump.sizing import analysis, devices, measure, model, spec_table
 
 US = 1e-6
@@ -213,9 +212,17 @@ def test_devices_section_in_yaml_matches_code():
 
 
 # --- alpha measurement: the cache must match a fresh ngspice run ---------------------------
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"),
-                    reason="needs PDK_ROOT and ngspice")
+def _kit_and_ngspice() -> None:
+    """A missing kit or ngspice is an error on this project's machines, not a skip."""
+    try:
+        env.pdk_root()
+        env.tool("ngspice")
+    except env.SetupError as e:
+        pytest.fail(f"this test needs the kit and ngspice: {e}")
+
+
 def test_cached_alphas_match_a_fresh_measurement():
+    _kit_and_ngspice()
     spec = spec_table.load()
     cached = measure.load_cached()
     fresh = measure.measure(spec["design"]["sizes"], float(spec["design"]["branch_capacitance_f"]))
@@ -228,9 +235,8 @@ def test_cached_alphas_match_a_fresh_measurement():
 
 
 # --- the hand model against a transistor-level run with ideal clocks ------------------------
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"),
-                    reason="needs PDK_ROOT and ngspice")
 def test_hand_model_agrees_with_ideal_clock_simulation(design):
+    _kit_and_ngspice()
     from coxpump.sizing import simcheck
     spec = spec_table.load()
     sizes, cb = spec["design"]["sizes"], float(spec["design"]["branch_capacitance_f"])

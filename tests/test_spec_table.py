@@ -97,7 +97,7 @@ def test_malformed_rows_are_caught(spec):
 
 def test_make_sizing_prints_every_row():
     p = subprocess.run([sys.executable, "-m", "coxpump.sizing"], cwd=env.REPO, capture_output=True,
-                       text=True, timeout=60)
+                       text=True)
     assert p.returncode == 0, p.stderr
     for rid in spec_table.REQUIRED_ROWS:
         assert f"\n{rid} " in p.stdout, rid

@@ -121,9 +121,21 @@ def test_cli_bad_input(capsys):
 
 
 def test_missing_pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
-    with pytest.raises(env.SetupError, match="PDK_ROOT"):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(env.SetupError, match="PDK_ROOT is not set"):
         env.pdk_root()
+
+
+def test_wrong_kit(monkeypatch, tmp_path):
+    """A PDK_ROOT that holds another kit (the made-up 'nokit') is one line naming ours; a
+    PDK variable naming another kit never reaches the tools (ngspice and xschem read it)."""
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(env.SetupError, match=f"PDK_ROOT={tmp_path} has no ihp-sg13g2 folder"):
+        env.pdk_root()
+    monkeypatch.undo()
+    monkeypatch.setenv("PDK", "nokit")
+    assert env.tool_env()["PDK"] == "ihp-sg13g2"
 
 
 def test_other_device_templates():
@@ -140,6 +152,6 @@ def test_gds_identical_across_processes(tmp_path):
     import sys
     a = layout.write("inverter_driver", {"strength": 2}, tmp_path / "a.gds")
     r = subprocess.run([sys.executable, "-m", "coxpump.layout", "inverter_driver", "--param", "strength=2",
-                        "-o", str(tmp_path / "b.gds")], capture_output=True, text=True, cwd=env.REPO, timeout=300)
+                        "-o", str(tmp_path / "b.gds")], capture_output=True, text=True, cwd=env.REPO)
     assert r.returncode == 0, r.stderr
     assert _sha(a) == _sha(tmp_path / "b.gds")

@@ -8,8 +8,6 @@ is netlisted with xschem and run through the same bench and spec row as `make sp
 """
 from __future__ import annotations
 
-import subprocess
-
 from coxpump import env
 from coxpump.faults import Fault
 from coxpump.sim import corners
@@ -45,23 +43,13 @@ def planted_netlist():
     sch = folder / f"{CELL}.sch"
     sch.write_text(nl.substitute(text, _stage_widths(text)))
     (folder / f"{CELL}.sym").write_text(src.with_suffix(".sym").read_text())
-    out = folder / f"{CELL}.spice"
-    if out.exists():
-        out.unlink()
-    log = folder / "xschem.log"
-    with open(log, "w") as fh:
-        subprocess.run([env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(nl._rcfile()),
-                        "-o", str(folder), "-N", out.name, "--tcl", "set top_is_subckt 1", str(sch)],
-                       cwd=folder, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT, timeout=300)
-    if not out.exists():
-        raise env.SetupError(f"fault: xschem could not netlist the planted copy (log {log})")
-    return out
+    return nl.xschem_netlist(sch, folder / f"{CELL}.spice", nl._rcfile())
 
 
-def frequency_row(netlist) -> Row:
+def frequency_row(netlist, tag: str = "fault_planted") -> Row:
     from coxpump.sim.benches import oscillators as osc
     c = corners.TYPICAL
-    m = osc.measure(CELL, c, netlist, osc.SHORT, tag="fault")
+    m = osc.measure(CELL, c, netlist, osc.SHORT, tag=tag)
     return Row(block=CELL, parameter=ROW_ID, measured=m["freq"] / 1e6, unit="MHz", corner=c.name,
                temp_c=c.temp_c, vdd_v=c.vdd_v)
 

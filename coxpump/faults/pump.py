@@ -13,7 +13,6 @@ vce_state11 limits of spec/coxpump.yaml: caught when either falls below its limi
 from __future__ import annotations
 
 import shutil
-import subprocess
 from pathlib import Path
 
 from coxpump import env
@@ -26,7 +25,7 @@ MIN_W = "0.15u"
 def plant(folder: Path, width: str = MIN_W) -> Path:
     """Copy the pump's cells into folder/cells with MP1/MP2 of pump_stage at `width`; return
     the charge_pump netlist written from the copy."""
-    from coxpump.verify.netlist import substitute
+    from coxpump.verify.netlist import substitute, xschem_netlist
 
     cells = folder / "cells"
     if cells.exists():
@@ -39,15 +38,7 @@ def plant(folder: Path, width: str = MIN_W) -> Path:
     rc = folder / "xschemrc"
     rc.write_text(f"source {{{env.kit_file('libs.tech/xschem/xschemrc')}}}\n"
                   f"append XSCHEM_LIBRARY_PATH \":{cells}\"\n")
-    out = folder / "charge_pump.spice"
-    if out.exists():
-        out.unlink()
-    cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(folder),
-           "-N", out.name, "--tcl", "set top_is_subckt 1", str(cells / "charge_pump" / "charge_pump.sch")]
-    with open(folder / "xschem.log", "w") as fh:
-        subprocess.run(cmd, cwd=folder, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT, timeout=300)
-    if not out.exists():
-        raise env.SetupError(f"xschem could not netlist the planted copy (log {folder / 'xschem.log'})")
+    out = xschem_netlist(cells / "charge_pump" / "charge_pump.sch", folder / "charge_pump.spice", rc)
     text = out.read_text()
     if f"w={width}" not in text:
         raise RuntimeError("planted width not found in the netlist of the copy")

@@ -37,8 +37,8 @@ class Mapped:
     area_um2: float
 
 
-def _run(cmd: list[str], cwd: Path, what: str, timeout: float = 300) -> str:
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+def _run(cmd: list[str], cwd: Path, what: str) -> str:
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
                        env=env.tool_env() | {"TMPDIR": "/tmp"})
     log = cwd / f"{what}.log"
     log.write_text(p.stdout + p.stderr)

@@ -6,9 +6,10 @@ transient prints thousands of progress lines); only measured values come back.
 """
 from __future__ import annotations
 
+import hashlib
 import re
-import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,25 +58,49 @@ def parse_log(text: str) -> dict:
     return values
 
 
-def run(deck: str, name: str, timeout_s: float = 1800.0) -> Run:
+# One ngspice thread per run (the binary links OpenMP and would start one per core), and no
+# more runs at once than this process has cores, however the benches nest their pools.
+SPICEINIT_EXTRA = "\n* coxpump: one thread per run, one run per core (coxpump.sim.ngspice)\nset num_threads=1\n"
+_SLOTS = threading.BoundedSemaphore(env.cores())
+_FOLDERS: dict = {}            # run folder -> digest of the deck it ran (one folder, one run)
+_FOLDERS_LOCK = threading.Lock()
+
+
+def claim(folder: Path, deck: str) -> None:
+    """Reserve `folder` for `deck`: a second, different deck in the same folder within one
+    process is an error (two runs would overwrite each other's log and raw files)."""
+    digest = hashlib.sha1(deck.encode()).hexdigest()
+    with _FOLDERS_LOCK:
+        had = _FOLDERS.setdefault(str(folder), digest)
+    if had != digest:
+        raise SimError(f"run folder {folder} is already used by another deck in this run: "
+                       "give the run its own name")
+
+
+def _ngspice(folder: Path, log: Path) -> int:
+    """ngspice -b on folder/deck.spice, log to `log`; the exit status. Bounded by the deck
+    itself (stop time and maximum step of its transient), not by a clock."""
+    with open(log, "w") as fh:
+        return subprocess.run([env.tool("ngspice"), "-b", "deck.spice"], cwd=folder,
+                              env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT).returncode
+
+
+def run(deck: str, name: str) -> Run:
     """Write `deck` to build/sim/<name>/deck.spice, run ngspice -b, parse the results."""
     folder = env.build_dir("sim", *name.split("/"))
-    shutil.copy(env.kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    claim(folder, deck)
+    spiceinit = env.kit_file("libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + SPICEINIT_EXTRA)
     deck_path = folder / "deck.spice"
     deck_path.write_text(deck)
     log = folder / "ngspice.log"
-    t0 = time.monotonic()
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.run([env.tool("ngspice"), "-b", "deck.spice"], cwd=folder,
-                                  env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
-                                  timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimError(f"ngspice {name}: timed out after {timeout_s:.0f} s (log {log})")
-    dt = time.monotonic() - t0
+    with _SLOTS:
+        t0 = time.monotonic()
+        code = _ngspice(folder, log)
+        dt = time.monotonic() - t0
     text = log.read_text(errors="replace")
     values = parse_log(text)
-    if proc.returncode != 0 and not values:
+    if code != 0 and not values:
         tail = " | ".join(text.strip().splitlines()[-3:])
-        raise SimError(f"ngspice {name}: exit {proc.returncode}: {tail}")
+        raise SimError(f"ngspice {name}: exit {code}: {tail}")
     return Run(folder=folder, log=log, seconds=dt, values=values)

@@ -7,10 +7,8 @@ monitor, then reads the RESULT/measure lines back (coxpump.sim.ngspice.run).
 """
 from __future__ import annotations
 
-import os
 import re
 import string
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,7 +160,7 @@ def run_numerics(settings: tuple, make_deck, name: str, keys: tuple) -> tuple[Ru
     aborted = []
     for numerics in settings:
         sub = name if numerics is settings[0] else f"{name}/{numerics[0]}"
-        r = ng_run(make_deck(numerics), sub, timeout_s=3600)
+        r = ng_run(make_deck(numerics), sub)
         missing = [k for k in keys if k not in r.values or r.values[k] != r.values[k]]
         if not missing:
             r.numerics = numerics[0]
@@ -303,8 +301,11 @@ def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop
     if key in _STATE_CACHE:              # the pump and reducer rows share the state-11 runs
         return _STATE_CACHE[key]
     s = f"_seed{seed}" if seed is not None else ""
+    # one folder per run: the one-step runs (reducer Monte Carlo and its reference) and a
+    # settled run of the same state and corner are different decks
+    steps = "_onestep" if settle_s == 0 else f"_settle{settle_s * 1e6:g}us"
     name = (f"charge_pump/state{tag}/{state}_{il * 1e6:g}uA_{c.mos}{('_' + c.mc) if c.mc else ''}_{c.cap}_"
-            f"{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{s}")
+            f"{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{s}{steps}_{t_stop * 1e6:g}us")
     names = [n for n, _ in STATE_NUMERICS]
     if first is not None and first not in names:
         raise ValueError(f"numerical setting '{first}' unknown ({', '.join(names)})")
@@ -480,7 +481,5 @@ def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:
 
 
 def parallel(fn, items: list, workers: int | None = None) -> list:
-    """Run fn over items with one ngspice per core (order kept)."""
-    n = workers or max(1, min(len(items), os.cpu_count() or 2))
-    with ThreadPoolExecutor(max_workers=n) as ex:
-        return list(ex.map(fn, items))
+    """Run fn over items with one ngspice per core this process may use (order kept)."""
+    return env.parallel(fn, items, workers)

@@ -74,7 +74,7 @@ def state00(sizes: dict, c_branch_f: float, vdd_v: float = 1.08, corner: str = "
     (R = 0.8*3*VDD/IL); returns vout, VCE, t90 (from vout ~ 0) and the load current."""
     r_load = 0.8 * 3 * vdd_v / i_load_a if i_load_a > 0 else None
     run = ngspice.run(deck(sizes, c_branch_f, vdd_v, "00", corner, temp_c, edge_ns, r_load_ohm=r_load),
-                      "sizing/simcheck_00", timeout_s=300)
+                      "sizing/simcheck_00")
     v = run["vend"]
     return {"vout": v, "vce": v / (3 * vdd_v), "t90": run["t90"], "i_load": v / r_load if r_load else 0.0,
             "seconds": run.seconds}

@@ -22,9 +22,7 @@ import argparse
 import importlib
 import math
 import pkgutil
-import platform
 import statistics
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -159,24 +157,8 @@ def _row_from_csv(d: dict) -> Row:
 
 
 def tool_versions() -> dict:
-    out = {"python": platform.python_version()}
-    try:
-        p = subprocess.run([env.tool("ngspice"), "-v"], capture_output=True, text=True, timeout=20)
-        line = next((ln for ln in p.stdout.splitlines() if "ngspice-" in ln.lower()), "")
-        out["ngspice"] = " ".join(line.replace("*", " ").split()) or "unknown"
-    except Exception:
-        out["ngspice"] = "not found"
-    try:
-        import klayout
-        out["klayout (PyPI)"] = getattr(klayout, "__version__", "installed")
-    except Exception:
-        pass
-    try:
-        out["PDK"] = f"{env.PDK_NAME} at $PDK_ROOT"
-        env.pdk_root()
-    except env.SetupError:
-        out["PDK"] = "not found"
-    return out
+    from coxpump.check_env import versions
+    return versions()
 
 
 def _margin(sr: dict, m: float) -> float:

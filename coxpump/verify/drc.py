@@ -17,9 +17,11 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from coxpump import env
+from coxpump.verify import cache
 from coxpump.verify._common import cell_gds, cli, run_dir
 
-DECK = "libs.tech/klayout/tech/drc/run_drc.py"
+DECK_DIR = "libs.tech/klayout/tech/drc"
+DECK = f"{DECK_DIR}/run_drc.py"
 
 
 def violations(lyrdb: Path) -> dict[str, int]:
@@ -36,31 +38,40 @@ def violations(lyrdb: Path) -> dict[str, int]:
 def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     """Run the full kit deck on `gds` (top cell `cell`); return the number of violations.
 
-    The rule counts are written to build/drc/<tag or cell>/summary.txt.
-    """
+    The rule counts are written to build/drc/<tag or cell>/summary.txt. The same GDS under
+    the same options was checked once: its stored result is read (coxpump.verify.cache)."""
     gds = Path(gds)
     if not gds.exists():
         raise env.SetupError(f"layout not found: {gds}")
+    folder = env.BUILD / "drc" / (tag or cell)
+    k = cache.key("drc", {"gds": gds}, {"cell": cell, "density": density}, DECK_DIR, Path(__file__))
+    if cache.fetch(k, folder):
+        return total(folder / "summary.txt")
     d = run_dir("drc", tag or cell)
     cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={gds.resolve()}",
            f"--run_dir={d}", f"--topcell={cell}"]
     if not density:
         cmd.append("--no_density")
     with open(d / "run.log", "w") as fh:
-        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
-                              timeout=1800)
+        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
         raise env.SetupError(f"DRC of {cell} wrote no results database (exit {proc.returncode}, log {d / 'run.log'})")
     counts: dict[str, int] = {}
     for db in dbs:
-        for k, v in violations(db).items():
-            counts[k] = counts.get(k, 0) + v
-    total = sum(counts.values())
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and total == 0):
+        for k2, v in violations(db).items():
+            counts[k2] = counts.get(k2, 0) + v
+    n = sum(counts.values())
+    if proc.returncode not in (0, 1) or (proc.returncode == 1 and n == 0):
         raise env.SetupError(f"DRC of {cell} failed to run (exit {proc.returncode}, log {d / 'run.log'})")
-    (d / "summary.txt").write_text("".join(f"{k}: {v}\n" for k, v in sorted(counts.items())))
-    return total
+    (d / "summary.txt").write_text("".join(f"{k2}: {v}\n" for k2, v in sorted(counts.items())))
+    cache.store(k, d)
+    return n
+
+
+def total(summary: Path) -> int:
+    """The violation count of a summary.txt (`rule: count` lines)."""
+    return sum(int(line.rsplit(":", 1)[1]) for line in summary.read_text().splitlines() if line.strip())
 
 
 def _finished_tile(cell: str):

@@ -4,6 +4,7 @@ from __future__ import annotations
 import importlib
 import pkgutil
 import sys
+import time
 
 import coxpump.faults as faults_pkg
 
@@ -26,16 +27,18 @@ def main(argv=None) -> int:
         print("no planted faults registered")
         return 1
     for f in found:
+        t0 = time.monotonic()
         try:
             caught = bool(f.check())
             err = ""
         except Exception as e:  # a crash of the check is not a catch
             caught, err = False, f" ({type(e).__name__}: {e})"
+        took = f"  [{time.monotonic() - t0:.0f} s]"
         if caught:
-            print(f"FAULT {f.name}: caught by {f.caught_by}")
+            print(f"FAULT {f.name}: caught by {f.caught_by}{took}", flush=True)
         else:
             missed += 1
-            print(f"FAULT {f.name}: MISSED{err}")
+            print(f"FAULT {f.name}: MISSED{err}{took}", flush=True)
     return 1 if missed else 0
 
 

@@ -19,9 +19,11 @@ import sys
 from pathlib import Path
 
 from coxpump import env
+from coxpump.verify import cache
 from coxpump.verify._common import cell_gds, cli, run_dir
 
-DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
+DECK_DIR = "libs.tech/klayout/tech/lvs"
+DECK = f"{DECK_DIR}/run_lvs.py"
 _PASS = re.compile(r"Outcome\s*\|\s*Comparison mode: PASS")
 
 
@@ -35,21 +37,23 @@ def lvs(gds, cdl, cell: str, tag: str | None = None, deep: bool | None = None) -
     for p in (gds, cdl):
         if not p.exists():
             raise env.SetupError(f"LVS input not found: {p}")
-    d = run_dir("lvs", tag or cell)
-    cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={gds.resolve()}",
-           f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
     if deep is None:
         deep = _wants_deep(cell)
-    if deep:
-        cmd.append("--run_mode=deep")
-    log = d / "run.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
-                              timeout=1800)
-    text = log.read_text(errors="replace")
-    if "Outcome" not in text:
-        raise env.SetupError(f"LVS of {cell} gave no outcome (exit {proc.returncode}, log {log})")
-    return bool(_PASS.search(text))
+    folder = env.BUILD / "lvs" / (tag or cell)
+    k = cache.key("lvs", {"gds": gds, "cdl": cdl}, {"cell": cell, "deep": bool(deep)}, DECK_DIR,
+                  Path(__file__))
+    if not cache.fetch(k, folder):
+        d = run_dir("lvs", tag or cell)
+        cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={gds.resolve()}",
+               f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
+        if deep:
+            cmd.append("--run_mode=deep")
+        with open(d / "run.log", "w") as fh:
+            proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
+        if "Outcome" not in (d / "run.log").read_text(errors="replace"):
+            raise env.SetupError(f"LVS of {cell} gave no outcome (exit {proc.returncode}, log {d / 'run.log'})")
+        cache.store(k, d)
+    return bool(_PASS.search((folder / "run.log").read_text(errors="replace")))
 
 
 def _wants_deep(cell: str) -> bool:

@@ -110,21 +110,29 @@ def netlist(cell: str, cdl: bool = False, params: dict | None = None) -> Path:
     else:
         sch = schematic(cell)
         out_dir = env.build_dir("netlist")
-    name = f"{cell}.cdl" if cdl else f"{cell}.spice"
-    out = out_dir / name
+    return xschem_netlist(sch, out_dir / (f"{cell}.cdl" if cdl else f"{cell}.spice"), _rcfile(), cdl)
+
+
+def xschem_netlist(sch: Path, out: Path, rcfile: Path, cdl: bool = False) -> Path:
+    """Netlist the schematic `sch` with xschem into `out` (CDL for LVS when `cdl`)."""
+    out_dir, name = out.parent, out.name
     # lvs_ignore: instances marked lvs_ignore=open (simulation-only parts) stay out of the CDL.
-    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1; set lvs_ignore 1" if cdl else "")
+    # undo_type memory: xschem keeps its undo buffer in memory, not in files under
+    # ~/.xschem (runs started in the same second otherwise clash there and exit 1).
+    tcl = "set top_is_subckt 1; set undo_type memory" + ("; set lvs_netlist 1; set lvs_ignore 1" if cdl else "")
     log = out_dir / f"{name}.xschem.log"
     # xschem writes into a private folder and the result is moved into place in one step:
     # benches and extraction running in parallel threads read these files while another
     # thread netlists the same cell (a hierarchy shares its sub-cells).
     tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out_dir))
     try:
-        cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()),
+        # xschem makes ~/.xschem at its first start; on an empty HOME two first starts at
+        # once race for it, so it is made here first
+        (Path.home() / ".xschem").mkdir(exist_ok=True)
+        cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "-o", str(tmp), "-N", name, "--tcl", tcl, str(sch)]
         with open(tmp / "xschem.log", "w") as fh:
-            proc = subprocess.run(cmd, cwd=tmp, env=env.tool_env(), stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=300)
+            proc = subprocess.run(cmd, cwd=tmp, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
         os.replace(tmp / "xschem.log", log)
         made = tmp / name
         if proc.returncode != 0 or not made.exists() or ".subckt" not in made.read_text().lower():

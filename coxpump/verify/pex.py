@@ -49,6 +49,7 @@ import threading
 from pathlib import Path
 
 from coxpump import env
+from coxpump.verify import cache
 from coxpump.verify._common import cell_gds, cli, run_dir
 
 PEX_VENV = env.REPO / ".pex-venv"
@@ -76,6 +77,12 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
             raise env.SetupError(f"extraction input not found: {p}")
     exe = kpex_exe()
     name = tag or cell
+    out = env.build_dir("pex") / f"{name}.spice"
+    version = sorted(p.name for p in PEX_VENV.glob("lib/python*/site-packages/klayout_pex-*.dist-info"))
+    k = cache.key("kpex", {"gds": gds, "cdl": cdl}, {"cell": cell, "klayout-pex": version}, None, Path(__file__))
+    if cache.fetch(k, env.BUILD / "pex" / name):
+        shutil.copy(env.BUILD / "pex" / name / f"{cell}.spice", out)
+        return out
     d = run_dir("pex", name)
     raw = d / f"{cell}_kpex.spice"
     cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
@@ -83,8 +90,7 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
            "--out-dir", str(d / "out"), "-o", str(raw), "--threads", "2"]
     log = d / "kpex.log"
     with open(log, "w") as fh:
-        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
-                              timeout=1800)
+        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
     if proc.returncode != 0 or not raw.exists():
         raise env.SetupError(f"klayout-pex failed on {cell} (exit {proc.returncode}, log {log})")
     text = raw.read_text()
@@ -97,7 +103,8 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
     text = re.sub(rf"^(\.subckt\s+{re.escape(cell)}\s+)[^\n]*$", lambda m: m.group(1) + " ".join(want),
                   text, count=1, flags=re.I | re.M)
     text = re.sub(r"^\*+\s*Date:.*\n", "", text, flags=re.M)   # no run date: same input, same file
-    out = env.build_dir("pex") / f"{name}.spice"
+    (d / f"{cell}.spice").write_text(text)
+    cache.store(k, d)
     out.write_text(text)
     return out
 
@@ -343,13 +350,20 @@ def bench_netlist(cell: str) -> Path:
 def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     """Generate (unless `gds` is given), LVS with the kit deck, add wiring capacitance;
     return build/pex/<tag or cell>.spice: subcircuit `cell`, the schematic's port order."""
-    from coxpump.verify.lvs import lvs, lvs_netlist
+    from coxpump.verify.lvs import DECK_DIR as LVS_DECK_DIR, lvs, lvs_netlist
     name = tag or cell
     gds = Path(gds) if gds is not None else cell_gds(cell)
     if not gds.exists():
         raise env.SetupError(f"extraction input not found: {gds}")
     run = f"pex_{name}"
     cdl = lvs_netlist(cell)
+    out = env.build_dir("pex") / f"{name}.spice"
+    folder = env.BUILD / "pex" / f"{name}.wiring"
+    k = cache.key("pex", {"gds": gds, "cdl": cdl, "std": env.kit_file(STD_SPICE)}, {"cell": cell},
+                  LVS_DECK_DIR, Path(__file__))
+    if cache.fetch(k, folder):
+        shutil.copy(folder / f"{cell}.spice", out)
+        return out
     if not lvs(gds, cdl, cell, tag=run):
         raise env.SetupError(f"pex: {cell} does not match its schematic (kit LVS, build/lvs/{run}/run.log)")
     d = env.BUILD / "lvs" / run
@@ -360,7 +374,9 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
             raise env.SetupError(f"pex: kit LVS wrote no {p.name} (build/lvs/{run})")
     ports = [p.lower() for p in _ports(cdl.read_text(), cell)]   # the schematic's order (same xschem source)
     text = to_spice(extracted, net_caps(lvsdb, gds), cell, ports, schematic_names(lvsdb))
-    out = env.build_dir("pex") / f"{name}.spice"
+    folder = run_dir("pex", f"{name}.wiring")
+    (folder / f"{cell}.spice").write_text(text)
+    cache.store(k, folder)
     out.write_text(text)
     return out
 

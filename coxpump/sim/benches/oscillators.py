@@ -10,14 +10,12 @@ Corners: coxpump.sim.corners.QUICK for the short form, corners.full() for the fu
 with `setseed` + `reset` in .control (reproducible; 5 seeds short, 30 full).
 
 Deck texts: cells/<cell>/bench_freq.spice, cells/clock_source/bench_duty.spice.
-Set COXPUMP_JOBS to bound the parallel ngspice runs (default: the CPU count).
+Parallel runs: one per core this process may use (coxpump.env.cores).
 """
 from __future__ import annotations
 
 import math
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -55,13 +53,6 @@ class Form:
 # periods 38-53 % before 5 us, 48 % after). The start-up itself is the t_start figure.
 SHORT = Form(tstep="4n", nper=3, tmeas_us=6.0)
 FULL = Form(tstep="2n", nper=5, tmeas_us=6.0)
-
-
-def _jobs() -> int:
-    try:
-        return max(1, int(os.environ.get("COXPUMP_JOBS", "0")) or (os.cpu_count() or 2))
-    except ValueError:
-        raise ValueError("COXPUMP_JOBS must be an integer") from None
 
 
 def cell_netlist(cell: str, view: str) -> Path:
@@ -109,7 +100,7 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
     name = (f"osc/{tag or 'run'}/{cell}/{corner.mos}_{corner.cap}_{corner.res}_{corner.temp_c:g}C_"
             f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
     try:
-        r = ngspice.run(deck, name, timeout_s=900)
+        r = ngspice.run(deck, name)
     except ngspice.SimError as e:
         # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
         print(f"oscillators: {' '.join(str(e).split())[:200]}")
@@ -145,8 +136,7 @@ def run(quick: bool, view: str) -> list[Row]:
         kind, cell, c, seed, sel = job
         return job, measure(cell, c, nets[cell], form, seed=seed, sel=sel, tag=view)
 
-    with ThreadPoolExecutor(max_workers=_jobs()) as ex:
-        results = list(ex.map(one, jobs))
+    results = env.parallel(one, jobs)
 
     rows: list[Row] = []
     for (kind, cell, c, seed, sel), m in results:
