@@ -63,7 +63,7 @@ echo RESULT iin $&iin
 .endc
 .end
 """
-    r = ngspice.run(deck, f"views/{va.stem}_{int(stg_en)}{int(ckar_en)}")
+    r = ngspice.run(deck, ngspice.by_deck(f"views/{va.stem}_{int(stg_en)}{int(ckar_en)}", deck))
     return r["vout"], r["iin"]
 
 

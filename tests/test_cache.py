@@ -19,9 +19,15 @@ def gds():
     return layout.write(CELL, {"strength": 2}, env.build_dir("test", "cache") / f"{CELL}.gds")
 
 
+@pytest.fixture(autouse=True)
+def empty_cache(monkeypatch, tmp_path_factory):
+    """Each test starts from an empty store of its own (not the one the other tests fill)."""
+    folder = tmp_path_factory.mktemp("cache")
+    monkeypatch.setattr(cache, "root", lambda: folder)
+
+
 def test_second_drc_is_read_back(gds):
-    with cache.bypass():
-        assert drc(gds, CELL, tag="test_cache_drc_a") == 0
+    assert drc(gds, CELL, tag="test_cache_drc_a") == 0
     assert not cache.was_cached(env.BUILD / "drc" / "test_cache_drc_a")
     assert drc(gds, CELL, tag="test_cache_drc_b") == 0
     b = env.BUILD / "drc" / "test_cache_drc_b"
@@ -33,8 +39,11 @@ def test_a_changed_layout_runs_again(gds, tmp_path):
     from coxpump.faults import foundation as F
     from coxpump.tech import gds as gdsw
     planted = gdsw.write(F.plant_space_cut(layout.build(CELL, {"strength": 2})), tmp_path / "planted.gds")
+    assert drc(gds, CELL, tag="test_cache_drc_clean") == 0
     n = drc(planted, CELL, tag="test_cache_drc_planted")
     assert n > 0 and not cache.was_cached(env.BUILD / "drc" / "test_cache_drc_planted")
+    assert drc(planted, CELL, tag="test_cache_drc_planted_again") == n
+    assert cache.was_cached(env.BUILD / "drc" / "test_cache_drc_planted_again")
 
 
 def test_every_input_is_in_the_key(gds, tmp_path, monkeypatch):
@@ -63,8 +72,9 @@ def test_lvs_verdict_read_back_both_ways(gds):
     """A stored mismatch is read back as a mismatch, a match as a match."""
     good = netlist(CELL, cdl=True, params={"strength": 2})
     bad = netlist(CELL, cdl=True, params={"strength": 1})
-    for _ in range(2):
+    for k in range(2):
         assert lvs(gds, good, CELL, tag="test_cache_lvs_good")
         assert not lvs(gds, bad, CELL, tag="test_cache_lvs_bad")
+        assert cache.was_cached(env.BUILD / "lvs" / "test_cache_lvs_good") == (k == 1)
     assert cache.was_cached(env.BUILD / "lvs" / "test_cache_lvs_good")
     assert cache.was_cached(env.BUILD / "lvs" / "test_cache_lvs_bad")

@@ -64,6 +64,7 @@ SPICEINIT_EXTRA = "\n* coxpump: one thread per run, one run per core (coxpump.si
 _SLOTS = threading.BoundedSemaphore(env.cores())
 _FOLDERS: dict = {}            # run folder -> digest of the deck it ran (one folder, one run)
 _FOLDERS_LOCK = threading.Lock()
+TIMES: list = []               # (run name, seconds) of every run of this process, in order
 
 
 def claim(folder: Path, deck: str) -> None:
@@ -75,6 +76,12 @@ def claim(folder: Path, deck: str) -> None:
     if had != digest:
         raise SimError(f"run folder {folder} is already used by another deck in this run: "
                        "give the run its own name")
+
+
+def by_deck(prefix: str, deck: str) -> str:
+    """A run name for a small run whose deck varies with its arguments: the prefix and a
+    digest of the deck (one folder per distinct deck)."""
+    return f"{prefix}_{hashlib.sha1(deck.encode()).hexdigest()[:8]}"
 
 
 def _ngspice(folder: Path, log: Path) -> int:
@@ -98,6 +105,7 @@ def run(deck: str, name: str) -> Run:
         t0 = time.monotonic()
         code = _ngspice(folder, log)
         dt = time.monotonic() - t0
+    TIMES.append((name, dt))
     text = log.read_text(errors="replace")
     values = parse_log(text)
     if code != 0 and not values:

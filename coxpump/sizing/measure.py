@@ -84,7 +84,8 @@ echo RESULT c_gate $&c_gate
 def measure(sizes: dict, branch_capacitance_f: float) -> dict:
     """Run the deck; return the raw capacitances and alpha_B, alpha_T for the branch."""
     from coxpump.sim import ngspice
-    run = ngspice.run(deck(sizes), "sizing/parasitics")
+    text = deck(sizes)
+    run = ngspice.run(text, ngspice.by_deck("sizing/parasitics", text))
     c_mim, c_bottom = abs(run["c_mim"]), abs(run["c_bottom"])
     c_fly, c_drain, c_gate = abs(run["c_fly"]), abs(run["c_drain"]), abs(run["c_gate"])
     for name, v in (("c_mim", c_mim), ("c_bottom", c_bottom), ("c_fly", c_fly), ("c_drain", c_drain),

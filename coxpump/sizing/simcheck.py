@@ -73,8 +73,8 @@ def state00(sizes: dict, c_branch_f: float, vdd_v: float = 1.08, corner: str = "
     """Start-up state with a resistive load that draws at least i_load_a whenever VCE >= 80 %
     (R = 0.8*3*VDD/IL); returns vout, VCE, t90 (from vout ~ 0) and the load current."""
     r_load = 0.8 * 3 * vdd_v / i_load_a if i_load_a > 0 else None
-    run = ngspice.run(deck(sizes, c_branch_f, vdd_v, "00", corner, temp_c, edge_ns, r_load_ohm=r_load),
-                      "sizing/simcheck_00")
+    text = deck(sizes, c_branch_f, vdd_v, "00", corner, temp_c, edge_ns, r_load_ohm=r_load)
+    run = ngspice.run(text, ngspice.by_deck("sizing/simcheck_00", text))
     v = run["vend"]
     return {"vout": v, "vce": v / (3 * vdd_v), "t90": run["t90"], "i_load": v / r_load if r_load else 0.0,
             "seconds": run.seconds}

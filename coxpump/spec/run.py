@@ -276,6 +276,13 @@ def main(argv=None) -> int:
         for r in b.rows:
             r.view = args.view
         rows.extend(b.rows)
+    from coxpump.sim import ngspice
+    if ngspice.TIMES:          # where the simulation time went (CI budget, issue 13)
+        total = sum(s for _, s in ngspice.TIMES)
+        print(f"SIM {len(ngspice.TIMES)} ngspice runs, {total:.0f} s of simulation on {env.cores()} cores; "
+              "the longest:")
+        for name, s in sorted(ngspice.TIMES, key=lambda x: -x[1])[:12]:
+            print(f"  {s:7.1f} s  {name}")
     rows, more = check(rows, spec, args.view)
     failures += more
     csv_path = Path(args.csv)
