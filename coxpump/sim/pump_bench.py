@@ -183,8 +183,27 @@ STARTUP_NUMERICS = (
 )
 
 
+# Maximum time step of the start-up transient (the step of `tran`), both forms. Measured
+# (session 6, schematic, TC 48, trap, one ngspice thread; cells/charge_pump/report.md): 10 ns
+# agrees with a 5 ns reference within 0.004 points of VCE00, 1 ns of t90, 0.09 mV of ripple,
+# 0.3 mV of v11 and 1 mV of the device margin at typical, the stress corner and ff -40 C.
+# 20, 40 and 80 ns agree as closely where they complete, but trap aborted at ff/bcs/bcs
+# -40 C 1.32 V at 20 and 80 ns (the euler fallback then took 5x as long and read the margin
+# 6-7 mV lower), and 80 ns saved only 18 % where it completed (the clock edges set the step
+# most of the time). So 10 ns is the largest step that agrees at every corner it was tried:
+# both forms use it; tests/test_pump_startup_step.py re-measures the agreement at typical.
+STARTUP_TSTEP = "10n"
+REFERENCE_TSTEP = "5n"
+# agreement of a start-up run with the reference step (figure: (tolerance, unit)); about
+# 2-10 times what 10 ns vs 5 ns showed, far below what a wrong step would move (a shorter
+# counter count moved VCE00 by 0.35-17 points and the margin by 5-157 mV)
+STEP_TOLERANCE = {"vce00_pct": (0.05, "points"), "t90_us": (0.1, "us"), "ripple00_mv": (0.5, "mV"),
+                  "ripple11_mv": (0.5, "mV"), "v11_mv": (2.0, "mV"), "margin_mv": (2.0, "mV")}
+
+
 def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
-                 numerics: tuple[str, str] = STARTUP_NUMERICS[0]) -> tuple[str, dict]:
+                 numerics: tuple[str, str] = STARTUP_NUMERICS[0],
+                 tstep: str = STARTUP_TSTEP) -> tuple[str, dict]:
     mon, classes = monitor()
     t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
     # short form: through the state change (the monitor sees the 00 -> 11 transition); the
@@ -193,7 +212,7 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
              tsw=_s(t_sw), tswr=_s(t_sw + 1e-9), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD),
-             tstep="10n", tstop=_s(t_stop), **_numerics_fields(numerics, STARTUP_NUMERICS),
+             tstep=tstep, tstop=_s(t_stop), **_numerics_fields(numerics, STARTUP_NUMERICS),
              w00a=_s(t_sw - 8e-6), w00b=_s(t_sw - 1e-6), w11a=_s(t_stop - 6e-6), w11b=_s(t_stop),
              w11e=_s(t_stop - 11e-6), w11f=_s(t_stop - 6e-6),
              # ripple: peak-to-peak over the last clock period of each state (a longer window
@@ -203,17 +222,35 @@ def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
     return _fill((BENCH_DIR / "bench_startup.spice").read_text(), f), classes
 
 
-def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "") -> StartupResult:
-    name = f"charge_pump/startup{tag}/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
+def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "",
+                tstep: str = STARTUP_TSTEP) -> StartupResult:
+    step = "" if tstep == STARTUP_TSTEP else f"_step{tstep}"
+    name = f"charge_pump/startup{tag}/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V{step}"
     classes = monitor()[1]
     r, used, aborted = run_numerics(
-        STARTUP_NUMERICS, lambda n: startup_deck(c, quick, pump, cnt, n)[0], name,
+        STARTUP_NUMERICS, lambda n: startup_deck(c, quick, pump, cnt, n, tstep)[0], name,
         ("v00", "v11", "t90abs", "tdone"))
     m, who = margin(r, classes)
     return StartupResult(c, r, r["v00"], r["v11"], (r["t90abs"] - T_CLK0) * 1e6,
                          (r["vmax00"] - r["vmin00"]) * 1e3, (r["vmax11"] - r["vmin11"]) * 1e3,
                          abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who,
                          used, len(aborted))
+
+
+def step_agreement(run: StartupResult, ref: StartupResult) -> dict:
+    """{figure: (difference, tolerance, ok)} of a start-up run against the same run at the
+    reference step (STEP_TOLERANCE); a NaN never agrees."""
+    vdd = run.corner.vdd_v
+
+    def fig(r: StartupResult) -> dict:
+        return {"vce00_pct": 100 * r.v00 / (3 * vdd), "t90_us": r.rise_us, "ripple00_mv": r.ripple00_mv,
+                "ripple11_mv": r.ripple11_mv, "v11_mv": 1e3 * r.v11, "margin_mv": 1e3 * r.margin_v}
+    a, b = fig(run), fig(ref)
+    out = {}
+    for k, (tol, _) in STEP_TOLERANCE.items():
+        d = abs(a[k] - b[k])
+        out[k] = (d, tol, d <= tol)          # False for NaN
+    return out
 
 
 # Held-state benches (power, reducer level and its Monte Carlo, load line, line step): gear-2

@@ -90,8 +90,11 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
 def run(quick: bool, view: str) -> list[Row]:
     pump, cnt = pb.netlists(view)
     cs = corners(quick)
-    jobs = ([("startup", c) for c in startup_corners(quick)] + [("line", c) for c in cs]
-            + [("state", (c, s)) for c in cs for s in ("00", "11")])
+    # longest chains first, so the last jobs to start are short ones (2 cores, session 6,
+    # one thread per run: state 11 settle + measure ~230 s, load line 2 x ~80 s, state 00
+    # ~150 s, start-up ~100 s)
+    jobs = ([("state", (c, "11")) for c in cs] + [("line", c) for c in cs] + [("state", (c, "00")) for c in cs]
+            + [("startup", c) for c in startup_corners(quick)])
 
     def one(job):
         kind, arg = job

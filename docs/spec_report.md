@@ -29,10 +29,10 @@ Form: short (QUICK). Result: FAIL (1 problems).
 
 | module | block | rows | run time (s) | error |
 |---|---|---|---|---|
-| charge_pump | charge_pump | 31 | 1917.1 |  |
-| clock_reducer | clock_reducer | 6 | 74.3 |  |
+| charge_pump | charge_pump | 31 | 717.0 |  |
+| clock_reducer | clock_reducer | 6 | 145.8 |  |
 | core_area | charge_pump | 1 | 1.7 |  |
-| oscillators | clock_source | 31 | 345.8 |  |
+| oscillators | clock_source | 31 | 66.4 |  |
 
 ## Problems
 
@@ -42,5 +42,13 @@ Form: short (QUICK). Result: FAIL (1 problems).
 
 - python: 3.11.7
 - ngspice: ngspice-45 : Circuit level simulation program
-- klayout (PyPI): 0.30.12
+- xschem: XSCHEM V3.4.7
+- klayout: KLayout 0.30.8
+- yosys: Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0)
+- iverilog: Icarus Verilog version 13.0 (stable) (v13_0)
+- vvp: Icarus Verilog runtime version 13.0 (stable) (v13_0)
+- openvaf: OpenVAF-reloaded unknown
+- klayout (PyPI, in .venv): 0.30.12
 - PDK: ihp-sg13g2 at $PDK_ROOT
+- PDK built for: Python 3.10.12, openvaf 23.5.0, ngspice 43, Xyce 7.8-opensource, xschem 3.4.6, qucs-s s25.2.0, klayout 0.30.3, openEMS v0.0.35-108-gc651cce, magic 8.3.589
+- cores this process may use: 3
