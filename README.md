@@ -48,6 +48,12 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   tap devices; with the text, the kit LVS deck would extract a two-terminal tap device.
 - Sized netlists: `netlist(cell, params=...)` writes a copy of the schematic with the sizes
   the generator's `schematic_params()` gives, under `build/netlist/<cell>@<hash>/`.
+- Results of DRC, LVS and extraction are kept in `build/cache/` (`coxpump/verify/cache.py`),
+  keyed by the content of everything they depend on: the GDS (so the generator's parameters and
+  the source files that drew it), the netlist, the runner's options and source, and every file
+  of the kit's deck folder. Within one CI run pytest, `make spec`, `make faults` and `make verify`
+  each read a result once it is made; a planted fault is another GDS and runs the deck itself.
+  A run folder filled from the store holds `cached.txt` naming the result and where it was made.
 - DRC runs the full kit deck with `--no_density` (density and fill are a finished tile's rules).
   LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports.
 - Extraction (`make pex`, the benches' pex view): the kit's LVS deck extracts the devices as drawn
@@ -87,9 +93,33 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   short-form stress corner). Not in the short form and known to fail: the oscillators at hot
   corners (ff/85 C: frequency below 0.65 MHz; see `cells/ring_oscillator/report.md`) and the
   ring's pex view (0.477 MHz at typical). The full corner form has not been run to the end.
+- Start-up bench: both forms switch at the design's counter count (TC = 48) with a 10 ns time
+  step. A shorter count for the short form was measured and not taken (VCE00, t90 and the
+  device margin move well past what TC = 48 reads; TC 24 would have hidden the known margin
+  shortfall); 10 ns is the largest step that agrees with a 5 ns reference at every corner tried
+  (20-80 ns abort at ff cold), and a test re-measures that agreement at typical. Tables in
+  `cells/charge_pump/report.md` (session 6).
 - Start-up bench: the state change is made by the pins at the counter's expiry time, and the
   numerical setting (reltol 1e-4) falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
   `cells/charge_pump/report.md`. Held-state benches (power, reducer level, load line, line
   step) settle first and measure at steady state, under gear-2 at reltol 1e-5 (converged).
 - Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
   OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.
+
+## CI, run time and the workplace rules
+- `.ci/run` installs what the project uses (the Debian packages it lists, after one
+  `apt-get update`: none today, the tools and the kit come with the machine; the two Python
+  venvs from PyPI), prints every tool's version, then runs `make test`. It passes with `HOME`
+  pointing at an empty folder (xschem's `~/.xschem` is made before its first start, its undo
+  buffer kept in memory). `make test` prints the time of pytest, the short spec and the faults;
+  `make spec` prints its longest simulation runs; `make faults` the time of each fault.
+- ngspice: one thread per run (`set num_threads=1` in every run folder's `.spiceinit`, and
+  `OMP_NUM_THREADS=1`), and never more runs at once than the cores this process may use
+  (`os.sched_getaffinity`, so `taskset -c 0,1` and a 2-core machine give the same schedule).
+  Before, every run started two OpenMP threads and eight runs shared two cores: a 3 s
+  oscillator run took 300-440 s.
+- No limit in seconds anywhere: a transient is bounded by its stop time and step, iterations by
+  count. One run folder per run: a folder refuses a second, different deck within a process.
+  `tests/test_workplace_rules.py` holds all three (a grep, a real run folder, every bench of
+  both forms run with a stand-in ngspice).
+- Test inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.

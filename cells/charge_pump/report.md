@@ -270,3 +270,55 @@ ss/wcs/wcs 85 C 1.08 V 86.0 %, 14.0 us, 30.8/12.7 mV, +0.172 V; ff/bcs/bcs -40 C
 (VCE11 91.6/91.6/91.1 %, P11/P00 0.677/0.676/0.642). The start-up runs took 1054-1230 s each
 and the whole charge_pump short form 1917 s, on 8 cores shared with two exploration jobs
 (quiet: about 170 s per start-up run); `bash .ci/run` took 3389 s in all.
+
+## Session 6: the short form's counter count and time step (issue 13)
+Measured in a scratch clone, schematic view, one ngspice thread per run (pinned to three
+cores, machine shared), `run_startup(quick=True)` with the counter netlist mapped for each TC.
+
+### A shorter counter count for the short form: measured, not taken
+Reading the TC = 48 run at earlier switch times T = 1 + k us (VCE00 over [T-8, T-1] us; drift =
+avg[T-4, T-1] - avg[T-8, T-5] in % of 3 VDD), and whole runs at other TC (difference to TC 48):
+
+| corner | TC | VCE00 | t90 | ripple 00 / 11 | v11 | margin | drift at T |
+|---|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 24 | -4.43 pt | -2.5 us | +5.4 / +1.5 mV | -36 mV | +52.5 mV | 2.45 % |
+| | 32 | -1.38 pt | -0.5 us | +1.8 / +1.1 mV | -21 mV | +17.5 mV | 0.83 % |
+| | 40 | -0.35 pt | 0 | +0.5 / +0.3 mV | -5.4 mV | +4.9 mV | 0.28 % |
+| | 48 | 85.03 % | 14.0 us | 33.1 / 12.4 mV | 2.865 V | +0.102 V | 0.097 % |
+| | 64 | +0.16 pt | +0.5 us | -0.2 / -0.2 mV | +2.6 mV | -2.3 mV | |
+| ss/bcs/bcs -40 C 1.32 V | 24 | -17.47 pt | -8.0 us | +48.9 / +4.3 mV | -240 mV | +157 mV | 8.55 % |
+| | 32 | -5.94 pt | -3.5 us | +9.8 / -0.5 mV | -126 mV | +94 mV | 3.46 % |
+| | 40 | -1.55 pt | -1.0 us | +1.8 / -0.1 mV | -33 mV | +24.7 mV | 1.22 % |
+| | 48 | 83.98 % | 24.5 us | 35.4 / 14.5 mV | 3.101 V | -0.098 V | 0.435 % |
+| | 64 | +0.76 pt | +0.5 us | -1.0 / +0.05 mV | +16.8 mV | -12.6 mV | 0.059 % |
+
+Every count below 48 moves VCE00, t90 and the device margin well past what the full form
+(TC 48) reads, and a less settled output makes the margin look better (the over-voltage
+grows with the level vout holds at the switch): TC 24 would have turned the known -0.098 V
+shortfall into +0.059 V. A figure from such a run is one the full form would not accept, so
+the short form keeps the design's TC = 48. What made the bench slow was not its length:
+with one ngspice thread a start-up run takes 95-120 s; CI's 1054-1230 s were OpenMP threads
+of eight runs spinning on two cores (now one thread per run, one run per core).
+
+TC = 48 is itself not settled at the cold, high-supply corners (drift 0.435 % at the stress
+corner, 0.160 % at ff/bcs/bcs -40 C 1.32 V; 0.097 % at typical, 0.068 % at ss/wcs/wcs 85 C
+1.08 V). Against TC = 64 it reads VCE00 0.76 points low and the margin 12.6 mV too mild
+(-0.110 V at TC 64). The design switches at 48 cycles, so the margin at 48 is the pump's
+own; VCE00 as a steady figure is read slightly low (the safe side). Whether TC should grow
+(about 64 cycles) is for the pump issue.
+
+### Time step (the step of `tran`, i.e. its maximum step), TC 48, against 10 ns
+| corner | 5 ns | 20 ns | 40 ns | 80 ns |
+|---|---|---|---|---|
+| stress | <= 0.23 mV, 0.003 pt (189 s) | <= 0.13 mV (138 s) | <= 0.13 mV (118 s) | <= 0.32 mV (114 s) |
+| typical | <= 0.96 mV, 0.004 pt, 1 ns (158 s) | <= 1 mV (114 s) | <= 1 mV (106 s) | <= 1 mV (81 s) |
+| ff/bcs/bcs -40 C 1.32 V | <= 0.1 mV (163 s) | trap aborted at 59.5 us; euler: margin -5.9 mV (669 s) | <= 3.8 mV v11 (119 s) | trap aborted at 58.5 us; euler: margin -7.3 mV (578 s) |
+| ss/wcs/wcs 85 C 1.08 V | | | <= 0.1 mV (104 s) | <= 0.1 mV (77 s) |
+
+10 ns agrees with 5 ns everywhere; larger steps agree where trap completes, but aborted at
+ff cold at 20 and 80 ns (and the fallback is 5 times slower), and where they complete they
+save little (80 ns: 13.0k to 8.2k accepted points, rejected points stay at about 3k because
+the clock edges set the step; 18 % of the run). Both forms keep 10 ns
+(`pump_bench.STARTUP_TSTEP`); `tests/test_pump_startup_step.py` runs the typical corner at
+10 ns and 5 ns in CI and holds every figure within `pump_bench.STEP_TOLERANCE` (session 6:
+0.0006 points, 0.0001 us, 0.007 mV, 0, 0.019 mV, 0.007 mV).
