@@ -29,10 +29,10 @@ Form: short (QUICK). Result: FAIL (1 problems).
 
 | module | block | rows | run time (s) | error |
 |---|---|---|---|---|
-| charge_pump | charge_pump | 31 | 717.0 |  |
-| clock_reducer | clock_reducer | 6 | 145.8 |  |
-| core_area | charge_pump | 1 | 1.7 |  |
-| oscillators | clock_source | 31 | 66.4 |  |
+| charge_pump | charge_pump | 31 | 970.8 |  |
+| clock_reducer | clock_reducer | 6 | 120.7 |  |
+| core_area | charge_pump | 1 | 1.4 |  |
+| oscillators | clock_source | 31 | 79.8 |  |
 
 ## Problems
 
@@ -51,4 +51,4 @@ Form: short (QUICK). Result: FAIL (1 problems).
 - klayout (PyPI, in .venv): 0.30.12
 - PDK: ihp-sg13g2 at $PDK_ROOT
 - PDK built for: Python 3.10.12, openvaf 23.5.0, ngspice 43, Xyce 7.8-opensource, xschem 3.4.6, qucs-s s25.2.0, klayout 0.30.3, openEMS v0.0.35-108-gc651cce, magic 8.3.589
-- cores this process may use: 3
+- cores this process may use: 2
