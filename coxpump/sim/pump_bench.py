@@ -488,7 +488,7 @@ def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0
                                name, ("iout",))
         # ngspice's i(V) is positive into the + terminal: what the pump pushes into vf
         return frac * 3 * c.vdd_v, r["iout"]
-    pts = parallel(one, list(fracs), workers)
+    pts = env.parallel(one, list(fracs), workers)
     return fit_line(pts, f"{state} {c.name}")
 
 
@@ -515,8 +515,3 @@ def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:
                  tstep="10n", monitor=mon, **_numerics_fields(numerics, STATE_NUMERICS))
         return _fill((BENCH_DIR / "bench_line_step.spice").read_text(), f)
     return run_numerics(STATE_NUMERICS, deck, "charge_pump/line_step", ("vlo1", "vhi", "vlo2", "vpk"))[0]
-
-
-def parallel(fn, items: list, workers: int | None = None) -> list:
-    """Run fn over items with one ngspice per core this process may use (order kept)."""
-    return env.parallel(fn, items, workers)

@@ -14,6 +14,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import ngspice
 from coxpump.sim import pump_bench as pb
@@ -112,7 +113,7 @@ def run(quick: bool, view: str) -> list[Row]:
         except (RuntimeError, ngspice.SimError) as e:
             return e
 
-    results = pb.parallel(one, jobs)
+    results = env.parallel(one, jobs)
     rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
     by_state = {}
     nan = float("nan")

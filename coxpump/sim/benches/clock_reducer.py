@@ -9,6 +9,7 @@ MC_QUICK seeds; full form: the pump's full corner list and 30 seeds.
 """
 from __future__ import annotations
 
+from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import pump_bench as pb
 from coxpump.spec.results import Row
@@ -43,7 +44,7 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
         except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
             print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
             return None
-    res = pb.parallel(one, jobs)
+    res = env.parallel(one, jobs)
     rows = []
     mc = []
     ref = None
