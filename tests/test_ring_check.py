@@ -18,10 +18,10 @@ def _box(cell, ly, lname, x1, y1, x2, y2):
 
 def _ring(cell, ly, lname, x1, y1, x2, y2, w, gap_at=None):
     """A square ring of width w outside the box (x1,y1,x2,y2); gap_at cuts the bottom side."""
-    reg = kdb.Region(kdb.Box(int((x1 - w) / DBU), int((y1 - w) / DBU), int((x2 + w) / DBU), int((y2 + w) / DBU)))
-    reg -= kdb.Region(kdb.Box(int(x1 / DBU), int(y1 / DBU), int(x2 / DBU), int(y2 / DBU)))
+    reg = kdb.Region(kdb.DBox(x1 - w, y1 - w, x2 + w, y2 + w).to_itype(DBU))
+    reg -= kdb.Region(kdb.DBox(x1, y1, x2, y2).to_itype(DBU))
     if gap_at is not None:
-        reg -= kdb.Region(kdb.Box(int(gap_at / DBU), int((y1 - w - 1) / DBU), int((gap_at + 0.5) / DBU), int(y1 / DBU)))
+        reg -= kdb.Region(kdb.DBox(gap_at, y1 - w - 1, gap_at + 0.5, y1).to_itype(DBU))
     cell.shapes(ly.layer(*rc.layer(lname))).insert(reg)
 
 
@@ -112,3 +112,13 @@ def test_bad_input_one_line(tmp_path, capsys):
     assert rc.main([str(tmp_path / "none.gds"), "guarded"]) == 2
     err = capsys.readouterr().err
     assert err.count("\n") == 1 and err.startswith("error: ")
+
+
+@pytest.mark.parametrize("clearance, ok", [(rc.DEFAULT_MIN_CLEARANCE_UM - 0.005, False),
+                                           (rc.DEFAULT_MIN_CLEARANCE_UM, True)])
+def test_clearance_gate_at_its_edge(tmp_path, clearance, ok):
+    """One 5 nm grid step inside the minimum clearance fails; at the minimum it passes."""
+    r = rc.check(make(tmp_path, clearance=clearance), "guarded")
+    assert r.ok == ok, r.line()
+    if not ok:
+        assert "too close" in r.line()

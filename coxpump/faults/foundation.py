@@ -79,11 +79,12 @@ def plant_open(ly):
     return ly
 
 
-def plant_space_cut(ly):
+def plant_space_cut(ly, gap: int = 100):
+    """A Metal1 island 0.4 um long, `gap` nm right of the 'in' bar."""
     import klayout.db as db
     inb = _label_box(ly, "Metal1.text", "Metal1.drawing", "in")
     li, top, _ = _boxes(ly, "Metal1.drawing")
-    top.shapes(li).insert(db.Box(inb.right + 100, inb.bottom, inb.right + 500, inb.top))
+    top.shapes(li).insert(db.Box(inb.right + gap, inb.bottom, inb.right + gap + 400, inb.top))
     return ly
 
 

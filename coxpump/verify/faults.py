@@ -1,4 +1,9 @@
-"""`make faults`: run every planted fault of coxpump/faults/*.py and say who caught it."""
+"""`make faults`: run every planted fault of coxpump/faults/*.py and say who caught it.
+
+Prints `FAULT name: caught by X` or `FAULT name: MISSED`; for a fault planted one step
+past a limit, also its twin at the limit: `TWIN name: passes X` or `TWIN name: FAILS X`
+(a gate that fails its twin stands in the wrong place). Exit status non-zero if any
+fault is missed or any twin fails."""
 from __future__ import annotations
 
 import importlib
@@ -39,6 +44,16 @@ def main(argv=None) -> int:
         else:
             missed += 1
             print(f"FAULT {f.name}: MISSED{err}{took}", flush=True)
+        if f.twin is not None:
+            t0 = time.monotonic()
+            try:
+                passed, err = bool(f.twin()), ""
+            except Exception as e:
+                passed, err = False, f" ({type(e).__name__}: {e})"
+            took = f"  [{time.monotonic() - t0:.0f} s]"
+            missed += not passed
+            print(f"TWIN {f.name}: {'passes' if passed else 'FAILS'} {f.caught_by} at the limit{err}{took}",
+                  flush=True)
     return 1 if missed else 0
 
 

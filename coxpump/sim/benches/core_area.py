@@ -28,6 +28,11 @@ def measure_mm2(layout=None) -> float:
     return reg.area() * layout.dbu ** 2 / 1e6
 
 
+def run_on(layout=None, view: str = "schematic") -> Row:
+    """The core_area row of a charge_pump layout (default: the generator's)."""
+    return Row(block=BLOCK, parameter="core_area", measured=round(measure_mm2(layout), 6), unit="mm2",
+               view=view, corner="layout", temp_c=27.0, vdd_v=1.2)
+
+
 def run(quick: bool, view: str) -> list[Row]:
-    return [Row(block=BLOCK, parameter="core_area", measured=round(measure_mm2(), 6), unit="mm2",
-                view=view, corner="layout", temp_c=27.0, vdd_v=1.2)]
+    return [run_on(view=view)]

@@ -55,7 +55,16 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   each read a result once it is made; a planted fault is another GDS and runs the deck itself.
   A run folder filled from the store holds `cached.txt` naming the result and where it was made.
 - DRC runs the full kit deck with `--no_density` (density and fill are a finished tile's rules).
-  LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports.
+  LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports; a deck PASS is
+  then held again device pair by device pair from its database (`coxpump/verify/lvs.py`
+  `device_problems`): every primary size within half a grid step and each MOS finger count equal
+  to the schematic's ng x m (the deck never reads `ng`: it passes ng=1 against ng=2 at equal W).
+  The differences are listed in `build/lvs/<cell>/devices.txt`.
+- Gates at their edge (`coxpump/faults/layout_edges.py`, run by `make faults` and
+  `tests/test_layout_edges.py`): Metal1 space, MIM-to-pad space (MIM.e on a test cap; TM1.b on
+  `mim_array`, where the kit cmim's plate makes TM1.b the binding rule), one finger 5 nm wider,
+  the finger count, a 5 nm guard-ring gap and a 0.0601 mm2 core area are each caught one step
+  past the limit, and each twin at the limit passes (`TWIN name: passes`).
 - Extraction (`make pex`, the benches' pex view): the kit's LVS deck extracts the devices as drawn
   (W, L, AS/AD/PS/PD, MIM w/l, rppd length); `coxpump/verify/pex.py` adds each net's wiring
   capacitance to substrate (area and perimeter on GatPoly..TopMetal2 times IHP's per-layer
