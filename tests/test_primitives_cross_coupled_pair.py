@@ -1,5 +1,5 @@
 """cross_coupled_pair: DRC + LVS over smallest / default / large, the mis-sized fault,
-the isolated well seen as its own net, bad input."""
+the isolated well seen as its own net and its n-ring as a tap, bad input."""
 import pytest
 
 from coxpump import env
@@ -17,7 +17,7 @@ def test_drc_and_lvs(tag):
     drc_lvs(CELL, tag, SWEEP[tag])
     if tag == "default":
         # The NMOS bulk is the isolated well (its own pin), not the substrate, and the
-        # PMOS bulk is their source.
+        # PMOS bulk is their source; the n-ring is the TIE of the ring's ntap1.
         # (read from the LVS database: the extracted layout netlist, terminals by name)
         import klayout.db as kdb
         db = kdb.LayoutVsSchematic()
@@ -28,6 +28,8 @@ def test_drc_and_lvs(tag):
         pmos = [d for d in devs if d.device_class().name == "sg13_lv_pmos"]
         assert len(nmos) == 2 and all(term(d, "B") == "isow" for d in nmos)
         assert len(pmos) == 2 and all(term(d, "B") == "out" and term(d, "S") == "out" for d in pmos)
+        tap = [d for d in devs if d.device_class().name == "ntap1"]
+        assert len(tap) == 1 and term(tap[0], "TIE") == "nring" and term(tap[0], "WELL") != "nring"
 
 
 def test_missized_pmos_caught_by_lvs():
@@ -35,11 +37,14 @@ def test_missized_pmos_caught_by_lvs():
 
 
 def test_isolbox_in_simulation_netlist_only():
+    """D1 (isolbox) is simulated, not compared; the ring's tie R1 (ntap1) is in both, with
+    the isolbox's NWell pin on the tie's well side (tests/test_well_lvs.py: what LVS sees)."""
     from coxpump.verify.netlist import netlist
     sp = netlist(CELL).read_text()
     cdl = netlist(CELL, cdl=True).read_text()
-    assert "XD1 isow nring vss isolbox" in sp
+    assert "XD1 isow nwell_iso vss isolbox" in sp
     assert "isolbox" not in cdl.split(".subckt", 1)[1]
+    assert "XR1 nring nwell_iso ntap1 " in sp and "RR1 nring nwell_iso ntap1 " in cdl
 
 
 @pytest.mark.parametrize("bad, words", [

@@ -131,14 +131,23 @@ def missized_caught(name: str = "cross_coupled_pair_missized") -> bool:
     """LVS must fail against the design schematic, and the failure must be the size
     alone: the same layout matches the schematic re-sized to what was drawn. (The pair
     is symmetric, so KLayout leaves mis-sized devices unpaired instead of listing them
-    as a parameter mismatch; the second run shows that only W differs.)"""
+    as a parameter mismatch; the second run shows that only W differs.) What was drawn:
+    PMOS at 0.3 um in the layout planned for the design's sizes, so the n-ring tie (R1,
+    compared by area and perimeter) is the one measured on the planted layout, not the one
+    a 0.3 um design would have."""
+    from coxpump.primitives import cross_coupled_pair
+    from coxpump.tech import taps
     from coxpump.verify.lvs import lvs
-    from coxpump.verify.netlist import netlist
+    from coxpump.verify.netlist import netlist, netlist_with
     cell = "cross_coupled_pair"
-    gds = _write(name, cell, plant_missized())
+    ly = plant_missized()
+    gds = _write(name, cell, ly)
     if lvs(gds, netlist(cell, cdl=True), cell, tag=f"fault_{name}"):
         return False
-    return lvs(gds, netlist(cell, cdl=True, params={"wp_um": 0.3}), cell, tag=f"fault_{name}_drawn")
+    drawn = cross_coupled_pair.schematic_params(wp_um=0.3)
+    drawn["R1"] = dict(zip(("w", "l"), taps.ntap1_size(*taps.ntap1_tie(ly))))
+    cdl = netlist_with(cell, drawn, env.build_dir("faults", name, "drawn"), cdl=True)
+    return lvs(gds, cdl, cell, tag=f"fault_{name}_drawn")
 
 
 FAULTS = [

@@ -3,10 +3,30 @@
 Circuit (cells/cross_coupled_pair/cross_coupled_pair.sch):
   MN1 d=c1 g=c2 s=in b=isow     MP1 d=c1 g=c2 s=out b=out
   MN2 d=c2 g=c1 s=in b=isow     MP2 d=c2 g=c1 s=out b=out
-  D1  isolbox: isolated p-well isow, its n-ring/nBuLay nring, substrate vss
+  R1  ntap1 (kit): TIE=nring (the n+ contact ring), WELL=nwell_iso (the NWell ring)
+  D1  isolbox: isolated p-well isow, its NWell ring/nBuLay nwell_iso, substrate vss
+      (simulation only, lvs_ignore)
 The NMOS sit in the kit's isolbox (nBuLay under a p-well ringed by NWell), so their
 body can follow the stage input instead of the substrate; the PMOS body is tied to
 their source (out), as a cross-coupled stage needs.
+
+What LVS compares of the isolated well (kit deck, see coxpump.tech.taps):
+  isow   through the NMOS bulk terminals (the p-well inside the ring is its own net);
+  nring  through R1: the text "well" (TEXT 63/0) on the ring's NWell makes the deck extract
+         the n+ contact ring as an ntap1, TIE on the Metal1 ring (nring), WELL on the NWell
+         ring. A and P of the tie are compared all but exactly; R1's w and l are the
+         rectangle with the tie's area and perimeter, measured on the layout
+         (`well_tie`, `schematic_params`). So the ring must reach its net (in pump_stage:
+         vout) and its label must be there (strict ports);
+  vss    not in this cell alone: the p+ substrate strip touches no device here (the deck's
+         ptap1 needs the Substrate layer, which is not used), nor in pump_stage (no vss
+         port); in charge_pump the substrate is the vss of the NMOS bulks around it.
+  The isolbox itself is not recognised (its Recog.diode layer is dropped), because the
+  deck joins its I terminal (nBuLay) to nothing and lists Recog.diode in taps_exclude:
+  with the layer kept the deck extracts `isolbox S=isow I=<a net of its own> Bn=vss` and
+  the n-ring tie disappears from every tap (checked, with and without the "well" text).
+  S and Bn would then be compared only if the schematic put D1's I on a net that touches
+  nothing else, which is not the circuit (the nBuLay is the ring's well): not done.
 
 Parameters (DEFAULT below): wn_um, ln_um, ngn (each NMOS: total width, length, fingers)
 and wp_um, lp_um, ngp (each PMOS). Finger width w/ng must be >= 0.15 um and on the
@@ -15,10 +35,10 @@ and wp_um, lp_um, ngp (each PMOS). Finger width w/ng must be >= 0.15 um and on t
 Pins (ports, in the order of the symbol): in c1 c2 vss out isow nring
   in (Metal2), c1 c2 (Metal3 risers on the left/right), vss (Metal1, substrate tap strip),
   out (Metal1, n+ tap of the PMOS well), isow (Metal1, p+ tap inside the isolated well),
-  nring (Metal1, the isolbox contact ring)
+  nring (Metal1, the isolbox contact ring; the "well" text on TEXT beside it)
 
 Floorplan (bottom to top):
-   c1 |  +-------------- isolbox NWell ring (nring) ---------------+  | c2
+   c1 |  +--- isolbox NWell ring (nwell_iso), n+ contact ring (nring) --+  | c2
    M3 |  | isow p+ tap                                              |  | M3
    ris|  | ==== in ==== / ==== c2 ==== / ==== c1 ====   (Metal2)    |  | riser
    er |  | [ MN1 fingers ]         [ MN2 fingers ]                  |  |
@@ -39,6 +59,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from coxpump.primitives._draw import Canvas, pstr, snap, snap_up, um_to_nm
+from coxpump.tech import taps
 from coxpump.tech.rules import nm
 
 DEFAULT = {"wn_um": 2.0, "ln_um": 0.13, "ngn": 2, "wp_um": 4.0, "lp_um": 0.13, "ngp": 2}
@@ -85,8 +106,20 @@ def schematic_params(**p) -> dict:
     # D1 is the isolbox PCell itself (outer size l x w); it is for simulation only
     # (lvs_ignore in the schematic, see generate() for why LVS does not see it).
     bl, bw = _isolbox_size(p)
+    # R1 is the n-ring tie (kit ntap1): the rectangle with the area and perimeter of the
+    # ring's n+ contact ring, measured on the layout as the deck derives it
+    tw, tl = taps.ntap1_size(*well_tie(p))
     return {"MN1": n, "MN2": dict(n), "MP1": pp, "MP2": dict(pp),
-            "D1": {"l": pstr(bl), "w": pstr(bw)}}
+            "D1": {"l": pstr(bl), "w": pstr(bw)}, "R1": {"w": tw, "l": tl}}
+
+
+def well_tie(p: dict) -> tuple[int, int]:
+    """(area nm^2, perimeter nm) of the n-ring tie that the kit deck extracts as ntap1:
+    the isolbox's n+ contact ring (a ring, so its inner edge counts), on this layout."""
+    A, P = taps.ntap1_tie(generate(**check_params(p)))
+    if not A:
+        raise ValueError("internal: no ntap1 tie (the 'well' text is not on the isolbox NWell ring)")
+    return A, P
 
 
 def _dev(cv: Canvas, kind: str, w: int, l: int, ng: int, x: int, y: int):
@@ -197,10 +230,11 @@ def generate(_wp_drawn_um: float | None = None, **params):
     hx0, hy0 = 0, plan["bottom"] - HOLE_MARGIN
     bl, bw = plan["isolbox"]
     # The kit LVS deck joins an isolbox's I terminal (its nBuLay) to nothing else, so a
-    # recognised isolbox leaves a floating net that cannot be the n-ring pin. The copy
+    # recognised isolbox leaves a floating net that cannot be the n-ring pin, and its
+    # Recog.diode would take the ring's n+ out of every tap (module docstring). The copy
     # drops the recognition layer: the isolated well is then seen as what it is, a p-well
-    # (isow, the NMOS bulk) cut off by nBuLay and the NWell ring (nring). D1 stays in the
-    # schematic for simulation (lvs_ignore, see cells/cross_coupled_pair).
+    # (isow, the NMOS bulk) cut off by nBuLay and the NWell ring, tied by the n-ring tie
+    # (ntap1, nring). D1 stays in the schematic for simulation (lvs_ignore).
     cv.device("isolbox", {"l": pstr(bl), "w": pstr(bw), "cont_ring": "O"}, hx0, hy0, drop=("Recog.diode",))
     ring = (hx0 - 1050, hy0 - 1050, hx0 + hole_w + 1050, hy0 + hole_h + 1050)
     # p+ tap of the isolated well (isow)
@@ -273,8 +307,12 @@ def generate(_wp_drawn_um: float | None = None, **params):
         cv.label("Metal3", net, xr, (yn + yp) // 2)
     _hline(cv, "Metal2", min(sx["in"]), max(sx["in"]), y_in)
     cv.label("Metal2", "in", min(sx["in"]), y_in)
-    # nring label on the isolbox contact ring (Metal1, left side)
-    cv.label("Metal1", "nring", snap(hx0 - 1050 // 2), snap(hy0 + hole_h // 2))
+    # nring label on the isolbox contact ring (Metal1, left side), and the text "well" on
+    # the ring's NWell at the same spot: the kit deck then extracts the ring's n+ contact
+    # ring as an ntap1 device (TIE = nring, WELL = the NWell ring), see coxpump.tech.taps
+    x_lbl, y_lbl = snap(hx0 - 1050 // 2), snap(hy0 + hole_h // 2)
+    cv.label("Metal1", "nring", x_lbl, y_lbl)
+    cv.cell.shapes(cv.li("TEXT")).insert(kdb.Text(taps.WELL_TEXT, kdb.Trans(x_lbl, y_lbl)))
     cv.boundary()
     return cv.layout
 

@@ -6,6 +6,7 @@
 Python API (used by the benches, LVS and the planted faults):
 
     netlist(cell, cdl=False, params=None) -> Path
+    netlist_with(cell, changes, folder, cdl=False) -> Path   (instance attributes given directly)
 
 The schematic cells/<cell>/<cell>.sch holds one size (its default). For a sweep or a
 layout of another size, `params` are the cell's generator parameters (the same dict
@@ -100,6 +101,20 @@ def _variant(cell: str, params: dict) -> tuple[Path, str]:
     if sym.exists():
         shutil.copy(sym, folder / sym.name)
     return sch, tag
+
+
+def netlist_with(cell: str, changes: dict, folder: Path, cdl: bool = False) -> Path:
+    """Netlist a copy of the cell's schematic with these instance attributes
+    ({instance: {attr: value}}, as `schematic_params` gives them), written into `folder`
+    (a planted fault's own folder): for a netlist that no generator parameter describes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    src = schematic(cell)
+    sch = folder / f"{cell}.sch"
+    sch.write_text(substitute(src.read_text(), changes))
+    if src.with_suffix(".sym").exists():
+        shutil.copy(src.with_suffix(".sym"), folder / f"{cell}.sym")
+    return xschem_netlist(sch, folder / (f"{cell}.cdl" if cdl else f"{cell}.spice"), _rcfile(), cdl)
 
 
 def netlist(cell: str, cdl: bool = False, params: dict | None = None) -> Path:
