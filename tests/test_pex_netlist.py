@@ -51,6 +51,17 @@ def test_devices_ports_stdcells_and_caps(tmp_path):
     assert rs[0].split()[1] == "vss" and rs[-1].split()[2] == "n_7"
 
 
+def test_ntap1_becomes_the_kit_subcircuit(tmp_path):
+    """The isolated well's n-ring tie as the deck extracts it (TIE WELL ntap1 A P): the kit's
+    ntap1 subcircuit with the resistance of its xschem symbol, 1 / (A/9.8e-10 + P/9.8e-4)."""
+    text = EXTRACTED.replace(".ENDS top", "R$4 vdd \\$8 ntap1 A=14.5008p P=50.88u\n.ENDS top", 1)
+    out = px.to_spice(_write(tmp_path, text), {}, "top", ["a", "y", "vdd", "vss"]).splitlines()
+    [line] = [l for l in out if " ntap1 " in l]
+    f = line.split()
+    assert f[:4] == ["XDR4", "vdd", "n_8", "ntap1"] and f[4].startswith("R=")
+    assert float(f[4][2:]) == pytest.approx(1 / (14.5008e-12 / 9.8e-10 + 50.88e-6 / 9.8e-4), rel=1e-5)
+
+
 def test_extra_extracted_port_is_an_error(tmp_path):
     with pytest.raises(env.SetupError, match="not in the schematic"):
         px.to_spice(_write(tmp_path), {}, "top", ["a", "y", "vdd"])

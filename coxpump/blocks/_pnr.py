@@ -425,7 +425,10 @@ def std_ports() -> dict:
 def elements(cell: str) -> tuple:
     """(ports, [element]) of a cell's CDL (from its schematic). Elements:
     ('std', name, cell, {pin: net}), ('mos', name, kind, d, g, s, b, w_nm, l_nm, ng),
-    ('cap', name, top, bot, w_nm, l_nm, m), ('sub', name, subckt, [nets])."""
+    ('cap', name, top, bot, w_nm, l_nm, m), ('sub', name, subckt, [nets]),
+    ('tap', name, model, tie, well, area_um2, perim_um) for a kit tap (ntap1/ptap1, an R
+    line with the tap model: the placers have none, so a caller that meets one refuses it).
+    Other R lines (rppd) are left to the caller (ring_oscillator reads them itself)."""
     from coxpump.verify.netlist import netlist
     text = netlist(cell, cdl=True).read_text()
     lines, cur = [], None
@@ -457,6 +460,8 @@ def elements(cell: str) -> tuple:
                         int(kv.get("ng", 1))))
         elif f[0][0] in "Cc":
             out.append(("cap", f[0], pos[1], pos[2], _um(kv["w"]), _um(kv["l"]), int(kv.get("m", 1))))
+        elif f[0][0] in "Rr" and "tap" in pos[3].lower():
+            out.append(("tap", f[0], pos[3], pos[1], pos[2], float(kv["A"]) * 1e12, float(kv["P"]) * 1e6))
         elif f[0][0] in "Xx":
             sub = pos[-1]
             nets = pos[1:-1]

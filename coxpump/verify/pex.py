@@ -4,7 +4,8 @@ Two engines:
 
 * `pex_netlist(cell)` (what `make pex` and the benches use): the kit's own LVS deck
   (run_lvs.py, the sign-off deck; the layout must match) extracts the devices as drawn
-  (W, L, AS/AD/PS/PD, merged fingers, MIM w/l, rppd l), then every net's wiring
+  (W, L, AS/AD/PS/PD, merged fingers, MIM w/l, rppd l, tap A/P: the kit's ntap1 subcircuit
+  with the resistance its xschem symbol gives), then every net's wiring
   capacitance to the substrate is added from its drawn shapes: area and perimeter of
   the net on GatPoly (outside the gates) and Metal1..TopMetal2, times IHP's per-layer
   substrate area/fringe capacitances (SUBSTRATE_CAP_AF). That is C-only, lumped to
@@ -49,6 +50,7 @@ import threading
 from pathlib import Path
 
 from coxpump import env
+from coxpump.tech import taps
 from coxpump.verify import cache
 from coxpump.verify._common import cell_gds, cli, run_dir
 
@@ -317,6 +319,12 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str], names: di
         elif key.startswith("C"):
             a, b, model = nodes[:3]
             body.append(f"XD{name} {a} {b} {model} w={p['w']} l={p['l']} m={p.get('m', '1')}")
+        elif key.startswith("R") and "tap" in nodes[-1].lower():
+            # a kit tap device (ntap1/ptap1: TIE WELL model A P), e.g. the isolated well's
+            # n-ring tie: the kit's subcircuit with the resistance its xschem symbol gives
+            tie, well, model = nodes[:3]
+            r = taps.ntap1_resistance(_si(p["a"]), _si(p["p"]))
+            body.append(f"XD{name} {tie} {well} {model} R={r:.6g}")
         elif key.startswith("R"):
             a, b, bulk, model = nodes[:4]
             body += _resistor(name, a, b, bulk, model, p)
@@ -455,6 +463,7 @@ def summary(path: Path) -> str:
     lines = path.read_text().splitlines()
     dev = lambda m: sum(1 for l in lines if l[:1] == "X" and re.search(rf"\s{m}\s", l))  # noqa: E731
     return (f"{dev('sg13_[lh]v_[np]mos')} MOS, {dev('cap_cmim')} MIM, {dev('rppd')} rppd segments, "
+            f"{dev('[np]tap1')} taps, "
             f"{sum(1 for l in lines if l.startswith('Cw'))} wiring C")
 
 
