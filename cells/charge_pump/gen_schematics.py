@@ -24,6 +24,13 @@ STAGE_N_W, STAGE_N_NG, STAGE_P_W, STAGE_P_NG, STAGE_L = "4u", 2, "8u", 4, "0.13u
 # Reducer: C_CKAR = C_CP (paper Sec. III, first strategy) as two interleaved 5 pF caps.
 CKAR_CAP_W, CKAR_CAP_L = "57.7u", "57.7u"             # 5.0 pF each
 DRV_N_W, DRV_N_NG, DRV_P_W, DRV_P_NG = "4u", 2, "8u", 4
+# The stage's isolated-well n-ring tie (kit ntap1): w, l of the rectangle with the area and
+# perimeter of the pair's n+ contact ring at the stage's sizes, as
+# coxpump.blocks.pump_stage.schematic_params() gives them (tests/test_well_lvs.py checks).
+STAGE_TIE_W, STAGE_TIE_L = "3.0939301697e-05", "5.8069830328e-07"
+# The kit symbol's LVS format with Tcl expr (full precision) in place of ev (4 digits): the
+# deck compares A and P all but exactly (coxpump/tech/taps.py, NTAP1_LVS_FORMAT).
+NTAP1_LVS_FORMAT = 'lvs_format="tcleval(R@name @pinlist @model A=[expr @w * @l ] P=[expr 2 * ( @w + @l ) ])"'
 HV_L_N, HV_L_P = "0.45u", "0.4u"
 
 
@@ -85,6 +92,11 @@ class Sheet:
                  f"name={name} model=cap_cmim w={w} l={l} m={m} spiceprefix=X",
                  {"c0": top, "c1": bot})
 
+    def ntap1(self, name, tie, well, w, l):
+        self.add("sg13g2_pr/ntap1.sym",
+                 f"name={name} model=ntap1 spiceprefix=X w={w} l={l} {NTAP1_LVS_FORMAT}",
+                 {"P": tie, "M": well})
+
     def cell(self, name, std, conns, vdd="vdd", vss="vss"):
         self.add(f"sg13g2_stdcells/sg13g2_{std}.sym",
                  f"name={name} VDD={vdd} VSS={vss} prefix=sg13g2_", conns)
@@ -124,13 +136,15 @@ def write_symbol(name: str, ports: list[tuple[str, str]], extra_k: str = ""):
 def pump_stage():
     s = Sheet("pump_stage", [("vin", "io"), ("vout", "io"), ("clka", "in"), ("clkb", "in")],
               "pump_stage: one dual-branch cross-coupled (latched) stage. NMOS bulk = vin "
-              "(isolated p-well tied to the stage input), PMOS bulk = vout (n-well on the stage output).")
+              "(isolated p-well tied to the stage input), PMOS bulk = vout (n-well on the stage output). "
+              "R1 (ntap1): the isolated well's n-ring contact on vout, its NWell ring nwell_iso.")
     s.mos("MN1", "lv_nmos", "na", "nb", "vin", "vin", STAGE_N_W, STAGE_L, ng=STAGE_N_NG)
     s.mos("MN2", "lv_nmos", "nb", "na", "vin", "vin", STAGE_N_W, STAGE_L, ng=STAGE_N_NG)
     s.mos("MP1", "lv_pmos", "na", "nb", "vout", "vout", STAGE_P_W, STAGE_L, ng=STAGE_P_NG)
     s.mos("MP2", "lv_pmos", "nb", "na", "vout", "vout", STAGE_P_W, STAGE_L, ng=STAGE_P_NG)
     s.cap("C1", "na", "clka", STAGE_CAP_W, STAGE_CAP_L)
     s.cap("C2", "nb", "clkb", STAGE_CAP_W, STAGE_CAP_L)
+    s.ntap1("R1", "vout", "nwell_iso", STAGE_TIE_W, STAGE_TIE_L)
     s.write()
 
 

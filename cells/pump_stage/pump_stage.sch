@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pump_stage: one dual-branch cross-coupled (latched) stage. NMOS bulk = vin (isolated p-well tied to the stage input), PMOS bulk = vout (n-well on the stage output).} -400 -600 0 0 0.3 0.3 {}
+T {pump_stage: one dual-branch cross-coupled (latched) stage. NMOS bulk = vin (isolated p-well tied to the stage input), PMOS bulk = vout (n-well on the stage output). R1 (ntap1): the isolated well's n-ring contact on vout, its NWell ring nwell_iso.} -400 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vout}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=clka}
@@ -35,3 +35,6 @@ C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=clka}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C2 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l19 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l20 sig_type=std_logic lab=clkb}
+C {sg13g2_pr/ntap1.sym} 0 300 0 0 {name=R1 model=ntap1 spiceprefix=X w=3.0939301697e-05 l=5.8069830328e-07 lvs_format="tcleval(R@name @pinlist @model A=[expr @w * @l ] P=[expr 2 * ( @w + @l ) ])"}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l21 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l22 sig_type=std_logic lab=nwell_iso}

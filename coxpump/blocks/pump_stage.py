@@ -2,7 +2,8 @@
 
 Circuit (cells/pump_stage/pump_stage.sch): MN1/MN2/MP1/MP2 cross-coupled (the
 cross_coupled_pair primitive: NMOS in the isolated p-well tied to vin, PMOS well on vout),
-C1 na-clka, C2 nb-clkb (cap_cmim, top plate on the pumped node, bottom plate on the clock).
+C1 na-clka, C2 nb-clkb (cap_cmim, top plate on the pumped node, bottom plate on the clock),
+R1 the isolated well's n-ring tie (kit ntap1, vout -> nwell_iso, the NWell ring).
 
 Ports (subcircuit order): vin vout clka clkb
   vin   Metal2 (the pair's source line), also Metal4 pad `vin` in the gap (for the pump's wiring)
@@ -27,14 +28,18 @@ reached from above where there is no bottom plate underneath.
 The isolated well's n-ring (nring) is tied to vout on Metal4, its p+ tap (isow) to vin on
 Metal2. The pair's substrate strip stays a plain substrate tie (no port of the stage:
 the substrate is vss of the pump). The cell is flattened and its labels replaced by the
-stage's own, so LVS compares one flat circuit with the schematic.
+stage's own, so LVS compares one flat circuit with the schematic. The pair's "well" text
+(TEXT layer) stays: the deck extracts the ring's n+ contact ring as an ntap1 (TIE on vout
+through the via stacks, WELL on the NWell ring), which the schematic has as R1 (vout ->
+nwell_iso, w/l from cross_coupled_pair.well_tie): a ring left off vout, or on another
+net, is an LVS mismatch (coxpump/faults/well.py).
 """
 from __future__ import annotations
 
 import klayout.db as kdb
 
 from coxpump.primitives._draw import Canvas, pstr, snap, um_to_nm
-from coxpump.tech import layers
+from coxpump.tech import layers, taps
 from coxpump.tech.rules import nm
 
 # The schematic's sizes, fingers included (the kit LVS deck compares W and L only).
@@ -74,8 +79,11 @@ def schematic_params(**params) -> dict:
     pp = {"w": pstr(um_to_nm("wp_um", float(p["wp_um"]))), "l": pstr(um_to_nm("l_um", float(p["l_um"]))),
           "ng": str(p["ngp"])}
     c = pstr(um_to_nm("cap_um", float(p["cap_um"])))
+    # R1: the pair's n-ring tie (kit ntap1, vout -> nwell_iso), sized as in cross_coupled_pair
+    from coxpump.primitives import cross_coupled_pair
+    tw, tl = taps.ntap1_size(*cross_coupled_pair.well_tie(_ccp(p)))
     return {"MN1": n, "MN2": dict(n), "MP1": pp, "MP2": dict(pp),
-            "C1": {"w": c, "l": c}, "C2": {"w": c, "l": c}}
+            "C1": {"w": c, "l": c}, "C2": {"w": c, "l": c}, "R1": {"w": tw, "l": tl}}
 
 
 def _texts(ly: kdb.Layout, cell: kdb.Cell) -> dict:
@@ -160,6 +168,21 @@ def port_spots(params: dict) -> dict:
             "clka": (2000, 22000), "clkb": (g["xb"] + 20000, 22000)}
 
 
+def nring_stack_spots(params: dict) -> tuple:
+    """((x, y), (x, y)) in the stage frame (nm): the Metal1-Metal4 via stacks that tie the
+    pair's n-ring (nring, its contact ring) to vout (the PMOS well tap), joined on Metal4.
+    Shared with the planted fault that removes the first (coxpump/faults/well.py)."""
+    from coxpump import layout as lay
+    p = check_params(params)
+    cx, cy = geometry(p)["ccp"]
+    ccp_ly = lay.build("cross_coupled_pair", _ccp(p))
+    pins = _texts(ccp_ly, ccp_ly.top_cells()[0])
+    _, xn, yn = pins["nring"]
+    _, xo, yo = pins["out"]
+    # +600: clear of the c1 Metal2 line that crosses the ring below the label
+    return (xn + cx, yn + 600 + cy), (xo + 200 + cx, yo + cy)
+
+
 def generate(_mim_via_cut: bool = False, **params):
     """The stage. `_mim_via_cut` moves C1's bottom-plate TopVia1 pad to 0.3 um from its
     MIM (MIM.e asks 0.6; planted fault only)."""
@@ -221,10 +244,7 @@ def generate(_mim_via_cut: bool = False, **params):
     _stack(cv, "Metal1", "Metal2", xi, yt)
     cv.box("Metal2", xi - 200, yt, xi + 200, yi)
     # nring (isolbox ring) -> vout (PMOS well tap) on Metal4
-    xn, yn = at("nring")
-    yn += 600               # clear of the c1 Metal2 line that crosses the ring below
-    xo, yo = at("out")
-    xo += 200
+    (xn, yn), (xo, yo) = nring_stack_spots(p)
     _stack(cv, "Metal1", "Metal4", xn, yn)
     _stack(cv, "Metal1", "Metal4", xo, yo)
     cv.box("Metal4", xn - 145, yn - 145, xn + 145, yo + 145)
