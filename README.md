@@ -45,7 +45,16 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   Devices are the kit's SG13_dev PCells run in-process (PyPI klayout), cached in `build/pcell/`.
 - Taps: the ptap1/ntap1 PCells are placed as plain ties (their `sub!`/`well` text left out),
   so transistor bulks are the supply nets (NMOS B=vss, PMOS B=vdd) and schematics carry no
-  tap devices; with the text, the kit LVS deck would extract a two-terminal tap device.
+  tap devices; with the text, the kit LVS deck extracts a two-terminal tap device. One tie
+  is such a device on purpose: the isolated well's n-ring (`cross_coupled_pair`, so every
+  `pump_stage`) has the text `well` on its NWell ring, so the deck extracts the n+ contact
+  ring as an ntap1 (TIE = nring, vout in the stage; WELL = the NWell ring) and the
+  schematics carry it as R1 (kit ntap1 symbol: w, l = the rectangle with the tie's area and
+  perimeter, which the deck compares all but exactly; the instance's LVS format uses Tcl
+  `expr`, as xschem's `ev` rounds to 4 digits). Without it the ring's net had no device and
+  the deck purged it (a ring tied to nothing passed). `coxpump/tech/taps.py`,
+  `coxpump/faults/well.py`. The pair's substrate strip (vss) is still compared only in the
+  blocks, and the isolbox itself only simulated (D1, lvs_ignore: why, in the pair's docstring).
 - Sized netlists: `netlist(cell, params=...)` writes a copy of the schematic with the sizes
   the generator's `schematic_params()` gives, under `build/netlist/<cell>@<hash>/`.
 - Results of DRC, LVS and extraction are kept in `build/cache/` (`coxpump/verify/cache.py`),
