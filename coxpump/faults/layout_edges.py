@@ -153,12 +153,18 @@ def widen_one_finger(ly, step: int = STEP):
     return ly
 
 
-def _lvs_pair(name: str, ly, params: dict | None = None) -> bool:
-    """LVS of a cross_coupled_pair layout against the design schematic (default sizes)."""
+def _lvs_pair(name: str, ly) -> bool:
+    """LVS of a cross_coupled_pair layout against the design schematic. Its n-ring tie (R1,
+    compared by area and perimeter) is the one measured on this layout: a layout drawn
+    with other fingers has another isolated well, and only the planted difference may
+    show."""
+    from coxpump.tech import taps
     from coxpump.verify.lvs import lvs
-    from coxpump.verify.netlist import netlist
+    from coxpump.verify.netlist import netlist_with
     cell = "cross_coupled_pair"
-    return lvs(_write(name, cell, ly), netlist(cell, cdl=True), cell, tag=f"fault_{name}")
+    tie = {"R1": dict(zip(("w", "l"), taps.ntap1_size(*taps.ntap1_tie(ly))))}
+    cdl = netlist_with(cell, tie, env.build_dir("faults", name, "schematic"), cdl=True)
+    return lvs(_write(name, cell, ly), cdl, cell, tag=f"fault_{name}")
 
 
 def device_w_caught() -> bool:
