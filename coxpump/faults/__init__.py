@@ -18,3 +18,26 @@ class Fault:
     caught_by: str                 # "DRC", "LVS", "spec vce_state11", "ring check", ...
     check: Callable[[], bool]      # True = the check caught the fault
     twin: Optional[Callable[[], bool]] = None   # True = the check passed the twin at the limit
+
+
+def write(name: str, cell: str, ly):
+    """Write a planted layout to build/faults/<name>/<cell>.gds; return the path."""
+    from coxpump import env
+    from coxpump.tech import gds
+    return gds.write(ly, env.build_dir("faults", name) / f"{cell}.gds")
+
+
+def layer(ly, name: str) -> int:
+    """The layer index of a kit layer by name ('Activ' is its drawing purpose)."""
+    from coxpump.tech import layers
+    return ly.layer(*layers.gds_layer(name if "." in name else name + ".drawing"))
+
+
+def cut(cell, ly, region, names) -> None:
+    """Remove `region` from the shapes of `cell` itself on each named layer."""
+    import klayout.db as kdb
+    for name in names:
+        li = layer(ly, name)
+        reg = kdb.Region(cell.shapes(li)) - region
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(reg)

@@ -27,25 +27,13 @@ JSON) or from the spec table, not typed here. Scratch copies under build/faults/
 """
 from __future__ import annotations
 
-from pathlib import Path
-
 import klayout.db as kdb
 
 from coxpump import env
-from coxpump.faults import Fault
+from coxpump.faults import Fault, cut, layer as _li, write as _write
 
 STEP = 5                  # nm: the kit's manufacturing grid, the least step of a drawn shape
 AREA_STEP_MM2 = 0.0001    # the last digit of the brief's 0.06 mm2
-
-
-def _li(ly, name: str) -> int:
-    from coxpump.tech import layers
-    return ly.layer(*layers.gds_layer(name if "." in name else name + ".drawing"))
-
-
-def _write(name: str, cell: str, ly) -> Path:
-    from coxpump.tech import gds
-    return gds.write(ly, env.build_dir("faults", name) / f"{cell}.gds")
 
 
 def _drc_rules(name: str, cell: str, ly) -> dict:
@@ -198,13 +186,9 @@ def cut_ring(ly, width: int = STEP):
     ring = next(p for p in act.each() if p.holes() > 0)
     bb, hole = ring.bbox(), kdb.Polygon(list(ring.each_point_hole(0))).bbox()
     x = (bb.left + bb.right) // 2 // STEP * STEP
-    cut = kdb.Region(kdb.Box(x, bb.bottom - 1000, x + width, hole.bottom))
+    gap = kdb.Region(kdb.Box(x, bb.bottom - 1000, x + width, hole.bottom))
     if width:
-        for name in ("Activ", "Metal1", "Cont", "pSD"):
-            li = _li(ly, name)
-            reg = kdb.Region(ring_cell.shapes(li)) - cut
-            ring_cell.shapes(li).clear()
-            ring_cell.shapes(li).insert(reg)
+        cut(ring_cell, ly, gap, ("Activ", "Metal1", "Cont", "pSD"))
     return ly
 
 

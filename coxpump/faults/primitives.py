@@ -12,22 +12,11 @@ The planting functions are also used by tests/test_primitives_*.py.
 """
 from __future__ import annotations
 
-from pathlib import Path
 
 import klayout.db as kdb
 
 from coxpump import env
-from coxpump.faults import Fault
-
-
-def _write(name: str, cell: str, ly) -> Path:
-    from coxpump.tech import gds
-    return gds.write(ly, env.build_dir("faults", name) / f"{cell}.gds")
-
-
-def _li(ly, name):
-    from coxpump.tech import layers
-    return ly.layer(*layers.gds_layer(name if "." in name else name + ".drawing"))
+from coxpump.faults import Fault, cut, layer as _li, write as _write
 
 
 # ---- mim_array: MIM-to-via spacing cut ----------------------------------------------
@@ -83,12 +72,8 @@ def plant_dummy_removed(ly):
     conts = [p.bbox() for p in kdb.Region(top.shapes(_li(ly, "Cont"))).each()
              if rb.contains(p.bbox().center()) and g0.right < p.bbox().left < g1.left]
     x_cut = min(c.left for c in conts) - 70
-    cut = kdb.Region(kdb.Box(rb.left - 150, rb.bottom - 300, x_cut, rb.top + 3000))
-    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
-        li = _li(ly, name)
-        reg = kdb.Region(top.shapes(li)) - cut
-        top.shapes(li).clear()
-        top.shapes(li).insert(reg)
+    cut(top, ly, kdb.Region(kdb.Box(rb.left - 150, rb.bottom - 300, x_cut, rb.top + 3000)),
+        ("Activ", "GatPoly", "Cont", "Metal1"))
     return ly
 
 
