@@ -3,11 +3,19 @@
 Prints `DRC name: N errors`; exit status non-zero if N > 0.
 Python API: `drc(gds, cell) -> int` (the number of violations).
 
-Density and fill rules (M1.j .. TM2.c, AFil, GFil) are left out with --no_density:
-they hold over a finished tile (a reticle-sized window with fill), and any single
-small cell fails them by nature, so checking them on a cell would say nothing about
-it. Every other rule of the deck runs (FEOL, BEOL, off-grid, angle, extra and
-recommended rules are all left on). The run folder is build/drc/<name>/.
+Antenna rules (the deck's rule_decks/antenna.drc: Ant.a..Ant.i) run on every cell
+(--antenna: the kit's runner leaves them out unless asked). The antenna deck writes its
+own results database into the run folder; the runner merges every database of the run
+into one <layout>_<top>_full.lyrdb, and the count here is summed over every *.lyrdb
+found, so N counts the antenna violations with all the others.
+
+Density and fill rules (M1.j .. TM2.c, AFil, GFil) are left out with --no_density,
+except on a finished tile (a generator with `finished_tile()`: charge_pump,
+coxpump_top), which is checked with them: they hold over a finished tile (a
+reticle-sized window with fill), and any single small cell fails them by nature, so
+checking them on a cell would say nothing about it. Every other rule of the deck runs
+(FEOL, BEOL, off-grid, angle, extra and recommended rules are all left on). The run
+folder is build/drc/<name>/.
 """
 from __future__ import annotations
 
@@ -36,7 +44,8 @@ def violations(lyrdb: Path) -> dict[str, int]:
 
 
 def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
-    """Run the full kit deck on `gds` (top cell `cell`); return the number of violations.
+    """Run the full kit deck on `gds` (top cell `cell`), antenna rules included, density
+    rules only with `density`; return the number of violations.
 
     The rule counts are written to build/drc/<tag or cell>/summary.txt. The same GDS under
     the same options was checked once: its stored result is read (coxpump.verify.cache)."""
@@ -44,12 +53,13 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     if not gds.exists():
         raise env.SetupError(f"layout not found: {gds}")
     folder = env.BUILD / "drc" / (tag or cell)
-    k = cache.key("drc", {"gds": gds}, {"cell": cell, "density": density}, DECK_DIR, Path(__file__))
+    k = cache.key("drc", {"gds": gds}, {"cell": cell, "density": density, "antenna": True}, DECK_DIR,
+                  Path(__file__))
     if cache.fetch(k, folder):
         return total(folder / "summary.txt")
     d = run_dir("drc", tag or cell)
     cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={gds.resolve()}",
-           f"--run_dir={d}", f"--topcell={cell}"]
+           f"--run_dir={d}", f"--topcell={cell}", "--antenna"]
     if not density:
         cmd.append("--no_density")
     with open(d / "run.log", "w") as fh:

@@ -63,7 +63,9 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   of the kit's deck folder. Within one CI run pytest, `make spec`, `make faults` and `make verify`
   each read a result once it is made; a planted fault is another GDS and runs the deck itself.
   A run folder filled from the store holds `cached.txt` naming the result and where it was made.
-- DRC runs the full kit deck with `--no_density` (density and fill are a finished tile's rules).
+- DRC runs the full kit deck with `--antenna` on every cell (the kit's runner leaves the antenna
+  rules out unless asked) and `--no_density` (density and fill are a finished tile's rules); the
+  antenna results are merged into the run's one results database and counted with the rest.
   LVS reads the deck's Outcome (run_lvs.py exits 0 on a mismatch), strict ports; a deck PASS is
   then held again device pair by device pair from its database (`coxpump/verify/lvs.py`
   `device_problems`): every primary size within half a grid step and each MOS finger count equal
