@@ -63,6 +63,19 @@ def test_bad_inputs_are_one_line_errors():
         corners.parse("xx")
 
 
+def test_aborted_run_is_retried_at_half_step(tmp_path):
+    assert osc.half_step("4n") == "2n" and osc.half_step("2n") == "1n" and osc.half_step("5n") == "2.5n"
+    with pytest.raises(ValueError, match="time step"):
+        osc.half_step("fast")
+    from coxpump.sim import ngspice
+    log = tmp_path / "ngspice.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\nRESULT t_start 3e-07\n")
+    assert osc.aborted(ngspice.Run(folder=tmp_path, log=log, seconds=0.0, values={}))
+    # an oscillator that stopped runs to the end: no edge measured, but not an abort
+    log.write_text("meas tran t_a when v(out)=6.000000e-01 rise=1 td=6u failed!\nRESULT t_start 3e-07\n")
+    assert not osc.aborted(ngspice.Run(folder=tmp_path, log=log, seconds=0.0, values={}))
+
+
 def test_bench_templates_have_every_field():
     kw = dict(libs="", netlist="n", cell="c", vdd="1.2", tstep="1n", tstop="1u", tmeas="0", nper=1,
               nlast=2, sel="0", mc="")

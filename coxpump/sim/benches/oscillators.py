@@ -86,21 +86,47 @@ def fill(template: str, **kw) -> str:
     return out
 
 
+def half_step(tstep: str) -> str:
+    """The fallback time step: half of `tstep` ("4n" -> "2n")."""
+    m = re.fullmatch(r"([0-9.]+)([a-z]*)", tstep)
+    if not m:
+        raise ValueError(f"time step '{tstep}' not understood")
+    return f"{float(m.group(1)) / 2:g}{m.group(2)}"
+
+
+def aborted(r: ngspice.Run) -> bool:
+    """True when ngspice gave up the transient part-way (its time step lost), which is not
+    an oscillator that stopped: that one runs to the end and measures no edge."""
+    return "simulation(s) aborted" in r.log.read_text(errors="replace")
+
+
 def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: int | None = None,
             sel: int | None = None, tag: str = "") -> dict:
-    """One transient; returns freq (Hz), duty (0..1), current (A), t_start (s); nan if absent."""
+    """One transient; returns freq (Hz), duty (0..1), current (A), t_start (s); nan if absent.
+
+    A transient that ngspice aborts is run again once at half the time step (folder
+    <name>/half_step) and says so: ngspice 45 now and then loses the step at a latch flip
+    of the relaxation oscillator (Monte Carlo seed 6003 at 4 ns with the antenna diode in
+    the netlist; it completed at 2, 3 and 5 ns at 0.979-0.980 MHz, where it read 0.980
+    before). An oscillator that stops is not retried: its run ends and measures no edge."""
     if seed is not None and corner.mc != "mismatch":
         raise ValueError("measure: a seed needs a mismatch corner")
     bench = "bench_duty.spice" if cell == "clock_source" else "bench_freq.spice"
     tpl = (env.CELLS / cell / bench).read_text()
-    deck = fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
-                tstep=form.tstep, tstop=form.tstop, tmeas=f"{form.tmeas_us:g}u", nper=form.nper,
-                nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
-                mc="" if seed is None else f"setseed {seed}\nreset")
     name = (f"osc/{tag or 'run'}/{cell}/{corner.mos}_{corner.cap}_{corner.res}_{corner.temp_c:g}C_"
             f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
+
+    def deck(tstep: str) -> str:
+        return fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
+                    tstep=tstep, tstop=form.tstop, tmeas=f"{form.tmeas_us:g}u", nper=form.nper,
+                    nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
+                    mc="" if seed is None else f"setseed {seed}\nreset")
     try:
-        r = ngspice.run(deck, name)
+        r = ngspice.run(deck(form.tstep), name)
+        if aborted(r):
+            step = half_step(form.tstep)
+            print(f"oscillators: {name}: ngspice aborted the transient at step {form.tstep}; run again at {step}")
+            r = ngspice.run(deck(step), f"{name}/half_step")
     except ngspice.SimError as e:
         # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
         print(f"oscillators: {' '.join(str(e).split())[:200]}")
