@@ -48,7 +48,7 @@ def test_netlist_ports_and_kit_devices_only(cell):
             continue
         # every element is a kit device (X subcircuit call) or one of our cells: no ideal part
         assert line[0] in "xX", f"{cell}: non-subcircuit element in the block: {line}"
-        assert re.search(r"\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|ring_oscillator|relaxation_oscillator)"
+        assert re.search(r"\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|dpantenna|ring_oscillator|relaxation_oscillator)"
                          r"(\s|$)", line), f"{cell}: not a kit device: {line}"
 
 
@@ -61,6 +61,18 @@ def test_bad_inputs_are_one_line_errors():
         osc.measure("ring_oscillator", corners.TYPICAL, env.REPO / "x.spice", osc.SHORT, seed=1)
     with pytest.raises(ValueError, match="MOS corner"):
         corners.parse("xx")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_input_ports_carry_an_antenna_diode(cell):
+    """Each input port that reaches only gates in the cell has the kit's antenna diode
+    (dpantenna, anode on the port, cathode on vdd), the smallest the PCell draws."""
+    text = osc.cell_netlist(cell, "schematic").read_text()
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    diodes = re.findall(r"^X\S+ (\S+) (\S+) dpantenna l=(\S+) w=(\S+)$", body, re.M)
+    inputs = {"ring_oscillator": ["en"], "relaxation_oscillator": ["en"], "clock_source": ["en", "sel"]}[cell]
+    assert sorted(d[0] for d in diodes) == sorted(inputs)
+    assert all(d[1] == "vdd" and d[2] == d[3] == "0.48u" for d in diodes), diodes
 
 
 def test_aborted_run_is_retried_at_half_step(tmp_path):

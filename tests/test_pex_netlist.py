@@ -68,8 +68,21 @@ def test_extra_extracted_port_is_an_error(tmp_path):
 
 
 def test_unknown_element_is_an_error(tmp_path):
-    bad = EXTRACTED.replace("C$2 ", "D$2 ")
-    with pytest.raises(env.SetupError, match="D\\$2"):
+    bad = EXTRACTED.replace("C$2 ", "L$2 ")
+    with pytest.raises(env.SetupError, match="L\\$2"):
+        px.to_spice(_write(tmp_path, bad), {}, "top", ["a", "y", "vdd", "vss"])
+
+
+def test_antenna_diode_written_from_its_area_and_perimeter(tmp_path):
+    """The deck gives a diode's A and P; the kit's subcircuit takes l and w."""
+    text = EXTRACTED.replace(".ENDS top", "D$4 a vdd dpantenna A=0.2304p P=1.92u m=1\n"
+                             "D$5 y vdd dpantenna A=0.4608p P=2.88u m=1\n.ENDS top")
+    lines = px.to_spice(_write(tmp_path, text), {}, "top", ["a", "y", "vdd", "vss"]).splitlines()
+    assert "XDD4 a vdd dpantenna l=0.48u w=0.48u" in lines
+    assert "XDD5 y vdd dpantenna l=0.48u w=0.96u" in lines
+    # an area and perimeter no rectangle has
+    bad = EXTRACTED.replace(".ENDS top", "D$4 a vdd dpantenna A=1p P=1u m=1\n.ENDS top")
+    with pytest.raises(env.SetupError, match="no rectangle"):
         px.to_spice(_write(tmp_path, bad), {}, "top", ["a", "y", "vdd", "vss"])
 
 

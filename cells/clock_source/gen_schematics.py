@@ -32,9 +32,11 @@ PINS = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "rppd": {"p": (0, -30), "m": (0, 30)},
     "cmim": {"p": (0, -30), "m": (0, 30)},
+    "dpantenna": {"a": (0, 30), "c": (0, -30)},    # d0 (anode: p+), d1 (cathode: the n-well)
 }
 SYM = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
-       "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
+       "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym",
+       "dpantenna": "sg13g2_pr/dpantenna.sym"}
 
 # ---- sizes (um); the planted fault and the sizing notes refer to these names ----
 SIZES = dict(
@@ -48,6 +50,7 @@ SIZES = dict(
     ps_w=0.3, ps_l=4.0,        # starving PMOS of the ring stages (the mirror unit)
     cap_w=3.0, cap_l=3.0,      # relaxation capacitors
     b1_nmult=3, b1_pmult=2,  # ring's first buffer: starving multiples (see ring())
+    ant_w=0.48, ant_l=0.48,    # antenna diode (dpantenna): the PCell's smallest, 0.23 um2 (Ant.g: > 0.16)
     rc_w=1.5, rc_l=1.5,        # ring node capacitors (MIM: defines the delay, not the devices)
 )
 
@@ -107,6 +110,22 @@ class Sch:
         for pin, net in (("p", p), ("m", m)):
             dx, dy = PINS["cmim"][pin]
             self._lab(x + dx, y + dy, net)
+
+    def antenna_diode(self, name, net, w, l):
+        """The kit's antenna diode from `net` to vdd: dpantenna, p+ (anode, on `net`) in an
+        n-well (cathode, tied to vdd). It protects the gates of a net that reaches no
+        diffusion of its own in the cell (an input port) while the wiring above them is
+        etched (Ant.b). Reverse biased while the net stays between vss and vdd.
+        Not the n+ dantenna: its ngspice model (diodes.lib, darea) holds the transient to
+        steps of a few ps from 85 C up (the ring's ss/85 C run did not get past its
+        enable edge), dpantenna's runs as fast as without it."""
+        x, y = self._place()
+        self.items.append(
+            f"C {{{SYM['dpantenna']}}} {x} {y} 0 0 {{name={name}\nmodel=dpantenna\nl={l:g}u\nw={w:g}u\n"
+            f"spiceprefix=X\n}}")
+        for pin, n in (("a", net), ("c", "vdd")):
+            dx, dy = PINS["dpantenna"][pin]
+            self._lab(x + dx, y + dy, n)
 
     def sub(self, name, sym, pins: list[tuple[str, str, str]]):
         """A hierarchical cell: (pin, dir, net) in its symbol's pin order (see symbol())."""
@@ -173,6 +192,9 @@ def bias(s: Sch, z=SIZES):
     its zero-current state; no static start-up current. With en low, nb sits at vss and pb at vdd: no current at all.
     """
     s.inv("enb", "en", "enb")
+    # en reaches only gates here (nine minimum gates across the rows, no diffusion): its
+    # Metal3 tracks and Metal4 spine pass the Ant.b ratio, so it gets an antenna diode
+    s.antenna_diode("Dant_en", "en", w=z["ant_w"], l=z["ant_l"])
     s.pmos("MPr1", "pb", "pb", "vdd", w=z["pb_w"], l=z["pb_l"])
     s.pmos("MPr2", "nr", "pb", "vdd", w=z["pb_w"], l=z["pb_l"])
     s.nmos("MNr2", "pb", "nr", "nb", w=z["nm_w"], l=z["nm_l"])
@@ -312,6 +334,9 @@ def relax(z=SIZES) -> Sch:
 def clock_source() -> Sch:
     s = Sch()
     s.ports([("vdd", "io"), ("vss", "io"), ("en", "in"), ("sel", "in"), ("clk", "out")])
+    # the two inputs reach only gates (no diffusion) over long Metal3 runs: antenna diodes
+    s.antenna_diode("Dant_en", "en", w=SIZES["ant_w"], l=SIZES["ant_l"])
+    s.antenna_diode("Dant_sel", "sel", w=SIZES["ant_w"], l=SIZES["ant_l"])
     s.inv("selb", "sel", "selb")
     s.nand("ner", ["en", "selb"], "en_ring_b")
     s.inv("er", "en_ring_b", "en_ring")

@@ -2,8 +2,9 @@
 
 Instances are the kit's standard cells (copied from $PDK_ROOT at run time, kept as
 instances so LVS matches them against the kit's standard-cell CDL) and single MOS
-devices drawn here (`mos`: the kit PCell with a gate bar and its own bulk tie, flattened
-into the block at the end). Every instance sits in a row; above each row runs a
+devices drawn here (`mos`: the kit PCell with a gate bar and its own bulk tie; `diode`:
+the kit's antenna diode dpantenna in its own n-well with its tie; both flattened into the
+block at the end). Every instance sits in a row; above each row runs a
 routing channel.
 
 Routing, one layer per direction:
@@ -108,6 +109,45 @@ class Block:
             if k.startswith("sd"):
                 conns[k] = s if int(k[2:]) % 2 == 0 else d
         self.insts[name] = Inst(name, cell, pins, conns, ext, flatten=True)
+
+    def diode(self, name: str, model: str, w_nm: int, l_nm: int, a: str, c: str):
+        """An antenna diode: the kit PCell dpantenna (p+ in an n-well; anode `a`, the net it
+        protects) in its own n-well island with an n-well tie below it, like a PMOS: the
+        cathode `c` is the well, tied to that net (vdd)."""
+        if model != "dpantenna":
+            raise ValueError(f"{name}: diode model {model}: the layout draws dpantenna only")
+        key = ("dpantenna", w_nm, l_nm)
+        if key not in self._mos:
+            self._mos[key] = self._diode_cell(w_nm, l_nm)
+        cell, pins, ext = self._mos[key]
+        self.insts[name] = Inst(name, cell, pins, {"a": a, "b": c}, ext, flatten=True)
+
+    def _diode_cell(self, w_nm, l_nm):
+        cv = self.cv
+        cell = self.ly.create_cell(f"dpantenna_w{w_nm}_l{l_nm}")
+        tap_h = 520                     # ntap1 l >= 0.52 (its nBuLay, NBL.a)
+        y_act = tap_h + 480             # as a PMOS over its tie
+        _, dcell = cv.device("dpantenna", {"w": pstr(w_nm), "l": pstr(l_nm)}, 0, y_act, cell=cell)
+        act = cv.boxes(dcell, "Activ")[0].moved(0, y_act)
+        tap_x = act.left - TAP_EXTRA
+        _, tcell = cv.device("ntap1", {"w": pstr(act.width() + TAP_EXTRA), "l": pstr(tap_h)}, tap_x, 0,
+                             tie=True, cell=cell)
+        tap_m1 = kdb.Region(cv.boxes(tcell, "Metal1")[0].moved(tap_x, 0))
+        # the anode's Metal1 (the PCell's 0.16 square on its contact) widened to take a
+        # Via1 and to the Metal1 minimum area (M1.d), as a MOS stripe
+        cm = kdb.Region([b.moved(0, y_act) for b in cv.boxes(dcell, "Metal1")]).bbox()
+        c = snap((cm.left + cm.right) // 2)
+        h = max(act.height(), snap_up(90000 / 220) + 20)
+        yc = snap((act.bottom + act.top) // 2)
+        pad = kdb.Box(c - 110, yc - h // 2, c + 110, yc + h // 2)
+        cv.box("Metal1", pad.left, pad.bottom, pad.right, pad.top, cell)
+        # one well over the tie and the diode (the PCell's own well is the diode's + 0.31)
+        cv.box("NWell", tap_x - 400, -400, act.right + 400, act.top + 400, cell)
+        pins = {"a": kdb.Region(pad), "b": tap_m1}
+        bb = cell.bbox()
+        m = 900
+        ext = kdb.Box(bb.left - m, bb.bottom - m, bb.right + m, max(bb.top, pad.top + 300) + m)
+        return cell, pins, ext
 
     def _mos_cell(self, kind, w_nm, l_nm, ng):
         cv = self.cv
@@ -425,7 +465,8 @@ def std_ports() -> dict:
 def elements(cell: str) -> tuple:
     """(ports, [element]) of a cell's CDL (from its schematic). Elements:
     ('std', name, cell, {pin: net}), ('mos', name, kind, d, g, s, b, w_nm, l_nm, ng),
-    ('cap', name, top, bot, w_nm, l_nm, m), ('sub', name, subckt, [nets]),
+    ('cap', name, top, bot, w_nm, l_nm, m), ('dio', name, model, anode, cathode, w_nm, l_nm),
+    ('sub', name, subckt, [nets]),
     ('tap', name, model, tie, well, area_um2, perim_um) for a kit tap (ntap1/ptap1, an R
     line with the tap model: the placers have none, so a caller that meets one refuses it).
     Other R lines (rppd) are left to the caller (ring_oscillator reads them itself)."""
@@ -458,6 +499,8 @@ def elements(cell: str) -> tuple:
                 kind = "hv_" + kind
             out.append(("mos", f[0], kind, pos[1], pos[2], pos[3], pos[4], _um(kv["w"]), _um(kv["l"]),
                         int(kv.get("ng", 1))))
+        elif f[0][0] in "Dd":
+            out.append(("dio", f[0], pos[3], pos[1], pos[2], _um(kv["w"]), _um(kv["l"])))
         elif f[0][0] in "Cc":
             out.append(("cap", f[0], pos[1], pos[2], _um(kv["w"]), _um(kv["l"]), int(kv.get("m", 1))))
         elif f[0][0] in "Rr" and "tap" in pos[3].lower():

@@ -30,6 +30,14 @@ The bias resistors (series chains of rppd) are drawn as straight segments of equ
 length, cut so the cell comes out roughly square; see `_draw_chains` for why LVS and
 the current see the same total length.
 
+Antenna diodes: an input port that reaches only gates (en here and in
+relaxation_oscillator; en and sel in clock_source) would be nine or more minimum gates on
+long Metal3 tracks and a Metal4 spine with no diffusion to drain the charge while they
+are etched (kit antenna deck, Ant.b: 200 x the gate area). The schematic carries the
+kit's antenna diode dpantenna on it (cells/clock_source/gen_schematics.py), and the rows
+take it like a MOS: its own n-well island with an n-well tie (coxpump.blocks._pnr.Block.diode),
+its anode routed as a pin of the net.
+
 Mirrors: the long-channel devices of one type that share a gate net sit side by side
 in the first rows (same orientation, same surroundings). There are no dummies: each
 device carries its own bulk tie, which sets its neighbourhood.
@@ -117,8 +125,11 @@ def flat_elements(cell: str, prefix: str = "") -> tuple:
             elif se[0] == "res":
                 k, nm_, a, b, sb, *size = se
                 out.append((k, f"{nm_}_{tag}", r(a), r(b), r(sb), *size))
+            elif se[0] == "dio":
+                k, nm_, model, a, c, *size = se
+                out.append((k, f"{nm_}_{tag}", model, r(a), r(c), *size))
             else:
-                raise ValueError(f"{cell}: element {se[1]} of {sub} is not a MOS or a capacitor")
+                raise ValueError(f"{cell}: element {se[1]} of {sub} is not a MOS, capacitor, resistor or diode")
     return ports, out
 
 
@@ -145,6 +156,13 @@ def build_flat(cell: str, row_um: float = 0.0, _open_drain: str = "") -> kdb.Lay
             caps.append((name, top, w, l, m))
         elif e[0] == "res":
             res.append(e)
+        elif e[0] == "dio":
+            _, name, model, a, c, w, l = e
+            if c != "vdd":
+                raise ValueError(f"{cell}: diode {name} has its cathode on {c}; the layout draws p+ diodes "
+                                 "in an n-well tied to vdd")
+            blk.diode(name, model, w, l, a, c)
+            devs.append(name)
         else:
             raise ValueError(f"{cell}: unexpected element {e[1]}")
     if _open_drain and _open_drain not in devs:
@@ -244,7 +262,7 @@ def _mirror_first(devs: list, mos: list) -> list:
     count = {}
     for e in longs:
         count[(e[2], e[4])] = count.get((e[2], e[4]), 0) + 1
-    mirror = [n for n in devs if info[n][8] >= MIRROR_L and count[(info[n][2], info[n][4])] >= 2]
+    mirror = [n for n in devs if n in info and info[n][8] >= MIRROR_L and count[(info[n][2], info[n][4])] >= 2]
     mirror.sort(key=lambda n: (info[n][2], info[n][4], info[n][3] != info[n][4], devs.index(n)))
     chosen = set(mirror)
     return mirror + [n for n in devs if n not in chosen]

@@ -48,6 +48,9 @@ class Corner:
             lines.append(f".lib cornerMOShv.lib {mos}")
         lines.append(f".lib cornerCAP.lib cap_{self.cap}")
         lines.append(f".lib cornerRES.lib res_{self.res}")
+        # the diodes (the antenna diode dpantenna): the kit's diode sections differ only in the
+        # Schottky's parameters, the antenna diodes are the same in each: one section for every corner
+        lines.append(".lib cornerDIO.lib dio_tt")
         lines.append(f".temp {self.temp_c:g}")
         return "\n".join(lines) + "\n"
 

@@ -21,7 +21,7 @@ from pathlib import Path
 
 from coxpump import env
 
-DEVICES = ("nmos", "pmos", "nmosHV", "pmosHV", "cmim", "rppd", "ptap1", "ntap1", "isolbox", "via_stack")
+DEVICES = ("nmos", "pmos", "nmosHV", "pmosHV", "cmim", "rppd", "ptap1", "ntap1", "isolbox", "via_stack", "dpantenna")
 LIB = "SG13_dev"
 
 

@@ -4,8 +4,8 @@ Two engines:
 
 * `pex_netlist(cell)` (what `make pex` and the benches use): the kit's own LVS deck
   (run_lvs.py, the sign-off deck; the layout must match) extracts the devices as drawn
-  (W, L, AS/AD/PS/PD, merged fingers, MIM w/l, rppd l, tap A/P: the kit's ntap1 subcircuit
-  with the resistance its xschem symbol gives), then every net's wiring
+  (W, L, AS/AD/PS/PD, merged fingers, MIM w/l, rppd l, antenna diodes' A/P, tap A/P: the kit's
+  ntap1 subcircuit with the resistance its xschem symbol gives), then every net's wiring
   capacitance to the substrate is added from its drawn shapes: area and perimeter of
   the net on GatPoly (outside the gates) and Metal1..TopMetal2, times IHP's per-layer
   substrate area/fringe capacitances (SUBSTRATE_CAP_AF). That is C-only, lumped to
@@ -258,6 +258,19 @@ def _resistor(name: str, a: str, b: str, bulk: str, model: str, p: dict) -> list
             f"l={length / n * 1e6:.6g}u b={p.get('b', '0')} m={p.get('m', '1')}" for i in range(n)]
 
 
+def _diode(name: str, a: str, c: str, model: str, p: dict) -> str:
+    """An extracted diode (kit deck: A and P of the junction as drawn) as a call of the kit's
+    subcircuit, which takes l and w: the rectangle with that area and perimeter."""
+    area = _si(p["a"]) * 1e12          # um2
+    half = _si(p["p"]) * 1e6 / 2       # w + l, um
+    disc = half * half - 4 * area
+    if disc < -1e-6 * half * half:
+        raise env.SetupError(f"pex: diode {name}: A={p['a']} P={p['p']} is no rectangle")
+    w = (half + math.sqrt(max(disc, 0.0))) / 2
+    m = p.get("m", "1")
+    return f"XD{name} {a} {c} {model} l={area / w:.6g}u w={w:.6g}u" + ("" if float(m) == 1 else f" m={m}")
+
+
 def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str], names: dict | None = None) -> str:
     """The kit deck's extracted netlist as ngspice text with the kit device subcircuits,
     the wiring capacitances and the top in the schematic's port order."""
@@ -328,6 +341,9 @@ def to_spice(extracted: Path, caps: dict, cell: str, ports: list[str], names: di
         elif key.startswith("R"):
             a, b, bulk, model = nodes[:4]
             body += _resistor(name, a, b, bulk, model, p)
+        elif key.startswith("D"):
+            a, c, model = nodes[:3]
+            body.append(_diode(name, a, c, model, p))
         elif key.startswith("X"):
             sub, conn = [x for x in f[1:] if "=" not in x][-1], nodes[:-1]
             if sub.startswith(STD_PREFIX):
@@ -463,7 +479,7 @@ def summary(path: Path) -> str:
     lines = path.read_text().splitlines()
     dev = lambda m: sum(1 for l in lines if l[:1] == "X" and re.search(rf"\s{m}\s", l))  # noqa: E731
     return (f"{dev('sg13_[lh]v_[np]mos')} MOS, {dev('cap_cmim')} MIM, {dev('rppd')} rppd segments, "
-            f"{dev('[np]tap1')} taps, "
+            f"{dev('[np]tap1')} taps, {dev('d[p]?antenna')} antenna diodes, "
             f"{sum(1 for l in lines if l.startswith('Cw'))} wiring C")
 
 

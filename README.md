@@ -97,6 +97,11 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
 - Finished tiles (`charge_pump`, `coxpump_top`): `finished_tile()` adds fill
   (`blocks/_fill.py`; the kit's filler macros change nothing in batch mode here) and
   `make drc CELL=...` checks that tile on the full deck including density.
+- Antenna: the input ports of the clock sources that reach only gates (`en`; `en` and `sel`
+  of `clock_source`) carry the kit's antenna diode `dpantenna` (0.48 x 0.48 um, the PCell's
+  smallest) in the schematic; the oscillators' row builder places it like a MOS, in its own
+  n-well tied to vdd. (The n+ `dantenna` is not used: its ngspice model stalls the transient
+  from 85 C up.)
 - `make picture` writes `build/views/<top>.png` with the kit's layer properties.
 - The pump core's area row (`core_area`) is the prBoundary of `charge_pump`
   (`coxpump/sim/benches/core_area.py`).
