@@ -54,6 +54,7 @@ def test_fault_is_caught_and_its_twin_passes():
     """What `make faults` runs (results read back from the runs above)."""
     fault = next(f for f in A.FAULTS if f.name == A.NAME)
     assert fault.check()
+    assert fault.twin()
     assert "Ant.b" in fault.caught_by
 
 

@@ -2,7 +2,8 @@
 
 A fault plants its error in a scratch copy under build/faults/<name>/ and runs the
 check that must catch it; `check()` returns True when the check failed as it should.
-A fault planted one least step past a limit has a `twin` at the limit itself:
+A fault planted one least step past a limit has a `twin` at the limit itself (just inside
+it where the limit itself fails, as Ant.b's ratio >= 200):
 `twin()` returns True when the same check passes it (coxpump/faults/layout_edges.py).
 `make faults` runs them all (coxpump.verify.faults).
 """
@@ -41,3 +42,10 @@ def cut(cell, ly, region, names) -> None:
         reg = kdb.Region(cell.shapes(li)) - region
         cell.shapes(li).clear()
         cell.shapes(li).insert(reg)
+
+
+def drc_rules(tag: str) -> dict:
+    """{rule: count} of a DRC run folder's summary (build/drc/<tag>/summary.txt)."""
+    from coxpump import env
+    text = (env.BUILD / "drc" / tag / "summary.txt").read_text()
+    return {k.strip(): int(v) for k, v in (line.rsplit(":", 1) for line in text.splitlines() if line.strip())}

@@ -20,7 +20,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from coxpump import env
-from coxpump.faults import Fault
+from coxpump.faults import Fault, drc_rules
 
 CELL = "inverter_driver"
 NAME = "inverter_in_antenna_strap"
@@ -105,12 +105,7 @@ def write(ratio: float, tag: str) -> tuple[Path, float]:
 
 def rules_found(tag: str) -> dict:
     """{rule: count} of a DRC run folder's summary (coxpump.verify.drc)."""
-    out = {}
-    for line in (env.BUILD / "drc" / tag / "summary.txt").read_text().splitlines():
-        if line.strip():
-            k, v = line.rsplit(":", 1)
-            out[k.strip()] = int(v)
-    return out
+    return drc_rules(tag)
 
 
 def antenna_rules(found: dict) -> dict:
@@ -118,17 +113,22 @@ def antenna_rules(found: dict) -> dict:
 
 
 def _caught() -> bool:
-    """The strap past the ratio gives Ant.b_Metal3 and its twin inside it no antenna error."""
+    """The strap just past the ratio gives Ant.b_Metal3."""
     from coxpump.verify.drc import drc
     past, _ = write(RATIO_PAST, NAME)
     drc(past, CELL, tag=f"fault_{NAME}")
+    return "Ant.b_Metal3" in rules_found(f"fault_{NAME}")
+
+
+def _twin() -> bool:
+    """Its twin just inside the ratio gives no antenna error."""
+    from coxpump.verify.drc import drc
     inside, _ = write(RATIO_INSIDE, f"{NAME}_twin")
     drc(inside, CELL, tag=f"fault_{NAME}_twin")
-    return ("Ant.b_Metal3" in rules_found(f"fault_{NAME}")
-            and not antenna_rules(rules_found(f"fault_{NAME}_twin")))
+    return not antenna_rules(rules_found(f"fault_{NAME}_twin"))
 
 
 FAULTS = [
-    Fault(NAME, f"DRC (Ant.b_Metal3 at {RATIO_PAST:g} x the gate area; its twin at {RATIO_INSIDE:g} x: "
-                "no antenna error)", _caught),
+    Fault(NAME, f"DRC (Ant.b_Metal3; strap {RATIO_PAST:g} x the gate area, twin {RATIO_INSIDE:g} x)",
+          _caught, twin=_twin),
 ]

@@ -30,7 +30,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from coxpump import env
-from coxpump.faults import Fault, cut, layer as _li, write as _write
+from coxpump.faults import Fault, cut, drc_rules, layer as _li, write as _write
 
 STEP = 5                  # nm: the kit's manufacturing grid, the least step of a drawn shape
 AREA_STEP_MM2 = 0.0001    # the last digit of the brief's 0.06 mm2
@@ -40,8 +40,7 @@ def _drc_rules(name: str, cell: str, ly) -> dict:
     """{rule: count} of the kit deck on this layout (scratch copy `name`)."""
     from coxpump.verify.drc import drc
     drc(_write(name, cell, ly), cell, tag=f"fault_{name}")
-    text = (env.BUILD / "drc" / f"fault_{name}" / "summary.txt").read_text()
-    return {k.strip(): int(v) for k, v in (line.rsplit(":", 1) for line in text.splitlines() if line.strip())}
+    return drc_rules(f"fault_{name}")
 
 
 # ---- DRC: Metal1 space -----------------------------------------------------------------

@@ -52,7 +52,7 @@ def main(argv=None) -> int:
                 passed, err = False, f" ({type(e).__name__}: {e})"
             took = f"  [{time.monotonic() - t0:.0f} s]"
             missed += not passed
-            print(f"TWIN {f.name}: {'passes' if passed else 'FAILS'} {f.caught_by} at the limit{err}{took}",
+            print(f"TWIN {f.name}: {'passes' if passed else 'FAILS'} {f.caught_by}{err}{took}",
                   flush=True)
     return 1 if missed else 0
 

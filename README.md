@@ -75,7 +75,7 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   `tests/test_layout_edges.py`): Metal1 space, MIM-to-pad space (MIM.e on a test cap; TM1.b on
   `mim_array`, where the kit cmim's plate makes TM1.b the binding rule), one finger 5 nm wider,
   the finger count, a 5 nm guard-ring gap and a 0.0601 mm2 core area are each caught one step
-  past the limit, and each twin at the limit passes (`TWIN name: passes`).
+  past the limit, and each twin at the limit passes (`TWIN name: passes ...`).
 - Extraction (`make pex`, the benches' pex view): the kit's LVS deck extracts the devices as drawn
   (W, L, AS/AD/PS/PD, MIM w/l, rppd length); `coxpump/verify/pex.py` adds each net's wiring
   capacitance to substrate (area and perimeter on GatPoly..TopMetal2 times IHP's per-layer
