@@ -5,8 +5,11 @@
 shortfalls:
   device_voltage_margin:
     reason: >-
-      -0.098 V at ss/bcs/bcs -40 C 1.32 V (the short form's stress corner, charge_pump
-      STRESS), start-up bench at reltol 1e-4: stage 4's cross-coupled PMOS sees more than
+      -0.093 V at ss/bcs/bcs -40 C 1.32 V (the short form's stress corner, charge_pump
+      STRESS), start-up bench at reltol 1e-4 (-0.098 V before session 7 put the isolated
+      well's n-ring tie R1, a 12 ohm ntap1 from vout to a node with nothing else on it, into
+      pump_stage's netlist: the same circuit; a scratch copy without R1 reads -0.0976 V again,
+      so about 5 mV is the bench's numerical spread, see cells/charge_pump/report.md): stage 4's cross-coupled PMOS sees more than
       1.5 V from its flying node to vout on the 00 -> 11 edge. vout holds the state-00 level
       on 20 pF while n3 drops toward n2 + VDD/2 (n2 released from VDD by the bypass switch,
       vck halved on the same edge), so vout minus stage 4's low flying node exceeds the lv

@@ -114,7 +114,7 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
   any other failure (or a listed row that passes again) fails CI. The limits are not moved
   and the report still prints FAIL with the margin. Open today: the device-voltage margin on
-  the 00 -> 11 edge at cold, high supply (-0.098 V at ss/bcs/bcs -40 C 1.32 V, the pump's
+  the 00 -> 11 edge at cold, high supply (-0.093 V at ss/bcs/bcs -40 C 1.32 V, the pump's
   short-form stress corner). Not in the short form and known to fail: the oscillators at hot
   corners (ff/85 C: frequency below 0.65 MHz; see `cells/ring_oscillator/report.md`) and the
   ring's pex view (0.477 MHz at typical). The full corner form has not been run to the end.

@@ -322,3 +322,24 @@ the clock edges set the step; 18 % of the run). Both forms keep 10 ns
 (`pump_bench.STARTUP_TSTEP`); `tests/test_pump_startup_step.py` runs the typical corner at
 10 ns and 5 ns in CI and holds every figure within `pump_bench.STEP_TOLERANCE` (session 6:
 0.0006 points, 0.0001 us, 0.007 mV, 0, 0.019 mV, 0.007 mV).
+
+## Session 7 (issue 14): the n-ring tie in the netlist, and what it shows about the start-up bench
+pump_stage's schematic now carries R1, the isolated well's n-ring tie (kit ntap1, 12.1 ohm,
+vout -> nwell_iso), so that LVS compares the ring (coxpump/faults/well.py). nwell_iso has
+nothing else on it in the pump's netlist (the isolbox is not simulated at stage level), so
+no current flows in R1 and the circuit is unchanged. The short form nevertheless moved
+(CI run of 46602d0 against 1c0de68):
+
+| figure | before | with R1 | scratch copy of the netlist without R1 (stress corner) |
+|---|---|---|---|
+| device margin, ss/bcs/bcs -40 C 1.32 V | -0.0976 V | -0.0927 V | -0.0976 V |
+| t90, ss/bcs/bcs -40 C 1.32 V | 24.5 us | 25.0 us | 24.5 us |
+| t90, typical | 14.0 us | 14.5 us | |
+| P11/P00, typical | 0.6772 | 0.6766 | |
+| VCE00 min / VCE11 min | 83.79 / 91.09 % | 83.78 / 91.11 % | |
+
+Removing R1 again gives the old figures to the digit, so the change is numerical: one more
+node changes ngspice's step sequence, and the start-up figures move by about 5 mV on the
+margin and one half clock period (0.5 us) on t90, which is quantised by the pump's clock.
+The time-step test (10 ns against 5 ns: <= 0.23 mV) does not bound this spread; a margin
+read to better than about 5 mV from this bench is not a measurement.
