@@ -10,33 +10,33 @@ Form: short (QUICK). Result: FAIL (1 problems).
 | charge_pump | load | schematic | 4 | 1 | 1 | 1 | uA | >= 1 uA | Load: 20 pF, 1 µA. | 0 | pass |
 | charge_pump | load_capacitance | schematic | 4 | 20 | 20 | 20 | pF | >= 20 pF | Load: 20 pF, 1 µA. | 0 | pass |
 | charge_pump | pump_capacitance | schematic | 1 | 20.03 | 20.03 | 20.03 | pF | 19 .. 30 pF | Total pumping capacitance: 10 pF. | 1.028 | pass |
-| charge_pump | vce_state00 | schematic | 4 | 83.79 | 85.03 | 85.99 | % | >= 80 % | Voltage conversion efficiency: at least 80% of 3·VDD in both states. | 3.794 | pass |
-| charge_pump | vce_state11 | schematic | 3 | 91.09 | 91.59 | 91.62 | % | >= 80 % | Voltage conversion efficiency: at least 80% of 3·VDD in both states. | 11.09 | pass |
-| charge_pump | rise_time_90 | schematic | 4 | 14.01 | 14.01 | 24.51 | us | <= 30 us | Rise to 90%: at most 30 µs in the start-up state (hand τ ≈ 9.3 µs). | 5.494 | pass |
-| charge_pump | ripple | schematic | 4 | 30.85 | 33.13 | 35.92 | mV | <= 50 mV | Ripple: at most 50 mV. | 14.08 | pass |
-| charge_pump | input_power_ratio | schematic | 3 | 0.6422 | 0.6772 | 0.6772 | ratio | <= 0.7 ratio | Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state at equal output. | 0.02276 | pass |
-| ring_oscillator | osc_current_ring | schematic | 3 | 153.6 | 194.1 | 285.5 | nA | <= 300 nA | Oscillator current: at most 300 nA. | 14.53 | pass |
-| relaxation_oscillator | osc_current_relax | schematic | 3 | 168.2 | 210.7 | 277 | nA | <= 300 nA | Oscillator current: at most 300 nA. | 23.01 | pass |
-| ring_oscillator | osc_frequency_ring | schematic | 8 | 0.8698 | 0.9897 | 1.317 | MHz | 0.65 .. 1.35 MHz | Frequency: 1 MHz ±35% over corners and supply. | 0.03259 | pass |
-| relaxation_oscillator | osc_frequency_relax | schematic | 8 | 0.7562 | 0.8482 | 1.153 | MHz | 0.65 .. 1.35 MHz | Frequency: 1 MHz ±35% over corners and supply. | 0.1062 | pass |
-| clock_source | osc_duty | schematic | 6 | 48.69 | 49.89 | 52.46 | % | 45 .. 55 % | Duty cycle: 45 to 55%. | 2.545 | pass |
+| charge_pump | vce_state00 | schematic | 4 | 83.78 | 85.03 | 85.99 | % | >= 80 % | Voltage conversion efficiency: at least 80% of 3·VDD in both states. | 3.784 | pass |
+| charge_pump | vce_state11 | schematic | 3 | 91.11 | 91.58 | 91.64 | % | >= 80 % | Voltage conversion efficiency: at least 80% of 3·VDD in both states. | 11.11 | pass |
+| charge_pump | rise_time_90 | schematic | 4 | 14.01 | 14.5 | 25 | us | <= 30 us | Rise to 90%: at most 30 µs in the start-up state (hand τ ≈ 9.3 µs). | 4.997 | pass |
+| charge_pump | ripple | schematic | 4 | 30.86 | 33.1 | 35.9 | mV | <= 50 mV | Ripple: at most 50 mV. | 14.1 | pass |
+| charge_pump | input_power_ratio | schematic | 3 | 0.6422 | 0.6766 | 0.6766 | ratio | <= 0.7 ratio | Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state at equal output. | 0.02342 | pass |
+| ring_oscillator | osc_current_ring | schematic | 3 | 154.2 | 194.1 | 285.9 | nA | <= 300 nA | Oscillator current: at most 300 nA. | 14.1 | pass |
+| relaxation_oscillator | osc_current_relax | schematic | 3 | 168.5 | 211.7 | 284.5 | nA | <= 300 nA | Oscillator current: at most 300 nA. | 15.53 | pass |
+| ring_oscillator | osc_frequency_ring | schematic | 8 | 0.8699 | 0.9897 | 1.317 | MHz | 0.65 .. 1.35 MHz | Frequency: 1 MHz ±35% over corners and supply. | 0.03262 | pass |
+| relaxation_oscillator | osc_frequency_relax | schematic | 8 | 0.7562 | 0.8479 | 1.154 | MHz | 0.65 .. 1.35 MHz | Frequency: 1 MHz ±35% over corners and supply. | 0.1062 | pass |
+| clock_source | osc_duty | schematic | 6 | 48.69 | 50 | 52.45 | % | 45 .. 55 % | Duty cycle: 45 to 55%. | 2.548 | pass |
 | clock_source | clock_select | schematic | 3 | 1 | 1 | 1 | bool | 1 bool | (designer's row) Clock sources ... each about 1 MHz and selectable. | 0 | pass |
 | charge_pump | core_area | schematic | 1 | 0.04045 | 0.04045 | 0.04045 | mm2 | <= 0.06 mm2 | Pump core area: at most 0.06 mm². | 0.01955 | pass |
-| clock_reducer | reducer_half_level | schematic | 6 | 0.4913 | 0.4928 | 0.4995 | ratio | 0.45 .. 0.55 ratio | (designer's row) a switched-capacitor clock-amplitude reducer that supplies VDD or VDD/2. | 0.04132 | pass |
-| charge_pump | device_voltage_margin | schematic | 4 | -0.09758 | 0.102 | 0.1717 | V | >= 0 V | (milestone 1) Milestone 1 also checks every device voltage against the kit's limits. | -0.09758 | FAIL |
+| clock_reducer | reducer_half_level | schematic | 6 | 0.4913 | 0.4929 | 0.4995 | ratio | 0.45 .. 0.55 ratio | (designer's row) a switched-capacitor clock-amplitude reducer that supplies VDD or VDD/2. | 0.04133 | pass |
+| charge_pump | device_voltage_margin | schematic | 4 | -0.09274 | 0.1033 | 0.1732 | V | >= 0 V | (milestone 1) Milestone 1 also checks every device voltage against the kit's limits. | -0.09274 | FAIL |
 
 ## Benches
 
 | module | block | rows | run time (s) | error |
 |---|---|---|---|---|
-| charge_pump | charge_pump | 31 | 970.8 |  |
-| clock_reducer | clock_reducer | 6 | 120.7 |  |
-| core_area | charge_pump | 1 | 1.4 |  |
-| oscillators | clock_source | 31 | 79.8 |  |
+| charge_pump | charge_pump | 31 | 911.0 |  |
+| clock_reducer | clock_reducer | 6 | 116.6 |  |
+| core_area | charge_pump | 1 | 1.3 |  |
+| oscillators | clock_source | 31 | 82.1 |  |
 
 ## Problems
 
-- FAIL charge_pump/device_voltage_margin schematic ss/bcs/bcs -40C 1.32V: -0.09758 V (limit >= 0 V)
+- FAIL charge_pump/device_voltage_margin schematic ss/bcs/bcs -40C 1.32V: -0.092739 V (limit >= 0 V)
 
 ## Tools
 
