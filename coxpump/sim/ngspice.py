@@ -33,6 +33,11 @@ class Run:
     seconds: float
     values: dict = field(default_factory=dict)
 
+    @property
+    def deck(self) -> Path:
+        """The deck this run simulated (what a spec row's `decks` names)."""
+        return self.folder / "deck.spice"
+
     def __getitem__(self, key):
         if key not in self.values:
             raise SimError(f"measurement '{key}' missing in {self.log} (see the log)")

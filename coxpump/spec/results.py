@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import csv
-from dataclasses import dataclass, asdict, fields
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 HEADER = ["block", "parameter", "view", "corner", "temp_c", "vdd_v", "seed",
@@ -24,9 +24,13 @@ class Row:
     limit_max: str = ""
     brief: str = ""
     passed: str = ""
+    # the ngspice decks that produced the figure (not in the CSV): the checker reads the
+    # bench file, corner, temperature, supply, load and clock each one really used
+    # (coxpump.spec.audit) and holds them against spec/coxpump.yaml
+    decks: tuple = field(default=(), compare=False)
 
     def as_csv(self) -> dict:
-        d = asdict(self)
+        d = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "decks"}
         d["pass"] = d.pop("passed")
         return {k: d[k] for k in HEADER}
 
