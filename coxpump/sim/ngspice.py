@@ -3,6 +3,13 @@
 The kit's OSDI models load only with PDK=ihp-sg13g2 and the kit's .spiceinit beside
 the deck, so both are arranged here for every run. The log goes to a file (a long
 transient prints thousands of progress lines); only measured values come back.
+
+A finished run is kept in build/cache/ (coxpump.verify.cache) under a key of everything
+it depends on by content: the deck text, every file it includes by path (the netlists,
+recursively), the kit's ngspice folder and standard-cell SPICE (what `.lib`/`.include`
+by name reach through the sourcepath), the .spiceinit and the ngspice binary. The same
+deck run again in a later process (pytest, then `make spec`, of one CI run) is read back
+from there, with `cached.txt` in its folder saying where it was made.
 """
 from __future__ import annotations
 
@@ -97,20 +104,82 @@ def _ngspice(folder: Path, log: Path) -> int:
                               env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT).returncode
 
 
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
+KIT_SIM_DIRS = ("libs.tech/ngspice", "libs.ref/sg13g2_stdcell/spice", "libs.ref/sg13g2_io/spice")
+
+
+def _included(deck: str, base: Path, seen: set) -> list:
+    """(path, digest) of every file the deck includes by path, recursively; names without
+    a folder resolve through the kit's sourcepath (covered by the kit folders' digest)."""
+    from coxpump.verify.cache import file_digest
+    out = []
+    for m in _INCLUDE.finditer(deck):
+        p = Path(m.group(1))
+        if not p.is_absolute():
+            p = base / p
+        if not p.is_file() or str(p) in seen:
+            continue
+        seen.add(str(p))
+        out.append((str(p), file_digest(p)))
+        if p.stat().st_size < (64 << 20):
+            out += _included(p.read_text(errors="replace"), p.parent, seen)
+    return out
+
+
+def cache_key(deck: str, folder: Path, spiceinit: str) -> str:
+    from coxpump.verify import cache
+    h = hashlib.sha256(deck.encode())
+    for path, digest in _included(deck, folder, set()):
+        h.update(f"\0inc {path} {digest}".encode())
+    for rel in KIT_SIM_DIRS:
+        d = env.pdk_root() / rel
+        if d.is_dir():
+            h.update(f"\0kit {rel} {cache.tree_digest(d)}".encode())
+    h.update(spiceinit.encode())
+    exe = env.tool("ngspice")
+    with _FOLDERS_LOCK:
+        if exe not in _EXE_DIGEST:
+            _EXE_DIGEST[exe] = cache.file_digest(Path(exe).resolve())
+    h.update(f"\0ngspice {_EXE_DIGEST[exe]}".encode())
+    return f"ngspice-{h.hexdigest()[:24]}"
+
+
+_EXE_DIGEST: dict = {}
+_REAL_NGSPICE = _ngspice
+
+
+def _caching() -> bool:
+    """Only real ngspice runs are kept or read back: a test that stands a fake in for the
+    ngspice process (monkeypatching _ngspice) neither fills nor reads the cache."""
+    return _ngspice is _REAL_NGSPICE
+
+
 def run(deck: str, name: str) -> Run:
-    """Write `deck` to build/sim/<name>/deck.spice, run ngspice -b, parse the results."""
+    """Write `deck` to build/sim/<name>/deck.spice, run ngspice -b (or read the same run
+    back from the cache), parse the results."""
+    from coxpump.verify import cache
     folder = env.build_dir("sim", *name.split("/"))
     claim(folder, deck)
-    spiceinit = env.kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + SPICEINIT_EXTRA)
-    deck_path = folder / "deck.spice"
-    deck_path.write_text(deck)
+    spiceinit = env.kit_file("libs.tech/ngspice/.spiceinit").read_text() + SPICEINIT_EXTRA
+    key = cache_key(deck, folder, spiceinit)
     log = folder / "ngspice.log"
-    with _SLOTS:
-        t0 = time.monotonic()
-        code = _ngspice(folder, log)
-        dt = time.monotonic() - t0
-    TIMES.append((name, dt))
+    caching = _caching()
+    if caching and cache.fetch(key, folder):
+        dt = float((folder / "seconds.txt").read_text())
+        TIMES.append((name + " (cached)", 0.0))
+    else:
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "deck.spice").write_text(deck)
+        with _SLOTS:
+            t0 = time.monotonic()
+            code = _ngspice(folder, log)
+            dt = time.monotonic() - t0
+        TIMES.append((name, dt))
+        (folder / "seconds.txt").write_text(f"{dt:.3f}\n")
+        (folder / "exit.txt").write_text(f"{code}\n")
+        if caching:
+            cache.store(key, folder)
+    code = int((folder / "exit.txt").read_text())
     text = log.read_text(errors="replace")
     values = parse_log(text)
     if code != 0 and not values:
