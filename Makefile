@@ -102,13 +102,15 @@ counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdce
 	@$(PY) -m coxpump.sim.counter
 
 test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list
-	@t0=$$(date +%s); $(PY) -m pytest -q -x --durations=25 tests; rc=$$?; \
-	  echo "TIME pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc
-	@t0=$$(date +%s); $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml; rc=$$?; \
-	  echo "TIME spec (short form): $$(( $$(date +%s) - t0 )) s"; exit $$rc
-	@t0=$$(date +%s); $(MAKE) --no-print-directory faults; rc=$$?; \
-	  echo "TIME faults: $$(( $$(date +%s) - t0 )) s"; exit $$rc
-	@echo "Known shortfalls (spec/known_shortfalls.yaml):"; grep -v '^#' spec/known_shortfalls.yaml
+	@rc=0; \
+	t0=$$(date +%s); $(PY) -m pytest -q -x --durations=25 tests || rc=$$?; \
+	echo "TIME pytest: $$(( $$(date +%s) - t0 )) s"; \
+	if [ $$rc -eq 0 ]; then t0=$$(date +%s); $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml || rc=$$?; \
+	  echo "TIME spec (short form): $$(( $$(date +%s) - t0 )) s"; fi; \
+	if [ $$rc -eq 0 ]; then t0=$$(date +%s); $(MAKE) --no-print-directory faults || rc=$$?; \
+	  echo "TIME faults: $$(( $$(date +%s) - t0 )) s"; fi; \
+	echo; $(PY) -m coxpump.spec.shortfalls || rc=$$((rc ? rc : 2)); \
+	if [ $$rc -ne 0 ]; then echo "make test: FAILED (exit $$rc)"; fi; exit $$rc
 
 clean: ## remove build/
 	rm -rf build

@@ -8,10 +8,42 @@
 #
 # `kind`: measured (a bench reports it), design (read from the netlist or layout),
 # coverage (checked against the set of conditions the benches ran at).
-# `bench`: the file under cells/<block>/ or the module that produces the row.
+# `bench`: the file (repo-relative, it must exist) that produces the row: for a measured
+# row the ngspice template whose filled decks give the figure (the checker reads every deck
+# behind every figure and holds its bench, corner, temperature, supply, clock and load
+# against this table: coxpump/spec/audit.py); `method`: how the figure is read from it.
+# `quick_corners`: the short form's corners of the row where they differ from
+# corners.quick (each added corner says why); every one must be measured (coverage).
+# `variants`: conditions measured at every corner (the figure's corner reads "<corner> <variant>").
+# `monte_carlo`: fixed-seed mismatch runs at typical (seeds seed0, seed0+1, ...), as many
+# as the form asks for; each must be measured.
 
 milestone: 1
 supply_v: {min: 1.08, typ: 1.2, max: 1.32}
+
+# The conditions every bench runs at. coxpump/sim/corners.py reads them from here (no bench
+# types them again) and the checker holds each deck a bench really ran against them
+# (coxpump/spec/audit.py: its .lib sections, .temp, supply, clock period and load).
+# A corner is written "mos/cap/res <T>C <VDD>V"; mos selects cornerMOSlv.lib mos_<mos>
+# (and cornerMOShv.lib where a block has sg13_hv devices), cap and res cornerCAP.lib
+# cap_<cap> and cornerRES.lib res_<res>.
+corners:
+  mos: [tt, ss, ff, sf, fs]
+  cap: [typ, bcs, wcs]
+  res: [typ, bcs, wcs]
+  temperatures_c: {min: -40.0, typ: 27.0, max: 85.0}
+  typical: "tt/typ/typ 27C 1.2V"
+  # The full form: every MOS corner x CAP/RES paired (typ, bcs, wcs) x the three
+  # temperatures x the three supplies (135 corners; the pump's benches trim it, see
+  # coxpump/sim/benches/charge_pump.py FULL_NOTE, and keep every row's short-form corners).
+  full_grid:
+    mos: [tt, ss, ff, sf, fs]
+    capres_paired: [typ, bcs, wcs]
+    temperatures_c: [-40.0, 27.0, 85.0]
+    supplies_v: [1.08, 1.2, 1.32]
+  # The short form's corners of every row, unless the row names its own (`quick_corners`):
+  # typical and the two extremes of speed and supply.
+  quick: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V"]
 
 # Design values the hand analysis uses and the pump helpers build to.
 design:
@@ -94,7 +126,8 @@ rows:
     limit_max: 1.32
     unit: V
     conditions: {state: all, load: all, supply: "1.08, 1.2, 1.32 V", corners: quick and full sets}
-    bench: coxpump/spec/run.py (coverage of vdd_v over every measured row)
+    bench: coxpump/spec/run.py
+    method: coverage of vdd_v over every measured row
     reason: ""
   load:
     block: charge_pump
@@ -107,7 +140,7 @@ rows:
     limit_max: null
     unit: uA
     conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
-    bench: cells/charge_pump/bench_vce_load.spice
+    bench: cells/charge_pump/bench_startup.spice
     reason: "Limit unchanged. The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11)."
   load_capacitance:
     block: charge_pump
@@ -133,7 +166,8 @@ rows:
     limit_max: 30.0
     unit: pF
     conditions: {state: n/a, load: n/a, supply: n/a, corners: nominal drawn value}
-    bench: coxpump/sim/benches (netlist sum of cap_cmim in pump_stage x4)
+    bench: coxpump/sim/benches/charge_pump.py
+    method: netlist sum of cap_cmim in pump_stage x4 (pump_capacitance_pf)
     reason: >-
       The stage-bypass topology leaves half the stages idle in state 00, so only half the
       installed capacitance pumps at start-up. With 10 pF installed the 2-stage state has
@@ -154,7 +188,7 @@ rows:
     limit_max: null
     unit: "%"
     conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
-    bench: cells/charge_pump/bench_vce_load.spice
+    bench: cells/charge_pump/bench_startup.spice
     reason: ""
   vce_state11:
     block: charge_pump
@@ -200,7 +234,8 @@ rows:
     limit_max: 50.0
     unit: mV
     conditions: {state: "00 at 1 uA and 11 at 0.2 uA", load: 20 pF, supply: 1.08-1.32 V, corners: quick/full}
-    bench: cells/charge_pump/bench_ripple.spice
+    bench: cells/charge_pump/bench_startup.spice
+    method: peak-to-peak of the load capacitor's voltage over the last clock period of each state
     reason: ""
   input_power_ratio:
     block: charge_pump
@@ -259,6 +294,7 @@ rows:
     unit: MHz
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
     bench: cells/ring_oscillator/bench_freq.spice
+    monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
     reason: ""
   osc_frequency_relax:
     block: relaxation_oscillator
@@ -272,6 +308,7 @@ rows:
     unit: MHz
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
     bench: cells/relaxation_oscillator/bench_freq.spice
+    monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
     reason: ""
   osc_duty:
     block: clock_source
@@ -285,6 +322,7 @@ rows:
     unit: "%"
     conditions: {state: "sel=0 and sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/clock_source/bench_duty.spice
+    variants: ["sel=0", "sel=1"]          # clk measured with each source selected, at every corner
     reason: ""
   clock_select:
     block: clock_source
@@ -310,7 +348,8 @@ rows:
     limit_max: 0.06
     unit: mm2
     conditions: {state: n/a, load: n/a, supply: n/a, corners: drawn layout (prBoundary)}
-    bench: coxpump/sim/benches (layout bounding box of charge_pump)
+    bench: coxpump/sim/benches/core_area.py
+    method: area of the charge_pump layout's prBoundary
     reason: ""
   reducer_half_level:
     block: clock_reducer
@@ -323,7 +362,9 @@ rows:
     limit_max: 0.55
     unit: ratio
     conditions: {state: "11", load: "drivers of 4 stages, vout 20 pF without dc load", supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
-    bench: cells/clock_reducer/bench_half_level.spice
+    bench: cells/charge_pump/bench_power.spice
+    method: vck over VDD averaged over the held state 11 (the reducer in its place in the pump)
+    monte_carlo: {seeds_quick: 3, seeds_full: 30, seed0: 1000}
     reason: >-
       Added row: the brief gives VDD/2 without a tolerance. +-10% at no dc load (hand 0.483);
       at the 0.2 uA hold load the level sags to about 0.41 by 1/(f Cckar) = 100 kOhm, which
@@ -339,5 +380,14 @@ rows:
     limit_max: null
     unit: V
     conditions: {state: "00, 01, 11 and the 00->11 change", load: "20 pF + 0..1 uA", supply: 1.32 V, corners: quick/full}
-    bench: cells/charge_pump/bench_device_voltage.spice
+    bench: cells/charge_pump/bench_startup.spice
+    method: max |V| between device terminals over the start-up and the 00 -> 11 change (pump_bench.monitor)
+    quick_corners:
+      - "tt/typ/typ 27C 1.2V"
+      - "ss/wcs/wcs 85C 1.08V"
+      - "ff/bcs/bcs -40C 1.32V"
+      # the stress corner: the worst of the {bcs, -40 C, 1.32 V} corners in a start-up scan
+      # (session 5: ss -0.098, fs -0.070, tt -0.041, sf +0.005, ff +0.025 V); the over-voltage
+      # on the 00 -> 11 edge grows with a slow NMOS at a high, cold supply
+      - "ss/bcs/bcs -40C 1.32V"
     reason: ""

@@ -1,10 +1,23 @@
-# Open shortfalls: measured, diagnosed, not yet fixed. `make test` (spec --known) lets
+# Open shortfalls: measured, diagnosed, not yet fixed (format: coxpump/spec/shortfalls.py).
+# `make test` (spec --known) lets a listed row fail only at a listed corner of the listed
+# view, and no worse than the listed value by more than `noise`; anything else fails, and so
+# does a listed corner that passes now (remove it). The limits are untouched
+# (spec/coxpump.yaml) and the report still prints FAIL with the margin. `make test` prints
+# this list at its end on every run (python -m coxpump.spec.shortfalls).
+shortfalls: measured, diagnosed, not yet fixed. `make test` (spec --known) lets
 # exactly these rows fail and nothing else; a row listed here that passes everywhere
 # fails the run until it is removed. The limits are untouched (spec/coxpump.yaml) and the
 # report still prints FAIL with the margin. Each entry: the cause found and the fix in view.
 shortfalls:
   device_voltage_margin:
-    reason: >-
+    view: schematic
+    corners:
+      "ss/bcs/bcs -40C 1.32V": -0.0927
+    noise: 0.005
+    noise_source: >-
+      the same circuit netlisted with and without R1 (an ntap1 to an open node) read -0.0927
+      and -0.0976 V; 10 ns against 5 ns steps differ by 1 mV (tests/test_pump_startup_step.py)
+    cause: >-
       -0.093 V at ss/bcs/bcs -40 C 1.32 V (the short form's stress corner, charge_pump
       STRESS), start-up bench at reltol 1e-4 (-0.098 V before session 7 put the isolated
       well's n-ring tie R1, a 12 ohm ntap1 from vout to a node with nothing else on it, into

@@ -92,12 +92,15 @@ def test_fault_is_planted_in_a_copy_only(tmp_path):
 
 
 def test_corner_sets():
-    assert len(cp.corners(True)) == 3
-    # the short start-up form carries the device-voltage stress corner; the full form has it anyway
+    assert cp.corners(True) == list(cn.QUICK)
+    # the short start-up form carries the device-voltage stress corner (the row's own
+    # quick_corners in spec/coxpump.yaml); the full form holds every short-form corner
     assert cp.startup_corners(True) == list(cn.QUICK) + [cp.STRESS]
+    assert cp.STRESS == cn.from_text("ss/bcs/bcs -40C 1.32V")
     full = cp.corners(False)
     assert cp.STRESS in full and cp.startup_corners(False) == full
-    assert {c.mos for c in full} == set(cn.MOS) and {c.vdd_v for c in full} == {1.08, 1.2, 1.32}
+    assert all(c in full for c in cp.startup_corners(True) + cp.line_corners(True))
+    assert {c.mos for c in full} == set(cn.MOS) and {c.vdd_v for c in full} == set(cn.SUPPLY)
 
 
 def test_load_line_fit():

@@ -13,20 +13,12 @@ from coxpump.sizing import spec_table
 from coxpump.spec import datasheet, run
 
 GOOD_BENCH = '''
+from pathlib import Path
+import _spec_fakes
 from coxpump.spec.results import Row
-import yaml
-from coxpump import env
 BLOCK = "multi"
 def run(quick, view):
-    spec = yaml.safe_load(open({spec!r}))
-    rows = []
-    for rid, sr in spec["rows"].items():
-        if sr.get("kind") == "coverage":
-            continue
-        lo, hi = sr.get("limit_min"), sr.get("limit_max")
-        val = (lo + hi) / 2 if lo is not None and hi is not None else (lo + 1 if lo is not None else hi * 0.5)
-        for vdd in (1.08, 1.2, 1.32):
-            rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"], vdd_v=vdd))
+    rows = _spec_fakes.good_rows(Path({spec!r}), Path({decks!r}), quick)
     {extra}
     return rows
 '''
@@ -37,7 +29,8 @@ def make_pkg(tmp_path, name, benches: dict, spec_path):
     pkg.mkdir()
     (pkg / "__init__.py").write_text("")
     for mod, extra in benches.items():
-        (pkg / f"{mod}.py").write_text(GOOD_BENCH.format(spec=str(spec_path), extra=extra))
+        (pkg / f"{mod}.py").write_text(GOOD_BENCH.format(spec=str(spec_path), decks=str(tmp_path / "decks" / name / mod),
+                                                          extra=extra))
     if str(tmp_path) not in sys.path:
         sys.path.insert(0, str(tmp_path))
     return name
@@ -69,8 +62,11 @@ def test_clean_benches_pass_and_csv_has_the_fixed_header(tmp_path, capsys):
     assert "Ripple" in ds or "ripple" in ds.lower()
 
 
+SLOW_RIPPLE_51 = ("for r in rows:\n        if r.parameter == 'ripple' and r.corner == 'ss/wcs/wcs': r.measured = 51.0")
+
+
 def test_planted_failing_row_fails(tmp_path, capsys):
-    extra = "rows.append(Row(block='charge_pump', parameter='ripple', measured=51.0, unit='mV', corner='ss/wcs/wcs'))"
+    extra = SLOW_RIPPLE_51
     pkg = make_pkg(tmp_path, "bench_fail", {"all": extra}, env.SPEC_YAML)
     rc, csv_path, rep = run_checker(tmp_path, pkg)
     out = capsys.readouterr().out
@@ -96,7 +92,7 @@ def test_missing_row_fails(tmp_path, capsys):
 
 
 def test_nan_measurement_fails(tmp_path, capsys):
-    extra = "rows.append(Row(block='charge_pump', parameter='vce_state00', measured=float('nan')))"
+    extra = "rows[3].measured = float('nan')"
     pkg = make_pkg(tmp_path, "bench_nan", {"all": extra}, env.SPEC_YAML)
     rc, _, _ = run_checker(tmp_path, pkg)
     assert rc == 1
@@ -168,28 +164,37 @@ def _run_known(tmp_path, pkg, known):
                      "--report", str(tmp_path / "r.md"), "--known", str(known)])
 
 
+def _entry(corners: dict, noise=0.5, view="schematic", cause="diagnosed: test"):
+    return {"view": view, "corners": corners, "noise": noise, "noise_source": "test", "cause": cause}
+
+
 def test_known_shortfall_accepts_only_the_listed_row(tmp_path, capsys):
-    extra = "rows.append(Row(block='charge_pump', parameter='ripple', measured=51.0, unit='mV', corner='ss/wcs/wcs'))"
+    extra = SLOW_RIPPLE_51
     pkg = make_pkg(tmp_path, "bench_known", {"all": extra}, env.SPEC_YAML)
-    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": {"reason": "diagnosed: test"}})) == 0
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": _entry({"ss/wcs/wcs 85C 1.08V": 51.0})})) == 0
     out = capsys.readouterr().out
     assert "KNOWN FAIL charge_pump/ripple" in out
     # the report and CSV still say fail
     with open(tmp_path / "r.csv") as fh:
         assert any(r["parameter"] == "ripple" and r["pass"] == "no" for r in csv.DictReader(fh))
     # another row listed instead: the ripple failure is not excused, and the listed row is stale
-    assert _run_known(tmp_path, pkg, _known(tmp_path, {"osc_duty": {"reason": "x"}})) == 1
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"osc_duty": _entry({"tt/typ/typ sel=0 27C 1.2V": 56.0})})) == 1
     out = capsys.readouterr().out
-    assert "STALE known shortfall 'osc_duty'" in out and "\nFAIL charge_pump/ripple" in out
+    assert "STALE known shortfall 'osc_duty' at tt/typ/typ sel=0 27C 1.2V" in out and "\nFAIL charge_pump/ripple" in out
 
 
-def test_known_shortfall_needs_a_reason(tmp_path):
+def test_known_shortfall_needs_a_cause_corners_and_noise(tmp_path, capsys):
     pkg = make_pkg(tmp_path, "bench_known2", {"all": ""}, env.SPEC_YAML)
-    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": {"reason": ""}})) == 2
+    ok = _entry({"ss/wcs/wcs 85C 1.08V": 51.0})
+    for key, bad in (("cause", ""), ("corners", {}), ("noise", -1), ("noise", None), ("noise_source", ""),
+                     ("view", "layout"), ("corners", {"ss/wcs/wcs 85C 1.08V": "big"})):
+        assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": ok | {key: bad}})) == 2, key
+        assert "shortfall 'ripple'" in capsys.readouterr().err
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"nokit_row": ok})) == 2
 
 
 def test_bench_error_is_never_excused(tmp_path):
     extra = "raise RuntimeError('bench aborted')"
     pkg = make_pkg(tmp_path, "bench_known3", {"all": extra}, env.SPEC_YAML)
-    rows_known = {rid: {"reason": "x"} for rid in spec_table.load(env.SPEC_YAML)["rows"]}
+    rows_known = {rid: _entry({"tt/typ/typ 27C 1.2V": 0.0}) for rid in spec_table.load(env.SPEC_YAML)["rows"]}
     assert _run_known(tmp_path, pkg, _known(tmp_path, rows_known)) == 1

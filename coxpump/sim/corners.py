@@ -1,15 +1,37 @@
 """Process corners of the kit's ngspice libraries, by name.
 
 A corner is written `mos/cap/res`, e.g. `tt/typ/typ` or `ss/wcs/wcs`, plus a
-temperature and a supply. The `.lib` lines below are the kit's own sections.
+temperature and a supply ("ss/wcs/wcs 85C 1.08V" in full). The `.lib` lines below are
+the kit's own sections. The corner names, the temperatures, the supplies, the short
+form's corners (per row) and the full grid are read from spec/coxpump.yaml `corners:`
+and `supply_v:`; nothing here types them again.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
+from functools import lru_cache
 
-MOS = ("tt", "ss", "ff", "sf", "fs")
-CAP = ("typ", "bcs", "wcs")
-RES = ("typ", "bcs", "wcs")
+import yaml
+
+from coxpump import env
+
+
+@lru_cache(maxsize=None)
+def _table() -> dict:
+    data = yaml.safe_load(env.SPEC_YAML.read_text())
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+        raise ValueError(f"corners: spec/coxpump.yaml has no 'corners' section")
+    return data
+
+
+def _names(kind: str) -> tuple:
+    return tuple(str(x) for x in _table()["corners"][kind])
+
+
+MOS = _names("mos")
+CAP = _names("cap")
+RES = _names("res")
 
 
 @dataclass(frozen=True)
@@ -55,6 +77,27 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+_TEXT = re.compile(r"^\s*(\S+)\s+([-+]?[0-9.]+)C\s+([0-9.]+)V\s*$")
+
+
+def from_text(text: str) -> Corner:
+    """"ss/wcs/wcs 85C 1.08V" -> Corner; anything else is a one-line ValueError."""
+    m = _TEXT.match(str(text))
+    if not m:
+        raise ValueError(f"corner: cannot read '{text}' (expected 'mos/cap/res <T>C <VDD>V')")
+    return parse(m.group(1), temp_c=float(m.group(2)), vdd_v=float(m.group(3)))
+
+
+def text(c: Corner) -> str:
+    """The corner as spec/coxpump.yaml writes it (the inverse of from_text)."""
+    return key(c.name, c.temp_c, c.vdd_v)
+
+
+def key(name: str, temp_c: float, vdd_v: float) -> str:
+    """A spec row's corner, temperature and supply as one text: "ss/wcs/wcs 85C 1.08V"."""
+    return f"{name} {float(temp_c):g}C {float(vdd_v):g}V"
+
+
 def parse(name: str, **kw) -> Corner:
     """`tt`, `ss/wcs/wcs` ... -> Corner; a bad name is a one-line ValueError."""
     parts = name.split("/")
@@ -66,21 +109,41 @@ def parse(name: str, **kw) -> Corner:
     return Corner(mos=mos, cap=cap, res=res, **kw)
 
 
-TYPICAL = Corner()
-# The short form of every bench: typical plus the two extremes that bound speed and supply.
-QUICK = (
-    Corner(),
-    Corner(mos="ss", cap="wcs", res="wcs", temp_c=85.0, vdd_v=1.08),
-    Corner(mos="ff", cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32),
-)
+TYPICAL = from_text(_table()["corners"]["typical"])
+# The short form's default corners (spec/coxpump.yaml corners.quick): typical plus the two
+# extremes that bound speed and supply; a row may name its own (row_quick).
+QUICK = tuple(from_text(x) for x in _table()["corners"]["quick"])
+SUPPLY = tuple(float(_table()["supply_v"][k]) for k in ("min", "typ", "max"))
+TEMPERATURES = tuple(float(_table()["corners"]["temperatures_c"][k]) for k in ("min", "typ", "max"))
 
 
 def full() -> list[Corner]:
-    """The full form: MOS x CAP x RES extremes paired, x temperature x supply."""
+    """The full form (spec/coxpump.yaml corners.full_grid): MOS x CAP/RES paired x
+    temperature x supply."""
+    g = _table()["corners"]["full_grid"]
     out = []
-    for mos in MOS:
-        for capres in ("typ", "bcs", "wcs"):
-            for t in (-40.0, 27.0, 85.0):
-                for v in (1.08, 1.2, 1.32):
-                    out.append(Corner(mos=mos, cap=capres, res=capres, temp_c=t, vdd_v=v))
+    for mos in g["mos"]:
+        for capres in g["capres_paired"]:
+            for t in g["temperatures_c"]:
+                for v in g["supplies_v"]:
+                    out.append(Corner(mos=mos, cap=capres, res=capres, temp_c=float(t), vdd_v=float(v)))
+    return out
+
+
+def row_quick(row_id: str) -> list[Corner]:
+    """The short form's corners of one spec row: its own `quick_corners`, else corners.quick."""
+    rows = _table()["rows"]
+    if row_id not in rows:
+        raise ValueError(f"corners: no spec row '{row_id}' in spec/coxpump.yaml")
+    names = rows[row_id].get("quick_corners") or _table()["corners"]["quick"]
+    return [from_text(x) for x in names]
+
+
+def union(*lists) -> list[Corner]:
+    """The corners of several lists, each once, in first-seen order."""
+    out = []
+    for lst in lists:
+        for c in lst:
+            if c not in out:
+                out.append(c)
     return out

@@ -27,6 +27,7 @@ BLOCKS = ("charge_pump", "clock_reducer", "ring_oscillator", "relaxation_oscilla
 FIELDS = ("block", "title", "brief", "brief_min", "brief_max", "limit_min", "limit_max", "unit",
           "conditions", "bench", "reason")
 CONDITION_KEYS = ("state", "load", "supply", "corners")
+KINDS = ("measured", "design", "coverage")
 
 
 class SpecError(ValueError):
@@ -85,6 +86,22 @@ def validate(data: dict) -> list[str]:
             problems.append(f"spec row {rid}: no limit in force (limit_min and limit_max both null)")
         if lmin is not None and lmax is not None and lmin > lmax:
             problems.append(f"spec row {rid}: limit_min {lmin} > limit_max {lmax}")
+        if row.get("kind") not in KINDS:
+            problems.append(f"spec row {rid}: kind {row.get('kind')!r} unknown ({', '.join(KINDS)})")
+        bench = str(row.get("bench") or "").strip()
+        if not bench or " " in bench or not (env.REPO / bench).is_file():
+            problems.append(f"spec row {rid}: bench {bench!r} is not a file of the repo (one path, repo-relative)")
+        for n in row.get("quick_corners") or []:
+            try:
+                from coxpump.sim.corners import from_text
+                from_text(n)
+            except ValueError as e:
+                problems.append(f"spec row {rid}: quick_corners: {e}")
+        mc = row.get("monte_carlo")
+        if mc is not None and (not isinstance(mc, dict) or any(
+                not isinstance(mc.get(k), int) or isinstance(mc.get(k), bool) or mc.get(k) < 0
+                for k in ("seeds_quick", "seeds_full", "seed0"))):
+            problems.append(f"spec row {rid}: monte_carlo needs integer seeds_quick, seeds_full, seed0")
         if (bmin, bmax) != (lmin, lmax) and (bmin is not None or bmax is not None):
             if not str(row.get("reason") or "").strip():
                 problems.append(f"spec row {rid}: limit differs from the brief ({bmin}, {bmax}) -> "

@@ -10,11 +10,19 @@ module that raises (one line printed, never skipped silently); a yaml row that n
 reported (MISSING); a malformed spec table (a limit changed without a reason, a brief row
 gone). Rows of the other view already in the CSV are kept, so the report shows both.
 
+It also fails on: a measured row without a figure at one of the corners its form requires
+(COVERAGE: spec/coxpump.yaml corners.quick or the row's quick_corners, in both forms; and
+the row's Monte Carlo seeds); and a figure whose decks do not run at what the table says
+(AUDIT: bench file, corner sections, temperature, supply, clock, load; coxpump.spec.audit).
+
 `--known FILE` (what `make test` passes: spec/known_shortfalls.yaml) lists the shortfalls
-that are diagnosed and open, each with its cause. A failure of a listed row is then
-printed as KNOWN and does not fail the run; everything else still does, and so does a
-listed row that no longer fails anywhere (the list must be emptied as the design is
-fixed). The report and the CSV still say FAIL: the list changes the exit status only.
+that are diagnosed and open: per row the view, each corner where it fails with the worst
+value measured there, the run-to-run noise and the cause (coxpump.spec.shortfalls). A
+failure of a listed row is printed as KNOWN and does not fail the run only at a listed
+corner and no worse than the listed value by more than the noise; a failure anywhere else
+still fails, and so does a listed corner that passes now (the list must be emptied as the
+design is fixed). Coverage and audit problems are never excused. The report and the CSV
+still say FAIL: the list changes the exit status only.
 """
 from __future__ import annotations
 
@@ -113,8 +121,60 @@ def coverage_rows(rows: list[Row], spec_row: dict, view: str) -> list[Row]:
     return out
 
 
-def check(rows: list[Row], spec: dict, view: str) -> tuple[list[Row], list[str]]:
+def row_key(r: Row) -> str:
+    """The corner of a figure as spec/coxpump.yaml and the shortfall list write it
+    ("ss/bcs/bcs -40C 1.32V", "tt/typ/typ sel=0 27C 1.2V"; Monte Carlo adds " seed N")."""
+    from coxpump.sim.corners import key
+    return key(r.corner, r.temp_c, r.vdd_v) + (f" seed {r.seed}" if r.seed else "")
+
+
+def required(spec: dict, rid: str, quick: bool) -> tuple[list[str], list[str]]:
+    """(corner keys, Monte Carlo seeds) a measured row must have figures at in this form."""
+    from coxpump.sim.corners import from_text, key
+    sr = spec["rows"][rid]
+    names = sr.get("quick_corners") or spec.get("corners", {}).get("quick") or []
+    keys = []
+    for n in names:
+        c = from_text(n)
+        for v in sr.get("variants") or [""]:
+            keys.append(key(f"{c.name} {v}".strip(), c.temp_c, c.vdd_v))
+    mc = sr.get("monte_carlo") or {}
+    n = int(mc.get("seeds_quick" if quick else "seeds_full", 0) or 0)
+    seeds = [str(int(mc["seed0"]) + i) for i in range(n)]
+    return keys, seeds
+
+
+def coverage_problems(rows: list[Row], spec: dict, view: str, quick: bool) -> list[str]:
+    """Every measured row has a figure at each corner (and seed) its form requires."""
+    out = []
+    for rid, sr in spec["rows"].items():
+        if sr.get("kind") != "measured":
+            continue
+        keys, seeds = required(spec, rid, quick)
+        sel = [r for r in rows if r.parameter == rid and r.view == view]
+        if not sel:
+            continue                    # MISSING says it
+        have = {row_key(r) for r in sel if not r.seed}
+        for k in keys:
+            if k not in have:
+                out.append(f"COVERAGE {rid}: no figure at {k} (a corner of its {'short' if quick else 'full'} form)")
+        got = {str(r.seed) for r in sel if r.seed}
+        lost = [s for s in seeds if s not in got]
+        if lost:
+            out.append(f"COVERAGE {rid}: no Monte Carlo figure for seed(s) {', '.join(lost)} "
+                       f"({len(seeds)} required in the {'short' if quick else 'full'} form)")
+    return out
+
+
+def fail_text(r: Row, sr: dict) -> str:
+    return (f"FAIL {r.block}/{r.parameter} {r.view} {r.corner} {r.temp_c:g}C {r.vdd_v:g}V"
+            f"{' seed ' + str(r.seed) if r.seed else ''}: {r.measured:g} {r.unit} "
+            f"(limit {spec_table.limit_text(sr)})")
+
+
+def check(rows: list[Row], spec: dict, view: str, quick: bool = True) -> tuple[list[Row], list[str]]:
     """Judge every row; return the rows (with coverage rows added) and the failures."""
+    from coxpump.spec.audit import audit_row
     failures = []
     spec_rows = spec["rows"]
     for r in rows:
@@ -126,9 +186,8 @@ def check(rows: list[Row], spec: dict, view: str) -> tuple[list[Row], list[str]]
         if r.block != sr.get("block"):
             failures.append(f"row {r.parameter}: block {r.block} but the spec says {sr.get('block')}")
         if not judge(r, sr):
-            failures.append(f"FAIL {r.block}/{r.parameter} {r.view} {r.corner} {r.temp_c:g}C {r.vdd_v:g}V"
-                            f"{' seed ' + str(r.seed) if r.seed else ''}: {r.measured:g} {r.unit} "
-                            f"(limit {spec_table.limit_text(sr)})")
+            failures.append(fail_text(r, sr))
+        failures += [f"AUDIT {p}" for p in audit_row(r, spec)]
     for rid, sr in spec_rows.items():
         if sr.get("kind") == "coverage":
             cov = coverage_rows(rows, sr, view)
@@ -141,6 +200,7 @@ def check(rows: list[Row], spec: dict, view: str) -> tuple[list[Row], list[str]]
     for rid in spec_rows:
         if rid not in reported:
             failures.append(f"MISSING {rid}: no bench reported it ({spec_rows[rid].get('bench', '')})")
+    failures += coverage_problems(rows, spec, view, quick)
     return rows, failures
 
 
@@ -213,36 +273,46 @@ def report(rows: list[Row], spec: dict, benches: list[BenchRun], failures: list[
     return "\n".join(lines) + "\n"
 
 
-def load_known(path: Path) -> dict:
-    """{row id: reason} of the open, diagnosed shortfalls; each needs a reason."""
-    import yaml
-    data = yaml.safe_load(path.read_text()) or {}
-    out = {}
-    for rid, entry in (data.get("shortfalls") or {}).items():
-        reason = (entry or {}).get("reason", "").strip() if isinstance(entry, dict) else ""
-        if not reason:
-            raise spec_table.SpecError(f"{path.name}: shortfall '{rid}' has no reason")
-        out[rid] = reason
-    return out
+def load_known(path: Path, spec: dict | None = None) -> dict:
+    """The open shortfalls (coxpump.spec.shortfalls.load): {row id: entry}."""
+    from coxpump.spec import shortfalls
+    return shortfalls.load(path, spec)
 
 
-def apply_known(failures: list[str], rows: list[Row], known: dict, view: str) -> tuple[list[str], list[str]]:
-    """Split failures into (still failing, known). A listed row with no failure is stale."""
-    def row_id(f: str) -> str:
-        if f.startswith("FAIL "):
-            head = f.split()[1]
-            return head.split("/", 1)[1] if "/" in head else head.rstrip(":")
-        if f.startswith("MISSING "):
-            return f.split()[1].rstrip(":")
-        return ""
+def apply_known(failures: list[str], rows: list[Row], known: dict, view: str,
+                spec: dict | None = None) -> tuple[list[str], list[str]]:
+    """Split failures into (still failing, known). Only a row failure at a listed corner of
+    the listed view, no worse than the listed value by more than the entry's noise, is
+    known; a listed corner that ran and passes is stale (a failure)."""
+    from coxpump.spec import shortfalls
+    spec = spec or spec_table.load()
+    accepted_texts, left_notes = set(), {}
+    for r in rows:
+        if r.view != view or r.passed != "no" or r.parameter not in known:
+            continue
+        sr = spec["rows"][r.parameter]
+        text = fail_text(r, sr)
+        why = shortfalls.excuses(known[r.parameter], sr, row_key(r), r.measured, view)
+        if why is True:
+            accepted_texts.add(text)
+        else:
+            left_notes[text] = why
     left, accepted = [], []
     for f in failures:
-        (accepted if row_id(f) in known else left).append(f)
-    seen = {row_id(f) for f in accepted}
-    ran = {r.parameter for r in rows if r.view == view}
-    for rid in known:
-        if rid not in seen and rid in ran:
-            left.append(f"STALE known shortfall '{rid}': it passes now; remove it from the list")
+        if f in accepted_texts:
+            accepted.append(f)
+        elif f in left_notes:
+            left.append(f"{f} -- listed shortfall, but {left_notes[f]}")
+        else:
+            left.append(f)
+    for rid, entry in known.items():
+        if entry["view"] != view:
+            continue
+        for k in entry["corners"]:
+            at = [r for r in rows if r.parameter == rid and r.view == view and row_key(r) == k]
+            if at and all(r.passed == "yes" for r in at):
+                left.append(f"STALE known shortfall '{rid}' at {k}: it passes there now "
+                            f"({', '.join(f'{r.measured:g}' for r in at)} {at[0].unit}); remove it from the list")
     return left, accepted
 
 
@@ -283,7 +353,7 @@ def main(argv=None) -> int:
               "the longest:")
         for name, s in sorted(ngspice.TIMES, key=lambda x: -x[1])[:12]:
             print(f"  {s:7.1f} s  {name}")
-    rows, more = check(rows, spec, args.view)
+    rows, more = check(rows, spec, args.view, args.quick)
     failures += more
     csv_path = Path(args.csv)
     kept = []
@@ -299,11 +369,11 @@ def main(argv=None) -> int:
     accepted = []
     if args.known:
         try:
-            known = load_known(Path(args.known))
+            known = load_known(Path(args.known), spec)
         except (OSError, spec_table.SpecError) as e:
             print(f"error: --known: {e}", file=sys.stderr)
             return 2
-        failures, accepted = apply_known(failures, rows, known, args.view)
+        failures, accepted = apply_known(failures, rows, known, args.view, spec)
         for f in accepted:
             print(f"KNOWN {f}")
     for f in failures:

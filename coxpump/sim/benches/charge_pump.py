@@ -30,31 +30,55 @@ FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/8
              "temperature/supply pairs that bound it, plus typical")
 
 
-def full_corners() -> list[cn.Corner]:
+# The rows each bench of this module gives (their short-form corners are read per row from
+# spec/coxpump.yaml: corners.quick, or the row's own quick_corners).
+STARTUP_ROWS = ("vce_state00", "rise_time_90", "ripple", "device_voltage_margin", "load", "load_capacitance")
+LINE_ROWS = ("vce_state11",)
+POWER_ROWS = ("input_power_ratio",)
+
+
+def _trimmed() -> list[cn.Corner]:
     out = [cn.TYPICAL]
+    g = cn.SUPPLY
+    tlo, _, thi = cn.TEMPERATURES
     for mos in cn.MOS:
-        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=85.0, vdd_v=1.08))
-        out.append(cn.Corner(mos=mos, cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32))
-        out.append(cn.Corner(mos=mos, cap="typ", res="typ", temp_c=27.0, vdd_v=1.08))
+        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=thi, vdd_v=g[0]))
+        out.append(cn.Corner(mos=mos, cap="bcs", res="bcs", temp_c=tlo, vdd_v=g[2]))
+        out.append(cn.Corner(mos=mos, cap="typ", res="typ", temp_c=cn.TYPICAL.temp_c, vdd_v=g[0]))
         # cold + low supply: least gate drive for the stage switches in state 11
-        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=-40.0, vdd_v=1.08))
+        out.append(cn.Corner(mos=mos, cap="wcs", res="wcs", temp_c=tlo, vdd_v=g[0]))
     return out
 
 
-# Device-voltage stress corner of the short form: the worst of the {bcs, -40 C, 1.32 V} corners
-# in a start-up scan (session 5, reltol 1e-4, device margin: ss -0.098 V, fs -0.070, tt -0.041,
-# ff +0.025, sf +0.005 V). The QUICK extremes (ss hot and low, ff cold and high) miss it: the
+def full_corners() -> list[cn.Corner]:
+    """The full form's corners: the trimmed grid (FULL_NOTE) and every pump row's short-form
+    corners (so the full form always holds the short one)."""
+    rows = STARTUP_ROWS + LINE_ROWS + POWER_ROWS + ("reducer_half_level",)
+    return cn.union(_trimmed(), *(cn.row_quick(r) for r in rows))
+
+
+# Device-voltage stress corner of the short form (spec/coxpump.yaml device_voltage_margin
+# quick_corners, its last entry): the worst of the {bcs, -40 C, 1.32 V} corners in a start-up
+# scan (session 5, reltol 1e-4, device margin: ss -0.098 V, fs -0.070, tt -0.041, ff +0.025,
+# sf +0.005 V). The corners.quick extremes (ss hot and low, ff cold and high) miss it: the
 # over-voltage on the 00 -> 11 edge grows with a slow NMOS at a high, cold supply.
-STRESS = cn.Corner(mos="ss", cap="bcs", res="bcs", temp_c=-40.0, vdd_v=1.32)
+STRESS = cn.row_quick("device_voltage_margin")[-1]
 
 
 def corners(quick: bool) -> list[cn.Corner]:
-    return list(cn.QUICK) if quick else full_corners()
+    """The held-state corners (power pair: states 00 and 11)."""
+    return cn.union(*(cn.row_quick(r) for r in POWER_ROWS)) if quick else full_corners()
+
+
+def line_corners(quick: bool) -> list[cn.Corner]:
+    """The state-11 VCE corners."""
+    return cn.union(*(cn.row_quick(r) for r in LINE_ROWS)) if quick else full_corners()
 
 
 def startup_corners(quick: bool) -> list[cn.Corner]:
-    """The start-up bench's corners: the short form adds the stress corner (full form has it)."""
-    return corners(quick) + ([STRESS] if quick else [])
+    """The start-up bench's corners: every start-up row's short-form corners (the device
+    margin's include the stress corner); the full form has them all."""
+    return cn.union(*(cn.row_quick(r) for r in STARTUP_ROWS)) if quick else full_corners()
 
 
 def pump_capacitance_pf(netlist: Path) -> float:

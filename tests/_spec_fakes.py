@@ -1,0 +1,71 @@
+"""Shared by the spec-checker tests: a planted bench's rows, each at every corner and seed its
+spec row requires in the short form, with a deck written as a real bench writes one (bench
+line, kit sections, .temp, supply, clock, load), so the real checker (coverage and deck
+audit included) passes them; the tests then change one thing at a time."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import yaml
+
+from coxpump.sim import corners
+from coxpump.spec import run
+from coxpump.spec.results import Row
+
+
+def fake_deck(path: Path, spec: dict, bench_file: str, name: str, temp_c: float, vdd_v: float, mc: bool = False,
+              **override) -> Path:
+    """A deck as the benches write them; `override` replaces one line's value (temp, vdd, ...)."""
+    mos, cap, res = name.split("/")
+    sfx = "_mismatch" if mc else ""
+    d = spec["design"]
+    f = dict(bench=bench_file, mos=f"{mos}{sfx}", cap=f"{cap}{sfx}", res=f"{res}{sfx}", temp=f"{temp_c:g}",
+             vdd=f"{vdd_v:g}", period=f"{1 / d['clock_frequency_hz']:g}", cl=f"{d['load_capacitance_f']:g}",
+             il=f"{d['load_current_write_a']:g}", ih=f"{d['load_current_hold_a']:g}")
+    f.update(override)
+    text = (f"* bench: {f['bench']}\n.lib cornerMOSlv.lib mos_{f['mos']}\n.lib cornerCAP.lib cap_{f['cap']}\n"
+            f".lib cornerRES.lib res_{f['res']}\n.temp {f['temp']}\n.param vd={f['vdd']}\n"
+            f"VDD vdd 0 PWL(0 0 100n {{vd}})\nVclk clk 0 PULSE(0 {{vd}} 1u 2n 2n 498n {f['period']})\n"
+            f"CL vout vcl {f['cl']}\nVil ilc 0 PWL(0 0 1u 0 2u {f['il']} 49u {f['il']} 50u {f['ih']})\n.end\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def value_inside(sr: dict) -> float:
+    lo, hi = sr.get("limit_min"), sr.get("limit_max")
+    if lo is not None and hi is not None:
+        return (lo + hi) / 2
+    return lo + 1 if lo is not None else hi * 0.5
+
+
+def good_rows(spec_path: Path, deck_dir: Path, quick: bool = True) -> list[Row]:
+    """Rows at every required corner and seed of every row, each inside its limits."""
+    spec = yaml.safe_load(Path(spec_path).read_text())
+    rows = []
+    for rid, sr in spec["rows"].items():
+        if sr.get("kind") == "coverage":
+            continue
+        val = value_inside(sr)
+        if sr.get("kind") == "design":
+            rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"]))
+            continue
+        keys, seeds = run.required(spec, rid, quick)
+        for k in keys:
+            *name, t, v = k.split()
+            temp, vdd = float(t[:-1]), float(v[:-1])
+            deck = fake_deck(deck_dir / rid / f"{len(rows)}.spice", spec, sr["bench"], name[0], temp, vdd)
+            rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"], corner=" ".join(name),
+                            temp_c=temp, vdd_v=vdd, decks=(deck,)))
+        for s in seeds:
+            c = corners.TYPICAL
+            deck = fake_deck(deck_dir / rid / f"seed{s}.spice", spec, sr["bench"], c.name, c.temp_c, c.vdd_v, mc=True)
+            rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"],
+                            corner=f"{c.name} mismatch", temp_c=c.temp_c, vdd_v=c.vdd_v, seed=s, decks=(deck,)))
+    return rows
+
+
+def just_past(x: float, down: bool) -> float:
+    """The next float below (down) or above x: one least step past a limit."""
+    return math.nextafter(x, -math.inf if down else math.inf)
