@@ -69,3 +69,20 @@ def good_rows(spec_path: Path, deck_dir: Path, quick: bool = True) -> list[Row]:
 def just_past(x: float, down: bool) -> float:
     """The next float below (down) or above x: one least step past a limit."""
     return math.nextafter(x, -math.inf if down else math.inf)
+
+
+def fake_ngspice(calls: dict | None = None):
+    """Stands in for the ngspice process (monkeypatch coxpump.sim.ngspice._ngspice): prints a
+    value for every measurement the deck asks for, so a bench module's run() goes through its
+    real deck writing without simulating."""
+    import re as _re
+
+    def fake(folder: Path, log: Path) -> int:
+        deck = (folder / "deck.spice").read_text()
+        if calls is not None:
+            calls.setdefault(str(folder), set()).add(deck)
+        names = _re.findall(r"^\s*meas\s+tran\s+(\w+)", deck, _re.M | _re.I)
+        names += _re.findall(r"^\s*echo\s+RESULT\s+(\w+)", deck, _re.M)
+        log.write_text("".join(f"RESULT {n} {1.0 + 1e-3 * (hash((n, str(folder))) % 997)}\n" for n in names))
+        return 0
+    return fake

@@ -27,12 +27,17 @@ from __future__ import annotations
 
 from dataclasses import dataclass, asdict
 
-LIMITS = {  # V, see spec/coxpump.yaml kit_limits for the sources
-    "lv": {"vgs": 1.5, "vds": 1.5, "vgb": 1.5, "vgd": 1.5},
-    "hv": {"vgs": 3.3, "vds": 3.3, "vgb": 3.3, "vgd": 3.3},
-    "well_sub": 12.0,
-    "mim": 15.0,
-}
+def _limits() -> dict:
+    """The kit limits (V) from spec/coxpump.yaml kit_limits (the sources are there)."""
+    import yaml
+    from coxpump import env
+    kl = yaml.safe_load(env.SPEC_YAML.read_text())["kit_limits"]
+    return {"lv": {k: float(kl[f"lv_{k if k != 'vgd' else 'vgs'}"]["value"]) for k in ("vgs", "vds", "vgb", "vgd")},
+            "hv": {k: float(kl[f"hv_{k if k != 'vgd' else 'vgs'}"]["value"]) for k in ("vgs", "vds", "vgb", "vgd")},
+            "well_sub": float(kl["well_sub"]["value"]), "mim": float(kl["mim"]["value"])}
+
+
+LIMITS = _limits()   # V; Vgd is rated as Vgs (the same oxide)
 USED_STATES = ("00", "01", "11")
 ALL_STATES = ("00", "01", "10", "11")
 

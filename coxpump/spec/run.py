@@ -261,6 +261,14 @@ def report(rows: list[Row], spec: dict, benches: list[BenchRun], failures: list[
     extra = sorted({r.parameter for r in rows} - set(spec_rows))
     for rid in extra:
         lines.append(f"| ? | {rid} | | | | | | | not in spec | | | FAIL |")
+    lines += ["", "## Worst corner of each row", "",
+              "Per row and view, the smallest and the largest figure over the corners (Monte Carlo seeds "
+              "apart) and where each was found; the short form must include the corner of each side that "
+              "has a limit (tests/test_spec_vs_benches.py holds spec/coxpump.yaml against "
+              "docs/spec_report_full.md).", "",
+              "| parameter | view | side | figure | unit | corner |", "|---|---|---|---|---|---|"]
+    for rid, side, v, val, unit, where in worst_corners(rows, spec):
+        lines.append(f"| {rid} | {v} | {side} | {val:.6g} | {unit} | {where} |")
     lines += ["", "## Benches", "", "| module | block | rows | run time (s) | error |", "|---|---|---|---|---|"]
     for b in benches:
         lines.append(f"| {b.module} | {b.block} | {len(b.rows)} | {b.seconds:.1f} | {b.error} |")
@@ -271,6 +279,44 @@ def report(rows: list[Row], spec: dict, benches: list[BenchRun], failures: list[
     lines += ["", "## Tools", ""]
     lines += [f"- {k}: {v}" for k, v in tool_versions().items()]
     return "\n".join(lines) + "\n"
+
+
+def worst_corners(rows: list[Row], spec: dict) -> list[tuple]:
+    """(row id, 'min'|'max', view, figure, unit, corner key) of the extremes of each row over
+    its corners (seeds apart; a NaN figure is itself the worst: its corner is named)."""
+    out = []
+    for rid, sr in spec["rows"].items():
+        if sr.get("kind") != "measured":
+            continue
+        for v in sorted({r.view for r in rows if r.parameter == rid}):
+            sel = [r for r in rows if r.parameter == rid and r.view == v and not r.seed]
+            if not sel:
+                continue
+            nan = [r for r in sel if not (isinstance(r.measured, float) and math.isfinite(r.measured))]
+            fin = [r for r in sel if r not in nan]
+            for side in ("min", "max"):
+                if nan:
+                    r = nan[0]
+                elif fin:
+                    r = (min if side == "min" else max)(fin, key=lambda x: x.measured)
+                else:
+                    continue
+                out.append((rid, side, v, r.measured, r.unit, row_key(r)))
+    return out
+
+
+def read_worst_corners(path: Path) -> dict:
+    """{(row id, side, view): corner key} from a report's 'Worst corner of each row' table."""
+    out = {}
+    text = Path(path).read_text()
+    if "## Worst corner of each row" not in text:
+        raise ValueError(f"{path}: no 'Worst corner of each row' table")
+    sec = text.split("## Worst corner of each row", 1)[1].split("\n## ", 1)[0]
+    for ln in sec.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) == 6 and cells[2] in ("min", "max"):
+            out[(cells[0], cells[2], cells[1])] = cells[5]
+    return out
 
 
 def load_known(path: Path, spec: dict | None = None) -> dict:
@@ -321,11 +367,14 @@ def main(argv=None) -> int:
     ap.add_argument("--quick", action="store_true", help="short form of every bench (CI)")
     ap.add_argument("--view", default="schematic", help="schematic or pex")
     ap.add_argument("--csv", default=str(env.BUILD / "spec_results.csv"))
-    ap.add_argument("--report", default=str(env.REPO / "docs" / "spec_report.md"))
+    ap.add_argument("--report", default="", help="default docs/spec_report.md (short form), "
+                    "docs/spec_report_full.md (full form)")
     ap.add_argument("--known", default="", help="YAML of open, diagnosed shortfalls (see docstring)")
     ap.add_argument("--benches", default="coxpump.sim.benches", help=argparse.SUPPRESS)
     ap.add_argument("--spec", default=str(env.SPEC_YAML), help=argparse.SUPPRESS)
     args = ap.parse_args(argv)
+    if not args.report:
+        args.report = str(env.REPO / "docs" / ("spec_report.md" if args.quick else "spec_report_full.md"))
     if args.view not in VIEWS:
         print(f"error: --view must be one of {', '.join(VIEWS)} (got '{args.view}')", file=sys.stderr)
         return 2
