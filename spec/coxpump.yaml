@@ -11,7 +11,8 @@
 # `bench`: the file (repo-relative, it must exist) that produces the row: for a measured
 # row the ngspice template whose filled decks give the figure (the checker reads every deck
 # behind every figure and holds its bench, corner, temperature, supply, clock and load
-# against this table: coxpump/spec/audit.py); `method`: how the figure is read from it.
+# against this table: coxpump/spec/audit.py); `also_benches`: further templates whose decks
+# a figure reads; `method`: how the figure is read from it.
 # `quick_corners`: the short form's corners of the row where they differ from
 # corners.quick (each added corner says why); every one must be measured (coverage).
 # `variants`: conditions measured at every corner (the figure's corner reads "<corner> <variant>").
@@ -336,6 +337,8 @@ rows:
     unit: bool
     conditions: {state: "sel=0 then sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick}
     bench: cells/clock_source/bench_duty.spice
+    also_benches: [cells/ring_oscillator/bench_freq.spice, cells/relaxation_oscillator/bench_freq.spice]
+    method: clk's frequency at sel=0 and sel=1 against each oscillator's own (bench_freq) at the same corner
     reason: "Added row: the brief asks for selectable sources but gives no figure."
   core_area:
     block: charge_pump

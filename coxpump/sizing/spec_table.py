@@ -91,6 +91,9 @@ def validate(data: dict) -> list[str]:
         bench = str(row.get("bench") or "").strip()
         if not bench or " " in bench or not (env.REPO / bench).is_file():
             problems.append(f"spec row {rid}: bench {bench!r} is not a file of the repo (one path, repo-relative)")
+        for b in row.get("also_benches") or []:
+            if not (env.REPO / str(b)).is_file():
+                problems.append(f"spec row {rid}: also_benches {b!r} is not a file of the repo")
         for n in row.get("quick_corners") or []:
             try:
                 from coxpump.sim.corners import from_text

@@ -7,7 +7,8 @@ temperature, supply, corner, clock or load than the table says, or whose figure 
 another template than the row's `bench`, fails the run:
 
   * bench: the deck's first line `* bench: <path>` names the template it was filled from;
-    it must be the row's `bench` (and that file must exist);
+    it must be the row's `bench` (or one of its `also_benches`: a figure read from the runs
+    of several benches), and that file must exist;
   * corner: the kit sections `.lib cornerMOSlv.lib mos_<m>` (`_mismatch` for a Monte Carlo
     row), `cornerCAP.lib cap_<c>`, `cornerRES.lib res_<r>` must be the row's `mos/cap/res`;
   * temperature: `.temp` equals the row's temp_c;
@@ -111,6 +112,7 @@ def audit_row(row, spec: dict) -> list[str]:
         return [f"{where}: no deck recorded for a measured figure"]
     problems = []
     bench = str(sr.get("bench", "")).split()[0] if sr.get("bench") else ""
+    benches = [bench] + [str(b) for b in sr.get("also_benches") or []]
     name = row.corner.split()[0]
     parts = name.split("/")
     mc = "mismatch" in row.corner
@@ -123,8 +125,8 @@ def audit_row(row, spec: dict) -> list[str]:
             problems.append(f"{where}: deck {d} unreadable ({e})")
             continue
         tag = f"{where}: deck {d.parent.relative_to(env.BUILD) if d.parent.is_relative_to(env.BUILD) else d}"
-        if got["bench"] != bench:
-            problems.append(f"{tag} comes from {got['bench']}, the spec row names {bench}")
+        if got["bench"] not in benches:
+            problems.append(f"{tag} comes from {got['bench']}, the spec row names {' or '.join(benches)}")
         want = dict(zip(("mos", "cap", "res"), parts)) if len(parts) == 3 else {}
         for kind in ("mos", "cap", "res"):
             sec = want.get(kind)
