@@ -110,14 +110,29 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
 - `spec/coxpump.yaml` is the table (brief figure beside the limit in force; milestone 1's
   reasons in `docs/milestone1.md`). `make spec` runs every bench and exits non-zero on any
   failing row; `docs/spec_report.md` and `build/spec_results.csv` say what was measured.
-- `spec/known_shortfalls.yaml` lists the rows that fail today, each with its diagnosed cause
-  and the fix in view. `make test` passes it to the checker: exactly those rows may fail,
-  any other failure (or a listed row that passes again) fails CI. The limits are not moved
-  and the report still prints FAIL with the margin. Open today: the device-voltage margin on
-  the 00 -> 11 edge at cold, high supply (-0.093 V at ss/bcs/bcs -40 C 1.32 V, the pump's
-  short-form stress corner). Not in the short form and known to fail: the oscillators at hot
-  corners (ff/85 C: frequency below 0.65 MHz; see `cells/ring_oscillator/report.md`) and the
-  ring's pex view (0.477 MHz at typical). The full corner form has not been run to the end.
+- The checker (`coxpump/spec/run.py`) fails the run on: a figure outside its limit (a NaN, an
+  aborted run, always fails); a row no bench reported; a measured row without a figure at one
+  of the corners its form requires (COVERAGE: `corners.quick` of the table or the row's own
+  `quick_corners`, and its Monte Carlo seeds); and a figure whose decks do not run at what the
+  table says (AUDIT, `coxpump/spec/audit.py`: every row carries the decks that produced it, and
+  each is read as ngspice ran it: template named on its first line = the row's `bench`, kit
+  corner sections, `.temp`, supply, clock period, load capacitance and load current).
+  Corners, temperatures, supplies, loads and the clock are read from the table by the benches
+  (`coxpump/sim/corners.py`, `pump_bench.design()`), never typed again.
+  `tests/test_spec_edges.py` puts every limit at its edge (passes) and one float step past it
+  (fails), each required corner and seed missing, each audited condition off the table, and
+  the shortfall list's scope; `tests/test_spec_vs_benches.py` runs every bench module of both
+  forms with a stand-in ngspice and audits all the decks it writes, and holds the short form's
+  corners against the worst corners of the last full run (`docs/spec_report_full.md`, written
+  by `make spec` without QUICK).
+- `spec/known_shortfalls.yaml` is the one list of figures not yet met (format in
+  `coxpump/spec/shortfalls.py`): per row the view, each corner where it fails with the worst
+  value measured there, the run-to-run noise of the figure (and how it was measured) and the
+  diagnosed cause. `make test` passes it to the checker: a listed row may fail only at a listed
+  corner and no worse than its listed value by more than the noise; a failure anywhere else, or
+  a listed corner that passes again, fails CI. `make test` prints the whole list (row, corners,
+  worst value, limit, brief figure, noise, cause) at its end on every run. The limits are not
+  moved and the report still prints FAIL with the margin.
 - Start-up bench: both forms switch at the design's counter count (TC = 48) with a 10 ns time
   step. A shorter count for the short form was measured and not taken (VCE00, t90 and the
   device margin move well past what TC = 48 reads; TC 24 would have hidden the known margin
@@ -143,6 +158,11 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   (`os.sched_getaffinity`, so `taskset -c 0,1` and a 2-core machine give the same schedule).
   Before, every run started two OpenMP threads and eight runs shared two cores: a 3 s
   oscillator run took 300-440 s.
+- ngspice runs are kept in `build/cache/` like DRC and LVS results (`coxpump/sim/ngspice.py`):
+  keyed by the deck text, every file it includes by path (recursively), the kit's simulation
+  folders, the `.spiceinit` and the ngspice binary, so the typical-corner runs that the
+  cross-check tests make in pytest are read back by `make spec` of the same CI run (the folder
+  says so in `cached.txt`). A test that stands a fake in for ngspice neither fills nor reads it.
 - No limit in seconds anywhere: a transient is bounded by its stop time and step, iterations by
   count. One run folder per run: a folder refuses a second, different deck within a process.
   `tests/test_workplace_rules.py` holds all three (a grep, a real run folder, every bench of
