@@ -33,7 +33,7 @@ def test_netlist_ports_and_hierarchy(nets):
 
 def test_templates_fill(nets):
     deck, classes = pb.startup_deck(cn.TYPICAL, True, *nets)
-    assert "$" not in deck.replace("$&v90", "")
+    assert "$" not in re.sub(r"\$&(v90|t90abs)\b", "", deck)
     assert {"lv", "hv", "well"} <= set(classes.values())
     # the device-voltage peaks on the state-change edge need reltol 1e-4 (2e-3 read them
     # 58 mV high at ff, report session 5): no start-up setting may be looser
@@ -113,7 +113,7 @@ def test_load_line_fit():
 
 def test_startup_deck_pins_the_state_change_and_reads_ripple_on_the_cap(nets):
     deck, _ = pb.startup_deck(cn.TYPICAL, True, *nets, pb.STARTUP_NUMERICS[1])
-    assert "Vman man 0 {vd}" in deck and "Vstg stg_en 0 PWL(" in deck
+    assert "Vman man 0 PWL(0 0 100n {vd})" in deck and "Vstg stg_en 0 PWL(" in deck
     assert ".option " + pb.STARTUP_NUMERICS[1][1] in deck
     assert "meas tran vmax00 max vcap" in deck and "RCL vcl 0 10\n" in deck
 
@@ -124,7 +124,8 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     _, classes = pb.monitor()
     good = {k: 1.0 for k in classes} | {"v00": 3.1, "v11": 3.0, "v11early": 3.0, "t90abs": 14e-6,
                                          "tdone": 49e-6, "vmax00": 3.12, "vmin00": 3.09,
-                                         "vmax11": 3.01, "vmin11": 3.0}
+                                         "vmax11": 3.01, "vmin11": 3.0, "iload00": 1e-6,
+                                         "vstart": 0.5, "qcl": 40e-12, "vcl0": 0.5, "vcl90": 2.5}
     nan = {k: float("nan") for k in good}
     calls = []
 
@@ -137,10 +138,39 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     res = pb.run_startup(cn.TYPICAL, True, *nets)
     assert res.numerics == pb.STARTUP_NUMERICS[1][0] and res.aborted_before == 1
     assert len(calls) == 2 and res.ripple00_mv == pytest.approx(30.0)
+    assert res.load_ua == pytest.approx(1.0) and res.load_cap_pf == pytest.approx(20.0)
+    rows = cp.startup_rows(res, "schematic")
+    assert {r.parameter: r.measured for r in rows}["load_capacitance"] == pytest.approx(20.0)
+    assert all(r.decks == (res.run.deck,) for r in rows)
     calls.clear()
     monkeypatch.setattr(pb, "ng_run", fake([nan] * len(pb.STARTUP_NUMERICS)))
-    with pytest.raises(RuntimeError, match="every numerical setting aborted"):
+    with pytest.raises(RuntimeError, match="every numerical setting aborted") as err:
         pb.run_startup(cn.TYPICAL, True, *nets)
+    # the NaN rows of an aborted run name the decks that aborted
+    rows = cp.aborted_startup_rows(cn.TYPICAL, "schematic", err.value)
+    assert {r.parameter for r in rows} == {p for p, _ in cp.STARTUP_ROWS}
+    assert all(r.measured != r.measured and len(r.decks) == len(pb.STARTUP_NUMERICS) for r in rows)
+
+
+def test_startup_deck_is_the_briefs_power_up(nets):
+    """Power-up from a discharged output: supply ramped from 0 at t = 0, clock from T_CLK0
+    with the period of design.clock_frequency_hz, the design's load capacitance and currents,
+    a sink that cannot pull vout below ground; the deck names its template on its first line."""
+    d = pb.design()
+    deck, _ = pb.startup_deck(cn.TYPICAL, True, *nets)
+    assert deck.splitlines()[0] == "* bench: cells/charge_pump/bench_startup.spice"
+    assert re.search(r"^VDD vdd 0 PWL\(0 0 100n \{vd\}\)$", deck, re.M)
+    assert re.search(r"^Vman man 0 PWL\(0 0 100n \{vd\}\)$", deck, re.M)
+    per = float(re.search(r"^Vclk clk 0 PULSE\(0 \{vd\} (\S+) 2n 2n \S+ (\S+)\)$", deck, re.M).group(2))
+    assert per == pytest.approx(1 / float(d["clock_frequency_hz"]))
+    assert float(re.search(r"^CL vout vcl (\S+)$", deck, re.M).group(1)) == pytest.approx(float(d["load_capacitance_f"]))
+    pwl = [float(x) for x in re.search(r"^Vil vil 0 PWL\((.*)\)$", deck, re.M).group(1).split()]
+    assert pwl[1] == pwl[3] == 0 and pwl[2] == pytest.approx(pb.T_CLK0)
+    assert pwl[5] == pytest.approx(float(d["load_current_write_a"]))
+    assert pwl[-1] == pytest.approx(float(d["load_current_hold_a"]))
+    assert "BIL vsnk 0 I = v(vil) * (1 - exp(-v(vsnk) / 50m))" in deck
+    assert (pb.IL_WRITE, pb.IL_HOLD, pb.CL_F, pb.F_CLK) == tuple(float(d[k]) for k in (
+        "load_current_write_a", "load_current_hold_a", "load_capacitance_f", "clock_frequency_hz"))
 
 
 def test_state_bench_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):

@@ -18,10 +18,24 @@ from coxpump.sim import counter
 from coxpump.sim.ngspice import Run, run as ng_run
 
 BENCH_DIR = env.CELLS / "charge_pump"
+STARTUP_TEMPLATE = BENCH_DIR / "bench_startup.spice"
 TC = counter.TC_DEFAULT           # clock cycles in state 00 before the switch to 11
-T_CLK0 = 1e-6                      # clock and load start (vdd settles first)
-IL_WRITE = 1.0e-6                  # state 00 load (spec/coxpump.yaml load_current_write_a)
-IL_HOLD = 0.2e-6                   # state 11 load (load_current_hold_a)
+T_CLK0 = 1e-6                      # clock and load start (vdd ramps 0 -> vdd in 100 ns first)
+
+
+def design() -> dict:
+    """The `design:` section of spec/coxpump.yaml (clock, capacitances, load currents): the
+    benches read the figures there, they are not typed again here."""
+    import yaml
+    return yaml.safe_load(env.SPEC_YAML.read_text())["design"]
+
+
+_DESIGN = design()
+IL_WRITE = float(_DESIGN["load_current_write_a"])      # state 00 load (start-up / write)
+IL_HOLD = float(_DESIGN["load_current_hold_a"])        # state 11 load (steady hold)
+CL_F = float(_DESIGN["load_capacitance_f"])            # load capacitance on vout
+F_CLK = float(_DESIGN["clock_frequency_hz"])           # pump clock
+T_CLK = 1.0 / F_CLK
 
 # Kit limits (V) per device class; the same figures as spec/coxpump.yaml kit_limits.
 LIMITS = {"lv": 1.5, "hv": 3.3, "well": 12.0}
@@ -39,11 +53,10 @@ def _kit_limits() -> dict:
         return dict(LIMITS)
 
 
-def monitor() -> tuple[str, dict]:
-    """Control lines measuring max |V| between device terminals over the transient.
-
-    Returns (lines, {meas_name: device class}). Terminal pairs cover Vgs, Vds, Vgb and Vgd
-    (bulks are tied to a source in this design, so Vgb and Vbd are among the pairs)."""
+def monitor_pairs() -> list[tuple[str, str, str, str]]:
+    """The device-terminal pairs of the device-voltage monitor: (name, node a, node b, class),
+    node "0" the ground. They cover Vgs, Vds, Vgb and Vgd (bulks are tied to a source in this
+    design, so Vgb and Vbd are among the pairs)."""
     pairs: list[tuple[str, str, str, str]] = []   # (name, node a, node b, class)
     nodes = ["vdd", "xdut.n1", "xdut.n2", "xdut.n3", "vout"]
     for k in range(1, 5):
@@ -70,8 +83,15 @@ def monitor() -> tuple[str, dict]:
                           ("bvck", f"xdut.xckar.b{k}", "xdut.vck"), ("b0", f"xdut.xckar.b{k}", "0"),
                           ("t0", f"xdut.xckar.t{k}", "0")):
             pairs.append((f"ckar{k}_{tag}", a, b, "lv"))
+    return pairs
+
+
+def monitor() -> tuple[str, dict]:
+    """Control lines measuring max |V| between device terminals over the transient.
+
+    Returns (lines, {meas_name: device class}); the pairs are monitor_pairs()."""
     lines, classes = [], {}
-    for name, a, b, cls in pairs:
+    for name, a, b, cls in monitor_pairs():
         vec = f"v({a})" if b == "0" else f"v({a})-v({b})"
         lines.append(f"let dv_{name} = abs({vec})")
         lines.append(f"meas tran dv_{name} max dv_{name}")
@@ -143,6 +163,9 @@ class StartupResult:
     margin_at: str
     numerics: str = ""         # the STARTUP_NUMERICS entry that completed
     aborted_before: int = 0    # how many settings aborted before it
+    v_start: float = float("nan")      # vout at the clock start (V)
+    load_ua: float = float("nan")      # current the sink drew, state-00 window (uA)
+    load_cap_pf: float = float("nan")  # charge into the load capacitor over the rise / its dV (pF)
 
 
 def _numerics_fields(numerics: tuple[str, str], settings: tuple) -> dict:
@@ -157,7 +180,7 @@ def run_numerics(settings: tuple, make_deck, name: str, keys: tuple) -> tuple[Ru
     aborted (a key missing or NaN: ngspice 45 loses the time step at clock edges in the
     kit's standard cells, see cells/charge_pump/report.md). Returns the run, the name of
     the setting that completed and the reasons of those that aborted before it."""
-    aborted = []
+    aborted, decks = [], []
     for numerics in settings:
         sub = name if numerics is settings[0] else f"{name}/{numerics[0]}"
         r = ng_run(make_deck(numerics), sub)
@@ -166,7 +189,10 @@ def run_numerics(settings: tuple, make_deck, name: str, keys: tuple) -> tuple[Ru
             r.numerics = numerics[0]
             return r, numerics[0], aborted
         aborted.append(f"{numerics[0]}: '{missing[0]}' not measured (log {r.log})")
-    raise RuntimeError(f"bench {name}: every numerical setting aborted: " + "; ".join(aborted))
+        decks.append(r.deck)
+    err = RuntimeError(f"bench {name}: every numerical setting aborted: " + "; ".join(aborted))
+    err.decks = tuple(decks)          # the decks that aborted: the NaN rows name them
+    raise err
 
 
 # Numerical settings of the start-up transient, tried in order: the next one runs only when the
@@ -201,25 +227,45 @@ STEP_TOLERANCE = {"vce00_pct": (0.05, "points"), "t90_us": (0.1, "us"), "ripple0
                   "ripple11_mv": (0.5, "mV"), "v11_mv": (2.0, "mV"), "margin_mv": (2.0, "mV")}
 
 
+WAVE_FILE = "startup.raw"        # waveforms of the start-up run, in its run folder
+
+
+def wave_nodes() -> list[str]:
+    """Nodes whose waveforms the start-up deck writes (WAVE_FILE): the output, the load
+    capacitor's lower plate and every node of the device-voltage monitor."""
+    out = ["vout", "vcl"]
+    for _, a, b, _ in monitor_pairs():
+        out += [n for n in (a, b) if n != "0" and n not in out]
+    return out
+
+
 def startup_deck(c: cn.Corner, quick: bool, pump: Path, cnt: Path,
                  numerics: tuple[str, str] = STARTUP_NUMERICS[0],
                  tstep: str = STARTUP_TSTEP) -> tuple[str, dict]:
     mon, classes = monitor()
-    t_sw = T_CLK0 + TC * 1e-6            # counter expiry (done rises on the TC-th edge)
+    t_sw = T_CLK0 + TC * T_CLK           # counter expiry (done rises on the TC-th edge)
     # short form: through the state change (the monitor sees the 00 -> 11 transition); the
     # settled state-11 figures come from the load-line and power benches
     t_stop = t_sw + (12e-6 if quick else 90e-6)
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
-             tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-6), il00=_s(IL_WRITE),
-             tsw=_s(t_sw), tswr=_s(t_sw + 1e-9), tsw1=_s(t_sw + 1e-6), il11=_s(IL_HOLD),
+             tper=_s(T_CLK), thigh=_s(T_CLK / 2 - 2e-9), cl=_s(CL_F),
+             tclk0=_s(T_CLK0), trst1=_s(T_CLK0 + 1e-9), til1=_s(T_CLK0 + 1e-9), il00=_s(IL_WRITE),
+             tsw=_s(t_sw), tswr=_s(t_sw + 1e-9), tsw1=_s(t_sw + T_CLK), il11=_s(IL_HOLD),
              tstep=tstep, tstop=_s(t_stop), **_numerics_fields(numerics, STARTUP_NUMERICS),
-             w00a=_s(t_sw - 8e-6), w00b=_s(t_sw - 1e-6), w11a=_s(t_stop - 6e-6), w11b=_s(t_stop),
-             w11e=_s(t_stop - 11e-6), w11f=_s(t_stop - 6e-6),
+             w00a=_s(t_sw - 8 * T_CLK), w00b=_s(t_sw - T_CLK), w11a=_s(t_stop - 6 * T_CLK), w11b=_s(t_stop),
+             w11e=_s(t_stop - 11 * T_CLK), w11f=_s(t_stop - 6 * T_CLK),
              # ripple: peak-to-peak over the last clock period of each state (a longer window
              # would add the output's own settling drift to it)
-             r00a=_s(t_sw - 2e-6), r00b=_s(t_sw - 1e-6), r11a=_s(t_stop - 1e-6), r11b=_s(t_stop),
-             vhalf=f"{c.vdd_v / 2:g}", monitor=mon)
-    return _fill((BENCH_DIR / "bench_startup.spice").read_text(), f), classes
+             r00a=_s(t_sw - 2 * T_CLK), r00b=_s(t_sw - T_CLK), r11a=_s(t_stop - T_CLK), r11b=_s(t_stop),
+             vhalf=f"{c.vdd_v / 2:g}", monitor=mon, wave_file=WAVE_FILE,
+             wave_vectors=" ".join(f"v({n})" for n in wave_nodes()))
+    # first line: the template that made the deck (repo-relative), for whoever reads the deck
+    head = f"* bench: {STARTUP_TEMPLATE.relative_to(env.REPO).as_posix()}\n"
+    return head + _fill(STARTUP_TEMPLATE.read_text(), f), classes
+
+
+# the measurements without which a start-up run counts as aborted
+STARTUP_KEYS = ("v00", "v11", "t90abs", "tdone", "iload00", "vstart", "qcl", "vcl0", "vcl90")
 
 
 def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "",
@@ -229,12 +275,14 @@ def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "",
     classes = monitor()[1]
     r, used, aborted = run_numerics(
         STARTUP_NUMERICS, lambda n: startup_deck(c, quick, pump, cnt, n, tstep)[0], name,
-        ("v00", "v11", "t90abs", "tdone"))
+        STARTUP_KEYS)
     m, who = margin(r, classes)
+    dv_cap = r["vcl90"] - r["vcl0"]
     return StartupResult(c, r, r["v00"], r["v11"], (r["t90abs"] - T_CLK0) * 1e6,
                          (r["vmax00"] - r["vmin00"]) * 1e3, (r["vmax11"] - r["vmin11"]) * 1e3,
                          abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who,
-                         used, len(aborted))
+                         used, len(aborted), v_start=r["vstart"], load_ua=r["iload00"] * 1e6,
+                         load_cap_pf=r["qcl"] / dv_cap * 1e12 if dv_cap else float("nan"))
 
 
 def step_agreement(run: StartupResult, ref: StartupResult) -> dict:

@@ -21,7 +21,6 @@ from coxpump.sim import pump_bench as pb
 from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
-LOAD_CAP_PF = 20.0
 STATE_T_STOP = 12e-6          # held-state measuring step (after pump_bench.SETTLE_T of settling)
 
 FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/85 C x "
@@ -95,21 +94,30 @@ def pump_capacitance_pf(netlist: Path) -> float:
     return total * stages
 
 
-def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "") -> Row:
+def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "", decks: tuple = ()) -> Row:
     return Row(block=BLOCK, parameter=parameter, measured=value, unit=unit, view=view,
-               corner=c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed)
+               corner=c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed, decks=tuple(decks))
+
+
+STARTUP_ROWS = (("vce_state00", "%"), ("rise_time_90", "us"), ("ripple", "mV"),
+                ("device_voltage_margin", "V"), ("load", "uA"), ("load_capacitance", "pF"))
 
 
 def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
+    """The start-up bench's rows; `load` and `load_capacitance` are measured in the same run
+    (the current the sink drew over the state-00 window; the charge into the load capacitor
+    over the rise over its voltage change)."""
     c = res.corner
-    return [
-        _row("vce_state00", 100 * res.v00 / (3 * c.vdd_v), "%", c, view),
-        _row("rise_time_90", res.rise_us, "us", c, view),
-        _row("ripple", max(res.ripple00_mv, res.ripple11_mv), "mV", c, view),   # last period of each state
-        _row("device_voltage_margin", res.margin_v, "V", c, view),
-        _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
-        _row("load_capacitance", LOAD_CAP_PF, "pF", c, view),
-    ]
+    value = {"vce_state00": 100 * res.v00 / (3 * c.vdd_v), "rise_time_90": res.rise_us,
+             "ripple": max(res.ripple00_mv, res.ripple11_mv),    # last period of each state
+             "device_voltage_margin": res.margin_v, "load": res.load_ua, "load_capacitance": res.load_cap_pf}
+    return [_row(p, value[p], u, c, view, decks=(res.run.deck,)) for p, u in STARTUP_ROWS]
+
+
+def aborted_startup_rows(c: cn.Corner, view: str, err: Exception) -> list[Row]:
+    """NaN rows of a start-up run that aborted under every numerical setting (they fail, and
+    the report says why); they name the decks that aborted."""
+    return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ())) for p, u in STARTUP_ROWS]
 
 
 def run(quick: bool, view: str) -> list[Row]:
@@ -147,15 +155,14 @@ def run(quick: bool, view: str) -> list[Row]:
         if isinstance(res, Exception):
             print(f"  charge_pump {job[0]} {where}: ABORTED: {res}")
         if job[0] == "startup" and isinstance(res, Exception):
-            rows += [_row("vce_state00", nan, "%", c, view), _row("rise_time_90", nan, "us", c, view),
-                     _row("ripple", nan, "mV", c, view), _row("device_voltage_margin", nan, "V", c, view),
-                     _row("load", pb.IL_WRITE * 1e6, "uA", c, view),
-                     _row("load_capacitance", LOAD_CAP_PF, "pF", c, view)]
+            rows += aborted_startup_rows(c, view, res)
         elif job[0] == "startup":
             rows += startup_rows(res, view)
             print(f"  charge_pump startup {where}: "
                   f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
-                  f"t90 {res.rise_us:.1f} us, ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
+                  f"t90 {res.rise_us:.1f} us from {res.v_start:.3f} V, "
+                  f"ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
+                  f"load {res.load_ua:.3f} uA, {res.load_cap_pf:.2f} pF, "
                   f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.numerics}, "
                   f"{res.aborted_before} aborted before; {res.run.seconds:.0f} s]")
         elif job[0] == "line" and isinstance(res, Exception):
