@@ -14,8 +14,8 @@ from coxpump.sim import pump_bench as pb
 
 
 def _result(**kw) -> pb.StartupResult:
-    base = dict(corner=cn.TYPICAL, run=None, v00=3.061, v11=2.8646, rise_us=14.0, ripple00_mv=33.1,
-                ripple11_mv=12.4, settle_err=0.009, margin_v=0.102, margin_at="s4_nbout")
+    base = dict(corner=cn.TYPICAL, run=None, v00=3.0478, v11=2.8262, rise_us=21.0, ripple00_mv=33.7,
+                ripple11_mv=15.1, settle_err=0.009, margin_v=0.0708, margin_at="s4_nbout")
     return pb.StartupResult(**(base | kw))
 
 

@@ -1,0 +1,164 @@
+"""Second, independent readings of the start-up bench's figures (tests/test_pump_crosscheck.py).
+
+Each comparison is a pure function of numbers (or of saved waveforms), so it can be tested
+without a simulation: a figure twice too large or too small, read on the wrong edge or with
+the wrong sign, or a minimum taken for a maximum must each fail it.
+
+- t90 against the first-order rise of eq. (6) of the brief (hand time constant, from the
+  measured start level to the measured final level);
+- ripple against IL / (2 f CL): the dual-branch pump transfers charge twice per clock period
+  (state 00 at the clock f and the write load; state 11 at f/2 and the hold load);
+- VCE00 of the start-up run against the state-00 load line at the write current;
+- the device margin's worst pair: max |V(a) - V(b)| recomputed from the saved waveforms
+  against ngspice's `meas max`.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Check:
+    what: str
+    measured: float
+    reference: float
+    ok: bool
+    agreement: str          # how close, in the comparison's own terms
+
+    def __str__(self) -> str:
+        return f"{self.what}: {self.measured:.6g} against {self.reference:.6g}: {self.agreement} ({'ok' if self.ok else 'FAIL'})"
+
+
+def _finite(*xs: float) -> bool:
+    return all(isinstance(x, (int, float)) and math.isfinite(x) for x in xs)
+
+
+def ratio_check(what: str, measured: float, reference: float, band: tuple[float, float]) -> Check:
+    """measured / reference within band (lo, hi); a non-finite or non-positive figure fails."""
+    lo, hi = band
+    if not _finite(measured, reference) or reference <= 0 or measured <= 0:
+        return Check(what, measured, reference, False, "not a positive finite figure")
+    q = measured / reference
+    return Check(what, measured, reference, lo <= q <= hi, f"ratio {q:.3f} (band {lo:g}..{hi:g})")
+
+
+def difference_check(what: str, measured: float, reference: float, tol: float, unit: str) -> Check:
+    """|measured - reference| <= tol; a non-finite figure fails."""
+    if not _finite(measured, reference):
+        return Check(what, measured, reference, False, "not a finite figure")
+    d = measured - reference
+    return Check(what, measured, reference, abs(d) <= tol, f"difference {d:+.4g} {unit} (tolerance {tol:g} {unit})")
+
+
+# ---- t90 against eq. (6) ---------------------------------------------------------------------
+def tau_eq6(n: int, c_stage: float, c_load: float, f: float) -> float:
+    """Eq. (6) of the brief: tau = N / (f C) * (N C / 3 + CL) (s)."""
+    return n / (f * c_stage) * (n * c_stage / 3 + c_load)
+
+
+def t90_first_order(tau: float, v0: float, vf: float) -> float:
+    """Time of a first-order rise from v0 to vf to reach 0.9 vf: tau ln((vf - v0) / (0.1 vf));
+    NaN when the rise is not one (vf <= 0, or v0 already at 90 % or above vf)."""
+    if not _finite(tau, v0, vf) or vf <= 0 or v0 >= 0.9 * vf:
+        return float("nan")
+    return tau * math.log((vf - v0) / (0.1 * vf))
+
+
+# Measured t90 over the first-order hand figure. Session 8 (cells/charge_pump/report.md),
+# typical: 21.0 us against 21.2 us from 0.093 V to 3.048 V, ratio 0.99 (t90 itself is
+# quantised by the half clock period, 2.4 %). The band passes the pump and fails a t90
+# doubled (1.98) or halved (0.50).
+T90_BAND = (0.8, 1.25)
+
+
+def check_t90(t90_s: float, v0: float, vf: float, n: int, c_stage: float, c_load: float, f: float,
+              band: tuple[float, float] = T90_BAND) -> Check:
+    hand = t90_first_order(tau_eq6(n, c_stage, c_load, f), v0, vf)
+    return ratio_check("t90 / first-order t90 of eq. (6)", t90_s, hand, band)
+
+
+# ---- ripple against IL / (2 f CL) ----------------------------------------------------------
+def ripple_hand(il: float, f: float, c_load: float) -> float:
+    """Peak-to-peak ripple of a dual-branch pump (two transfers per clock period): IL / (2 f CL)."""
+    return il / (2 * f * c_load)
+
+
+# Measured ripple (on the capacitor, last clock period of each state) over IL / (2 f CL).
+# Session 8, typical: state 00 33.7 mV against 25 mV (1.35), state 11 (short form, 12 us
+# after the switch, output still rising) 15.1 mV against 10 mV (1.51). The band passes both
+# and fails either doubled (2.70, 3.02) or halved (0.67, 0.75), and each state's ripple
+# against the other state's figure (3.37, 0.60).
+RIPPLE_BAND = (0.9, 1.7)
+
+
+def check_ripple(ripple_v: float, il: float, f: float, c_load: float, what: str = "ripple",
+                 band: tuple[float, float] = RIPPLE_BAND) -> Check:
+    return ratio_check(f"{what} / (IL / (2 f CL))", ripple_v, ripple_hand(il, f, c_load), band)
+
+
+# ---- VCE00 against the load line ----------------------------------------------------------
+# Session 8, typical: 84.66 % (start-up average over 41-48 us) against 85.85 % (load line
+# at 1 uA; the start-up average is still rising slightly at the switch).
+VCE_TOL_POINTS = 2.0
+
+
+def check_vce(vce_startup_pct: float, vce_loadline_pct: float, tol: float = VCE_TOL_POINTS) -> Check:
+    return difference_check("VCE00 start-up average against the state-00 load line",
+                            vce_startup_pct, vce_loadline_pct, tol, "points")
+
+
+# ---- device margin from the saved waveforms -------------------------------------------------
+# Session 8: Python reads the same points ngspice's meas max reads (agreement to 10 uV at
+# typical, 0.01 mV at the stress corner); 3 mV only allows for a raw file of fewer points.
+MARGIN_TOL_V = 3e-3
+
+
+def pair_max(waves: dict, a: str, b: str) -> float:
+    """max over the run of |V(a) - V(b)| (node "0" is the ground), from waveforms {node: array}."""
+    va = waves[a] if a != "0" else 0.0
+    vb = waves[b] if b != "0" else 0.0
+    return float(np.max(np.abs(np.asarray(va) - np.asarray(vb))))
+
+
+def check_margin_pair(ngspice_max: float, python_max: float, tol: float = MARGIN_TOL_V) -> Check:
+    """Python's max |V(a)-V(b)| from the waveforms against ngspice's meas max, in mV."""
+    return difference_check("worst pair max |V(a)-V(b)|, waveforms (Python) against meas max (ngspice)",
+                            1e3 * python_max, 1e3 * ngspice_max, 1e3 * tol, "mV")
+
+
+def read_raw(path: Path) -> dict:
+    """Vectors of a binary ngspice raw file of real data: {name: array}; node voltages are
+    named by their node (`v(xdut.n1)` -> `xdut.n1`), lower case."""
+    data = Path(path).read_bytes()
+    names, n_vars, n_pts, pos = [], 0, 0, 0
+    lines = iter(data.split(b"\n"))
+    for raw in lines:
+        pos += len(raw) + 1
+        line = raw.decode("latin-1").strip()
+        key = line.split(":", 1)[0].lower()
+        if key == "flags" and "real" not in line.lower():
+            raise ValueError(f"{path}: only real data is read here ({line})")
+        if key == "no. variables":
+            n_vars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            n_pts = int(line.split(":", 1)[1])
+        elif key == "variables":
+            for _ in range(n_vars):
+                v = next(lines)
+                pos += len(v) + 1
+                name = v.decode("latin-1").split()[1].lower()
+                if name.startswith("v(") and name.endswith(")"):
+                    name = name[2:-1]
+                names.append(name)
+        elif key == "values":
+            raise ValueError(f"{path}: an ascii raw file (the benches write binary)")
+        elif key == "binary":
+            break
+    if not names or not n_pts or len(data) < pos + 8 * n_vars * n_pts:
+        raise ValueError(f"{path}: not a complete binary ngspice raw file")
+    arr = np.frombuffer(data, dtype="<f8", count=n_vars * n_pts, offset=pos).reshape(n_pts, n_vars)
+    return {n: arr[:, k] for k, n in enumerate(names)}
