@@ -218,6 +218,9 @@ STARTUP_NUMERICS = (
 # 6-7 mV lower), and 80 ns saved only 18 % where it completed (the clock edges set the step
 # most of the time). So 10 ns is the largest step that agrees at every corner it was tried:
 # both forms use it; tests/test_pump_startup_step.py re-measures the agreement at typical.
+# Session 8 (power-up from a discharged output): 10 ns against 5 ns at typical 0.005 points of
+# VCE00, 0.00001 us of t90, 0.012/0.001 mV of ripple, 0.075 mV of v11, 0.066 mV of the margin;
+# at the stress corner 0.65 mV of the margin (backward Euler 2.1 mV from trap).
 STARTUP_TSTEP = "10n"
 REFERENCE_TSTEP = "5n"
 # agreement of a start-up run with the reference step (figure: (tolerance, unit)); about

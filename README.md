@@ -133,6 +133,11 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   a listed corner that passes again, fails CI. `make test` prints the whole list (row, corners,
   worst value, limit, brief figure, noise, cause) at its end on every run. The limits are not
   moved and the report still prints FAIL with the margin.
+- Start-up bench: power-up from a discharged output (VDD ramped 0 -> VDD in 100 ns at t = 0,
+  ideal clock from 1 us, t90 from the clock start), load and clock read from spec/coxpump.yaml
+  `design` (20 pF with a 10 ohm ESR, a sink of the write/hold current that cannot pull vout
+  below ground); the load rows are measured in the run, and tests/test_pump_crosscheck.py
+  checks t90, ripple, VCE00 and the device margin a second way (report, session 8).
 - Start-up bench: both forms switch at the design's counter count (TC = 48) with a 10 ns time
   step. A shorter count for the short form was measured and not taken (VCE00, t90 and the
   device margin move well past what TC = 48 reads; TC 24 would have hidden the known margin

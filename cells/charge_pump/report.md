@@ -31,7 +31,7 @@ gates) for each liberty. The bench fails on a netlist mapped for TC = 47 (tests/
 ## Benches (templates here, filled by coxpump/sim/pump_bench.py)
 | deck | what | short form | full form |
 |---|---|---|---|
-| bench_startup.spice | power-up in state 00 at 1 µA, counter expiry, state 11 at 0.2 µA; rise to 90%, VCE 00, ripple, device-voltage monitor | QUICK corners, TC + 30 µs | trimmed full corner list, TC + 90 µs |
+| bench_startup.spice | power-up from a discharged output (VDD ramped from 0 at t = 0, clock from 1 µs) in state 00 at 20 pF + 1 µA, counter expiry, state 11 at 0.2 µA; rise to 90%, VCE 00, ripple, device-voltage monitor, measured load current and capacitance | QUICK corners, TC + 30 µs | trimmed full corner list, TC + 90 µs |
 | bench_vce_load.spice | load line: vout held at 75% and 90% of 3·VDD, delivered current -> Thevenin line -> steady VCE at any load | state 11 per corner | + VCE vs 6 loads (0.1-2 µA), both states, 3 points, at typical |
 | bench_power.spice | held states 00 and 11 (man=1), no dc load: input power ratio, reducer level, MC | QUICK corners + 3 MC seeds | full list + 30 MC seeds |
 | bench_line_step.spice | VDD 1.08 -> 1.32 -> 1.08 V in state 11 | — | typical |
@@ -343,3 +343,90 @@ node changes ngspice's step sequence, and the start-up figures move by about 5 m
 margin and one half clock period (0.5 us) on t90, which is quantised by the pump's clock.
 The time-step test (10 ns against 5 ns: <= 0.23 mV) does not bound this spread; a margin
 read to better than about 5 mV from this bench is not a measurement.
+
+## Session 8 (issue 15): start-up from a discharged output at the brief's load
+The start-up bench (bench_startup.spice) is now the brief's power-up: VDD (and the man pin)
+ramp 0 -> VDD in 100 ns from t = 0, so the operating point at t = 0 has every node at 0 V;
+the ideal clock starts at T_CLK0 = 1 us with the period of `design.clock_frequency_hz`. Load:
+`design.load_capacitance_f` (20 pF, 10 ohm ESR, ripple read on the capacitor) and a sink that
+cannot pull vout below ground, I = il(t) (1 - exp(-V(vout)/50 mV)), il(t) the write current
+from the clock start and the hold current after the switch (`design.load_current_*`; the
+deck's figures are read from spec/coxpump.yaml, not retyped). t90 counts from the clock start.
+`load` and `load_capacitance` are now measured in the run: the sink's average current over the
+state-00 window (a 0 V ammeter in series), and the charge through the ESR over the rise
+(`meas integ`, clock start to t90) over the capacitor's voltage change. Every filled deck
+starts with `* bench: cells/charge_pump/bench_startup.spice` and writes the output and every
+monitored node to `startup.raw` in its run folder (for the cross-check below).
+
+### Why an independent bench read t90 = 20.5 us against the report's 14.0 us
+The old deck had VDD on at t = 0, so ngspice's operating point was the pump's dc solution: with
+the clocks low every switch is off, and the floating nodes sit wherever leakage puts them after
+infinite time. At typical that is about VDD everywhere (operating point of the old deck, this
+session: vout 1.177 V, n1 1.196 V, n3 1.184 V, stage 1-4 flying nodes 1.177-1.198 V), i.e. vout
+started the rise at 38 % of its final 3.06 V. ss/wcs/wcs 85 C started at 1.065 V and ff/bcs/bcs
+-40 C at 1.134 V, but the stress corner (ss/bcs/bcs -40 C, least leakage) at 0.028 V: that is
+why it alone read 24.5-25 us. From a discharged output vout is 0.085-0.095 V at the clock start
+(what the 100 ns supply ramp couples onto it) and t90 reads 20.5-24 us; the independent bench's
+20.5 us and this bench's 21.0 us at typical differ by one half clock period, the step t90 is
+quantised by (the output crosses 90 % at a transfer). Eq. (6) (tau = 9.33 us) gives 21.2 us
+from 0.093 V to 3.048 V and 17.0 us from 1.177 V to 3.061 V; the old bench's 14.5 us was
+shorter still (its stage 3-4 flying capacitors also started charged to about VDD, which the
+first-order figure does not count; not examined further).
+
+### Figures, short form, schematic (old: HEAD 8eb70ea with R1, re-run this session; new: this bench)
+One ngspice thread per run, two runs at a time on a shared machine (221-250 s per run; the old
+deck 228-246 s).
+
+| corner | vout at clock start | VCE00 | t90 | ripple 00 / 11 | device margin (s4 nb-vout) | load | load cap |
+|---|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V, old | 1.177 V | 85.03 % | 14.5 us | 33.10 / 12.54 mV | +0.1033 V | (1 uA typed) | (20 pF typed) |
+| tt/typ/typ 27 C 1.2 V, new | 0.093 V | 84.66 % | 21.0 us | 33.70 / 15.08 mV | +0.0708 V | 1.0000 uA | 19.997 pF |
+| ss/wcs/wcs 85 C 1.08 V, old | 1.065 V | 85.99 % | 14.0 us | 30.86 / 12.67 mV | +0.1732 V | | |
+| ss/wcs/wcs 85 C 1.08 V, new | 0.088 V | 85.75 % | 20.5 us | 30.79 / 14.61 mV | +0.1822 V | 1.0000 uA | 19.997 pF |
+| ff/bcs/bcs -40 C 1.32 V, old | 1.134 V | 83.78 % | 16.0 us | 35.90 / 21.27 mV | +0.0287 V | | |
+| ff/bcs/bcs -40 C 1.32 V, new | 0.095 V | 83.36 % | 22.0 us | 36.55 / 13.18 mV | **-0.0402 V** | 1.0000 uA | 20.001 pF |
+| ss/bcs/bcs -40 C 1.32 V (stress), old | 0.028 V | 83.97 % | 25.0 us | 35.40 / 14.48 mV | -0.0927 V | | |
+| ss/bcs/bcs -40 C 1.32 V (stress), new | 0.085 V | 83.92 % | 24.0 us | 35.60 / 16.56 mV | **-0.0959 V** | 1.0000 uA | 19.996 pF |
+
+(Session 6's typical figures before R1 were 85.03 %, 14.0 us, 33.1/12.4 mV, +0.102 V.)
+
+The device margin moved with the start, and ff/bcs/bcs -40 C 1.32 V now fails (-0.040 V, same
+pair as the stress corner: stage 4's PMOS nb -> vout on the 00 -> 11 edge). Stages 1-2 are idle
+in state 00 and keep the charge the power-up left them: at the switch (48.9 us, typical) n1 is
+0.37 V and stage 1's flying nodes 0.63 V, against 1.196 V from the old operating point. Stages
+1-2 then start pumping from lower levels and n3 is pulled further down on the edge while vout
+holds its level on 20 pF (the mechanism of session 5). The old deck's operating point had
+pre-charged them through leakage; a real power-up 48 us long does not. The fix in view of
+session 5 (16 pF on vck, Ma 20u ng=8) was measured from the old start and should be re-measured
+from a discharged output. spec/known_shortfalls.yaml lists only the stress corner: the ff row
+of the short form now fails as well.
+
+### Numerical spread of the device margin (stress corner)
+| run | margin | VCE00 | t90 | ripple 00 / 11 | run |
+|---|---|---|---|---|---|
+| trap, 10 ns (the bench) | -0.09585 V | 83.916 % | 24.005 us | 35.60 / 16.56 mV | 226 s |
+| trap, 5 ns | -0.09520 V | 83.918 % | 24.005 us | 35.62 / 16.57 mV | 274 s |
+| backward Euler (the first fallback), 10 ns | -0.09798 V | 83.927 % | 24.006 us | 35.37 / 16.46 mV | 1029 s |
+
+Step 10 -> 5 ns: 0.65 mV; trap -> Euler: 2.1 mV; session 7: one more node in the netlist (R1,
+no current) 4.9 mV. At typical (tests/test_pump_startup_step.py, 213 s and 247 s) 10 ns against
+5 ns: 0.005 points of VCE00, 0.00001 us of t90, 0.012 / 0.001 mV of ripple, 0.075 mV of v11,
+0.066 mV of the margin, all inside `pump_bench.STEP_TOLERANCE` (unchanged). Noise figure for the margin: about 5 mV (2 mV within one netlist and
+method); a change of the margin smaller than that is not a measurement.
+
+### Cross-checks (tests/test_pump_crosscheck.py, coxpump/sim/crosscheck.py), typical
+The test reuses the typical deck of `make spec QUICK=1` and adds a two-point state-00 load line
+(the three test files of the pump's start-up, with the step test's two runs: 509 s on two cores).
+
+| figure | bench | second measurement | agreement | tolerance |
+|---|---|---|---|---|
+| t90 | 21.00 us | eq. (6), tau = N/(fC)(NC/3 + CL) = 9.33 us, first-order rise 0.093 -> 3.048 V: 21.20 us | ratio 0.99 | 0.8-1.25 (fails 2x: 1.98, /2: 0.50) |
+| ripple, state 00 | 33.70 mV | IL/(2 f CL) = 25.0 mV | ratio 1.35 | 0.9-1.7 (fails 2.70 and 0.67) |
+| ripple, state 11 (short form, 12 us after the switch) | 15.08 mV | 0.2 uA/(2 (f/2) CL) = 10.0 mV | ratio 1.51 | 0.9-1.7 (fails 3.02 and 0.75) |
+| VCE00 | 84.66 % | state-00 load line at 1 uA (Voc 3.436 V, Rout 0.345 MOhm): 85.85 % | -1.19 points | 2 points |
+| worst pair s4_nbout, max abs(V(a)-V(b)) | 1.42921 V (meas max) | Python on startup.raw: 1.42921 V | < 0.01 mV | 3 mV |
+
+The ripple runs 35-50 % above the instantaneous-transfer figure (state 11 is still rising 12 us
+after the switch); the margin's worst pair is found again from the waveforms and the margin
+over every pair agrees with the bench. Each comparison fails a doubled or halved figure, a
+swapped sign or state, and a minimum taken for a maximum (unit tests without simulation).
