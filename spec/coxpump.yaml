@@ -133,14 +133,14 @@ rows:
   load:
     block: charge_pump
     kind: measured
-    title: Load current the pump delivers in the start-up/write state
+    title: Load current the pump delivers in the start-up/write state (measured at the sink)
     brief: "Load: 20 pF, 1 µA."
     brief_min: 1.0
     brief_max: null
     limit_min: 1.0
     limit_max: null
     unit: uA
-    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00", load: "20 pF + write-current sink (design.load_current_write_a); measured: average current the sink draws over the state-00 window", supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/charge_pump/bench_startup.spice
     reason: "Limit unchanged. The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11)."
   load_capacitance:
@@ -153,7 +153,7 @@ rows:
     limit_min: 20.0
     limit_max: null
     unit: pF
-    conditions: {state: all, load: 20 pF, supply: all, corners: all}
+    conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: charge through the ESR from the clock start to t90 over the capacitor voltage change", supply: 1.08-1.32 V, corners: quick/full start-up corners}
     bench: cells/charge_pump/bench_startup.spice
     reason: ""
   pump_capacitance:
@@ -221,7 +221,7 @@ rows:
     limit_min: null
     limit_max: 30.0
     unit: us
-    conditions: {state: "00", load: "20 pF + >= 1 uA (resistor 0.8*3*VDD/1 uA: an ideal sink from t=0 drives vout to -1.8 V)", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00, power-up from a discharged output (VDD 0 -> VDD in 100 ns at t = 0, clock from 1 us); t90 from the clock start to 0.9 x the state-00 average", load: "20 pF (10 ohm ESR) + 1 uA sink that cannot pull vout below ground, I = IL (1 - exp(-V(vout)/50 mV))", supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/charge_pump/bench_startup.spice
     reason: ""
   ripple:
