@@ -146,3 +146,50 @@ def test_clock_select_row_follows_the_selected_source():
     # planted fault: the selector passes the relaxation clock at sel=0
     res[2] = (("duty", "clock_source", c, None, 0), {"freq": 0.851e6})
     assert [r.measured for r in o.select_rows(res, "schematic")] == [0.0]
+
+
+def test_every_row_names_the_deck_that_produced_it(monkeypatch, tmp_path):
+    """run() gives each row the deck(s) of its runs: one per figure, the four runs of the
+    corner for clock_select (ring, relaxation, clk at sel=0 and at sel=1)."""
+    def fake_measure(cell, corner, netlist, form, seed=None, sel=None, tag=""):
+        deck = tmp_path / f"{cell}_{corner.mos}_{corner.temp_c:g}_{corner.vdd_v:g}_{seed}_{sel}.spice"
+        freq = {"ring_oscillator": 0.99e6, "relaxation_oscillator": 0.85e6}.get(cell, 0.99e6 if not sel else 0.85e6)
+        return {"freq": freq, "duty": 0.5, "current": 2e-7, "t_start": 1e-7, "deck": deck}
+    monkeypatch.setattr(osc, "measure", fake_measure)
+    monkeypatch.setattr(osc, "cell_netlist", lambda cell, view: tmp_path / f"{cell}.spice")
+    rows = osc.run(True, "schematic")
+    assert rows and all(r.decks and all(str(d).endswith(".spice") for d in r.decks) for r in rows)
+    sel = [r for r in rows if r.parameter == "clock_select"]
+    assert len(sel) == len(corners.QUICK) and all(len(r.decks) == 4 and r.measured == 1.0 for r in sel)
+    for r in rows:
+        if r.parameter != "clock_select":
+            assert len(r.decks) == 1
+            name = r.decks[0].name
+            assert name.startswith("clock_source" if r.parameter == "osc_duty" else r.block)
+            if r.parameter == "osc_duty":
+                assert name.endswith(f"_{r.corner.split('sel=')[1]}.spice")
+
+
+def test_filled_deck_opens_with_its_bench_file(monkeypatch, tmp_path):
+    """measure() writes `* bench: cells/<cell>/<file>` as the deck's first line, the deck
+    writes its waveform (WAVE), and the returned deck is the one that ran."""
+    from coxpump.sim import ngspice
+    assert osc.bench_file("clock_source") == "cells/clock_source/bench_duty.spice"
+    assert osc.bench_file("ring_oscillator") == "cells/ring_oscillator/bench_freq.spice"
+    seen = {}
+
+    def fake_run(deck, name):
+        folder = tmp_path / name
+        folder.mkdir(parents=True)
+        (folder / "deck.spice").write_text(deck)
+        (folder / "ngspice.log").write_text("RESULT freq 1e6\n")
+        seen[name] = deck
+        return ngspice.Run(folder=folder, log=folder / "ngspice.log", seconds=0.0, values={"freq": 1e6})
+    monkeypatch.setattr(osc.ngspice, "run", fake_run)
+    for cell in CELLS:
+        m = osc.measure(cell, corners.TYPICAL, tmp_path / "n.spice", osc.SHORT, sel=0 if cell == "clock_source" else None)
+        text = m["deck"].read_text()
+        assert text.splitlines()[0] == f"* bench: {osc.bench_file(cell)}"
+        assert text == seen[str(m["deck"].parent.relative_to(tmp_path))]
+        assert f"wrdata {osc.WAVE} v(out) i(Vdd)" in text
+        assert m["freq"] == 1e6 and math.isnan(m["current"])

@@ -38,5 +38,10 @@ echo RESULT freq $&freq
 echo RESULT duty $&duty
 echo RESULT current $&iq
 echo RESULT t_start $&tstart
+* the waveform for the cross-checks (coxpump/sim/osc_crosscheck.py): columns time, v(out),
+* i(Vdd), one row per time point of the transient; written after the measures, changes none
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(out) i(Vdd)
 .endc
 .end

@@ -51,7 +51,7 @@ def frequency_row(netlist, tag: str = "fault_planted") -> Row:
     c = corners.TYPICAL
     m = osc.measure(CELL, c, netlist, osc.SHORT, tag=tag)
     return Row(block=CELL, parameter=ROW_ID, measured=m["freq"] / 1e6, unit="MHz", corner=c.name,
-               temp_c=c.temp_c, vdd_v=c.vdd_v)
+               temp_c=c.temp_c, vdd_v=c.vdd_v, decks=(m["deck"],))
 
 
 def check() -> bool:

@@ -9,7 +9,10 @@ Corners: coxpump.sim.corners.QUICK for the short form, corners.full() for the fu
 `_mismatch` sections of MOS, CAP and RES at typical, fixed seeds SEED0 + i re-seeded
 with `setseed` + `reset` in .control (reproducible; 5 seeds short, 30 full).
 
-Deck texts: cells/<cell>/bench_freq.spice, cells/clock_source/bench_duty.spice.
+Deck texts: cells/<cell>/bench_freq.spice, cells/clock_source/bench_duty.spice. Each filled
+deck opens with `* bench: cells/<cell>/<bench file>` (the template it came from), and every
+row names the deck(s) that produced it (Row.decks). The decks also write their waveform
+(WAVE: time, v(out), i(Vdd)) for the second measurements of coxpump/sim/osc_crosscheck.py.
 Parallel runs: one per core this process may use (coxpump.env.cores).
 """
 from __future__ import annotations
@@ -30,6 +33,7 @@ OSCILLATORS = {
     "relaxation_oscillator": ("osc_frequency_relax", "osc_current_relax"),
 }
 SEED0 = 6000
+WAVE = "wave.txt"   # the waveform each deck writes beside itself (wrdata in the templates)
 MC_SEEDS = {True: 5, False: 30}
 
 
@@ -100,9 +104,15 @@ def aborted(r: ngspice.Run) -> bool:
     return "simulation(s) aborted" in r.log.read_text(errors="replace")
 
 
+def bench_file(cell: str) -> str:
+    """The bench template of `cell`, relative to the repository (cells/<cell>/<file>)."""
+    return f"cells/{cell}/" + ("bench_duty.spice" if cell == "clock_source" else "bench_freq.spice")
+
+
 def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: int | None = None,
             sel: int | None = None, tag: str = "") -> dict:
-    """One transient; returns freq (Hz), duty (0..1), current (A), t_start (s); nan if absent.
+    """One transient; returns freq (Hz), duty (0..1), current (A), t_start (s); nan if absent;
+    and deck: the path of the deck that produced them (its folder holds WAVE).
 
     A transient that ngspice aborts is run again once at half the time step (folder
     <name>/half_step) and says so: ngspice 45 now and then loses the step at a latch flip
@@ -111,36 +121,43 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
     before). An oscillator that stops is not retried: its run ends and measures no edge."""
     if seed is not None and corner.mc != "mismatch":
         raise ValueError("measure: a seed needs a mismatch corner")
-    bench = "bench_duty.spice" if cell == "clock_source" else "bench_freq.spice"
-    tpl = (env.CELLS / cell / bench).read_text()
+    bench = bench_file(cell)
+    tpl = (env.REPO / bench).read_text()
     name = (f"osc/{tag or 'run'}/{cell}/{corner.mos}_{corner.cap}_{corner.res}_{corner.temp_c:g}C_"
             f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
 
     def deck(tstep: str) -> str:
-        return fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
+        return f"* bench: {bench}\n" + fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
                     tstep=tstep, tstop=form.tstop, tmeas=f"{form.tmeas_us:g}u", nper=form.nper,
                     nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
                     mc="" if seed is None else f"setseed {seed}\nreset")
+    run_name = name
     try:
-        r = ngspice.run(deck(form.tstep), name)
+        r = ngspice.run(deck(form.tstep), run_name)
         if aborted(r):
             step = half_step(form.tstep)
             print(f"oscillators: {name}: ngspice aborted the transient at step {form.tstep}; run again at {step}")
-            r = ngspice.run(deck(step), f"{name}/half_step")
+            run_name = f"{name}/half_step"
+            r = ngspice.run(deck(step), run_name)
     except ngspice.SimError as e:
         # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
         print(f"oscillators: {' '.join(str(e).split())[:200]}")
-        return {k: float("nan") for k in ("freq", "duty", "current", "t_start")}
-    return {k: r.values.get(k, float("nan")) for k in ("freq", "duty", "current", "t_start")}
+        out = {k: float("nan") for k in ("freq", "duty", "current", "t_start")}
+        out["deck"] = env.build_dir("sim", *run_name.split("/")) / "deck.spice"
+        return out
+    out = {k: r.values.get(k, float("nan")) for k in ("freq", "duty", "current", "t_start")}
+    out["deck"] = r.deck
+    return out
 
 
 def corner_list(quick: bool) -> list[corners.Corner]:
     return list(corners.QUICK) if quick else corners.full()
 
 
-def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner_text=None) -> Row:
+def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner_text=None, decks=()) -> Row:
     return Row(block=block, parameter=parameter, measured=value, unit=unit, view=view,
-               corner=corner_text or c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=str(seed))
+               corner=corner_text or c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=str(seed),
+               decks=tuple(decks))
 
 
 def run(quick: bool, view: str) -> list[Row]:
@@ -168,15 +185,15 @@ def run(quick: bool, view: str) -> list[Row]:
     for (kind, cell, c, seed, sel), m in results:
         if kind == "duty":
             rows.append(_row(cell, "osc_duty", 100.0 * m["duty"], "%", view, c,
-                             corner_text=f"{c.name} sel={sel}"))
+                             corner_text=f"{c.name} sel={sel}", decks=(m["deck"],)))
             continue
         f_id, i_id = OSCILLATORS[cell]
         if kind == "mc":
             rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c, seed=seed,
-                             corner_text=f"{c.name} mismatch"))
+                             corner_text=f"{c.name} mismatch", decks=(m["deck"],)))
         else:
-            rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c))
-            rows.append(_row(cell, i_id, m["current"] * 1e9, "nA", view, c))
+            rows.append(_row(cell, f_id, m["freq"] / 1e6, "MHz", view, c, decks=(m["deck"],)))
+            rows.append(_row(cell, i_id, m["current"] * 1e9, "nA", view, c, decks=(m["deck"],)))
     rows += select_rows(results, view)
     return rows
 
@@ -184,12 +201,13 @@ def run(quick: bool, view: str) -> list[Row]:
 def select_rows(results, view: str) -> list[Row]:
     """clock_select per corner: 1 when clk at sel=0 runs at the ring's frequency and at sel=1
     at the relaxation oscillator's (each closer to its own source than to the other)."""
-    f = {}
+    f, deck = {}, {}
     for (kind, cell, c, seed, sel), m in results:
-        if kind == "duty":
-            f[(c, "clk", sel)] = m["freq"]
-        elif kind != "mc":
-            f[(c, cell, None)] = m["freq"]
+        key = (c, "clk", sel) if kind == "duty" else (c, cell, None)
+        if kind != "mc":
+            f[key] = m["freq"]
+            if m.get("deck"):
+                deck[key] = m["deck"]
     out = []
     for (c, what, sel) in list(f):
         if what != "clk" or sel != 0 or (c, "clk", 1) not in f:
@@ -199,7 +217,9 @@ def select_rows(results, view: str) -> list[Row]:
             continue
         c0, c1 = f[(c, "clk", 0)], f[(c, "clk", 1)]
         ok = abs(c0 - ring) < abs(c0 - relax) and abs(c1 - relax) < abs(c1 - ring)
-        out.append(_row("clock_source", "clock_select", 1.0 if ok else 0.0, "bool", view, c))
+        keys = [(c, "ring_oscillator", None), (c, "relaxation_oscillator", None), (c, "clk", 0), (c, "clk", 1)]
+        out.append(_row("clock_source", "clock_select", 1.0 if ok else 0.0, "bool", view, c,
+                        decks=tuple(deck[k] for k in keys if k in deck)))
     return out
 
 
