@@ -127,10 +127,11 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
             f"{corner.vdd_v:g}V" + ("" if seed is None else f"_seed{seed}") + ("" if sel is None else f"_sel{sel}"))
 
     def deck(tstep: str) -> str:
-        return f"* bench: {bench}\n" + fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
+        text = fill(tpl, libs=lib_lines(corner), netlist=netlist.resolve(), cell=cell, vdd=f"{corner.vdd_v:g}",
                     tstep=tstep, tstop=form.tstop, tmeas=f"{form.tmeas_us:g}u", nper=form.nper,
                     nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
                     mc="" if seed is None else f"setseed {seed}\nreset")
+        return f"* bench: {bench}\n" + text    # first line: the template this deck came from
     run_name = name
     try:
         r = ngspice.run(deck(form.tstep), run_name)
