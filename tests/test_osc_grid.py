@@ -49,5 +49,5 @@ def test_retries_are_named_and_the_table_lists_failures():
     rows = [_r("osc_frequency_ring", 0.99), _r("osc_frequency_ring", 1.40, "ff/bcs/bcs", -40, 1.32)]
     text = g.table(g.summaries(rows, {"osc_frequency_ring": LIM_F}), 100.0, g.half_step_retries(log), "x.csv")
     assert "| osc_frequency_ring | MHz | 0.65..1.35 | 2 | 0.9900 (tt/typ/typ 27 C 1.2 V) | 1.4000 (ff/bcs/bcs -40 C 1.32 V) | 1 | 0 |" in text
-    assert "- osc_frequency_ring: 1.4000 MHz at ff/bcs/bcs -40 C 1.32 V" in text
+    assert "- osc_frequency_ring (1, MHz): ff/bcs/bcs -40 C 1.32 V: 1.4000" in text
     assert "Run time: 100 s" in text and "seed6003" in text

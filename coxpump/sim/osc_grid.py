@@ -140,15 +140,14 @@ def table(sums: list[Summary], seconds: float | None, retries: list[str], source
             lines.append(f"| {s.row} | {m['n']} | {m['failed_runs']} | {_fmt(m['mean'], s.unit)} | "
                          f"{m['sigma']:.2g} | {_fmt(m['min'], s.unit)} | {_fmt(m['max'], s.unit)} | "
                          f"{m['failing']} |")
-    fails = [(s, p) for s in sums if "(" not in s.row for p in s.fails]
-    lines += ["", f"Failing corners: {len(fails)}" + (":" if fails else ".")]
-    lines += [f"- {s.row}: {_fmt(p.value, s.unit)} {s.unit} at {p.where()}" for s, p in fails]
-    nans = [(s.row, p) for s in sums if "(" not in s.row for p in s.nan]
-    lines += ["", f"Runs without a figure (nan): {len(nans)}" + (":" if nans else ".")]
-    lines += [f"- {row}: {p.where()}" for row, p in nans]
+    whole = [s for s in sums if "(" not in s.row]
+    lines += ["", f"Failing corners (figure outside the limits or none): {sum(len(s.fails) for s in whole)}."]
+    lines += [f"- {s.row} ({len(s.fails)}, {s.unit}): " + "; ".join(f"{p.where()}: {_fmt(p.value, s.unit)}" for p in s.fails)
+              for s in whole if s.fails]
+    lines += ["", f"Runs without a figure (nan): {sum(len(s.nan) for s in whole)}."]
+    lines += [f"- {s.row}: " + "; ".join(p.where() for p in s.nan) for s in whole if s.nan]
     lines += ["", f"Runs ngspice aborted and the bench ran again at half the step: {len(retries)}"
-              + (":" if retries else ".")]
-    lines += [f"- {r}" for r in retries]
+              + (": " + "; ".join(r.split("/", 2)[-1] for r in retries) if retries else ".")]
     return "\n".join(lines) + "\n"
 
 
