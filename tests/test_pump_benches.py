@@ -148,7 +148,7 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
         pb.run_startup(cn.TYPICAL, True, *nets)
     # the NaN rows of an aborted run name the decks that aborted
     rows = cp.aborted_startup_rows(cn.TYPICAL, "schematic", err.value)
-    assert {r.parameter for r in rows} == {p for p, _ in cp.STARTUP_ROWS}
+    assert {r.parameter for r in rows} == {p for p, _ in cp.STARTUP_FIGURES}
     assert all(r.measured != r.measured and len(r.decks) == len(pb.STARTUP_NUMERICS) for r in rows)
 
 

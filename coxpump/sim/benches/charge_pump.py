@@ -99,7 +99,7 @@ def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "", decks:
                corner=c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed, decks=tuple(decks))
 
 
-STARTUP_ROWS = (("vce_state00", "%"), ("rise_time_90", "us"), ("ripple", "mV"),
+STARTUP_FIGURES = (("vce_state00", "%"), ("rise_time_90", "us"), ("ripple", "mV"),
                 ("device_voltage_margin", "V"), ("load", "uA"), ("load_capacitance", "pF"))
 
 
@@ -111,13 +111,13 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
     value = {"vce_state00": 100 * res.v00 / (3 * c.vdd_v), "rise_time_90": res.rise_us,
              "ripple": max(res.ripple00_mv, res.ripple11_mv),    # last period of each state
              "device_voltage_margin": res.margin_v, "load": res.load_ua, "load_capacitance": res.load_cap_pf}
-    return [_row(p, value[p], u, c, view, decks=(res.run.deck,)) for p, u in STARTUP_ROWS]
+    return [_row(p, value[p], u, c, view, decks=(res.run.deck,)) for p, u in STARTUP_FIGURES]
 
 
 def aborted_startup_rows(c: cn.Corner, view: str, err: Exception) -> list[Row]:
     """NaN rows of a start-up run that aborted under every numerical setting (they fail, and
     the report says why); they name the decks that aborted."""
-    return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ())) for p, u in STARTUP_ROWS]
+    return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ())) for p, u in STARTUP_FIGURES]
 
 
 def run(quick: bool, view: str) -> list[Row]:

@@ -32,9 +32,24 @@ OSCILLATORS = {
     "ring_oscillator": ("osc_frequency_ring", "osc_current_ring"),
     "relaxation_oscillator": ("osc_frequency_relax", "osc_current_relax"),
 }
-SEED0 = 6000
+ROWS = ("osc_frequency_ring", "osc_current_ring", "osc_frequency_relax", "osc_current_relax", "osc_duty",
+        "clock_select")
+
+
+def _monte_carlo() -> dict:
+    """Seeds of the frequency rows (spec/coxpump.yaml monte_carlo; both rows the same)."""
+    mc = {corners._table()["rows"][r]["monte_carlo"]["seed0"] for r in ("osc_frequency_ring", "osc_frequency_relax")}
+    n = {(corners._table()["rows"][r]["monte_carlo"]["seeds_quick"], corners._table()["rows"][r]["monte_carlo"]["seeds_full"])
+         for r in ("osc_frequency_ring", "osc_frequency_relax")}
+    if len(mc) != 1 or len(n) != 1:
+        raise ValueError("oscillators: the two frequency rows name different Monte Carlo seeds")
+    (q, f), = n
+    return {"seed0": mc.pop(), True: q, False: f}
+
+
+SEED0 = _monte_carlo()["seed0"]
 WAVE = "wave.txt"   # the waveform each deck writes beside itself (wrdata in the templates)
-MC_SEEDS = {True: 5, False: 30}
+MC_SEEDS = {k: v for k, v in _monte_carlo().items() if k != "seed0"}
 
 
 @dataclass(frozen=True)
@@ -152,7 +167,10 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
 
 
 def corner_list(quick: bool) -> list[corners.Corner]:
-    return list(corners.QUICK) if quick else corners.full()
+    """Every cell runs at the union of the oscillator rows' short-form corners (clock_select
+    compares the three at one corner); the full form is the full grid, which holds them."""
+    short = corners.union(*(corners.row_quick(r) for r in ROWS))
+    return short if quick else corners.union(corners.full(), short)
 
 
 def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner_text=None, decks=()) -> Row:
