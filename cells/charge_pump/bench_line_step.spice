@@ -7,7 +7,8 @@
 $corner_libs
 VDD vdd 0 PWL(0 1.08 40u 1.08 50u 1.32 80u 1.32 90u 1.08)
 * the clock and control pins follow the supply (they come from the same domain)
-Bclk clk 0 V = v(vdd) * (sin(6.283185e6 * time) > 0 ? 1 : 0)
+* clock frequency from spec/coxpump.yaml design (clock_frequency_hz)
+Bclk clk 0 V = v(vdd) * (sin($omega * time) > 0 ? 1 : 0)
 Vrst rst_n 0 0
 Bman man 0 V = v(vdd)
 Bstg stg_en 0 V = v(vdd)

@@ -10,7 +10,8 @@
 $corner_libs
 .param vd=$vdd_v
 VDD vdd 0 {vd}
-Vclk clk 0 PULSE(0 {vd} 0.5u 2n 2n 498n 1u)
+* clock: period and frequency from spec/coxpump.yaml design (clock_frequency_hz)
+Vclk clk 0 PULSE(0 {vd} $tck_delay 2n 2n $tck_high $tck)
 Vrst rst_n 0 0
 Vman man 0 {vd}
 Vstg stg_en 0 $stg_v

@@ -7,6 +7,7 @@ monitor, then reads the RESULT/measure lines back (coxpump.sim.ngspice.run).
 """
 from __future__ import annotations
 
+import math
 import re
 import string
 from dataclasses import dataclass
@@ -123,6 +124,19 @@ def _fill(template: str, fields: dict) -> str:
 
 def _s(t: float) -> str:
     return f"{t:.6g}"
+
+
+def _template(name: str) -> str:
+    """A bench template of cells/charge_pump/, its first line naming it (repo-relative): the
+    filled deck says which bench it came from."""
+    path = BENCH_DIR / name
+    return f"* bench: {path.relative_to(env.REPO).as_posix()}\n" + path.read_text()
+
+
+def _clock_fields() -> dict:
+    """The held-state benches' clock (PULSE: first rise after half a period, 2 ns edges,
+    half a period high) at spec/coxpump.yaml design clock_frequency_hz."""
+    return dict(tck=_s(T_CLK), tck_delay=_s(T_CLK / 2), tck_high=_s(T_CLK / 2 - 2e-9))
 
 
 def netlists(view: str, pump_netlist: Path | None = None) -> tuple[Path, Path]:
@@ -359,8 +373,8 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              if snap_s is not None else extra_meas,
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
              wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon,
-             **_numerics_fields(numerics, STATE_NUMERICS))
-    return _fill((BENCH_DIR / "bench_power.spice").read_text(), f)
+             **_clock_fields(), **_numerics_fields(numerics, STATE_NUMERICS))
+    return _fill(_template("bench_power.spice"), f)
 
 
 # Held state in two steps. The output's own settling with the 20 pF load is slow (Rout*CL:
@@ -374,7 +388,7 @@ SETTLE_CL = "1p"
 # state 11 at ss/85 C drifted +5.7 mV per 5 us after 20 us (P11 679 nW) and +2.0 after 30 us (618)
 SETTLE_T = 30e-6               # 4-stage states
 SETTLE_T_2STAGE = 15e-6        # 2-stage states settle about 4 times faster (N squared)
-T_SNAP = 0.6e-6                 # before the end of step 1: clock low, 100 ns before its rise
+T_SNAP = 0.6 * T_CLK            # before the end of step 1: clock low, 100 ns before its rise
 STATE_KEYS = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
 
 
@@ -514,8 +528,9 @@ def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, 
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}",
              vforce=f"{vf:.5g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
-             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), **_numerics_fields(numerics, STATE_NUMERICS))
-    return _fill((BENCH_DIR / "bench_vce_load.spice").read_text(), f)
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), **_clock_fields(),
+             **_numerics_fields(numerics, STATE_NUMERICS))
+    return _fill(_template("bench_vce_load.spice"), f)
 
 
 @dataclass
@@ -563,6 +578,7 @@ def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:
 
     def deck(numerics):
         f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), il=_s(IL_HOLD),
-                 tstep="10n", monitor=mon, **_numerics_fields(numerics, STATE_NUMERICS))
-        return _fill((BENCH_DIR / "bench_line_step.spice").read_text(), f)
+                 tstep="10n", monitor=mon, omega=f"{2 * math.pi / T_CLK:.7g}",
+                 **_numerics_fields(numerics, STATE_NUMERICS))
+        return _fill(_template("bench_line_step.spice"), f)
     return run_numerics(STATE_NUMERICS, deck, "charge_pump/line_step", ("vlo1", "vhi", "vlo2", "vpk"))[0]
