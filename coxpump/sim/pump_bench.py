@@ -432,8 +432,16 @@ def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop
                                        extra_meas=extra_meas),
         name, STATE_KEYS)
     r.aborted_before = len(aborted) + len(more)
+    r.settle_run = r1 if settle_s > 0 else None
     _STATE_CACHE[key] = r
     return r
+
+
+def state_decks(r: Run) -> tuple:
+    """The decks of a held-state result: the measuring run and, when it was settled first,
+    the settling run whose node voltages it started from."""
+    first = getattr(r, "settle_run", None)
+    return (r.deck,) + ((first.deck,) if first is not None else ())
 
 
 def run_state_pair(c: cn.Corner, states: tuple, il: float, pump: Path, cnt: Path, t_stop: float,
@@ -540,6 +548,7 @@ class LoadLine:
     rout: float
     points: list
     residual_ua: float = 0.0
+    runs: tuple = ()          # the ngspice runs of the points (their decks go on the rows)
 
     def vout_at(self, il: float) -> float:
         return self.voc - self.rout * il
@@ -553,9 +562,11 @@ def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0
         r, _, _ = run_numerics(STATE_NUMERICS, lambda n: loadline_deck(c, state, frac, pump, cnt, t_stop, n),
                                name, ("iout",))
         # ngspice's i(V) is positive into the + terminal: what the pump pushes into vf
-        return frac * 3 * c.vdd_v, r["iout"]
-    pts = env.parallel(one, list(fracs), workers)
-    return fit_line(pts, f"{state} {c.name}")
+        return (frac * 3 * c.vdd_v, r["iout"]), r
+    out = env.parallel(one, list(fracs), workers)
+    ll = fit_line([p for p, _ in out], f"{state} {c.name}")
+    ll.runs = tuple(r for _, r in out)
+    return ll
 
 
 def fit_line(pts: list, what: str = "") -> LoadLine:

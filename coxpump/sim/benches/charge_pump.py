@@ -169,7 +169,8 @@ def run(quick: bool, view: str) -> list[Row]:
             rows.append(_row("vce_state11", nan, "%", c, view))
         elif job[0] == "line":
             v = res.vout_at(pb.IL_HOLD)
-            rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view))
+            rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view,
+                             decks=tuple(r.deck for r in res.runs)))
             print(f"  charge_pump state 11 load line {where}: "
                   f"Voc {res.voc:.3f} V, Rout {res.rout / 1e6:.2f} MOhm, vout(0.2 uA) {v:.3f} V")
         else:
@@ -188,7 +189,8 @@ def run(quick: bool, view: str) -> list[Row]:
             rows.append(_row("input_power_ratio", nan, "ratio", c, view))
             continue
         p00, p11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
-        rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view))
+        rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view,
+                         decks=pb.state_decks(r00) + pb.state_decks(r11)))
         print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
               f"{r00['vavg']:.3f} V (drift {1e3 * (r00['vavg'] - r00['vdrift']):+.1f} mV/5 us) [{r00.numerics}], "
               f"P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V (drift {1e3 * (r11['vavg'] - r11['vdrift']):+.1f} "

@@ -55,7 +55,8 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
             continue
         rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
                         view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
-                        vdd_v=c.vdd_v, seed="" if seed is None else str(seed)))
+                        vdd_v=c.vdd_v, seed="" if seed is None else str(seed),
+                        decks=pb.state_decks(r) if r is not None else ()))
         if seed is not None:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
