@@ -219,3 +219,18 @@ def test_corners_come_from_the_table():
         cn.from_text("nokit 27C")
     with pytest.raises(ValueError, match="unknown MOS corner 'nokit'"):
         cn.from_text("nokit/typ/typ 27C 1.2V")
+
+
+def test_a_settling_step_may_load_vout_otherwise_only_when_it_says_so(base, tmp_path):
+    from coxpump.sim import pump_bench as pb
+    from coxpump.spec import audit
+    assert pb.SETTLE_MARK == audit.SETTLE_MARK
+    rows = copy.deepcopy(base)
+    r = next(r for r in rows if r.parameter == "input_power_ratio")
+    d = fake_deck(tmp_path / "settle.spice", SPEC, ROWS["input_power_ratio"]["bench"], r.corner, r.temp_c,
+                  r.vdd_v, cl="1e-12")
+    r.decks = r.decks + (d,)
+    assert any("loads vout with" in p for p in _check(rows))
+    first, rest = d.read_text().split("\n", 1)
+    d.write_text(f"{first}\n{audit.SETTLE_MARK} initial node voltages\n{rest}")
+    assert _check(rows) == []

@@ -374,7 +374,14 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
              wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon,
              **_clock_fields(), **_numerics_fields(numerics, STATE_NUMERICS))
-    return _fill(_template("bench_power.spice"), f)
+    text = _fill(_template("bench_power.spice"), f)
+    if snap_s is not None:
+        # the checker's audit (coxpump.spec.audit) reads this line: the load here is not the
+        # figure's condition, the measuring run that starts from these nodes carries it
+        first, rest = text.split("\n", 1)
+        text = (f"{first}\n{SETTLE_MARK} initial node voltages for a measuring run; vout loaded with {cl} "
+                "here only\n" + rest)
+    return text
 
 
 # Held state in two steps. The output's own settling with the 20 pF load is slow (Rout*CL:
@@ -385,6 +392,7 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
 # measures. With no dc load the steady input power does not depend on CL; step 2's drift
 # (vavg - vdrift over 5 us) shows what is left.
 SETTLE_CL = "1p"
+SETTLE_MARK = "* settling step:"     # second line of a settling deck (coxpump.spec.audit)
 # state 11 at ss/85 C drifted +5.7 mV per 5 us after 20 us (P11 679 nW) and +2.0 after 30 us (618)
 SETTLE_T = 30e-6               # 4-stage states
 SETTLE_T_2STAGE = 15e-6        # 2-stage states settle about 4 times faster (N squared)

@@ -15,7 +15,9 @@ another template than the row's `bench`, fails the run:
   * supply: the final value of the source on node vdd equals the row's vdd_v;
   * clock (pump and reducer decks): the period of the ideal clock on `clk` is
     1 / design.clock_frequency_hz;
-  * load (pump and reducer decks): a load capacitor `CL vout ...` has design.load_capacitance_f;
+  * load (pump and reducer decks): a load capacitor `CL vout ...` has design.load_capacitance_f
+    (except in a settling step, marked on its second line, whose nodes only start the
+    measuring run that carries the figure's load);
     a load-current control source `Vil` reaches design.load_current_write_a before the state
     change and design.load_current_hold_a after it, where the deck has one.
 """
@@ -31,6 +33,7 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n":
            "f": 1e-15, "a": 1e-18}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 PUMP_BLOCKS = ("charge_pump", "clock_reducer")
+SETTLE_MARK = "* settling step:"      # second line of a held-state settling deck (pump_bench.SETTLE_MARK)
 
 
 class DeckError(ValueError):
@@ -93,6 +96,7 @@ def read_deck(path: Path) -> dict:
     out["clock_period_s"] = [spice_num(c.replace(",", " ").split()[6], params) for c in clk]
     cl = re.findall(r"^\s*C\w*\s+vout\s+\S+\s+(\S+)", text, re.M | re.I)
     out["load_f"] = [spice_num(c, params) for c in cl]
+    out["settling"] = len(text.splitlines()) > 1 and text.splitlines()[1].startswith(SETTLE_MARK)
     il = re.findall(r"^\s*Vil\s+\S+\s+(?:0|gnd)\s+(.+)$", text, re.M | re.I)
     out["load_a"] = _source_value(il[0], params, last=False) if il else None
     return out
@@ -143,7 +147,7 @@ def audit_row(row, spec: dict) -> list[str]:
                 problems.append(f"{tag} clocks at period {got['clock_period_s']}, the table's "
                                 f"clock_frequency_hz gives {period:g} s")
             cl = float(design["load_capacitance_f"])
-            if any(not _close(c, cl) for c in got["load_f"]):
+            if not got["settling"] and any(not _close(c, cl) for c in got["load_f"]):
                 problems.append(f"{tag} loads vout with {got['load_f']} F, the table says {cl:g} F")
             if got["load_a"] is not None:
                 levels = [v for v in got["load_a"] if v != 0.0]
