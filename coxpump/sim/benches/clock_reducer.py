@@ -4,8 +4,9 @@ fixed-seed Monte Carlo of the kit's mismatch sections.
 
 Deck: cells/charge_pump/bench_power.spice (the reducer is measured in its place in the
 pump, as the row's condition says). Seeds: SEED0 + k, applied as `setseed N` then
-`reset` in .control (the reproducible way, toolchain.md). Short form: QUICK corners and
-MC_QUICK seeds; full form: the pump's full corner list and 30 seeds.
+`reset` in .control (the reproducible way, toolchain.md). Short form: the row's short-form
+corners and MC_QUICK seeds; full form: the pump's full corner list and MC_FULL seeds (both
+counts and SEED0 from the row's monte_carlo in spec/coxpump.yaml).
 """
 from __future__ import annotations
 
@@ -15,9 +16,11 @@ from coxpump.sim import pump_bench as pb
 from coxpump.spec.results import Row
 
 BLOCK = "clock_reducer"
-SEED0 = 1000
-MC_FULL = 30
-MC_QUICK = 3
+ROW = "reducer_half_level"
+_MC = cn._table()["rows"][ROW]["monte_carlo"]          # spec/coxpump.yaml: seeds per form
+SEED0 = int(_MC["seed0"])
+MC_FULL = int(_MC["seeds_full"])
+MC_QUICK = int(_MC["seeds_quick"])
 from coxpump.sim.benches.charge_pump import STATE_T_STOP as T_STOP   # same runs as the power rows
 
 
@@ -27,8 +30,8 @@ def mc_corner() -> cn.Corner:
 
 def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
     pump, cnt = pb.netlists(view)
-    from coxpump.sim.benches.charge_pump import corners as pump_corners
-    cs = pump_corners(quick)
+    from coxpump.sim.benches.charge_pump import full_corners
+    cs = cn.row_quick(ROW) if quick else full_corners()
     n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
     jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
     if n:
