@@ -234,3 +234,16 @@ def test_a_settling_step_may_load_vout_otherwise_only_when_it_says_so(base, tmp_
     first, rest = d.read_text().split("\n", 1)
     d.write_text(f"{first}\n{audit.SETTLE_MARK} initial node voltages\n{rest}")
     assert _check(rows) == []
+
+
+def test_propose_lists_each_failing_figure_at_its_corner(base, tmp_path):
+    from coxpump.spec.results import write_csv
+    rows = copy.deepcopy(base)
+    keys = run.required(SPEC, "ripple", True)[0]
+    for r in rows:
+        if r.parameter == "ripple" and run.row_key(r) == keys[1]:
+            r.measured = 51.5
+    checked, _ = run.check(rows, SPEC, "schematic", True)
+    write_csv(checked, tmp_path / "r.csv")
+    text = shortfalls.propose(tmp_path / "r.csv", SPEC)
+    assert text.splitlines() == ["  ripple:", "    view: schematic", "    corners:", f'      "{keys[1]}": 51.5']

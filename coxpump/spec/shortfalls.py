@@ -112,12 +112,41 @@ def render(known: dict, spec: dict, width: int = 100) -> str:
     return "\n".join(out)
 
 
+def propose(csv_path: Path, spec: dict, view: str = "schematic") -> str:
+    """The failing figures of a results CSV, per row and corner (the worst where a corner
+    has several), as the `corners:` of shortfall entries: a starting point the designer
+    completes with the noise and the cause (nothing is written)."""
+    from coxpump.spec.results import read_csv
+    from coxpump.sim.corners import key
+    worst: dict = {}
+    for d in read_csv(csv_path):
+        if d["view"] != view or d["pass"] != "no" or d["parameter"] not in spec["rows"]:
+            continue
+        sr = spec["rows"][d["parameter"]]
+        k = key(d["corner"], float(d["temp_c"]), float(d["vdd_v"])) + (f" seed {d['seed']}" if d["seed"] else "")
+        v = float(d["measured"])
+        lo = sr.get("limit_min")
+        low = lo is not None and (not math.isfinite(v) or v < float(lo))
+        old = worst.setdefault(d["parameter"], {}).get(k)
+        if old is None or (math.isfinite(v) and (v < old if low else v > old)):
+            worst[d["parameter"]][k] = v
+    out = []
+    for rid, corners in worst.items():
+        out.append(f"  {rid}:\n    view: {view}\n    corners:")
+        out += [f'      "{k}": {v:.6g}' for k, v in sorted(corners.items())]
+    return "\n".join(out)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m coxpump.spec.shortfalls", description="print the shortfall list")
     ap.add_argument("--known", default=str(KNOWN_YAML))
+    ap.add_argument("--propose", default="", help="a results CSV: print its failing figures per row and corner")
     args = ap.parse_args(argv)
     try:
         spec = spec_table.load()
+        if args.propose:
+            print(propose(Path(args.propose), spec))
+            return 0
         print(render(load(Path(args.known), spec), spec))
     except (OSError, spec_table.SpecError) as e:
         print(f"error: {e}", file=sys.stderr)
