@@ -23,6 +23,11 @@ RCL vcl 0 1k
 IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic $ic_line
+* charge integrator (cross-check of the input power, coxpump/sim/crosscheck.py): Fq copies
+* the current drawn from VDD into Cq, so v(qvdd) is the charge drawn since t = 0 in nC
+Fq qvdd 0 VDD 1
+Cq qvdd 0 1n
+.ic v(qvdd)=0
 * rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11
 * (tens of pA per junction) stops the time-step collapse seen on vout mid-start-up
 * $method_note
@@ -34,6 +39,10 @@ meas tran vavg avg v(vout) from=$wa to=$wb
 meas tran vmax max v(vout) from=$wa to=$wb
 meas tran vmin min v(vout) from=$wa to=$wb
 meas tran ivdd avg i(VDD) from=$wa to=$wb
+* the charge 1 ns before each end of the window (whole periods, both before a clock edge):
+* read at the stop time itself, find can fall outside the last time point
+meas tran qvdd_a find v(qvdd) at=$qa
+meas tran qvdd_b find v(qvdd) at=$qb
 meas tran vckavg avg v(xdut.vck) from=$wa to=$wb
 meas tran vdrift avg v(vout) from=$wd to=$we
 $snap_meas

@@ -30,5 +30,8 @@ tran $tstep $tstop
 meas tran iout avg i(Vforce) from=$wa to=$wb
 meas tran ioutearly avg i(Vforce) from=$wd to=$we
 meas tran ivdd avg i(VDD) from=$wa to=$wb
+* the reducer's level at this load (a reading of reducer_half_level's node in another bench)
+meas tran vckavg avg v(xdut.vck) from=$wa to=$wb
+$snap_meas
 .endc
 .end

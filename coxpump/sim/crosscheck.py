@@ -162,3 +162,115 @@ def read_raw(path: Path) -> dict:
         raise ValueError(f"{path}: not a complete binary ngspice raw file")
     arr = np.frombuffer(data, dtype="<f8", count=n_vars * n_pts, offset=pos).reshape(n_pts, n_vars)
     return {n: arr[:, k] for k, n in enumerate(names)}
+
+# ---- held-state cross-checks: state-11 VCE, input power, reducer level (issue 15) --------
+# Tolerances are set from the measured agreement at typical (cells/charge_pump/report.md,
+# session 8), a few times over it and far below the error each check exists to catch.
+
+# VCE11 at the hold load: the load line (the row) against a direct transient at the hold load
+# started from a load-line point at the line's prediction (pump_bench.run_hold_direct).
+# Measured at typical: 0.22 points (the 300 us direct transient that settles to 0.01 mV per
+# 10 us reads 0.12 points over the row, the chord's curvature); a factor 2 is ~90 points, the
+# line's no-load end (its maximum, Voc) 6.5 points, the 84.9 % of issue 15 6.7 points.
+VCE11_TOL_POINTS = 0.5
+# input power: the row's figure (the power bench's charge integrator) against the average of
+# i(VDD) over the same window of the same run. Measured under gear-2: the average reads 2.4 %
+# (state 00) and 1.8 % (state 11) lower; under trap they agree to 1e-5 (report, session 8).
+# The two states differ by 46 %, a doubled figure by 100 %, a swapped sign by 200 %.
+POWER_REL_TOL = 0.05
+# reducer level (no dc load, the row) against the load-line bench's vck/VDD at its two points,
+# extrapolated linearly to no pump current: measured 0.0012 apart at typical; the hold point
+# itself reads 0.018 lower (the reducer's sag under 0.25 uA), a factor 2 is 0.25 away.
+REDUCER_LEVEL_TOL = 0.005
+
+
+@dataclass(frozen=True)
+class Agreement:
+    """Two readings of one figure and whether they agree within a tolerance."""
+    what: str
+    value: float
+    reference: float
+    difference: float       # |value - reference| (absolute) or that over |reference| (relative)
+    tolerance: float
+    unit: str
+
+    @property
+    def ok(self) -> bool:
+        return self.difference <= self.tolerance      # False for NaN
+
+    def __str__(self) -> str:
+        return (f"{self.what}: {self.value:.6g} against {self.reference:.6g}, differ by "
+                f"{self.difference:.3g} {self.unit} (tolerance {self.tolerance:g}) "
+                f"{'agree' if self.ok else 'DISAGREE'}")
+
+
+def agree_abs(what: str, value: float, reference: float, tol: float, unit: str = "") -> Agreement:
+    d = abs(value - reference)
+    return Agreement(what, value, reference, d if d == d else math.inf, tol, unit)
+
+
+def agree_rel(what: str, value: float, reference: float, rel_tol: float) -> Agreement:
+    """Relative agreement; a reference of zero or of the wrong sign never agrees."""
+    if not reference > 0:
+        return Agreement(what, value, reference, math.inf, rel_tol, "relative")
+    d = abs(value - reference) / reference
+    return Agreement(what, value, reference, d if d == d else math.inf, rel_tol, "relative")
+
+
+def vce_pct(vout: float, vdd: float) -> float:
+    """VCE in % of 3 VDD (the rows' definition)."""
+    return 100.0 * vout / (3.0 * vdd)
+
+
+def direct_steady_vout(v_early: float, v_late: float, dt_s: float, tau_s: float) -> float:
+    """Steady vout of a direct transient from two window averages dt_s apart, one pole of
+    time constant tau_s (Rout * CL) left: v_late + (v_late - v_early) / (exp(dt/tau) - 1)."""
+    if not (dt_s > 0 and tau_s > 0):
+        raise ValueError("direct_steady_vout: window spacing and time constant must be > 0")
+    return v_late + (v_late - v_early) / math.expm1(dt_s / tau_s)
+
+
+def vce11_check(row_pct: float, direct_pct: float, tol: float = VCE11_TOL_POINTS) -> Agreement:
+    """vce_state11 from the row's method (load line) against the direct transient's."""
+    return agree_abs("vce_state11 row vs direct transient", row_pct, direct_pct, tol, "points")
+
+
+def power_from_current(ivdd_avg_a: float, vdd: float) -> float:
+    """Input power from ngspice's average of i(VDD) (negative when VDD delivers)."""
+    return -ivdd_avg_a * vdd
+
+
+def power_from_charge(q_a: float, q_b: float, t_a: float, t_b: float, vdd: float,
+                      unit_c: float = 1e-9) -> float:
+    """Input power from the bench's charge integrator: v(qvdd) is the charge drawn from VDD
+    in units of unit_c (1 nC: the bench's 1 nF), read at t_a and t_b."""
+    if not t_b > t_a:
+        raise ValueError("power_from_charge: the window must end after it starts")
+    return vdd * (q_b - q_a) * unit_c / (t_b - t_a)
+
+
+def power_check(p_row_w: float, p_current_w: float, rel_tol: float = POWER_REL_TOL) -> Agreement:
+    """The input power the rows use (charge integrator) against the average supply current."""
+    return agree_rel("input power: charge integrator vs avg i(VDD)", p_row_w, p_current_w, rel_tol)
+
+
+def level_at_no_load(points: list) -> float:
+    """vck/VDD at zero pump output current from (iout, vck/VDD) readings at two or more load
+    currents (least-squares line; the reducer's level falls linearly with the load)."""
+    if len(points) < 2:
+        raise ValueError("level_at_no_load: two load points at least")
+    n = len(points)
+    mi = sum(i for i, _ in points) / n
+    ml = sum(l for _, l in points) / n
+    sii = sum((i - mi) ** 2 for i, _ in points)
+    if not sii > 0:
+        raise ValueError("level_at_no_load: the load points carry equal currents")
+    slope = sum((i - mi) * (l - ml) for i, l in points) / sii
+    return ml - slope * mi
+
+
+def reducer_level_check(row_level: float, other_level: float,
+                        tol: float = REDUCER_LEVEL_TOL) -> Agreement:
+    """reducer_half_level (vck/VDD, run_state) against another bench's vck/VDD."""
+    return agree_abs("reducer_half_level vs load-line bench at no load", row_level, other_level, tol,
+                     "of VDD")

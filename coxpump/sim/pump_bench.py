@@ -354,6 +354,10 @@ def _snap_name(node: str) -> str:
     return "snap_" + node.replace("xdut.", "").replace(".", "_")
 
 
+STATE_WINDOW = 5e-6            # the held-state bench's measuring window: its last 5 us
+Q_EARLY = 1e-9                 # the charge integrator is read this much before each window end
+
+
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
                seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0],
                cl: str = "20p", start: dict | None = None, snap_s: float | None = None,
@@ -371,7 +375,8 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              cl=cl, ic_line=" ".join(f"v({n})={v:.6g}" for n, v in ic.items()),
              snap_meas="\n".join(f"meas tran {_snap_name(n)} find v({n}) at={_s(snap_s)}" for n in SNAP_NODES)
              if snap_s is not None else extra_meas,
-             seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
+             seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - STATE_WINDOW), wb=_s(t_stop),
+             qa=_s(t_stop - STATE_WINDOW - Q_EARLY), qb=_s(t_stop - Q_EARLY),
              wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon,
              **_clock_fields(), **_numerics_fields(numerics, STATE_NUMERICS))
     text = _fill(_template("bench_power.spice"), f)
@@ -382,6 +387,16 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
         text = (f"{first}\n{SETTLE_MARK} initial node voltages for a measuring run; vout loaded with {cl} "
                 "here only\n" + rest)
     return text
+
+
+def state_power(r: Run, c: cn.Corner, t_stop: float) -> float:
+    """Input power (W) of a held-state run from its charge integrator (bench_power.spice: the
+    charge drawn from VDD, in nC, at both ends of the measuring window). Under gear-2 the
+    average of i(VDD) over the time points reads 2.4 % (state 00) and 1.8 % (state 11) lower;
+    under trap the two agree to 1e-5 and equal this figure (report, session 8)."""
+    from coxpump.sim.crosscheck import power_from_charge
+    return power_from_charge(r["qvdd_a"], r["qvdd_b"], t_stop - STATE_WINDOW - Q_EARLY, t_stop - Q_EARLY,
+                             c.vdd_v)
 
 
 # Held state in two steps. The output's own settling with the 20 pF load is slow (Rout*CL:
@@ -397,7 +412,7 @@ SETTLE_MARK = "* settling step:"     # second line of a settling deck (coxpump.s
 SETTLE_T = 30e-6               # 4-stage states
 SETTLE_T_2STAGE = 15e-6        # 2-stage states settle about 4 times faster (N squared)
 T_SNAP = 0.6 * T_CLK            # before the end of step 1: clock low, 100 ns before its rise
-STATE_KEYS = ("vavg", "ivdd", "vckavg", "vmax", "vmin")
+STATE_KEYS = ("vavg", "ivdd", "vckavg", "vmax", "vmin", "qvdd_a", "qvdd_b")
 
 
 def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
@@ -528,7 +543,9 @@ _STATE_CACHE: dict = {}
 
 
 def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, t_stop: float,
-                  numerics: tuple[str, str] = STATE_NUMERICS[0]) -> str:
+                  numerics: tuple[str, str] = STATE_NUMERICS[0], snap_s: float | None = None) -> str:
+    """Load-line point: vout forced at frac * 3 VDD; with snap_s, the SNAP_NODES are read at
+    that time for a following run (as in run_state)."""
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     if not 0.3 <= frac <= 1.2:
@@ -545,6 +562,8 @@ def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, 
              vforce=f"{vf:.5g}", n1_ic=f"{n1:.4g}", n2_ic=f"{n2:.4g}", n3_ic=f"{n3:.4g}",
              tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
              wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), **_clock_fields(),
+             snap_meas="\n".join(f"meas tran {_snap_name(n)} find v({n}) at={_s(snap_s)}" for n in SNAP_NODES)
+             if snap_s is not None else "",
              **_numerics_fields(numerics, STATE_NUMERICS))
     return _fill(_template("bench_vce_load.spice"), f)
 
@@ -589,6 +608,48 @@ def fit_line(pts: list, what: str = "") -> LoadLine:
     rout, voc = -slope, mv - slope * mi
     res = max(abs(i - (voc - v) / rout) for v, i in pts) if rout else float("inf")
     return LoadLine(voc, rout, pts, res * 1e6)
+
+
+# Direct transient of state 11 at the hold load: the cross-check of the load line's VCE11
+# (tests/test_pump_state_crosscheck.py; cells/charge_pump/report.md, session 8). Step 1 is a
+# load-line point forced at the line's prediction vout(IL_HOLD), read with the clock low at its
+# end (every capacitor node, as run_state does); step 2 starts there with the specified 20 pF
+# and the hold load and nothing forced. If the prediction is the steady output, vout stays put;
+# what it moves between its two 5 us windows, extrapolated with the line's Rout * CL, is how far
+# off the prediction is (coxpump.sim.crosscheck.direct_steady_vout). Started on the line
+# instead, with the flying caps from the operating point, vout jumps by 30 mV and takes 250 us
+# to come back (report, session 8): a short run from there says nothing.
+DIRECT_POINT_T = 10e-6          # step 1: the line's points settle within 1 % in 10 us (report, session 8)
+DIRECT_T = 10e-6                # step 2: two 5 us windows
+
+
+@dataclass
+class HoldDirect:
+    point: Run                  # step 1: the load-line point at the prediction
+    run: Run                    # step 2: the direct transient
+    v_pred: float               # the load line's vout at IL_HOLD
+
+    @property
+    def decks(self) -> tuple:
+        return (self.run.deck, self.point.deck)
+
+
+def run_hold_direct(c: cn.Corner, ll: LoadLine, pump: Path, cnt: Path) -> HoldDirect:
+    """State 11 at the hold load and 20 pF, from the load line's prediction (see DIRECT_T)."""
+    v = ll.vout_at(IL_HOLD)
+    frac = v / (3 * c.vdd_v)
+    name = f"charge_pump/hold_direct/{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
+    snaps = tuple(_snap_name(n) for n in SNAP_NODES)
+    p, used, _ = run_numerics(
+        STATE_NUMERICS, lambda n: loadline_deck(c, "11", frac, pump, cnt, DIRECT_POINT_T, n,
+                                                snap_s=DIRECT_POINT_T - T_SNAP),
+        f"{name}/point", ("iout",) + snaps)
+    start = {n: p[k] for n, k in zip(SNAP_NODES, snaps)}
+    settings = tuple(sorted(STATE_NUMERICS, key=lambda n: n[0] != used))
+    r = run_numerics(settings, lambda n: state_deck(c, "11", IL_HOLD, pump, cnt, DIRECT_T, numerics=n,
+                                                    cl="20p", start=start),
+                     name, STATE_KEYS + ("vdrift",))[0]
+    return HoldDirect(p, r, v)
 
 
 def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:

@@ -137,8 +137,9 @@ def run(quick: bool, view: str) -> list[Row]:
             if kind == "startup":
                 return pb.run_startup(arg, quick, pump, cnt)
             if kind == "line":
-                # state 11's own settling (Rout*CL ~ 50 us) outlasts the start-up bench: its
-                # VCE comes from the load line, which is settled in 15 us
+                # state 11's own settling (Rout*CL ~ 25 us, 250 us to 0.01 mV) outlasts the
+                # start-up bench: its VCE comes from the load line, settled in 15 us; a 300 us
+                # direct transient settles 0.12 points above it (report, session 8)
                 return pb.run_loadline(arg, "11", pump, cnt, workers=1)
             c, s = arg
             return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
@@ -188,13 +189,17 @@ def run(quick: bool, view: str) -> list[Row]:
         if isinstance(r00, Exception) or isinstance(r11, Exception):
             rows.append(_row("input_power_ratio", nan, "ratio", c, view))
             continue
-        p00, p11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
+        # the charge drawn from VDD over the window (the bench's integrator): the average of
+        # i(VDD) under gear-2 reads ~2 % low (report, session 8); printed beside it
+        p00, p11 = (pb.state_power(r, c, STATE_T_STOP) for r in (r00, r11))
+        a00, a11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
         rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view,
                          decks=pb.state_decks(r00) + pb.state_decks(r11)))
         print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
               f"{r00['vavg']:.3f} V (drift {1e3 * (r00['vavg'] - r00['vdrift']):+.1f} mV/5 us) [{r00.numerics}], "
               f"P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V (drift {1e3 * (r11['vavg'] - r11['vdrift']):+.1f} "
-              f"mV/5 us) [{r11.numerics}], vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}")
+              f"mV/5 us) [{r11.numerics}], vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}; from avg i(VDD) "
+              f"{a00 * 1e9:.0f}/{a11 * 1e9:.0f} nW")
     if not quick:
         load_sweep(pump, cnt)
         line_steps(pump, cnt)

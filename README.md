@@ -148,6 +148,12 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   numerical setting (reltol 1e-4) falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
   `cells/charge_pump/report.md`. Held-state benches (power, reducer level, load line, line
   step) settle first and measure at steady state, under gear-2 at reltol 1e-5 (converged).
+- State 11 at the hold load: the load line's VCE is the pump's steady figure (a 300 µs direct
+  transient settles 0.12 points above it, from above and below; no slow mode); the input power
+  is the charge drawn from VDD (the power bench's integrator: avg i(VDD) under gear-2 reads 2 %
+  low). Cross-checked at typical by `tests/test_pump_state_crosscheck.py`; numbers in
+  `cells/charge_pump/report.md` (session 8). The benches' hold load and clock come from
+  `spec/coxpump.yaml` `design:`.
 - Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
   OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.
 

@@ -430,3 +430,79 @@ The ripple runs 35-50 % above the instantaneous-transfer figure (state 11 is sti
 after the switch); the margin's worst pair is found again from the waveforms and the margin
 over every pair agrees with the bench. Each comparison fails a doubled or halved figure, a
 swapped sign or state, and a minimum taken for a maximum (unit tests without simulation).
+
+## Session 8: state 11 VCE, load line against a direct transient
+Issue 15: the row vce_state11 (state 11, 0.2 µA hold load, 20 pF) comes from the two-point load
+line (vout forced at 0.75 and 0.9 of 3·VDD, iout averaged over 10-15 µs) and read 91.6 % at
+typical; a direct transient on the same netlist was reported at 84.9 % after 300 µs, still
+rising 1.4 mV per 10 µs. All runs here: typical, schematic, `STATE_NUMERICS` (gear-2, reltol
+1e-5), one ngspice thread, scratch decks filled by `state_deck`/`loadline_deck` with extra
+10 µs (5 µs) window averages; 8-9 s of run time per simulated µs.
+
+**Direct transients (20 pF + 0.2 µA ideal sink, pins man=1 stg_en=ckar_en=1)**, vout average per
+window (V):
+
+| start | 0-10 µs | 40-50 | 90-100 | 140-150 | 190-200 | 240-250 | 290-300 |
+|---|---|---|---|---|---|---|---|
+| load line's prediction 3.298 V, n1-n3 on the line (2605 s) | 3.3294 | 3.3085 | 3.3026 | 3.3016 | 3.30146 | 3.30142 | 3.30141 |
+| from below, 2.95 V, n1-n3 on the line (1354 s) | 3.0317 | 3.2370 | 3.2908 | 3.29955 | | | |
+
+From above the run settles to 3.30141 V = **91.71 %**, moving 0.01 mV per 10 µs over its last
+50 µs. From below it passes 84.9 % (3.056 V) between 10 and 20 µs and approaches the same
+value: one pole, ratio 0.68-0.70 per 10 µs (τ ≈ 26-28 µs), extrapolated 3.3014 V. A rise of
+1.4 mV per 10 µs is reached here at 3.298 V (91.6 %), not at 84.9 %. The pole is the output's
+own: the line's Rout (1.17 MΩ) × 20 pF = 23 µs. The first window of the run from above is 31 mV
+high: started on the line, the flying caps come from the operating point and dump charge into
+vout, which then takes 250 µs to come back; a short direct run started that way says nothing.
+
+**Slow modes: none found.** Over 300 µs every node settles with the output's pole: vck 0.5753 V
+(0.479 VDD at the hold load), n1/n2/n3 1.7188/2.2449/2.7732 V; g_ma equals n2 within 0.01 mV
+(Ma's gate is held at its source by the level shifter, lsa at -8 nV); the isolated wells are no
+node of the schematic netlist (nwell_iso only through R1, the isolbox not simulated: session 7).
+Numerics do not explain 6.7 points either: 5 pF from 2.95 V for 60 µs reads 3.3041 V rising to
+~3.306 V (91.8 %) under gear-2 at 1e-5 and 3.2845 V (91.2 %) under trap at reltol 1e-3; gear-2
+at reltol 1e-3 aborts at 20.5 µs. The 84.9 % is not a steady state of this netlist and was not
+reproduced; its deck was not available to diagnose further.
+
+**The load line's window.** iout per 5 µs window, run for 60 µs (0.9 point) and 40 µs (0.75):
+0.9: 0.3931 (0-5 µs), 0.2517, **0.2489** (10-15, the row's window), 0.2491 ... 0.2490 µA (55-60);
+0.75: 0.7742, 0.7151, **0.7120**, 0.7133 ... 0.7146 µA (35-40). ioutearly/iout = 1.011 and 1.004;
+the line from the 40 µs figures gives 91.58 %, the same as from 15 µs to 0.003 points. The
+15 µs window misses nothing. The line is slightly curved: a load-line point forced at its own
+prediction (3.2971 V) delivers 196.4 nA, not 200; 3.6 nA × 1.17 MΩ = 4 mV = 0.12 points, which is
+the row's distance below the settled direct transient (91.58 against 91.71 %): the chord is
+conservative by 0.12 points.
+
+**Decision.** The load line's figure is the pump's steady VCE11 (to 0.12 points, on the safe
+side); the row keeps the load line, unchanged in cost (2 points × 15 µs per corner; 131-135 s
+each on a loaded machine). The direct transient is the cross-check at typical
+(`pump_bench.run_hold_direct`, tests/test_pump_state_crosscheck.py): a load-line point forced at
+the line's prediction for 10 µs, read with the clock low, then 10 µs with 20 pF and the hold load
+from those node voltages, nothing forced; vout then moves +0.45 mV over 5 µs, extrapolated with
+Rout·CL to 3.3049 V (91.80 %, 0.22 points from the row; tolerance 0.5 points).
+
+**Input power: the average of i(VDD) under gear-2 reads 2 % low.** The power bench now carries a
+charge integrator (Fq copies the current through VDD into 1 nF: v(qvdd) is the charge drawn, in
+nC; `.ic` 0). Same runs as `make spec` at typical:
+
+| state | avg i(VDD) × VDD | integrator | same deck under trap: avg / integrator |
+|---|---|---|---|
+| 00 | 1058.8 nW | 1084.6 nW (+2.4 %) | 1083.94 / 1083.93 nW |
+| 11 | 716.4 nW | 729.7 nW (+1.9 %) | 729.70 / 729.67 nW |
+
+Under trap the two readings agree to 1e-5 and equal the integrator's figure under gear-2:
+ngspice's `meas avg` integrates the time points with the trapezoid rule, which is the solver's
+own rule only under trap; under gear-2 the supply current's spikes at the clock edges are
+integrated differently by the solver (the charge it conserves) and by the measurement. This is
+the 2 % "gear against trap" difference of session 3 (1062 against 1084 nW): it was the
+measurement, not the circuit. The row input_power_ratio now takes both powers from the
+integrator (`pump_bench.state_power`): typical 0.6728 (was 0.6766 from avg i(VDD)). The
+integrator left every other figure of the run unchanged to the printed digit (vck/VDD 0.4929,
+P11/P00 from avg i(VDD) 0.6766 as before). The supply split (full form) still reads the 0 V
+sources' average currents: its groups carry the same ~2 % under-reading.
+
+**Reducer level, another bench.** reducer_half_level (settled run, no dc load) 0.4929 at typical;
+the load-line bench's vck/VDD at its two points (the row's own runs) is 0.4753 at 0.249 µA and
+0.4405 at 0.712 µA: the reducer sags linearly (0.075 of VDD per µA), and the line through them
+reads 0.4940 at no pump current, 0.0011 from the row (tolerance 0.005; the hold point itself is
+0.018 below, a factor 2 is 0.25 away).
