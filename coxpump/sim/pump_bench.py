@@ -17,6 +17,7 @@ from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import counter
 from coxpump.sim.ngspice import Run, run as ng_run
+from coxpump.sizing import devices
 
 BENCH_DIR = env.CELLS / "charge_pump"
 STARTUP_TEMPLATE = BENCH_DIR / "bench_startup.spice"
@@ -38,20 +39,11 @@ CL_F = float(_DESIGN["load_capacitance_f"])            # load capacitance on vou
 F_CLK = float(_DESIGN["clock_frequency_hz"])           # pump clock
 T_CLK = 1.0 / F_CLK
 
-# Kit limits (V) per device class; the same figures as spec/coxpump.yaml kit_limits.
-LIMITS = {"lv": 1.5, "hv": 3.3, "well": 12.0}
-
-
 def _kit_limits() -> dict:
-    """Read kit limits from the spec table when it has them (milestone 1 owns the figures)."""
-    try:
-        import yaml
-        data = yaml.safe_load(env.SPEC_YAML.read_text())
-        kl = data.get("kit_limits", {})
-        return {"lv": float(kl["lv_vds"]["value"]), "hv": float(kl["hv_vds"]["value"]),
-                "well": float(kl["well_sub"]["value"])}
-    except Exception:
-        return dict(LIMITS)
+    """Kit limits (V) per device class of the monitor, from spec/coxpump.yaml kit_limits (the
+    one place they are written; a missing entry is a one-line error)."""
+    return {"lv": min(devices.LIMITS["lv"].values()), "hv": min(devices.LIMITS["hv"].values()),
+            "well": devices.LIMITS["well_sub"]}
 
 
 def monitor_pairs() -> list[tuple[str, str, str, str]]:

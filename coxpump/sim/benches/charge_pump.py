@@ -126,7 +126,8 @@ def run(quick: bool, view: str) -> list[Row]:
     # longest chains first, so the last jobs to start are short ones (2 cores, session 6,
     # one thread per run: state 11 settle + measure ~230 s, load line 2 x ~80 s, state 00
     # ~150 s, start-up ~100 s)
-    jobs = ([("state", (c, "11")) for c in cs] + [("line", c) for c in cs] + [("state", (c, "00")) for c in cs]
+    jobs = ([("state", (c, "11")) for c in cs] + [("line", c) for c in line_corners(quick)]
+            + [("state", (c, "00")) for c in cs]
             + [("startup", c) for c in startup_corners(quick)])
 
     def one(job):
