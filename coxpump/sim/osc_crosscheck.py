@@ -2,8 +2,8 @@
 
 The bench (coxpump/sim/benches/oscillators.py) measures with ngspice `meas`: the period
 over `nper` periods from the first rise of v(out) through vdd/2 after `tmeas`, the duty as
-the first high time over that mean period, the supply current as AVG i(Vdd) over those
-periods. Each deck also writes its waveform (oscillators.WAVE: time, v(out), i(Vdd)); the
+the first high time over that mean period, the supply current as the charge drawn from
+Vdd over those periods (a charge integrator in the deck, read at the two bounding rises). Each deck also writes its waveform (oscillators.WAVE: time, v(out), i(Vdd)); the
 functions here measure the same quantities a second way from it, in plain numpy:
 
 - frequency: the rising crossings of vdd/2 counted in a fixed window (tmeas .. end of the
@@ -14,12 +14,14 @@ functions here measure the same quantities a second way from it, in plain numpy:
   the next rise) over the bench's own nper periods; the bench reads one high time.
 - supply current: the mean of -i(Vdd) over two separate windows of nper whole periods
   each, cut in the middle of the low phase (no edge there), ends interpolated; the two
-  agree and their mean agrees with the bench's figure. The bench's cut is at the rising
-  crossing, where the output's charging spike sits, and ngspice 45's AVG does not
-  interpolate the window's ends (its sum runs from the first sample after `from` to the
-  last before `to`): it drops the sliver of the spike between those samples and reads
-  up to ~3 % low (clock_source sel=1 typical: 231.1 nA, whole periods 237.6 nA; the
-  same sum over the same samples without interpolation gives 231.1 to the digit).
+  agree and their mean agrees with the bench's figure. The bench read AVG i(Vdd) until
+  issue 15: ngspice 45's AVG does not interpolate the window's ends (its sum runs from the
+  first sample after `from` to the last before `to`), drops the sliver of the edge spike
+  between those samples and read up to ~3 % low (clock_source sel=1 typical: 231.1 nA,
+  whole periods 237.6 nA). The charge integrator is the solver's own charge; the trapezoid
+  sum over the time points (these windows) reads 0.5-3 % below it under gear-2 (typical,
+  short form: ring 195.8 against 194.9 nA, relaxation 217.3 / 213.1, clock_source sel=0
+  232.8 / 228.2, sel=1 246.6 / 239.7; at tt -40 C 1.08 V sel=0: 253.4 / 247.6, AVG 242.4).
 - clock_select: clk at sel=0 at the ring's frequency and at sel=1 at the relaxation
   oscillator's, each within SELECT_REL.
 
@@ -27,7 +29,7 @@ Tolerances are set from the typical-corner figures (short form, schematic view;
 tests/test_osc_crosscheck.py prints them), wide enough for the two methods' differences
 and tight enough that a doubled figure, a swapped edge (fall for rise, low for high) or a
 peak for a mean fails. Typical: |n - f*T| 0.09-0.37 edges; duty within 0.075 % (absolute);
-current windows within 0.9 % of each other, their mean 0.1-2.8 % above the bench's AVG;
+current windows within 0.9 % of each other, their mean 0.5-2.9 % below the bench's charge;
 clk within 0.012 % of its oscillator. A duty of 50.0 % (relaxation) reads the same with its
 edges swapped: that swap is caught only where the duty is off 50 % (ring 49.2 %: the
 low time, 50.8 %, is 1.7 % off, the tolerance 0.3 %).
@@ -43,7 +45,7 @@ import numpy as np
 EDGE_SLACK = 1.0          # counted edges against f*T: the counting bound itself (seen: <= 0.37)
 DUTY_ABS = 0.003          # duty (0..1), absolute: bench vs summed high/low time (seen: <= 0.00075)
 CURRENT_PAIR_REL = 0.03   # the two current windows against each other (seen: <= 0.9 %)
-CURRENT_BENCH_REL = 0.04  # the windows' mean against the bench's AVG (seen: <= 2.8 %, AVG reads low)
+CURRENT_BENCH_REL = 0.04  # the windows' mean against the bench's charge (seen: <= 2.9 %, the sum reads low)
 SELECT_REL = 0.02         # clk against the selected oscillator's own frequency (the brief's 2 %)
 
 

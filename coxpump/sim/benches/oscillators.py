@@ -59,7 +59,9 @@ class Form:
     tmeas_us: float    # window starts here (start-up from enable is < 1 us)
     # the run is long enough for nper+1 periods down to this (below the 0.65 MHz limit,
     # so a slow oscillator still gives a failing figure, not a missing one); no longer:
-    # relaxation seed 6002 aborted (time step, node enb) at 15.4 us, after its window
+    # relaxation seed 6002 aborted (time step, node enb) at 15.4 us, after its window.
+    # A run that ends with too few periods runs once more to f_min_hz / SLOW_FACTOR
+    # (full grid: ring 0.40 MHz and no figure at ff/wcs/wcs 85 C).
     f_min_hz: float = 0.5e6
 
     @property
@@ -70,6 +72,7 @@ class Form:
 # The window opens at 6 us: after enable the bias loop settles for a few periods (ring
 # at ss/85 C/1.08 V: periods 1.42, 1.06, 1.13, 1.17, 1.13, 1.16 us, the duty of single
 # periods 38-53 % before 5 us, 48 % after). The start-up itself is the t_start figure.
+SLOW_FACTOR = 3.0
 SHORT = Form(tstep="4n", nper=3, tmeas_us=6.0)
 FULL = Form(tstep="2n", nper=5, tmeas_us=6.0)
 
@@ -133,7 +136,9 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
     <name>/half_step) and says so: ngspice 45 now and then loses the step at a latch flip
     of the relaxation oscillator (Monte Carlo seed 6003 at 4 ns with the antenna diode in
     the netlist; it completed at 2, 3 and 5 ns at 0.979-0.980 MHz, where it read 0.980
-    before). An oscillator that stops is not retried: its run ends and measures no edge."""
+    before). A run that ends before nper+1 periods after tmeas (no frequency) runs once more,
+    SLOW_FACTOR times longer (folder <name>/slow): a slow oscillator gives a failing figure
+    rather than none; one that has stopped still measures no edge."""
     if seed is not None and corner.mc != "mismatch":
         raise ValueError("measure: a seed needs a mismatch corner")
     bench = bench_file(cell)
@@ -155,6 +160,13 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
             print(f"oscillators: {name}: ngspice aborted the transient at step {form.tstep}; run again at {step}")
             run_name = f"{name}/half_step"
             r = ngspice.run(deck(step), run_name)
+        if not aborted(r) and "freq" not in r.values:
+            # too few periods in the run: once more, long enough for a third of f_min
+            form = replace(form, f_min_hz=form.f_min_hz / SLOW_FACTOR)
+            print(f"oscillators: {name}: fewer than {form.nper + 1} periods after {form.tmeas_us:g} us; "
+                  f"run again to {form.tstop}")
+            run_name = f"{run_name}/slow"
+            r = ngspice.run(deck(form.tstep if "half_step" not in run_name else half_step(form.tstep)), run_name)
     except ngspice.SimError as e:
         # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
         print(f"oscillators: {' '.join(str(e).split())[:200]}")
