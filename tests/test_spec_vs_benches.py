@@ -49,7 +49,7 @@ def test_every_deck_of_every_bench_runs_at_the_table_s_conditions(monkeypatch, q
     assert measured and all(r.decks for r in measured)
 
 
-def _rerun_with(monkeypatch, quick=True, **patch):
+def _rerun_with(monkeypatch, patch: dict, quick=True):
     """The short form with one thing of one bench changed; the AUDIT problems it gives."""
     from coxpump.sim.benches import charge_pump, oscillators
     for (obj, name), value in patch.items():
@@ -64,7 +64,7 @@ def test_a_bench_at_another_temperature_fails(monkeypatch):
 
     def shifted(self):
         return orig(self).replace(f".temp {self.temp_c:g}", f".temp {self.temp_c + 1:g}")
-    probs = _rerun_with(monkeypatch, **{(cn.Corner, "lib_lines"): shifted})
+    probs = _rerun_with(monkeypatch, {(cn.Corner, "lib_lines"): shifted})
     assert probs and all("runs at .temp" in p for p in probs)
     blocks = {p.split()[1] for p in probs}
     assert {"vce_state00", "osc_frequency_ring", "osc_duty"} <= blocks

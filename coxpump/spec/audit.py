@@ -118,7 +118,7 @@ def audit_row(row, spec: dict) -> list[str]:
     bench = str(sr.get("bench", "")).split()[0] if sr.get("bench") else ""
     benches = [bench] + [str(b) for b in sr.get("also_benches") or []]
     name = row.corner.split()[0]
-    parts = name.split("/")
+    parts = [p for p in name.split("/") if p != "mismatch"]    # reducer: "tt/typ/typ/mismatch"
     mc = "mismatch" in row.corner
     design = spec.get("design", {})
     for deck in row.decks:

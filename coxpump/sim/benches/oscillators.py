@@ -4,7 +4,8 @@ Rows (spec/coxpump.yaml): osc_frequency_ring, osc_current_ring (ring_oscillator)
 osc_frequency_relax, osc_current_relax (relaxation_oscillator), osc_duty (clock_source,
 one row per corner for sel=0 and sel=1, the `corner` column says which).
 
-Corners: coxpump.sim.corners.QUICK for the short form, corners.full() for the full form
+Corners: each cell at the short-form corners of the rows it gives (CELL_ROWS; clock_select
+needs all three cells at its corners) in the short form, corners.full() in the full form
 (MOS x CAP/RES x temperature x supply, 135 per cell, untrimmed). Monte Carlo: the kit's
 `_mismatch` sections of MOS, CAP and RES at typical, fixed seeds SEED0 + i re-seeded
 with `setseed` + `reset` in .control (reproducible; 5 seeds short, 30 full).
@@ -178,10 +179,19 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
     return out
 
 
-def corner_list(quick: bool) -> list[corners.Corner]:
-    """Every cell runs at the union of the oscillator rows' short-form corners (clock_select
-    compares the three at one corner); the full form is the full grid, which holds them."""
-    short = corners.union(*(corners.row_quick(r) for r in ROWS))
+CELL_ROWS = {
+    "ring_oscillator": ("osc_frequency_ring", "osc_current_ring", "clock_select"),
+    "relaxation_oscillator": ("osc_frequency_relax", "osc_current_relax", "clock_select"),
+    "clock_source": ("osc_duty", "clock_select"),
+}
+
+
+def corner_list(quick: bool, cell: str | None = None) -> list[corners.Corner]:
+    """The corners `cell` runs at: the union of the short-form corners of the rows it gives
+    (clock_select compares all three cells at its corners, so each runs there too); without
+    a cell, the union over the cells. The full form is the full grid, which holds them."""
+    rows = CELL_ROWS[cell] if cell else ROWS
+    short = corners.union(*(corners.row_quick(r) for r in rows))
     return short if quick else corners.union(corners.full(), short)
 
 
@@ -193,16 +203,15 @@ def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner
 
 def run(quick: bool, view: str) -> list[Row]:
     form = SHORT if quick else FULL
-    cs = corner_list(quick)
     nets = {cell: cell_netlist(cell, view) for cell in (*OSCILLATORS, "clock_source")}
     jobs = []   # (kind, cell, corner, seed, sel)
     for cell in OSCILLATORS:
-        for c in cs:
+        for c in corner_list(quick, cell):
             jobs.append(("corner", cell, c, None, None))
         mc = replace(corners.TYPICAL, mc="mismatch")
         for i in range(MC_SEEDS[quick]):
             jobs.append(("mc", cell, mc, SEED0 + i, None))
-    for c in cs:
+    for c in corner_list(quick, "clock_source"):
         for sel in (0, 1):
             jobs.append(("duty", "clock_source", c, None, sel))
 
