@@ -71,6 +71,22 @@ def just_past(x: float, down: bool) -> float:
     return math.nextafter(x, -math.inf if down else math.inf)
 
 
+def private_sim_dir(monkeypatch, where: Path) -> None:
+    """Send the run folders (build/sim/...) of a test's stand-in runs to `where`: a fake run
+    must not write over the folder of a real run of the same name (a `make spec` running
+    beside the tests reads its log and caches it)."""
+    from coxpump import env
+    orig = env.build_dir
+
+    def build_dir(*parts: str) -> Path:
+        if parts[:1] != ("sim",):
+            return orig(*parts)
+        p = Path(where).joinpath(*parts)
+        p.mkdir(parents=True, exist_ok=True)
+        return p
+    monkeypatch.setattr(env, "build_dir", build_dir)
+
+
 def fake_ngspice(calls: dict | None = None):
     """Stands in for the ngspice process (monkeypatch coxpump.sim.ngspice._ngspice): prints a
     value for every measurement the deck asks for, so a bench module's run() goes through its

@@ -11,7 +11,7 @@ import copy
 
 import pytest
 
-from _spec_fakes import fake_ngspice
+from _spec_fakes import fake_ngspice, private_sim_dir
 from coxpump import env
 from coxpump.sim import ngspice
 from coxpump.sim import pump_bench as pb
@@ -23,8 +23,9 @@ ROWS = SPEC["rows"]
 FULL_REPORT = env.REPO / "docs" / "spec_report_full.md"
 
 
-def _bench_rows(monkeypatch, quick: bool, modules=None) -> list:
+def _bench_rows(monkeypatch, where, quick: bool, modules=None) -> list:
     from coxpump.sim.benches import charge_pump, clock_reducer, core_area, oscillators
+    private_sim_dir(monkeypatch, where)
     monkeypatch.setattr(ngspice, "_ngspice", fake_ngspice())
     monkeypatch.setattr(ngspice, "claim", lambda folder, deck: None)
     monkeypatch.setattr(pb, "_STATE_CACHE", {})
@@ -42,29 +43,29 @@ def _deck_problems(rows, quick):
 
 
 @pytest.mark.parametrize("quick", [True, False], ids=["short", "full"])
-def test_every_deck_of_every_bench_runs_at_the_table_s_conditions(monkeypatch, quick):
-    rows = _bench_rows(monkeypatch, quick)
+def test_every_deck_of_every_bench_runs_at_the_table_s_conditions(monkeypatch, tmp_path, quick):
+    rows = _bench_rows(monkeypatch, tmp_path, quick)
     assert _deck_problems(rows, quick) == []
     measured = [r for r in rows if ROWS[r.parameter].get("kind") == "measured"]
     assert measured and all(r.decks for r in measured)
 
 
-def _rerun_with(monkeypatch, patch: dict, quick=True):
+def _rerun_with(monkeypatch, where, patch: dict, quick=True):
     """The short form with one thing of one bench changed; the AUDIT problems it gives."""
     from coxpump.sim.benches import charge_pump, oscillators
     for (obj, name), value in patch.items():
         monkeypatch.setattr(obj, name, value)
-    return [p for p in _deck_problems(_bench_rows(monkeypatch, quick, (charge_pump, oscillators)), quick)
+    return [p for p in _deck_problems(_bench_rows(monkeypatch, where, quick, (charge_pump, oscillators)), quick)
             if p.startswith("AUDIT")]
 
 
-def test_a_bench_at_another_temperature_fails(monkeypatch):
+def test_a_bench_at_another_temperature_fails(monkeypatch, tmp_path):
     from coxpump.sim import corners as cn
     orig = cn.Corner.lib_lines
 
     def shifted(self):
         return orig(self).replace(f".temp {self.temp_c:g}", f".temp {self.temp_c + 1:g}")
-    probs = _rerun_with(monkeypatch, {(cn.Corner, "lib_lines"): shifted})
+    probs = _rerun_with(monkeypatch, tmp_path, {(cn.Corner, "lib_lines"): shifted})
     assert probs and all("runs at .temp" in p for p in probs)
     blocks = {p.split()[1] for p in probs}
     assert {"vce_state00", "osc_frequency_ring", "osc_duty"} <= blocks

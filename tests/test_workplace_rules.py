@@ -89,13 +89,15 @@ def _fake_ngspice(calls):
 
 
 @pytest.mark.parametrize("quick", [True, False], ids=["short", "full"])
-def test_every_bench_run_has_its_own_folder(monkeypatch, quick):
+def test_every_bench_run_has_its_own_folder(monkeypatch, quick, tmp_path):
     """Every ngspice run of the spec benches (both forms) and of the planted simulation
     faults gets a folder of its own: no two different decks share one."""
     from coxpump.faults import pump as pump_fault
     from coxpump.sim import pump_bench as pb
     from coxpump.sim.benches import charge_pump, clock_reducer, oscillators
 
+    from _spec_fakes import private_sim_dir
+    private_sim_dir(monkeypatch, tmp_path)
     calls: dict = defaultdict(set)
     monkeypatch.setattr(ngspice, "_ngspice", _fake_ngspice(calls))
     monkeypatch.setattr(ngspice, "claim", lambda folder, deck: None)   # record, do not refuse
