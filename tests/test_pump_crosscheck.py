@@ -5,10 +5,13 @@ The comparisons are pure functions, tested first without a simulation: a figure 
 halved, read with the wrong sign or on the wrong edge, or a minimum taken for a maximum must
 fail each. The simulation test then reuses the very deck `make spec QUICK=1` runs at typical
 (pump_bench.run_startup(cn.TYPICAL, True, ...)) plus a two-point state-00 load line (two
-15 us held-state runs)."""
+15 us held-state runs). The load rows are read again from the run's waveforms: the sink's
+current by its law on v(vout) over the bench's window, the load capacitance by a
+current-against-slope fit where the bench integrates charge over voltage."""
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -91,6 +94,35 @@ def test_margin_pair_check_fails_doubled_sign_swapped_and_min_for_max():
     assert xc.check_margin_pair(ng, ng + 0.9 * xc.MARGIN_TOL_V).ok
 
 
+def test_load_and_load_capacitance_second_readings_catch_their_errors():
+    """The sink law on the output waveform and the capacitor's current-slope fit, on a
+    synthetic rise into a known capacitor: a doubled figure, a swapped sign and the other
+    state's load fail."""
+    cl, esr, il = 20e-12, 10.0, 1e-6
+    t = np.linspace(0, 30e-6, 6001)
+    vcap = 3.0 * (1 - np.exp(-t / 9e-6)) + 0.01 * np.sin(2 * np.pi * 1e6 * t)
+    icap = cl * np.gradient(vcap, t)
+    vcl = icap * esr
+    vout = vcap + vcl
+    assert xc.cap_from_slope(t, vout, vcl, esr, 1e-6, 25e-6) == pytest.approx(cl, rel=1e-3)
+    q = float(np.sum(0.5 * (icap[1:] + icap[:-1]) * np.diff(t)))       # the bench: charge / dV
+    c_bench = q / (vcap[-1] - vcap[0])
+    assert xc.check_load_cap(c_bench, xc.cap_from_slope(t, vout, vcl, esr, 1e-6, 25e-6)).ok
+    slope = xc.cap_from_slope(t, vout, vcl, esr, 1e-6, 25e-6)
+    assert not xc.check_load_cap(2 * c_bench, slope).ok
+    assert not xc.check_load_cap(-c_bench, slope).ok
+    assert not xc.check_load_cap(c_bench, xc.cap_from_slope(t, vout, vcl, 2 * esr, 1e-6, 25e-6)).ok
+    i_wave = xc.load_from_wave(t, vout, il, 20e-6, 27e-6)
+    assert i_wave == pytest.approx(il, rel=1e-6)                      # vout >> 50 mV there
+    assert xc.check_load(il, i_wave).ok
+    assert not xc.check_load(2 * il, i_wave).ok and not xc.check_load(-il, i_wave).ok
+    assert not xc.check_load(pb.IL_HOLD, xc.load_from_wave(t, vout, pb.IL_WRITE, 20e-6, 27e-6)).ok
+    # near 0 V the sink draws less: the law, not the setting, is what the wave gives
+    assert xc.load_from_wave(t, vout, il, 0.0, 0.05e-6) < 0.9 * il
+    with pytest.raises(ValueError):
+        xc.window_mean(t, vout, 25e-6, 40e-6)
+
+
 def test_read_raw_reads_a_binary_raw_file(tmp_path):
     t = np.linspace(0, 1e-6, 5)
     v = np.array([0.0, 0.5, 1.0, 1.5, 2.0])
@@ -140,6 +172,16 @@ def test_startup_figures_agree_with_their_second_measurement(typical):
     worst = min(py, key=py.get)
     checks.append(xc.difference_check("device margin, waveforms (Python) against the bench",
                                       1e3 * py[worst], 1e3 * st.margin_v, 1e3 * xc.MARGIN_TOL_V, "mV"))
+    # the load rows: the sink's current by its law on v(vout) over the bench's own window, the
+    # load capacitance by the current-slope fit over the bench's rise (clock start to t90)
+    deck = st.run.deck.read_text()
+    a, b = (float(x) for x in re.search(r"^meas tran iload00 avg i\(Vsink\) from=(\S+) to=(\S+)$", deck, re.M).groups())
+    esr = float(re.search(r"^RCL vcl 0 (\S+)$", deck, re.M).group(1))
+    t = waves["time"]
+    checks.append(xc.check_load(st.load_ua * 1e-6, xc.load_from_wave(t, waves["vout"], pb.IL_WRITE, a, b)))
+    checks.append(xc.check_load_cap(st.load_cap_pf * 1e-12,
+                                    xc.cap_from_slope(t, waves["vout"], waves["vcl"], esr, st.run["t0"],
+                                                      st.run["t90abs"])))
     print("\n" + "\n".join(str(c) for c in checks) + f"\nworst pair: bench {st.margin_at}, waveforms {worst}")
     assert worst == st.margin_at
     assert all(c.ok for c in checks), [str(c) for c in checks if not c.ok]

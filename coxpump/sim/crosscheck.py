@@ -130,6 +130,56 @@ def check_margin_pair(ngspice_max: float, python_max: float, tol: float = MARGIN
                             1e3 * python_max, 1e3 * ngspice_max, 1e3 * tol, "mV")
 
 
+# ---- the load rows: the sink's current and the load capacitance from the waveforms --------
+SINK_VT = 0.05              # the bench's sink: I = il * (1 - exp(-V / 50 mV)) (bench_startup.spice)
+LOAD_REL_TOL = 0.01         # sink law on the waveform against the bench's avg i(Vsink) (typical: 1e-5)
+CAP_REL_TOL = 0.05          # load capacitance, derivative fit against charge over voltage (typical: 0.2 %)
+
+
+def window_mean(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Time average of y over [a, b], trapezoids, both ends interpolated."""
+    if not (t[0] <= a < b <= t[-1]):
+        raise ValueError(f"window {a:g}..{b:g} s outside the waveform ({t[0]:g}..{t[-1]:g} s)")
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (b - a))
+
+
+def load_from_wave(t: np.ndarray, vout: np.ndarray, il: float, a: float, b: float,
+                   vt: float = SINK_VT) -> float:
+    """The sink's current (A) averaged over [a, b]: its law applied to the output waveform
+    (the bench reads the current through the 0 V source in series with it instead)."""
+    return window_mean(t, il * (1.0 - np.exp(-vout / vt)), a, b)
+
+
+def cap_from_slope(t: np.ndarray, vout: np.ndarray, vcl: np.ndarray, esr: float, a: float,
+                   b: float) -> float:
+    """Load capacitance (F) as the least-squares slope of the capacitor branch's current
+    (v(vcl) / esr) against the rate of change of the voltage across it (v(vout) - v(vcl)),
+    over the samples in [a, b]: a derivative, where the bench integrates the charge."""
+    sel = (t >= a) & (t <= b)
+    if sel.sum() < 10:
+        raise ValueError(f"cap_from_slope: {int(sel.sum())} samples in {a:g}..{b:g} s")
+    vcap = vout - vcl
+    dvdt = np.gradient(vcap, t)[sel]
+    icap = (vcl / esr)[sel]
+    den = float(np.sum(dvdt * dvdt))
+    if not den > 0:
+        raise ValueError("cap_from_slope: the capacitor's voltage does not move in the window")
+    return float(np.sum(icap * dvdt)) / den
+
+
+def check_load(bench_a: float, wave_a: float, rel: float = LOAD_REL_TOL) -> Check:
+    return ratio_check("load (sink current, state 00): bench avg i(Vsink) against the sink law on v(vout)",
+                       bench_a, wave_a, (1 - rel, 1 + rel))
+
+
+def check_load_cap(bench_f: float, slope_f: float, rel: float = CAP_REL_TOL) -> Check:
+    return ratio_check("load capacitance: charge over voltage (bench) against the current-slope fit",
+                       bench_f, slope_f, (1 - rel, 1 + rel))
+
+
 def read_raw(path: Path) -> dict:
     """Vectors of a binary ngspice raw file of real data: {name: array}; node voltages are
     named by their node (`v(xdut.n1)` -> `xdut.n1`), lower case."""
