@@ -137,7 +137,8 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   ideal clock from 1 us, t90 from the clock start), load and clock read from spec/coxpump.yaml
   `design` (20 pF with a 10 ohm ESR, a sink of the write/hold current that cannot pull vout
   below ground); the load rows are measured in the run, and tests/test_pump_crosscheck.py
-  checks t90, ripple, VCE00 and the device margin a second way (report, session 8).
+  checks t90, ripple, VCE00, the device margin and both load rows a second way (report,
+  session 8).
 - Start-up bench: both forms switch at the design's counter count (TC = 48) with a 10 ns time
   step. A shorter count for the short form was measured and not taken (VCE00, t90 and the
   device margin move well past what TC = 48 reads; TC 24 would have hidden the known margin
@@ -154,6 +155,14 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   low). Cross-checked at typical by `tests/test_pump_state_crosscheck.py`; numbers in
   `cells/charge_pump/report.md` (session 8). The benches' hold load and clock come from
   `spec/coxpump.yaml` `design:`.
+- Oscillator benches (`cells/<osc>/bench_freq.spice`, `cells/clock_source/bench_duty.spice`):
+  each cell runs at its own rows' short-form corners (and clock_select's); the supply current
+  is the charge drawn from VDD over whole periods (a charge integrator read at the bounding
+  rises: AVG i(Vdd) skipped part of the edge spike and read up to 4 % low); `rshunt` 1e12 ohm
+  lets the operating point converge (clock_source gave NaN at 36 cold tt/ss corners); a run
+  that ends with too few periods runs again three times longer, so a slow oscillator gives a
+  failing figure, not none. `tests/test_osc_crosscheck.py` measures frequency, duty, current
+  and clock_select a second way from each deck's waveform.
 - Hand-over views: `make views` builds the Verilog-A model (`cells/charge_pump/charge_pump_model.va`,
   OpenVAF, checked in ngspice against its closed form) and writes `views/lef/*.lef`.
 
