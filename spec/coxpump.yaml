@@ -137,12 +137,12 @@ rows:
     brief: "Load: 20 pF, 1 µA."
     brief_min: 1.0
     brief_max: null
-    limit_min: 1.0
+    limit_min: 0.99
     limit_max: null
     unit: uA
     conditions: {state: "00", load: "20 pF + write-current sink (design.load_current_write_a); measured: average current the sink draws over the state-00 window", supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/charge_pump/bench_startup.spice
-    reason: "Limit unchanged. The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11)."
+    reason: "The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11). Limit 0.99 uA (brief 1.0, changed once, issue 15): the row checks that the bench draws the brief's current. The sink draws il*(1-exp(-V/50 mV)), just under il at any finite vout, and the window average reads it to the integration's resolution (typical 1.000005 uA): a limit at exactly 1.0 would pass or fail on rounding. 1 % below still fails a bench that loads less (a resistor draws 0.1-0.9 uA while vout rises) or another load."
   load_capacitance:
     block: charge_pump
     kind: measured
@@ -150,12 +150,12 @@ rows:
     brief: "Load: 20 pF, 1 µA."
     brief_min: 20.0
     brief_max: null
-    limit_min: 20.0
+    limit_min: 19.8
     limit_max: null
     unit: pF
     conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: charge through the ESR from the clock start to t90 over the capacitor voltage change", supply: 1.08-1.32 V, corners: quick/full start-up corners}
     bench: cells/charge_pump/bench_startup.spice
-    reason: ""
+    reason: "Limit 19.8 pF (brief 20, changed once, issue 15): the row checks that every bench loads vout with the brief's 20 pF. The charge integrated through the ESR over the capacitor's voltage change reads the 20 pF to the integration's resolution (typical 19.997 pF, 0.015 % low): a limit at exactly 20 would fail on rounding. 1 % below still fails a smaller capacitor (10 pF, the milestone-1 bench's 1 pF settling load) or a load that is not a capacitor."
   pump_capacitance:
     block: charge_pump
     kind: design
