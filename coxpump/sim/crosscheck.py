@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
+from coxpump.sim.osc_crosscheck import window_mean
+
 
 @dataclass(frozen=True)
 class Check:
@@ -134,16 +136,6 @@ def check_margin_pair(ngspice_max: float, python_max: float, tol: float = MARGIN
 SINK_VT = 0.05              # the bench's sink: I = il * (1 - exp(-V / 50 mV)) (bench_startup.spice)
 LOAD_REL_TOL = 0.01         # sink law on the waveform against the bench's avg i(Vsink) (typical: 1e-5)
 CAP_REL_TOL = 0.05          # load capacitance, derivative fit against charge over voltage (typical: 0.2 %)
-
-
-def window_mean(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
-    """Time average of y over [a, b], trapezoids, both ends interpolated."""
-    if not (t[0] <= a < b <= t[-1]):
-        raise ValueError(f"window {a:g}..{b:g} s outside the waveform ({t[0]:g}..{t[-1]:g} s)")
-    inside = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[inside], [b]))
-    yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (b - a))
 
 
 def load_from_wave(t: np.ndarray, vout: np.ndarray, il: float, a: float, b: float,
