@@ -138,8 +138,9 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
     of the relaxation oscillator (Monte Carlo seed 6003 at 4 ns with the antenna diode in
     the netlist; it completed at 2, 3 and 5 ns at 0.979-0.980 MHz, where it read 0.980
     before). A run that ends before nper+1 periods after tmeas (no frequency) runs once more,
-    SLOW_FACTOR times longer (folder <name>/slow): a slow oscillator gives a failing figure
-    rather than none; one that has stopped still measures no edge."""
+    SLOW_FACTOR times longer (folder <name>/slow; if ngspice aborts that one, once more at half
+    the step): a slow oscillator gives a failing figure rather than none; one that has
+    stopped still measures no edge."""
     if seed is not None and corner.mc != "mismatch":
         raise ValueError("measure: a seed needs a mismatch corner")
     bench = bench_file(cell)
@@ -153,9 +154,9 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
                     nlast=form.nper + 1, sel=f"{(sel or 0) * corner.vdd_v:g}",
                     mc="" if seed is None else f"setseed {seed}\nreset")
         return f"* bench: {bench}\n" + text    # first line: the template this deck came from
-    run_name = name
+    run_name, step = name, form.tstep
     try:
-        r = ngspice.run(deck(form.tstep), run_name)
+        r = ngspice.run(deck(step), run_name)
         if aborted(r):
             step = half_step(form.tstep)
             print(f"oscillators: {name}: ngspice aborted the transient at step {form.tstep}; run again at {step}")
@@ -167,7 +168,12 @@ def measure(cell: str, corner: corners.Corner, netlist: Path, form: Form, seed: 
             print(f"oscillators: {name}: fewer than {form.nper + 1} periods after {form.tmeas_us:g} us; "
                   f"run again to {form.tstop}")
             run_name = f"{run_name}/slow"
-            r = ngspice.run(deck(form.tstep if "half_step" not in run_name else half_step(form.tstep)), run_name)
+            r = ngspice.run(deck(step), run_name)
+            if aborted(r) and step == form.tstep:
+                step = half_step(step)
+                print(f"oscillators: {run_name}: ngspice aborted the transient; run again at {step}")
+                run_name = f"{run_name}/half_step"
+                r = ngspice.run(deck(step), run_name)
     except ngspice.SimError as e:
         # a run that stalls or dies is a failing row (nan), not a lost bench: say why once
         print(f"oscillators: {' '.join(str(e).split())[:200]}")
