@@ -19,6 +19,7 @@ import re
 
 import pytest
 
+from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import crosscheck as xc
 from coxpump.sim import pump_bench as pb
@@ -172,9 +173,13 @@ def typical(nets):
     """The typical corner's runs of `make spec QUICK=1` (same calls, same decks)."""
     pump, cnt = nets
     c = cn.TYPICAL
-    ll = pb.run_loadline(c, "11", pump, cnt, workers=1)
-    runs = {s: pb.run_state(c, s, 0.0, pump, cnt, cp.STATE_T_STOP) for s in ("11", "00")}
-    return c, ll, runs
+
+    def one(job):        # side by side on the cores there are (each a chain of two runs)
+        if job == "line":
+            return pb.run_loadline(c, "11", pump, cnt, workers=1)
+        return pb.run_state(c, job, 0.0, pump, cnt, cp.STATE_T_STOP)
+    ll, r11, r00 = env.parallel(one, ["line", "11", "00"])
+    return c, ll, {"11": r11, "00": r00}
 
 
 def test_vce11_load_line_against_a_direct_transient(nets, typical):
