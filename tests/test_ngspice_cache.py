@@ -50,7 +50,9 @@ def test_key_covers_the_kit_folders_and_the_binary(tmp_path):
 
 
 def test_a_fake_ngspice_neither_fills_nor_reads_the_cache(tmp_path, monkeypatch):
-    deck = f"* fake {tmp_path.name}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho RESULT x 1\n.endc\n.end\n"
+    # tmp_path's full path differs from one pytest session to the next: a second `make test`
+    # in the same checkout must not find the first one's real run in the cache
+    deck = f"* fake {tmp_path}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho RESULT x 1\n.endc\n.end\n"
 
     def fake(folder, log):
         log.write_text("RESULT x 7\n")
