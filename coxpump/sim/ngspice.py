@@ -168,6 +168,7 @@ def run(deck: str, name: str) -> Run:
         dt = float((folder / "seconds.txt").read_text())
         TIMES.append((name + " (cached)", 0.0))
     else:
+        (folder / "cached.txt").unlink(missing_ok=True)     # a fetched result's note from before
         (folder / ".spiceinit").write_text(spiceinit)
         (folder / "deck.spice").write_text(deck)
         with _SLOTS:
