@@ -153,9 +153,9 @@ rows:
     limit_min: 19.8
     limit_max: null
     unit: pF
-    conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: charge through the ESR from the clock start to t90 over the capacitor voltage change", supply: 1.08-1.32 V, corners: quick/full start-up corners}
+    conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: least-squares slope of the capacitor current (through the ESR) against the rate of change of its voltage, clock start to t90, from the run's waveforms", supply: 1.08-1.32 V, corners: quick/full start-up corners}
     bench: cells/charge_pump/bench_startup.spice
-    reason: "Limit 19.8 pF (brief 20, changed once, issue 15): the row checks that every bench loads vout with the brief's 20 pF. The charge integrated through the ESR over the capacitor's voltage change reads the 20 pF to the integration's resolution (typical 19.997 pF, 0.015 % low): a limit at exactly 20 would fail on rounding. 1 % below still fails a smaller capacitor (10 pF, the milestone-1 bench's 1 pF settling load) or a load that is not a capacitor."
+    reason: "Limit 19.8 pF (brief 20, changed once, issue 15): the row checks that every bench loads vout with the brief's 20 pF. The slope fit reads 20.03-20.06 pF over the corners, the deck's charge over voltage 19.997 pF at typical (under trap; 2.4 % low under the gear-2 fallback, a time-point trapezoid): a limit at exactly 20 would pass or fail on the method's resolution. 1 % below still fails a smaller capacitor (10 pF, the milestone-1 bench's 1 pF settling load) or a load that is not a capacitor."
   pump_capacitance:
     block: charge_pump
     kind: design

@@ -3,6 +3,7 @@ ports, templates fill completely, the device-voltage monitor covers every class 
 margin goes negative on an over-voltage, the installed capacitance is read from the
 netlist (and changes when a cap is cut), the fault is planted in a scratch copy only,
 bad input is one clear error."""
+import math
 import re
 
 import pytest
@@ -138,9 +139,11 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     res = pb.run_startup(cn.TYPICAL, True, *nets)
     assert res.numerics == pb.STARTUP_NUMERICS[1][0] and res.aborted_before == 1
     assert len(calls) == 2 and res.ripple00_mv == pytest.approx(30.0)
-    assert res.load_ua == pytest.approx(1.0) and res.load_cap_pf == pytest.approx(20.0)
+    assert res.load_ua == pytest.approx(1.0) and res.load_cap_charge_pf == pytest.approx(20.0)
+    # the row's figure comes from the run's waveforms: none here, so NaN (the row fails)
+    assert math.isnan(res.load_cap_pf)
     rows = cp.startup_rows(res, "schematic")
-    assert {r.parameter: r.measured for r in rows}["load_capacitance"] == pytest.approx(20.0)
+    assert math.isnan({r.parameter: r.measured for r in rows}["load_capacitance"])
     assert all(r.decks == (res.run.deck,) for r in rows)
     calls.clear()
     monkeypatch.setattr(pb, "ng_run", fake([nan] * len(pb.STARTUP_NUMERICS)))

@@ -6,8 +6,8 @@ halved, read with the wrong sign or on the wrong edge, or a minimum taken for a 
 fail each. The simulation test then reuses the very deck `make spec QUICK=1` runs at typical
 (pump_bench.run_startup(cn.TYPICAL, True, ...)) plus a two-point state-00 load line (two
 15 us held-state runs). The load rows are read again from the run's waveforms: the sink's
-current by its law on v(vout) over the bench's window, the load capacitance by a
-current-against-slope fit where the bench integrates charge over voltage."""
+current by its law on v(vout) over the bench's window; the load capacitance row (a
+current-against-slope fit on the waveforms) against the deck's charge over voltage."""
 from __future__ import annotations
 
 import math
@@ -179,9 +179,11 @@ def test_startup_figures_agree_with_their_second_measurement(typical):
     esr = float(re.search(r"^RCL vcl 0 (\S+)$", deck, re.M).group(1))
     t = waves["time"]
     checks.append(xc.check_load(st.load_ua * 1e-6, xc.load_from_wave(t, waves["vout"], pb.IL_WRITE, a, b)))
-    checks.append(xc.check_load_cap(st.load_cap_pf * 1e-12,
+    checks.append(xc.check_load_cap(st.load_cap_charge_pf * 1e-12,
                                     xc.cap_from_slope(t, waves["vout"], waves["vcl"], esr, st.run["t0"],
                                                       st.run["t90abs"])))
+    assert st.load_cap_pf == pytest.approx(xc.cap_from_slope(t, waves["vout"], waves["vcl"], esr, st.run["t0"],
+                                                             st.run["t90abs"]) * 1e12, rel=1e-9)
     print("\n" + "\n".join(str(c) for c in checks) + f"\nworst pair: bench {st.margin_at}, waveforms {worst}")
     assert worst == st.margin_at
     assert all(c.ok for c in checks), [str(c) for c in checks if not c.ok]

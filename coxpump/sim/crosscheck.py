@@ -135,7 +135,8 @@ def check_margin_pair(ngspice_max: float, python_max: float, tol: float = MARGIN
 # ---- the load rows: the sink's current and the load capacitance from the waveforms --------
 SINK_VT = 0.05              # the bench's sink: I = il * (1 - exp(-V / 50 mV)) (bench_startup.spice)
 LOAD_REL_TOL = 0.01         # sink law on the waveform against the bench's avg i(Vsink) (typical: 1e-5)
-CAP_REL_TOL = 0.05          # load capacitance, derivative fit against charge over voltage (typical: 0.2 %)
+CAP_REL_TOL = 0.05          # load capacitance, charge over voltage against the slope fit (typical, trap: 0.2 %;
+#                             gear-2 fallback: 2.6 %, the trapezoid over its time points reads low)
 
 
 def load_from_wave(t: np.ndarray, vout: np.ndarray, il: float, a: float, b: float,
@@ -168,7 +169,7 @@ def check_load(bench_a: float, wave_a: float, rel: float = LOAD_REL_TOL) -> Chec
 
 
 def check_load_cap(bench_f: float, slope_f: float, rel: float = CAP_REL_TOL) -> Check:
-    return ratio_check("load capacitance: charge over voltage (bench) against the current-slope fit",
+    return ratio_check("load capacitance: charge over voltage (deck) against the current-slope fit (row)",
                        bench_f, slope_f, (1 - rel, 1 + rel))
 
 

@@ -16,6 +16,7 @@ from pathlib import Path
 from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import counter
+from coxpump.sim import crosscheck as xc
 from coxpump.sim.ngspice import Run, SimError, run as ng_run
 from coxpump.sizing import devices
 
@@ -171,7 +172,8 @@ class StartupResult:
     aborted_before: int = 0    # how many settings aborted before it
     v_start: float = float("nan")      # vout at the clock start (V)
     load_ua: float = float("nan")      # current the sink drew, state-00 window (uA)
-    load_cap_pf: float = float("nan")  # charge into the load capacitor over the rise / its dV (pF)
+    load_cap_pf: float = float("nan")  # load capacitance, current-slope fit over the rise (pF; the row)
+    load_cap_charge_pf: float = float("nan")  # charge into it over the rise / its dV (pF; cross-check)
 
 
 def _numerics_fields(numerics: tuple[str, str], settings: tuple) -> dict:
@@ -296,7 +298,26 @@ def run_startup(c: cn.Corner, quick: bool, pump: Path, cnt: Path, tag: str = "",
                          (r["vmax00"] - r["vmin00"]) * 1e3, (r["vmax11"] - r["vmin11"]) * 1e3,
                          abs(r["v11"] - r["v11early"]) / max(abs(r["v11"]), 1e-9), m, who,
                          used, len(aborted), v_start=r["vstart"], load_ua=r["iload00"] * 1e6,
-                         load_cap_pf=r["qcl"] / dv_cap * 1e12 if dv_cap else float("nan"))
+                         load_cap_pf=load_cap_from_wave(r) * 1e12,
+                         load_cap_charge_pf=r["qcl"] / dv_cap * 1e12 if dv_cap else float("nan"))
+
+
+# The load capacitance row: the least-squares slope of the capacitor branch's current
+# (v(vcl) / ESR) against the rate of change of its voltage over the rise (clock start to t90),
+# from the run's waveforms. The deck's own reading, the charge through the ESR (meas integ, a
+# trapezoid over the time points) over the voltage change, is exact under trap (19.997 pF at
+# typical) but reads 2.4 % low under the gear-2 fallback (19.52 pF at ss/wcs/wcs -40 C 1.08 V,
+# where the slope fit reads 20.03): the same time-point bias as avg i(VDD) in the power bench
+# (cells/charge_pump/report.md, session 8). It stays the cross-check (tests/test_pump_crosscheck.py).
+def load_cap_from_wave(r: Run) -> float:
+    """Load capacitance (F) of a start-up run from its WAVE_FILE; NaN when the file is missing
+    or unreadable (the row then fails, as an aborted run does)."""
+    try:
+        w = xc.read_raw(r.folder / WAVE_FILE)
+        esr = float(re.search(r"^RCL vcl 0 (\S+)$", r.deck.read_text(), re.M).group(1))
+        return xc.cap_from_slope(w["time"], w["vout"], w["vcl"], esr, r["t0"], r["t90abs"])
+    except (OSError, ValueError, KeyError, AttributeError):
+        return float("nan")
 
 
 def step_agreement(run: StartupResult, ref: StartupResult) -> dict:
