@@ -25,7 +25,7 @@ XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 * $method_note
 .option $options
 .control
-tran $tstep $tstop$tran_uic
+tran $tstep $tstop
 * current out of the pump into the forced node (positive = delivered)
 meas tran iout avg i(Vforce) from=$wa to=$wb
 meas tran ioutearly avg i(Vforce) from=$wd to=$we

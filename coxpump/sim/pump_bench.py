@@ -355,8 +355,7 @@ STATE_NUMERICS = (
 # sf/wcs/wcs -40 C 1.08 V: every node NaN after gmin and source stepping, rshunt in place).
 # Such a settling step runs once more with `tran ... uic`: from the hand estimate's .ic nodes
 # and every other node at 0 V, no operating point; 30 us of settling forget the start, and the
-# measuring step starts from its end as always. A load-line point there (same failure) runs
-# with uic for twice its length, its window at the end.
+# measuring step starts from its end as always.
 UIC_NOTE = "started with uic: the operating point failed under every setting"
 
 
@@ -583,8 +582,7 @@ _STATE_CACHE: dict = {}
 
 
 def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, t_stop: float,
-                  numerics: tuple[str, str] = STATE_NUMERICS[0], snap_s: float | None = None,
-                  uic: bool = False) -> str:
+                  numerics: tuple[str, str] = STATE_NUMERICS[0], snap_s: float | None = None) -> str:
     """Load-line point: vout forced at frac * 3 VDD; with snap_s, the SNAP_NODES are read at
     that time for a following run (as in run_state)."""
     if state not in ("00", "11", "01", "10"):
@@ -604,10 +602,8 @@ def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, 
              tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - 5e-6), wb=_s(t_stop),
              wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), **_clock_fields(),
              snap_meas="\n".join(f"meas tran {_snap_name(n)} find v({n}) at={_s(snap_s)}" for n in SNAP_NODES)
-             if snap_s is not None else "", tran_uic=" uic" if uic else "",
+             if snap_s is not None else "",
              **_numerics_fields(numerics, STATE_NUMERICS))
-    if uic:
-        f["method_note"] += "; " + UIC_NOTE
     return _fill(_template("bench_vce_load.spice"), f)
 
 
@@ -629,17 +625,8 @@ def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0
     def one(frac):
         name = (f"charge_pump/loadline{tag}/{state}_{frac:g}_{c.mos}_{c.cap}_{c.res}_"
                 f"{c.temp_c:g}C_{c.vdd_v:g}V")
-        try:
-            r, _, _ = run_numerics(STATE_NUMERICS, lambda n: loadline_deck(c, state, frac, pump, cnt, t_stop, n),
-                                   name, ("iout",))
-        except RuntimeError as e:
-            if "exit" not in str(e):          # a transient that aborted, not an operating point
-                raise
-            # no operating point under any setting (cold corners of the full form): start
-            # from the .ic nodes with uic and run twice as long, the window at the end
-            r, _, _ = run_numerics(STATE_NUMERICS[:1],
-                                   lambda n: loadline_deck(c, state, frac, pump, cnt, 2 * t_stop, n, uic=True),
-                                   f"{name}/uic", ("iout",))
+        r, _, _ = run_numerics(STATE_NUMERICS, lambda n: loadline_deck(c, state, frac, pump, cnt, t_stop, n),
+                               name, ("iout",))
         # ngspice's i(V) is positive into the + terminal: what the pump pushes into vf
         return (frac * 3 * c.vdd_v, r["iout"]), r
     out = env.parallel(one, list(fracs), workers)
