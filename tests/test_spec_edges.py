@@ -173,8 +173,16 @@ def test_a_shortfall_is_excused_only_at_its_corner_and_within_its_noise(base, ri
     assert acc == [] and "by more than the noise" in left[0]
     left, acc = verdict(_with(base, rid, other, worst))           # the same value at another corner: fails
     assert acc == [] and any(f"not at {other}" in f for f in left)
-    left, acc = verdict(_with(base, rid, at, math.nan))           # an aborted run is never known
+    left, acc = verdict(_with(base, rid, at, math.nan))           # no figure: known only where listed .nan
     assert acc == [] and any("not a number" in f for f in left)
+    known = _known(rid, at, math.nan, noise)                      # listed as no figure there
+    left, acc = verdict(_with(base, rid, at, math.nan))
+    assert left == [] and len(acc) == 1
+    left, acc = verdict(_with(base, rid, other, math.nan))        # no figure at another corner: fails
+    assert acc == [] and any(f"not at {other}" in f for f in left)
+    left, acc = verdict(_with(base, rid, at, worst))              # a figure where the list says none
+    assert acc == [] and any("update the list" in f for f in left)
+    known = _known(rid, at, worst, noise)
     left, acc = verdict(copy.deepcopy(base))                      # passes everywhere: stale
     assert left == [f"STALE known shortfall '{rid}' at {at}: it passes there now "
                     f"({', '.join(f'{r.measured:g}' for r in base if r.parameter == rid and run.row_key(r) == at)} "
@@ -247,3 +255,17 @@ def test_propose_lists_each_failing_figure_at_its_corner(base, tmp_path):
     write_csv(checked, tmp_path / "r.csv")
     text = shortfalls.propose(tmp_path / "r.csv", SPEC)
     assert text.splitlines() == ["  ripple:", "    view: schematic", "    corners:", f'      "{keys[1]}": 51.5']
+
+
+@pytest.mark.parametrize("value, ok", [("-0.05", True), (".nan", True), (".inf", False), ("'low'", False),
+                                       ("true", False)])
+def test_a_listed_worst_value_is_a_number_or_nan(tmp_path, value, ok):
+    p = tmp_path / "known.yaml"
+    p.write_text("shortfalls:\n  ripple:\n    view: schematic\n    corners:\n"
+                 f"      \"tt/typ/typ 27C 1.2V\": {value}\n    noise: 0.001\n    noise_source: measured\n"
+                 "    cause: diagnosed\n")
+    if ok:
+        assert "tt/typ/typ 27C 1.2V" in shortfalls.load(p, SPEC)["ripple"]["corners"]
+    else:
+        with pytest.raises(spec_table.SpecError, match="must be a number or .nan"):
+            shortfalls.load(p, SPEC)

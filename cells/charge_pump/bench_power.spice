@@ -34,7 +34,7 @@ Cq qvdd 0 1n
 .option $options
 .control
 $seed_cmd
-tran $tstep $tstop$tran_uic
+tran $tstep $tstop
 meas tran vavg avg v(vout) from=$wa to=$wb
 meas tran vmax max v(vout) from=$wa to=$wb
 meas tran vmin min v(vout) from=$wa to=$wb

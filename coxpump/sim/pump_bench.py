@@ -350,15 +350,6 @@ STATE_NUMERICS = (
 )
 
 
-# The settling step's operating point fails under every setting at some cold corners of the
-# full form (state 11 at tt/wcs/wcs -40 C 1.08 V, ss/typ/typ 27 C 1.08 V, sf/bcs/bcs -40 C 1.32 V,
-# sf/wcs/wcs -40 C 1.08 V: every node NaN after gmin and source stepping, rshunt in place).
-# Such a settling step runs once more with `tran ... uic`: from the hand estimate's .ic nodes
-# and every other node at 0 V, no operating point; 30 us of settling forget the start, and the
-# measuring step starts from its end as always.
-UIC_NOTE = "started with uic: the operating point failed under every setting"
-
-
 def _hand_nodes(c: cn.Corner, state: str) -> dict:
     """Hand estimate of a held state's nodes (ideal, no load): the first step starts here."""
     stg, ckar = state[0] == "1", state[1] == "1"
@@ -388,10 +379,9 @@ Q_EARLY = 1e-9                 # the charge integrator is read this much before 
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
                seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0],
                cl: str = "20p", start: dict | None = None, snap_s: float | None = None,
-               extra_meas: str = "", uic: bool = False) -> str:
+               extra_meas: str = "") -> str:
     """Held-state deck: load capacitance cl, nodes started at `start` (default: hand estimate);
-    with snap_s, the SNAP_NODES are read at that time for a following run; with uic, the
-    transient starts from the .ic voltages without an operating point (UIC_NOTE)."""
+    with snap_s, the SNAP_NODES are read at that time for a following run."""
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     stg, ckar = state[0] == "1", state[1] == "1"
@@ -405,10 +395,8 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
              if snap_s is not None else extra_meas,
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - STATE_WINDOW), wb=_s(t_stop),
              qa=_s(t_stop - STATE_WINDOW - Q_EARLY), qb=_s(t_stop - Q_EARLY),
-             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon, tran_uic=" uic" if uic else "",
+             wd=_s(t_stop - 10e-6), we=_s(t_stop - 5e-6), monitor=mon,
              **_clock_fields(), **_numerics_fields(numerics, STATE_NUMERICS))
-    if uic:
-        f["method_note"] += "; " + UIC_NOTE
     text = _fill(_template("bench_power.spice"), f)
     if snap_s is not None:
         # the checker's audit (coxpump.spec.audit) reads this line: the load here is not the
@@ -470,19 +458,10 @@ def run_state(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop
         name += f"/from_{first}"
     if settle_s > 0:
         snaps = tuple(_snap_name(n) for n in SNAP_NODES)
-        try:
-            r1, used, aborted = run_numerics(
-                settings, lambda n: state_deck(c, state, il, pump, cnt, settle_s, seed, n, cl=SETTLE_CL,
-                                               snap_s=settle_s - T_SNAP),
-                f"{name}/settle", STATE_KEYS + snaps)
-        except RuntimeError as e:
-            if "exit" not in str(e):          # a transient that aborted, not an operating point
-                raise
-            r1, used, aborted = run_numerics(
-                settings[:1], lambda n: state_deck(c, state, il, pump, cnt, settle_s, seed, n, cl=SETTLE_CL,
-                                                   snap_s=settle_s - T_SNAP, uic=True),
-                f"{name}/settle/uic", STATE_KEYS + snaps)
-            aborted = [str(e)]
+        r1, used, aborted = run_numerics(
+            settings, lambda n: state_deck(c, state, il, pump, cnt, settle_s, seed, n, cl=SETTLE_CL,
+                                           snap_s=settle_s - T_SNAP),
+            f"{name}/settle", STATE_KEYS + snaps)
         start = {n: r1[k] for n, k in zip(SNAP_NODES, snaps)}
         # with 1 pF the output swings by tenths of a volt each cycle; under 20 pF it sits at
         # its average, which is where it starts

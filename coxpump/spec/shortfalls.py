@@ -5,7 +5,7 @@ Each entry, keyed by its spec row id:
     device_voltage_margin:
       view: schematic                      # the view the figures were measured in
       corners:                             # every corner where the row fails: worst value there
-        "ss/bcs/bcs -40C 1.32V": -0.0927
+        "ss/bcs/bcs -40C 1.32V": -0.0927   # (.nan: no figure there, a run ngspice cannot complete)
       noise: 0.005                         # run-to-run spread of the figure (its unit), measured
       noise_source: "..."                  # how the noise was measured
       cause: >- ...                        # the diagnosis and the fix in view
@@ -61,8 +61,9 @@ def load(path: Path | None = None, spec: dict | None = None) -> dict:
         if not isinstance(corners, dict) or not corners:
             raise spec_table.SpecError(f"{where}: 'corners' must map each failing corner to its worst value")
         for k, v in corners.items():
-            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-                raise spec_table.SpecError(f"{where}: worst value at '{k}' must be a number (got {v!r})")
+            # .nan: the corner gives no figure (a run that ngspice cannot complete), diagnosed
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or math.isinf(v):
+                raise spec_table.SpecError(f"{where}: worst value at '{k}' must be a number or .nan (got {v!r})")
         noise = e.get("noise")
         if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not noise >= 0:
             raise spec_table.SpecError(f"{where}: 'noise' must be a number >= 0 (got {noise!r})")
@@ -80,9 +81,13 @@ def excuses(entry: dict, spec_row: dict, key: str, measured: float, view: str):
         return f"it is listed for the {entry['view']} view, not {view}"
     if key not in entry["corners"]:
         return f"not at {key}: the list names {', '.join(entry['corners'])}"
-    if not isinstance(measured, (int, float)) or not math.isfinite(measured):
-        return "the figure is not a number (an aborted run is never a known shortfall)"
     worst, noise = entry["corners"][key], entry["noise"]
+    if not isinstance(measured, (int, float)) or not math.isfinite(measured):
+        if math.isnan(worst):
+            return True
+        return "the figure is not a number (a run without a figure is known only where the list says .nan)"
+    if math.isnan(worst):
+        return f"the list says no figure (.nan) at {key}, the run now reads {measured:g}: update the list"
     lo, hi = spec_row.get("limit_min"), spec_row.get("limit_max")
     if lo is not None and measured < float(lo):
         if measured < worst - noise:
