@@ -202,10 +202,14 @@ def run(quick: bool, view: str) -> list[Row]:
               f"mV/5 us) [{r11.numerics}], vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}; from avg i(VDD) "
               f"{a00 * 1e9:.0f}/{a11 * 1e9:.0f} nW")
     if not quick:
-        load_sweep(pump, cnt)
-        line_steps(pump, cnt)
-        if view == "schematic":
-            power_split(pump, cnt)
+        # printed diagnostics of the full form (no row rests on them): one that aborts is said
+        # and does not take the rows with it
+        extras = [load_sweep, line_steps] + ([power_split] if view == "schematic" else [])
+        for extra in extras:
+            try:
+                extra(pump, cnt)
+            except (RuntimeError, ngspice.SimError) as e:
+                print(f"  charge_pump {extra.__name__}: ABORTED: {' '.join(str(e).split())[:300]}")
     return rows
 
 
