@@ -168,7 +168,7 @@ def run(quick: bool, view: str) -> list[Row]:
                   f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.numerics}, "
                   f"{res.aborted_before} aborted before; {res.run.seconds:.0f} s]")
         elif job[0] == "line" and isinstance(res, Exception):
-            rows.append(_row("vce_state11", nan, "%", c, view))
+            rows.append(_row("vce_state11", nan, "%", c, view, decks=getattr(res, "decks", ())))
         elif job[0] == "line":
             v = res.vout_at(pb.IL_HOLD)
             rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view,
@@ -188,7 +188,10 @@ def run(quick: bool, view: str) -> list[Row]:
                 print(f"  charge_pump power {c.name}: no common numerical setting: {e}")
                 r00 = e
         if isinstance(r00, Exception) or isinstance(r11, Exception):
-            rows.append(_row("input_power_ratio", nan, "ratio", c, view))
+            # the NaN row names the decks that aborted (and the other state's, if it ran)
+            decks = tuple(d for r in (r00, r11) for d in (getattr(r, "decks", ()) if isinstance(r, Exception)
+                                                           else pb.state_decks(r)))
+            rows.append(_row("input_power_ratio", nan, "ratio", c, view, decks=decks))
             continue
         # the charge drawn from VDD over the window (the bench's integrator): the average of
         # i(VDD) under gear-2 reads ~2 % low (report, session 8); printed beside it

@@ -46,26 +46,27 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
                                 settle_s=None if j[1] is None else 0.0)
         except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
             print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
-            return None
+            return e
     res = env.parallel(one, jobs)
     rows = []
     mc = []
     ref = None
     for (c, seed), r in zip(jobs, res):
-        level = r["vckavg"] / c.vdd_v if r is not None else float("nan")
+        aborted = isinstance(r, Exception)
+        level = float("nan") if aborted else r["vckavg"] / c.vdd_v
         if seed == "reference":
             ref = level
             continue
         rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
                         view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
                         vdd_v=c.vdd_v, seed="" if seed is None else str(seed),
-                        decks=pb.state_decks(r) if r is not None else ()))
+                        decks=tuple(getattr(r, "decks", ())) if aborted else pb.state_decks(r)))
         if seed is not None:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
-        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if isinstance(seed, int) and r is not None
-                        and r.aborted_before > 0)
+        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if isinstance(seed, int)
+                        and not isinstance(r, Exception) and r.aborted_before > 0)
         print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows); "
               f"{fell_back} completed only under a fallback numerical setting")
     if ok:
