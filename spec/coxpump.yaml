@@ -141,6 +141,7 @@ rows:
     limit_max: null
     unit: uA
     conditions: {state: "00", load: "20 pF + write-current sink (design.load_current_write_a); measured: average current the sink draws over the state-00 window", supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
     reason: "The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11). Limit 0.99 uA (brief 1.0, changed once, issue 15): the row checks that the bench draws the brief's current. The sink draws il*(1-exp(-V/50 mV)), just under il at any finite vout, and the window average reads it to the integration's resolution (typical 1.000005 uA): a limit at exactly 1.0 would pass or fail on rounding. 1 % below still fails a bench that loads less (a resistor draws 0.1-0.9 uA while vout rises) or another load."
   load_capacitance:
@@ -154,6 +155,7 @@ rows:
     limit_max: null
     unit: pF
     conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: least-squares slope of the capacitor current (through the ESR) against the rate of change of its voltage, clock start to t90, from the run's waveforms", supply: 1.08-1.32 V, corners: quick/full start-up corners}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
     reason: "Limit 19.8 pF (brief 20, changed once, issue 15): the row checks that every bench loads vout with the brief's 20 pF. The slope fit reads 20.03-20.06 pF over the corners, the deck's charge over voltage 19.997 pF at typical (under trap; 2.4 % low under the gear-2 fallback, a time-point trapezoid): a limit at exactly 20 would pass or fail on the method's resolution. 1 % below still fails a smaller capacitor (10 pF, the milestone-1 bench's 1 pF settling load) or a load that is not a capacitor."
   pump_capacitance:
@@ -189,6 +191,7 @@ rows:
     limit_max: null
     unit: "%"
     conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
     reason: ""
   vce_state11:
@@ -202,6 +205,7 @@ rows:
     limit_max: null
     unit: "%"
     conditions: {state: "11", load: "20 pF + 0.2 uA (hold)", supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_vce_load.spice
     reason: >-
       Limit unchanged, condition changed from 1 uA to the 0.2 uA hold load. Eq. (11):
@@ -222,6 +226,7 @@ rows:
     limit_max: 30.0
     unit: us
     conditions: {state: "00, power-up from a discharged output (VDD 0 -> VDD in 100 ns at t = 0, clock from 1 us); t90 from the clock start to 0.9 x the state-00 average", load: "20 pF (10 ohm ESR) + 1 uA sink that cannot pull vout below ground, I = IL (1 - exp(-V(vout)/50 mV))", supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
     reason: ""
   ripple:
@@ -235,6 +240,7 @@ rows:
     limit_max: 50.0
     unit: mV
     conditions: {state: "00 at 1 uA and 11 at 0.2 uA", load: 20 pF, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
     method: peak-to-peak of the load capacitor's voltage over the last clock period of each state
     reason: ""
@@ -249,6 +255,7 @@ rows:
     limit_max: 0.7
     unit: ratio
     conditions: {state: "11 / 00", load: "20 pF, no dc load (purely capacitive)", supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_power.spice
     reason: >-
       Limit unchanged, condition made purely capacitive. At 1 uA the conversion term
@@ -268,6 +275,7 @@ rows:
     limit_max: 300.0
     unit: nA
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/bcs/bcs 27C 1.32V"]
     bench: cells/ring_oscillator/bench_freq.spice
     reason: ""
   osc_current_relax:
@@ -281,6 +289,7 @@ rows:
     limit_max: 300.0
     unit: nA
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/relaxation_oscillator/bench_freq.spice
     reason: ""
   osc_frequency_ring:
@@ -294,6 +303,7 @@ rows:
     limit_max: 1.35
     unit: MHz
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "sf/bcs/bcs -40C 1.08V"]
     bench: cells/ring_oscillator/bench_freq.spice
     monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
     reason: ""
@@ -308,6 +318,7 @@ rows:
     limit_max: 1.35
     unit: MHz
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "ss/bcs/bcs -40C 1.08V"]
     bench: cells/relaxation_oscillator/bench_freq.spice
     monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
     reason: ""
@@ -322,6 +333,7 @@ rows:
     limit_max: 55.0
     unit: "%"
     conditions: {state: "sel=0 and sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/bcs/bcs 85C 1.2V", "ff/wcs/wcs 85C 1.2V"]
     bench: cells/clock_source/bench_duty.spice
     variants: ["sel=0", "sel=1"]          # clk measured with each source selected, at every corner
     reason: ""
@@ -336,6 +348,7 @@ rows:
     limit_max: 1.0
     unit: bool
     conditions: {state: "sel=0 then sel=1", load: charge_pump clk input, supply: 1.08-1.32 V, corners: quick}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/typ/typ -40C 1.08V"]
     bench: cells/clock_source/bench_duty.spice
     also_benches: [cells/ring_oscillator/bench_freq.spice, cells/relaxation_oscillator/bench_freq.spice]
     method: clk's frequency at sel=0 and sel=1 against each oscillator's own (bench_freq) at the same corner
@@ -365,6 +378,7 @@ rows:
     limit_max: 0.55
     unit: ratio
     conditions: {state: "11", load: "drivers of 4 stages, vout 20 pF without dc load", supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_power.spice
     method: vck over VDD averaged over the held state 11 (the reducer in its place in the pump)
     monte_carlo: {seeds_quick: 3, seeds_full: 30, seed0: 1000}
@@ -389,8 +403,10 @@ rows:
       - "tt/typ/typ 27C 1.2V"
       - "ss/wcs/wcs 85C 1.08V"
       - "ff/bcs/bcs -40C 1.32V"
-      # the stress corner: the worst of the {bcs, -40 C, 1.32 V} corners in a start-up scan
-      # (session 5: ss -0.098, fs -0.070, tt -0.041, sf +0.005, ff +0.025 V); the over-voltage
-      # on the 00 -> 11 edge grows with a slow NMOS at a high, cold supply
+      # the full run's worst (docs/spec_report_full.md): no figure there, the long start-up aborts
+      - "sf/bcs/bcs -40C 1.32V"
+      # the stress corner (last: coxpump/sim/benches/charge_pump.py STRESS): the worst finite
+      # margin of the full run (-0.096 V); the over-voltage on the 00 -> 11 edge grows with a
+      # slow NMOS at a high, cold supply
       - "ss/bcs/bcs -40C 1.32V"
     reason: ""

@@ -93,10 +93,14 @@ def test_fault_is_planted_in_a_copy_only(tmp_path):
 
 
 def test_corner_sets():
-    assert cp.corners(True) == list(cn.QUICK)
+    # every bench runs its rows' short-form corners (spec/coxpump.yaml quick_corners: the
+    # table's quick set and each row's worst corners of the full run)
+    assert cp.corners(True) == cn.union(*(cn.row_quick(r) for r in cp.POWER_ROWS))
+    assert cp.line_corners(True) == cn.union(*(cn.row_quick(r) for r in cp.LINE_ROWS))
+    assert set(cn.QUICK) <= set(cp.corners(True))
     # the short start-up form carries the device-voltage stress corner (the row's own
     # quick_corners in spec/coxpump.yaml); the full form holds every short-form corner
-    assert cp.startup_corners(True) == list(cn.QUICK) + [cp.STRESS]
+    assert cp.startup_corners(True)[:len(cn.QUICK)] == list(cn.QUICK) and cp.STRESS in cp.startup_corners(True)
     assert cp.STRESS == cn.from_text("ss/bcs/bcs -40C 1.32V")
     full = cp.corners(False)
     assert cp.STRESS in full and cp.startup_corners(False) == full
