@@ -506,3 +506,40 @@ the load-line bench's vck/VDD at its two points (the row's own runs) is 0.4753 a
 0.4405 at 0.712 µA: the reducer sags linearly (0.075 of VDD per µA), and the line through them
 reads 0.4940 at no pump current, 0.0011 from the row (tolerance 0.005; the hold point itself is
 0.018 below, a factor 2 is 0.25 away).
+
+## Session 9: the full corner form run to the end (issue 15)
+`make spec` (full form, schematic) ran to the end for the first time: 21 pump corners
+(the trimmed grid of FULL_NOTE plus every row's short-form corners), 135 per oscillator
+cell, 30 Monte Carlo seeds each; committed as `docs/spec_report_full.md` (its "Worst corner
+of each row" table sets the short form's corners) and `docs/osc_full_grid.md`. Compute:
+about 80 min for the oscillators on 4 cores and about 2.5 h for the pump on 4-8 cores (the
+start-up runs take 450-590 s each at 90 us after the switch; 2500-2700 s under the backward
+Euler fallback).
+
+- **State 11 has no operating point at the cold, low-supply corners** (tt/wcs/wcs -40 C
+  1.08 V, ss/typ/typ 27 C 1.08 V, sf/bcs/bcs -40 C 1.32 V, sf/wcs/wcs -40 C 1.08 V): gmin and
+  source stepping fail under gear-2, trap and backward Euler, with the hand estimate as .ic,
+  as .nodeset or without it. vce_state11, input_power_ratio and reducer_half_level have no
+  figure there (listed in `spec/known_shortfalls.yaml` as .nan). A uic start was tried and
+  dropped: it left the pump elsewhere (a load-line point delivered 3 nA, state 11 drew
+  1.5 uW). The start-up bench powers up from 0 V and runs there: 90 us after the switch at
+  the hold load it reads v11 = 2.198 V (67.8 % of 3 VDD) at tt/wcs/wcs -40 C 1.08 V, 2.172 V
+  at ss/typ/typ 27 C 1.08 V, 2.010 V at sf/wcs/wcs -40 C 1.08 V and 1.908 V at ss/wcs/wcs
+  -40 C 1.08 V (typical 3.087 V): state 11 is weak at cold, low supply. At fs/wcs/wcs -40 C
+  1.08 V the held state 11 completes but draws 91 nW with vout drifting down 7.7 mV per
+  5 us (its power ratio 0.11 passes the limit for the wrong reason). The pump issue sizes
+  state 11 for these corners.
+- **The long start-up aborts at sf/bcs/bcs -40 C 1.32 V** under all three settings, 24-28 us
+  after the switch (time step lost at a clock edge, node xdut.cki or vout); the short form
+  (12 us after the switch) completes there and carries the corner.
+- **Load capacitance row**: the deck's charge through the ESR over the capacitor's voltage
+  change (meas integ, a trapezoid over the time points) is exact under trap (19.997 pF at
+  typical) but reads 2.4 % low under the gear-2 fallback (19.52 pF at ss/wcs/wcs -40 C 1.08 V)
+  and 3 % high under backward Euler (20.59 pF): the same time-point bias as avg i(VDD). The
+  row now takes a least-squares fit of the branch current against dV/dt on the waveforms
+  (20.03-20.06 pF at every corner); the charge reading is its cross-check.
+- Full-form figures (finite extremes over the 21 corners): VCE00 83.38 % (ff/bcs/bcs -40 C
+  1.32 V) to 86.03 %; t90 18.5-24.0 us (ss/bcs/bcs -40 C 1.32 V); ripple up to 36.3 mV
+  (ff/bcs/bcs -40 C 1.32 V); device margin -0.096 V (ss/bcs/bcs -40 C 1.32 V), -0.075 V
+  (fs/bcs), -0.063 V (tt/bcs), -0.042 V (ff/bcs) at -40 C 1.32 V, positive elsewhere. The VDD
+  line-step diagnostic aborted at 1 us under every setting (printed, no row rests on it).
