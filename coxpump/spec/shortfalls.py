@@ -138,7 +138,7 @@ def propose(csv_path: Path, spec: dict, view: str = "schematic") -> str:
     out = []
     for rid, corners in worst.items():
         out.append(f"  {rid}:\n    view: {view}\n    corners:")
-        out += [f'      "{k}": {v:.6g}' for k, v in sorted(corners.items())]
+        out += [f'      "{k}": {v:.6g}' if math.isfinite(v) else f'      "{k}": .nan' for k, v in sorted(corners.items())]
     return "\n".join(out)
 
 
