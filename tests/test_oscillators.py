@@ -160,7 +160,7 @@ def test_every_row_names_the_deck_that_produced_it(monkeypatch, tmp_path):
     rows = osc.run(True, "schematic")
     assert rows and all(r.decks and all(str(d).endswith(".spice") for d in r.decks) for r in rows)
     sel = [r for r in rows if r.parameter == "clock_select"]
-    assert len(sel) == len(corners.QUICK) and all(len(r.decks) == 4 and r.measured == 1.0 for r in sel)
+    assert len(sel) == len(corners.row_quick("clock_select")) and all(len(r.decks) == 4 and r.measured == 1.0 for r in sel)
     for r in rows:
         if r.parameter != "clock_select":
             assert len(r.decks) == 1
