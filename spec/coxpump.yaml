@@ -303,7 +303,8 @@ rows:
     limit_max: 1.35
     unit: MHz
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
-    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "sf/bcs/bcs -40C 1.08V"]
+    # + tt/typ/typ -40C 1.08V: the ring runs there for clock_select and fails there (1.49 MHz)
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "sf/bcs/bcs -40C 1.08V", "tt/typ/typ -40C 1.08V"]
     bench: cells/ring_oscillator/bench_freq.spice
     monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
     reason: ""
