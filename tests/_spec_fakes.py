@@ -4,6 +4,8 @@ line, kit sections, .temp, supply, clock, load), so the real checker (coverage a
 audit included) passes them; the tests then change one thing at a time."""
 from __future__ import annotations
 
+import zlib
+
 import math
 from pathlib import Path
 
@@ -99,6 +101,6 @@ def fake_ngspice(calls: dict | None = None):
             calls.setdefault(str(folder), set()).add(deck)
         names = _re.findall(r"^\s*meas\s+tran\s+(\w+)", deck, _re.M | _re.I)
         names += _re.findall(r"^\s*echo\s+RESULT\s+(\w+)", deck, _re.M)
-        log.write_text("".join(f"RESULT {n} {1.0 + 1e-3 * (hash((n, str(folder))) % 997)}\n" for n in names))
+        log.write_text("".join(f"RESULT {n} {1.0 + 1e-3 * (zlib.crc32(f'{n} {folder}'.encode()) % 997)}\n" for n in names))
         return 0
     return fake

@@ -3,6 +3,8 @@ runs as the cores this process may use, no limit in seconds anywhere (limits by 
 stop time and step of a transient, iterations), one run folder per run."""
 from __future__ import annotations
 
+import zlib
+
 import os
 import re
 import threading
@@ -83,7 +85,7 @@ def _fake_ngspice(calls):
         calls[str(folder)].add(deck)
         names = re.findall(r"^\s*meas\s+tran\s+(\w+)", deck, re.M | re.I)
         names += re.findall(r"^\s*echo\s+RESULT\s+(\w+)", deck, re.M)
-        log.write_text("".join(f"RESULT {n} {1.0 + 1e-3 * (hash((n, str(folder))) % 997)}\n" for n in names))
+        log.write_text("".join(f"RESULT {n} {1.0 + 1e-3 * (zlib.crc32(f'{n} {folder}'.encode()) % 997)}\n" for n in names))
         return 0
     return fake
 

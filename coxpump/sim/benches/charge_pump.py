@@ -197,7 +197,7 @@ def run(quick: bool, view: str) -> list[Row]:
         # i(VDD) under gear-2 reads ~2 % low (report, session 8); printed beside it
         p00, p11 = (pb.state_power(r, c, STATE_T_STOP) for r in (r00, r11))
         a00, a11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
-        rows.append(_row("input_power_ratio", p11 / p00, "ratio", c, view,
+        rows.append(_row("input_power_ratio", p11 / p00 if p00 > 0 else nan, "ratio", c, view,
                          decks=pb.state_decks(r00) + pb.state_decks(r11)))
         print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
               f"{r00['vavg']:.3f} V (drift {1e3 * (r00['vavg'] - r00['vdrift']):+.1f} mV/5 us) [{r00.numerics}], "
