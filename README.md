@@ -129,8 +129,10 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   `coxpump/spec/shortfalls.py`): per row the view, each corner where it fails with the worst
   value measured there, the run-to-run noise of the figure (and how it was measured) and the
   diagnosed cause. `make test` passes it to the checker: a listed row may fail only at a listed
-  corner and no worse than its listed value by more than the noise; a failure anywhere else, or
-  a listed corner that passes again, fails CI. `make test` prints the whole list (row, corners,
+  corner and no worse than its listed value by more than the noise (a run without a figure only
+  where the list says `.nan`, with its cause); a failure anywhere else, or a listed corner that
+  passes again, fails CI. The short form's corners hold each row's worst corner of the last full
+  run (`docs/spec_report_full.md`; a corner without a figure counts as the worst). `make test` prints the whole list (row, corners,
   worst value, limit, brief figure, noise, cause) at its end on every run. The limits are not
   moved and the report still prints FAIL with the margin.
 - Start-up bench: power-up from a discharged output (VDD ramped 0 -> VDD in 100 ns at t = 0,
