@@ -101,15 +101,24 @@ datasheet: venv ## docs/datasheet.md from the spec results
 counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdcell typ/slow/fast, gate-level bench, SPICE netlist
 	@$(PY) -m coxpump.sim.counter
 
-test: venv pex-venv check-env ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list
-	@rc=0; \
-	t0=$$(date +%s); $(PY) -m pytest -q -x --durations=25 tests || rc=$$?; \
-	echo "TIME pytest: $$(( $$(date +%s) - t0 )) s"; \
-	if [ $$rc -eq 0 ]; then t0=$$(date +%s); $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml || rc=$$?; \
-	  echo "TIME spec (short form): $$(( $$(date +%s) - t0 )) s"; fi; \
-	if [ $$rc -eq 0 ]; then t0=$$(date +%s); $(MAKE) --no-print-directory faults || rc=$$?; \
-	  echo "TIME faults: $$(( $$(date +%s) - t0 )) s"; fi; \
+# make test: pytest's files on the cores this process may use (nproc follows taskset), one file
+# per worker at a time, heaviest first (tests/conftest.py); then the short spec and the planted
+# faults, which read every run pytest made from the store (coxpump.verify.cache); then the
+# shortfall list and where the time went (coxpump.timing: it also fails if any simulation or
+# deck ran twice). COXPUMP_T0 (set by .ci/run) is when set-up began.
+test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list and where the time went
+	@rc=0; t0=$${COXPUMP_T0:-$$(date +%s)}; \
+	$(MAKE) --no-print-directory venv pex-venv check-env || exit $$?; \
+	rm -f build/timing/runs.tsv; t1=$$(date +%s); \
+	$(PY) -m pytest -q -x -n $$(nproc) --dist loadfile --durations=25 tests || rc=$$?; \
+	t2=$$(date +%s); echo "TIME pytest: $$(( t2 - t1 )) s"; \
+	if [ $$rc -eq 0 ]; then $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml || rc=$$?; fi; \
+	t3=$$(date +%s); echo "TIME spec (short form): $$(( t3 - t2 )) s"; \
+	if [ $$rc -eq 0 ]; then $(MAKE) --no-print-directory faults || rc=$$?; fi; \
+	t4=$$(date +%s); echo "TIME faults: $$(( t4 - t3 )) s"; \
 	echo; $(PY) -m coxpump.spec.shortfalls || rc=$$((rc ? rc : 2)); \
+	echo; $(PY) -m coxpump.timing --phase setup=$$(( t1 - t0 )) --phase pytest=$$(( t2 - t1 )) \
+	  --phase spec=$$(( t3 - t2 )) --phase faults=$$(( t4 - t3 )) || rc=$$((rc ? rc : 3)); \
 	if [ $$rc -ne 0 ]; then echo "make test: FAILED (exit $$rc)"; fi; exit $$rc
 
 clean: ## remove build/

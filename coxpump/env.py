@@ -5,9 +5,13 @@ is written here.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -81,10 +85,74 @@ def cores() -> int:
         return max(1, os.cpu_count() or 1)
 
 
+@contextlib.contextmanager
+def file_lock(path: Path):
+    """Hold an exclusive flock on `path` (made if missing) for the block: threads and
+    processes of the same build that take the same lock run the block one at a time. The
+    kernel releases it if the holder dies."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+def build_lock(name: str):
+    """file_lock on build/locks/<name>: for a step that writes shared files of the build
+    (a synthesised netlist that many benches include)."""
+    return file_lock(BUILD / "locks" / name)
+
+
+_HELD = threading.local()
+SLOT_POLL_S = 0.05      # how often a waiting job looks for a free slot again (not a limit)
+
+
+@contextlib.contextmanager
+def slot():
+    """One of cores() job slots shared by every process that runs tools for this build
+    folder: pytest's workers, `make spec` and `make faults` started side by side never run
+    more ngspice, DRC, LVS or extraction processes at once than there are cores. A slot is
+    an flock on build/slots/<i> (released by the kernel if the holder dies). A thread that
+    holds a slot and starts another tool inside it (extraction runs the LVS deck) does not
+    take a second one, so nested calls cannot deadlock."""
+    if getattr(_HELD, "depth", 0):
+        _HELD.depth += 1
+        try:
+            yield
+        finally:
+            _HELD.depth -= 1
+        return
+    folder = build_dir("slots")
+    fh = None
+    while fh is None:
+        for i in range(cores()):
+            f = open(folder / str(i), "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            fh = f
+            break
+        else:
+            time.sleep(SLOT_POLL_S)
+    _HELD.depth = 1
+    try:
+        yield
+    finally:
+        _HELD.depth = 0
+        fcntl.flock(fh, fcntl.LOCK_UN)
+        fh.close()
+
+
 def parallel(fn, items: list, workers: int | None = None) -> list:
     """fn over items in threads, one per core this process may use (order kept). Each
-    job runs its tool as a subprocess; coxpump.sim.ngspice also caps the ngspice processes
-    of the whole process at cores(), so nested pools cannot oversubscribe."""
+    job runs its tool as a subprocess inside a slot (`slot()`), which caps the tool
+    processes of every process of this build at cores(), so nested pools and processes
+    side by side cannot oversubscribe."""
     from concurrent.futures import ThreadPoolExecutor
     items = list(items)
     n = max(1, min(len(items) or 1, workers or cores()))
@@ -92,6 +160,32 @@ def parallel(fn, items: list, workers: int | None = None) -> list:
         return [fn(x) for x in items]
     with ThreadPoolExecutor(max_workers=n) as ex:
         return list(ex.map(fn, items))
+
+
+def _private(path: Path) -> Path:
+    return path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+
+
+def copy_atomic(src: Path, dst: Path) -> Path:
+    """Copy src to dst in one step (a private copy renamed into place): another process of
+    the same build reading dst meanwhile sees the old file or the new one, never half."""
+    dst = Path(dst)
+    tmp = _private(dst)
+    shutil.copyfile(src, tmp)
+    os.replace(tmp, dst)
+    return dst
+
+
+def write_atomic(path: Path, data) -> Path:
+    """Write text or bytes to `path` in one step (see copy_atomic)."""
+    path = Path(path)
+    tmp = _private(path)
+    if isinstance(data, bytes):
+        tmp.write_bytes(data)
+    else:
+        tmp.write_text(data)
+    os.replace(tmp, path)
+    return path
 
 
 def build_dir(*parts: str) -> Path:

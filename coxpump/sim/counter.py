@@ -58,6 +58,11 @@ def simulate_rtl(tc: int = TC_DEFAULT, bench_tc: int | None = None, netlist: Pat
     synthesised for some TC): bench_tc is the count the bench expects, so a netlist mapped
     for another count must fail."""
     _check_tc(tc)
+    with env.build_lock("counter_sim"):      # one bench at a time in build/rtl/sim
+        return _simulate_rtl(tc, bench_tc, netlist)
+
+
+def _simulate_rtl(tc: int, bench_tc: int | None, netlist: Path | None) -> bool:
     bench_tc = tc if bench_tc is None else bench_tc
     out = env.build_dir("rtl", "sim")
     srcs = [str(RTL / "counter_tb.v")]
@@ -121,14 +126,24 @@ def verilog_to_spice(verilog: Path, spice: Path) -> int:
     for a, b in re.findall(r"assign\s+(\S+)\s*=\s*(\S+);", body):
         raise env.SetupError(f"counter: unsupported assign {a} = {b} in the mapped netlist")
     lines.append(".ends counter")
-    spice.write_text("\n".join(lines) + "\n")
+    env.write_atomic(spice, "\n".join(lines) + "\n")
     return count
+
+
+def _lock(corner: str, tc: int):
+    """One process of the build at a time writes build/rtl/<corner>_tc<tc>/ (the others wait)."""
+    return env.build_lock(f"counter_{corner}_tc{tc}")
 
 
 def synthesize(corner: str = "typ", tc: int = TC_DEFAULT) -> Mapped:
     if corner not in LIBERTY:
         raise ValueError(f"counter: unknown liberty corner '{corner}' (one of {', '.join(LIBERTY)})")
     _check_tc(tc)
+    with _lock(corner, tc):
+        return _synthesize(corner, tc)
+
+
+def _synthesize(corner: str, tc: int) -> Mapped:
     lib = env.kit_file(f"{STD}/lib/{LIBERTY[corner]}")
     out = env.build_dir("rtl", f"{corner}_tc{tc}")
     v = out / "counter_mapped.v"
@@ -145,11 +160,13 @@ def synthesize(corner: str = "typ", tc: int = TC_DEFAULT) -> Mapped:
 
 
 def spice_netlist(corner: str = "typ", tc: int = TC_DEFAULT) -> Path:
-    """The counter subcircuit for ngspice (synthesised once per corner and count)."""
-    p = env.BUILD / "rtl" / f"{corner}_tc{tc}" / "counter.spice"
-    if p.exists() and p.stat().st_mtime > (RTL / "counter.v").stat().st_mtime:
-        return p
-    return synthesize(corner, tc).spice
+    """The counter subcircuit for ngspice (synthesised once per corner and count, by one
+    process of the build at a time: the others wait and read it)."""
+    with _lock(corner, tc):
+        p = env.BUILD / "rtl" / f"{corner}_tc{tc}" / "counter.spice"
+        if p.exists() and p.stat().st_mtime > (RTL / "counter.v").stat().st_mtime:
+            return p
+        return _synthesize(corner, tc).spice
 
 
 def main(argv=None) -> int:

@@ -13,6 +13,7 @@ from there, with `cached.txt` in its folder saying where it was made.
 """
 from __future__ import annotations
 
+import contextlib
 import hashlib
 import re
 import subprocess
@@ -71,9 +72,9 @@ def parse_log(text: str) -> dict:
 
 
 # One ngspice thread per run (the binary links OpenMP and would start one per core), and no
-# more runs at once than this process has cores, however the benches nest their pools.
+# more runs at once than there are cores (coxpump.env.slot, shared by every process of the
+# build), however the benches nest their pools.
 SPICEINIT_EXTRA = "\n* coxpump: one thread per run, one run per core (coxpump.sim.ngspice)\nset num_threads=1\n"
-_SLOTS = threading.BoundedSemaphore(env.cores())
 _FOLDERS: dict = {}            # run folder -> digest of the deck it ran (one folder, one run)
 _FOLDERS_LOCK = threading.Lock()
 TIMES: list = []               # (run name, seconds) of every run of this process, in order
@@ -164,22 +165,23 @@ def run(deck: str, name: str) -> Run:
     key = cache_key(deck, folder, spiceinit)
     log = folder / "ngspice.log"
     caching = _caching()
-    if caching and cache.fetch(key, folder):
-        dt = float((folder / "seconds.txt").read_text())
-        TIMES.append((name + " (cached)", 0.0))
-    else:
-        (folder / "cached.txt").unlink(missing_ok=True)     # a fetched result's note from before
-        (folder / ".spiceinit").write_text(spiceinit)
-        (folder / "deck.spice").write_text(deck)
-        with _SLOTS:
-            t0 = time.monotonic()
-            code = _ngspice(folder, log)
-            dt = time.monotonic() - t0
-        TIMES.append((name, dt))
-        (folder / "seconds.txt").write_text(f"{dt:.3f}\n")
-        (folder / "exit.txt").write_text(f"{code}\n")
-        if caching:
-            cache.store(key, folder)
+    with cache.exclusive(key) if caching else contextlib.nullcontext():
+        if caching and cache.fetch(key, folder):
+            dt = float((folder / "seconds.txt").read_text())
+            TIMES.append((name + " (cached)", 0.0))
+        else:
+            (folder / "cached.txt").unlink(missing_ok=True)     # a fetched result's note from before
+            (folder / ".spiceinit").write_text(spiceinit)
+            (folder / "deck.spice").write_text(deck)
+            with env.slot():
+                t0 = time.monotonic()
+                code = _ngspice(folder, log)
+                dt = time.monotonic() - t0
+            TIMES.append((name, dt))
+            (folder / "seconds.txt").write_text(f"{dt:.3f}\n")
+            (folder / "exit.txt").write_text(f"{code}\n")
+            if caching:
+                cache.store(key, folder, dt)
     code = int((folder / "exit.txt").read_text())
     text = log.read_text(errors="replace")
     values = parse_log(text)

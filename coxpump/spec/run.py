@@ -60,7 +60,27 @@ def discover(package: str = "coxpump.sim.benches") -> list[str]:
             if not m.name.startswith("_")]
 
 
+def plan(modules: list[str], quick: bool, view: str) -> dict:
+    """{module: number of jobs} of the modules that list their jobs (`jobs(quick, view)`); a
+    module without the list counts as one job. Printed before the run, counted by
+    coxpump.spec.progress as each job ends."""
+    out = {}
+    for name in modules:
+        short = name.rsplit(".", 1)[-1]
+        try:
+            mod = importlib.import_module(name)
+            out[short] = len(mod.jobs(quick, view)) if callable(getattr(mod, "jobs", None)) else 1
+        except Exception:           # run_benches says what is wrong with the module
+            out[short] = 1
+    return out
+
+
 def run_benches(modules: list[str], quick: bool, view: str) -> list[BenchRun]:
+    from coxpump.spec import progress
+    counts = plan(modules, quick, view)
+    print(f"SPEC {'short' if quick else 'full'} form, {view} view: {sum(counts.values())} bench jobs ("
+          + ", ".join(f"{m} {n}" for m, n in counts.items()) + f") on {env.cores()} cores", flush=True)
+    progress.start(sum(counts.values()))
     out = []
     for name in modules:
         t0 = time.monotonic()
@@ -75,6 +95,8 @@ def run_benches(modules: list[str], quick: bool, view: str) -> list[BenchRun]:
                 if not isinstance(r, Row):
                     raise TypeError(f"run() returned {type(r).__name__}, not coxpump.spec.results.Row")
             out.append(BenchRun(short, block, time.monotonic() - t0, rows))
+            if not callable(getattr(mod, "jobs", None)):
+                progress.done(short, "all", f"{len(rows)} rows", time.monotonic() - t0)
         except Exception as e:  # a bench that raises fails the run, in one line
             msg = " ".join(f"{type(e).__name__}: {e}".split())
             out.append(BenchRun(short, getattr(sys.modules.get(name), "BLOCK", "?"), time.monotonic() - t0,

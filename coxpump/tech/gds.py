@@ -13,6 +13,8 @@ klayout.db.Layout with one top cell:
 """
 from __future__ import annotations
 
+import os
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -141,5 +143,9 @@ def write(layout, path) -> Path:
     opts.format = "GDS2"
     opts.gds2_write_timestamps = False
     opts.gds2_libname = "coxpump"
-    layout.write(str(path), opts)
+    # written aside and renamed into place: pytest's workers and `make spec` write the
+    # same cell's GDS at once, and a reader must never see half of one
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    layout.write(str(tmp), opts)
+    os.replace(tmp, path)
     return path

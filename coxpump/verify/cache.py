@@ -18,7 +18,10 @@ naming the key and the run folder that produced it. Nothing is ever stale by tim
 result is valid exactly as long as its inputs are the same bytes.
 
 Entries are written to a private folder and renamed into place in one step, so threads
-and processes that finish the same run at once never see half an entry.
+and processes that finish the same run at once never see half an entry. A caller holds
+`exclusive(key)` from its look-up to its store: a second thread or process that wants the
+same result meanwhile (pytest's workers, `make spec` beside pytest) waits for the first and
+reads its result, so one input is run once per build folder, never twice at once.
 """
 from __future__ import annotations
 
@@ -96,23 +99,52 @@ def _entry(k: str) -> Path:
     return root() / k
 
 
+@contextlib.contextmanager
+def exclusive(k: str):
+    """Hold result `k` for this caller (this thread) until the block ends: others that ask
+    for the same key wait here (an flock on build/cache/.locks/<key>, released by the kernel
+    if the holder dies), then find the result stored."""
+    with env.file_lock(root() / ".locks" / k):
+        yield
+
+
+KEY_FILE = "cache_key.txt"
+
+
 def fetch(k: str, run_dir: Path) -> bool:
-    """Copy the stored result `k` into run_dir (emptied first); False when there is none."""
+    """Copy the stored result `k` into run_dir (emptied first); False when there is none.
+    A run folder that already holds result `k` (its run or an earlier copy of it) is left
+    as it is: another process of the same build may be reading it."""
     src = _entry(k)
     if getattr(_BYPASS, "on", False) or not (src / ".complete").exists():
         return False
     run_dir = Path(run_dir)
+    origin = (src / ".complete").read_text().strip()
+    held = run_dir / KEY_FILE
+    if held.is_file() and held.read_text().strip() == k:
+        if not (run_dir / "cached.txt").exists():
+            (run_dir / "cached.txt").write_text(f"result {k} made in this folder ({origin}) and kept\n")
+        return True
     if run_dir.exists():
         shutil.rmtree(run_dir)
     shutil.copytree(src, run_dir, ignore=shutil.ignore_patterns(".complete"))
-    origin = (src / ".complete").read_text().strip()
     (run_dir / "cached.txt").write_text(f"result {k} reused from the run in {origin}\n")
+    _journal(k, run_dir, 0.0, "read")
     return True
 
 
-def store(k: str, run_dir: Path) -> None:
-    """Keep the finished run folder as result `k` (first writer wins)."""
+def _journal(k: str, run_dir: Path, seconds: float, mode: str) -> None:
+    from coxpump import timing
+    where = run_dir.relative_to(env.BUILD) if run_dir.is_relative_to(env.BUILD) else run_dir
+    timing.record(k.split("-", 1)[0], k, str(where), seconds, root(), mode)
+
+
+def store(k: str, run_dir: Path, seconds: float = 0.0) -> None:
+    """Keep the finished run folder as result `k` (first writer wins); the run (its seconds
+    of tool time) goes into the build's run journal (coxpump.timing)."""
     run_dir = Path(run_dir)
+    (run_dir / KEY_FILE).write_text(f"{k}\n")
+    _journal(k, run_dir, seconds, "rerun" if getattr(_BYPASS, "on", False) else "run")
     dst = _entry(k)
     if (dst / ".complete").exists():
         if not getattr(_BYPASS, "on", False):

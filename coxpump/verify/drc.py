@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -55,15 +56,22 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     folder = env.BUILD / "drc" / (tag or cell)
     k = cache.key("drc", {"gds": gds}, {"cell": cell, "density": density, "antenna": True}, DECK_DIR,
                   Path(__file__))
-    if cache.fetch(k, folder):
-        return total(folder / "summary.txt")
-    d = run_dir("drc", tag or cell)
+    with cache.exclusive(k):
+        if not cache.fetch(k, folder):
+            _run(gds, cell, density, tag or cell, k)
+    return total(folder / "summary.txt")
+
+
+def _run(gds: Path, cell: str, density: bool, name: str, k: str) -> None:
+    d = run_dir("drc", name)
     cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={gds.resolve()}",
            f"--run_dir={d}", f"--topcell={cell}", "--antenna"]
     if not density:
         cmd.append("--no_density")
-    with open(d / "run.log", "w") as fh:
+    with open(d / "run.log", "w") as fh, env.slot():
+        t0 = time.monotonic()
         proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
+        seconds = time.monotonic() - t0
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
         raise env.SetupError(f"DRC of {cell} wrote no results database (exit {proc.returncode}, log {d / 'run.log'})")
@@ -75,8 +83,7 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     if proc.returncode not in (0, 1) or (proc.returncode == 1 and n == 0):
         raise env.SetupError(f"DRC of {cell} failed to run (exit {proc.returncode}, log {d / 'run.log'})")
     (d / "summary.txt").write_text("".join(f"{k2}: {v}\n" for k2, v in sorted(counts.items())))
-    cache.store(k, d)
-    return n
+    cache.store(k, d, seconds)
 
 
 def total(summary: Path) -> int:

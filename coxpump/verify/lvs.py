@@ -19,6 +19,7 @@ from __future__ import annotations
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from coxpump import env
@@ -45,23 +46,26 @@ def lvs(gds, cdl, cell: str, tag: str | None = None, deep: bool | None = None) -
     folder = env.BUILD / "lvs" / (tag or cell)
     k = cache.key("lvs", {"gds": gds, "cdl": cdl}, {"cell": cell, "deep": bool(deep)}, DECK_DIR,
                   Path(__file__))
-    if not cache.fetch(k, folder):
-        d = run_dir("lvs", tag or cell)
-        # the deck names its outputs after the layout file (<name>.lvsdb, <name>_extracted.cir):
-        # it reads the GDS as <cell>.gds, so a stored result has the same names whichever
-        # file it came from
-        staged = d / f"{cell}.gds"
-        staged.symlink_to(gds.resolve())
-        cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={staged}",
-               f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
-        if deep:
-            cmd.append("--run_mode=deep")
-        with open(d / "run.log", "w") as fh:
-            proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
-        staged.unlink()
-        if "Outcome" not in (d / "run.log").read_text(errors="replace"):
-            raise env.SetupError(f"LVS of {cell} gave no outcome (exit {proc.returncode}, log {d / 'run.log'})")
-        cache.store(k, d)
+    with cache.exclusive(k):
+        if not cache.fetch(k, folder):
+            d = run_dir("lvs", tag or cell)
+            # the deck names its outputs after the layout file (<name>.lvsdb, <name>_extracted.cir):
+            # it reads the GDS as <cell>.gds, so a stored result has the same names whichever
+            # file it came from
+            staged = d / f"{cell}.gds"
+            staged.symlink_to(gds.resolve())
+            cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--layout={staged}",
+                   f"--netlist={cdl.resolve()}", f"--run_dir={d}", f"--topcell={cell}"]
+            if deep:
+                cmd.append("--run_mode=deep")
+            with open(d / "run.log", "w") as fh, env.slot():
+                t0 = time.monotonic()
+                proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
+                seconds = time.monotonic() - t0
+            staged.unlink()
+            if "Outcome" not in (d / "run.log").read_text(errors="replace"):
+                raise env.SetupError(f"LVS of {cell} gave no outcome (exit {proc.returncode}, log {d / 'run.log'})")
+            cache.store(k, d, seconds)
     if not _PASS.search((folder / "run.log").read_text(errors="replace")):
         return False
     # what the deck leaves out: exact sizes and finger counts (device_problems below)

@@ -43,7 +43,7 @@ def _rcfile() -> Path:
     text = (f"source {{{kit_rc}}}\n"
             f"append XSCHEM_LIBRARY_PATH \":{env.CELLS}\"\n")
     if not rc.exists() or rc.read_text() != text:
-        rc.write_text(text)
+        env.write_atomic(rc, text)
     return rc
 
 
@@ -96,10 +96,10 @@ def _variant(cell: str, params: dict) -> tuple[Path, str]:
     text = substitute(src.read_text(), changes)
     sch = folder / f"{cell}.sch"
     if not sch.exists() or sch.read_text() != text:
-        sch.write_text(text)
+        env.write_atomic(sch, text)
     sym = src.with_suffix(".sym")
     if sym.exists():
-        shutil.copy(sym, folder / sym.name)
+        env.copy_atomic(sym, folder / sym.name)
     return sch, tag
 
 

@@ -43,10 +43,10 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 from coxpump import env
@@ -82,17 +82,24 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
     out = env.build_dir("pex") / f"{name}.spice"
     version = sorted(p.name for p in PEX_VENV.glob("lib/python*/site-packages/klayout_pex-*.dist-info"))
     k = cache.key("kpex", {"gds": gds, "cdl": cdl}, {"cell": cell, "klayout-pex": version}, None, Path(__file__))
-    if cache.fetch(k, env.BUILD / "pex" / name):
-        shutil.copy(env.BUILD / "pex" / name / f"{cell}.spice", out)
-        return out
+    with cache.exclusive(k):
+        if not cache.fetch(k, env.BUILD / "pex" / name):
+            _kpex(exe, gds, cdl, cell, name, k)
+        env.copy_atomic(env.BUILD / "pex" / name / f"{cell}.spice", out)
+    return out
+
+
+def _kpex(exe: Path, gds: Path, cdl: Path, cell: str, name: str, k: str) -> None:
     d = run_dir("pex", name)
     raw = d / f"{cell}_kpex.spice"
     cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
            "--schematic", str(cdl.resolve()), "--cell", cell, "--2.5D", "--mode", "RC",
-           "--out-dir", str(d / "out"), "-o", str(raw), "--threads", "2"]
+           "--out-dir", str(d / "out"), "-o", str(raw), "--threads", "1"]
     log = d / "kpex.log"
-    with open(log, "w") as fh:
+    with open(log, "w") as fh, env.slot():
+        t0 = time.monotonic()
         proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
+        seconds = time.monotonic() - t0
     if proc.returncode != 0 or not raw.exists():
         raise env.SetupError(f"klayout-pex failed on {cell} (exit {proc.returncode}, log {log})")
     text = raw.read_text()
@@ -106,9 +113,7 @@ def pex(gds, cdl, cell: str, tag: str | None = None) -> Path:
                   text, count=1, flags=re.I | re.M)
     text = re.sub(r"^\*+\s*Date:.*\n", "", text, flags=re.M)   # no run date: same input, same file
     (d / f"{cell}.spice").write_text(text)
-    cache.store(k, d)
-    out.write_text(text)
-    return out
+    cache.store(k, d, seconds)
 
 
 # IHP SG13G2 per-layer capacitance to substrate (area aF/um2, perimeter aF/um): the
@@ -374,7 +379,7 @@ def bench_netlist(cell: str) -> Path:
 def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     """Generate (unless `gds` is given), LVS with the kit deck, add wiring capacitance;
     return build/pex/<tag or cell>.spice: subcircuit `cell`, the schematic's port order."""
-    from coxpump.verify.lvs import DECK_DIR as LVS_DECK_DIR, lvs, lvs_netlist
+    from coxpump.verify.lvs import DECK_DIR as LVS_DECK_DIR, lvs_netlist
     name = tag or cell
     gds = Path(gds) if gds is not None else cell_gds(cell)
     if not gds.exists():
@@ -385,9 +390,15 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     folder = env.BUILD / "pex" / f"{name}.wiring"
     k = cache.key("pex", {"gds": gds, "cdl": cdl, "std": env.kit_file(STD_SPICE)}, {"cell": cell},
                   LVS_DECK_DIR, Path(__file__))
-    if cache.fetch(k, folder):
-        shutil.copy(folder / f"{cell}.spice", out)
-        return out
+    with cache.exclusive(k):
+        if not cache.fetch(k, folder):
+            _wiring(gds, cdl, cell, run, name, k)
+        env.copy_atomic(folder / f"{cell}.spice", out)
+    return out
+
+
+def _wiring(gds: Path, cdl: Path, cell: str, run: str, name: str, k: str) -> None:
+    from coxpump.verify.lvs import lvs
     if not lvs(gds, cdl, cell, tag=run):
         raise env.SetupError(f"pex: {cell} does not match its schematic (kit LVS, build/lvs/{run}/run.log)")
     d = env.BUILD / "lvs" / run
@@ -396,13 +407,12 @@ def pex_netlist(cell: str, gds=None, tag: str | None = None) -> Path:
     for p in (lvsdb, extracted):
         if not p.exists():
             raise env.SetupError(f"pex: kit LVS wrote no {p.name} (build/lvs/{run})")
+    t0 = time.monotonic()
     ports = [p.lower() for p in _ports(cdl.read_text(), cell)]   # the schematic's order (same xschem source)
     text = to_spice(extracted, net_caps(lvsdb, gds), cell, ports, schematic_names(lvsdb))
     folder = run_dir("pex", f"{name}.wiring")
     (folder / f"{cell}.spice").write_text(text)
-    cache.store(k, folder)
-    out.write_text(text)
-    return out
+    cache.store(k, folder, time.monotonic() - t0)
 
 
 def wiring_cap_f(path: Path) -> float:

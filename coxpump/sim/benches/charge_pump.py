@@ -12,12 +12,14 @@ ripple, input_power_ratio, device_voltage_margin. (core_area comes from the layo
 from __future__ import annotations
 
 import re
+import time
 from pathlib import Path
 
 from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import ngspice
 from coxpump.sim import pump_bench as pb
+from coxpump.spec import progress
 from coxpump.spec.results import Row
 
 BLOCK = "charge_pump"
@@ -120,38 +122,64 @@ def aborted_startup_rows(c: cn.Corner, view: str, err: Exception) -> list[Row]:
     return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ())) for p, u in STARTUP_FIGURES]
 
 
-def run(quick: bool, view: str) -> list[Row]:
-    pump, cnt = pb.netlists(view)
+def jobs(quick: bool, view: str) -> list[tuple]:
+    """The bench jobs of this form: (kind, corner or (corner, state)). Longest chains first,
+    so the last jobs to start are short ones (2 cores, session 6, one thread per run: state 11
+    settle + measure ~230 s, load line 2 x ~80 s, state 00 ~150 s, start-up ~100 s)."""
     cs = corners(quick)
-    # longest chains first, so the last jobs to start are short ones (2 cores, session 6,
-    # one thread per run: state 11 settle + measure ~230 s, load line 2 x ~80 s, state 00
-    # ~150 s, start-up ~100 s)
-    jobs = ([("state", (c, "11")) for c in cs] + [("line", c) for c in line_corners(quick)]
+    return ([("state", (c, "11")) for c in cs] + [("line", c) for c in line_corners(quick)]
             + [("state", (c, "00")) for c in cs]
             + [("startup", c) for c in startup_corners(quick)])
 
+
+def _where(c: cn.Corner) -> str:
+    return f"{c.name} {c.temp_c:g}C {c.vdd_v:g}V"
+
+
+def _progress(kind: str, arg, res, seconds: float) -> None:
+    c, what = (arg[0], f"state {arg[1]}") if kind == "state" else (arg, "load line 11" if kind == "line" else kind)
+    if isinstance(res, Exception):
+        fig = "ABORTED (NaN rows)"
+    elif kind == "startup":
+        fig = f"t90 {res.rise_us:.1f} us, VCE00 {100 * res.v00 / (3 * c.vdd_v):.1f} %, margin {res.margin_v:.3f} V"
+    elif kind == "line":
+        fig = f"VCE11 {100 * res.vout_at(pb.IL_HOLD) / (3 * c.vdd_v):.1f} %"
+    else:
+        fig = f"vout {res['vavg']:.3f} V"
+    progress.done(BLOCK, f"{what} {_where(c)}", fig, seconds)
+
+
+def run(quick: bool, view: str) -> list[Row]:
+    pump, cnt = pb.netlists(view)
+    cs = corners(quick)
+    todo = jobs(quick, view)
+
     def one(job):
         kind, arg = job
+        t0 = time.monotonic()
         # An aborted transient is a measured outcome, not a crash of the checker: its rows
         # come out NaN, so they fail and the report says why (spec/known_shortfalls.yaml).
         try:
             if kind == "startup":
-                return pb.run_startup(arg, quick, pump, cnt)
-            if kind == "line":
+                res = pb.run_startup(arg, quick, pump, cnt)
+            elif kind == "line":
                 # state 11's own settling (Rout*CL ~ 25 us, 250 us to 0.01 mV) outlasts the
                 # start-up bench: its VCE comes from the load line, settled in 15 us; a 300 us
                 # direct transient settles 0.12 points above it (report, session 8)
-                return pb.run_loadline(arg, "11", pump, cnt, workers=1)
-            c, s = arg
-            return pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
+                res = pb.run_loadline(arg, "11", pump, cnt, workers=1)
+            else:
+                c, s = arg
+                res = pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
         except (RuntimeError, ngspice.SimError) as e:
-            return e
+            res = e
+        _progress(kind, arg, res, time.monotonic() - t0)
+        return res
 
-    results = env.parallel(one, jobs)
+    results = env.parallel(one, todo)
     rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
     by_state = {}
     nan = float("nan")
-    for job, res in zip(jobs, results):
+    for job, res in zip(todo, results):
         c = job[1] if job[0] != "state" else job[1][0]
         where = f"{c.name} {c.temp_c:g}C {c.vdd_v:g}V"
         if isinstance(res, Exception):

@@ -10,9 +10,12 @@ counts and SEED0 from the row's monte_carlo in spec/coxpump.yaml).
 """
 from __future__ import annotations
 
+import time
+
 from coxpump import env
 from coxpump.sim import corners as cn
 from coxpump.sim import pump_bench as pb
+from coxpump.spec import progress
 from coxpump.spec.results import Row
 
 BLOCK = "clock_reducer"
@@ -28,30 +31,41 @@ def mc_corner() -> cn.Corner:
     return cn.Corner(mc="mismatch")
 
 
-def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
-    pump, cnt = pb.netlists(view)
+def jobs(quick: bool, view: str, seeds: int | None = None) -> list[tuple]:
+    """(corner, None | seed | "reference") of every run of this form."""
     from coxpump.sim.benches.charge_pump import full_corners
     cs = cn.row_quick(ROW) if quick else full_corners()
     n = seeds if seeds is not None else (MC_QUICK if quick else MC_FULL)
-    jobs = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
+    out = [(c, None) for c in cs] + [(mc_corner(), SEED0 + k) for k in range(n)]
     if n:
-        jobs.append((cn.TYPICAL, "reference"))     # the seeds' one-step run without mismatch
+        out.append((cn.TYPICAL, "reference"))     # the seeds' one-step run without mismatch
+    return out
+
+
+def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
+    pump, cnt = pb.netlists(view)
+    jobs_ = jobs(quick, view, seeds)
 
     def one(j):
+        t0 = time.monotonic()
+        what = f"{j[0].name} {j[0].temp_c:g}C {j[0].vdd_v:g}V" + ("" if j[1] is None else f" seed {j[1]}")
         try:
             # the corners share the power rows' settled runs; the seeds need vck only, which
             # settles within a few cycles whatever vout does: one step from the hand estimate
-            return pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, tag="",
-                                seed=j[1] if isinstance(j[1], int) else None,
-                                settle_s=None if j[1] is None else 0.0)
+            r = pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, tag="",
+                             seed=j[1] if isinstance(j[1], int) else None,
+                             settle_s=None if j[1] is None else 0.0)
         except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
             print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
+            progress.done(BLOCK, what, "ABORTED (NaN row)", time.monotonic() - t0)
             return e
-    res = env.parallel(one, jobs)
+        progress.done(BLOCK, what, f"vck/vdd {r['vckavg'] / j[0].vdd_v:.4f}", time.monotonic() - t0)
+        return r
+    res = env.parallel(one, jobs_)
     rows = []
     mc = []
     ref = None
-    for (c, seed), r in zip(jobs, res):
+    for (c, seed), r in zip(jobs_, res):
         aborted = isinstance(r, Exception)
         level = float("nan") if aborted else r["vckavg"] / c.vdd_v
         if seed == "reference":
@@ -65,7 +79,7 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
     if mc:
-        fell_back = sum(1 for (_, seed), r in zip(jobs, res) if isinstance(seed, int)
+        fell_back = sum(1 for (_, seed), r in zip(jobs_, res) if isinstance(seed, int)
                         and not isinstance(r, Exception) and r.aborted_before > 0)
         print(f"  clock_reducer MC: {len(mc) - len(ok)} of {len(mc)} seeds from {SEED0} aborted (NaN rows); "
               f"{fell_back} completed only under a fallback numerical setting")

@@ -20,11 +20,13 @@ from __future__ import annotations
 
 import math
 import re
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from coxpump import env
 from coxpump.sim import corners, ngspice
+from coxpump.spec import progress
 from coxpump.spec.results import Row
 
 BLOCK = "clock_source"
@@ -207,25 +209,37 @@ def _row(block, parameter, value, unit, view, c: corners.Corner, seed="", corner
                decks=tuple(decks))
 
 
+def jobs(quick: bool, view: str) -> list[tuple]:
+    """(kind, cell, corner, seed, sel) of every run of this form."""
+    out = []
+    for cell in OSCILLATORS:
+        for c in corner_list(quick, cell):
+            out.append(("corner", cell, c, None, None))
+        mc = replace(corners.TYPICAL, mc="mismatch")
+        for i in range(MC_SEEDS[quick]):
+            out.append(("mc", cell, mc, SEED0 + i, None))
+    for c in corner_list(quick, "clock_source"):
+        for sel in (0, 1):
+            out.append(("duty", "clock_source", c, None, sel))
+    return out
+
+
 def run(quick: bool, view: str) -> list[Row]:
     form = SHORT if quick else FULL
     nets = {cell: cell_netlist(cell, view) for cell in (*OSCILLATORS, "clock_source")}
-    jobs = []   # (kind, cell, corner, seed, sel)
-    for cell in OSCILLATORS:
-        for c in corner_list(quick, cell):
-            jobs.append(("corner", cell, c, None, None))
-        mc = replace(corners.TYPICAL, mc="mismatch")
-        for i in range(MC_SEEDS[quick]):
-            jobs.append(("mc", cell, mc, SEED0 + i, None))
-    for c in corner_list(quick, "clock_source"):
-        for sel in (0, 1):
-            jobs.append(("duty", "clock_source", c, None, sel))
 
     def one(job):
         kind, cell, c, seed, sel = job
-        return job, measure(cell, c, nets[cell], form, seed=seed, sel=sel, tag=view)
+        t0 = time.monotonic()
+        m = measure(cell, c, nets[cell], form, seed=seed, sel=sel, tag=view)
+        what = (f"{cell} {c.name} {c.temp_c:g}C {c.vdd_v:g}V" + ("" if seed is None else f" seed {seed}")
+                + ("" if sel is None else f" sel={sel}"))
+        fig = (f"duty {100 * m['duty']:.1f} %, {m['freq'] / 1e6:.3f} MHz" if kind == "duty"
+               else f"{m['freq'] / 1e6:.3f} MHz, {m['current'] * 1e9:.0f} nA")
+        progress.done(BLOCK, what, fig, time.monotonic() - t0)
+        return job, m
 
-    results = env.parallel(one, jobs)
+    results = env.parallel(one, jobs(quick, view))
 
     rows: list[Row] = []
     for (kind, cell, c, seed, sel), m in results:
