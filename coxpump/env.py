@@ -5,9 +5,12 @@ is written here.
 """
 from __future__ import annotations
 
+import atexit
 import os
 import shutil
 import sys
+import tempfile
+import threading
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -59,9 +62,40 @@ def kit_python() -> str:
     return sys.executable
 
 
+# The kit's PCell library, when it loads, writes some of its modules to
+# <temp folder>/<module>_pre.py (a fixed name), imports them and deletes them: runs that
+# share a temp folder delete each other's file (three `make pex` at once failed). So each
+# load (coxpump.tech.pcell) and each tool run gets a folder of its own: a klayout started
+# without -b runs the kit's autorun macro, which loads the library too. Under /tmp with
+# short names, whatever TMPDIR says: Yosys' abc hangs with a long TMPDIR.
+SHORT_TMP = "/tmp"
+_PROCESS_TMP: dict = {}
+_PROCESS_TMP_LOCK = threading.Lock()
+
+
+def private_tmpdir() -> Path:
+    """A new, empty temp folder of its own (about 25 characters), for one tool run or one
+    load of the kit's PCell library; it lives in a folder of this process that is removed
+    when the process exits."""
+    with _PROCESS_TMP_LOCK:
+        pid = os.getpid()
+        if _PROCESS_TMP.get("pid") != pid:        # first call, or a forked child
+            root = tempfile.mkdtemp(prefix="cxp", dir=SHORT_TMP)
+            _PROCESS_TMP.update(pid=pid, root=root)
+            atexit.register(_remove_process_tmp, pid, root)
+        return Path(tempfile.mkdtemp(prefix="", dir=_PROCESS_TMP["root"]))
+
+
+def _remove_process_tmp(pid: int, root: str) -> None:
+    if os.getpid() == pid:                      # never a parent's folder from a forked child
+        shutil.rmtree(root, ignore_errors=True)
+
+
 def tool_env() -> dict:
-    """Environment for ngspice, xschem and klayout: the kit, not the machine's default PDK."""
+    """Environment for ngspice, xschem and klayout: the kit, not the machine's default PDK,
+    and a temp folder of this call's own (private_tmpdir)."""
     env = dict(os.environ)
+    env["TMPDIR"] = str(private_tmpdir())
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(pdk_root().parent)
     env["KLAYOUT_PATH"] = str(pdk_root() / "libs.tech" / "klayout")

@@ -38,8 +38,7 @@ class Mapped:
 
 
 def _run(cmd: list[str], cwd: Path, what: str) -> str:
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
-                       env=env.tool_env() | {"TMPDIR": "/tmp"})
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=env.tool_env())
     log = cwd / f"{what}.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
