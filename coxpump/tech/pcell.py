@@ -16,13 +16,19 @@ import functools
 import io
 import os
 import re
+import shutil
 import sys
+import tempfile
+import threading
 from pathlib import Path
 
 from coxpump import env
 
 DEVICES = ("nmos", "pmos", "nmosHV", "pmosHV", "cmim", "rppd", "ptap1", "ntap1", "isolbox", "via_stack", "dpantenna")
 LIB = "SG13_dev"
+
+
+_LOAD_LOCK = threading.Lock()
 
 
 @functools.lru_cache(maxsize=None)
@@ -39,9 +45,24 @@ def _library():
     for p in (kl / "python", kl / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(p) not in sys.path:
             sys.path.append(str(p))
-    # The kit library prints a psutil warning on import when psutil is absent.
-    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+    # The kit library prints a psutil warning on import when psutil is absent. It writes
+    # its preprocessed modules at fixed names in the temp folder while it loads, so the
+    # load gets a folder of its own (env.private_tmpdir): other runs load it at once.
+    # tempfile.tempdir is the process's: the lock keeps two threads from swapping it.
+    with _LOAD_LOCK:
+        private = env.private_tmpdir()
+        shared, tempfile.tempdir = tempfile.tempdir, str(private)
+        said = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(said), contextlib.redirect_stderr(said):
+                import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+        except SystemExit:
+            # a module that fails to load makes the library print its traceback and exit
+            last = (said.getvalue().strip().splitlines() or ["no message"])[-1]
+            raise env.SetupError(f"kit PCell library {LIB} did not load: {last}") from None
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
     if LIB not in db.Library.library_names():
         raise env.SetupError(f"kit PCell library {LIB} did not register (libs.tech/klayout/python)")
     return db
