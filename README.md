@@ -57,6 +57,11 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   blocks, and the isolbox itself only simulated (D1, lvs_ignore: why, in the pair's docstring).
 - Sized netlists: `netlist(cell, params=...)` writes a copy of the schematic with the sizes
   the generator's `schematic_params()` gives, under `build/netlist/<cell>@<hash>/`.
+- Parallel runs: the kit's PCell library, when it loads, writes some of its modules at fixed
+  names in the temp folder and deletes them, so runs sharing a temp folder raced (three `make pex`
+  at once failed). Each load (`coxpump/tech/pcell.py`) and each tool run (`env.tool_env()`) gets a
+  short temp folder of its own under /tmp (`env.private_tmpdir()`, short for Yosys' abc, removed
+  when the process exits); `tests/test_parallel_kit_load.py` starts three loads at once.
 - Results of DRC, LVS and extraction are kept in `build/cache/` (`coxpump/verify/cache.py`),
   keyed by the content of everything they depend on: the GDS (so the generator's parameters and
   the source files that drew it), the netlist, the runner's options and source, and every file
