@@ -108,9 +108,9 @@ counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdce
 # deck ran twice). COXPUMP_T0 (set by .ci/run) is when set-up began.
 test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list and where the time went
 	@rc=0; t0=$${COXPUMP_T0:-$$(date +%s)}; \
-	$(MAKE) --no-print-directory venv pex-venv check-env || exit $$?; \
+	$(MAKE) -s --no-print-directory venv pex-venv check-env || exit $$?; \
 	rm -f build/timing/runs.tsv; t1=$$(date +%s); \
-	$(PY) -m pytest -q -x -n $$(nproc) --dist loadfile --durations=25 tests || rc=$$?; \
+	$(PY) -m pytest -q -x -n $$(nproc) --dist loadfile --no-loadscope-reorder --durations=25 tests || rc=$$?; \
 	t2=$$(date +%s); echo "TIME pytest: $$(( t2 - t1 )) s"; \
 	if [ $$rc -eq 0 ]; then $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml || rc=$$?; fi; \
 	t3=$$(date +%s); echo "TIME spec (short form): $$(( t3 - t2 )) s"; \

@@ -167,3 +167,13 @@ def test_spec_prints_its_plan_and_a_line_per_job(monkeypatch, tmp_path, capsys):
     counts = [tuple(map(int, m)) for m in re.findall(r"^\[\s*(\d+)/(\d+)\] ", out, re.M)]
     assert total > 20 and len(counts) == total
     assert sorted(k for k, _ in counts) == list(range(1, total + 1)) and {n for _, n in counts} == {total}
+
+
+def test_the_longest_files_named_first_exist():
+    """tests/conftest.py names files to start first: each is a test file of this folder, once."""
+    import conftest
+    names = conftest.LONGEST_FIRST
+    assert len(set(names)) == len(names)
+    assert all((env.REPO / "tests" / n).is_file() for n in names), names
+    assert conftest.order_key("tests/" + names[0]) < conftest.order_key("tests/" + names[-1]) \
+        < conftest.order_key("tests/test_tech.py")

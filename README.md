@@ -34,7 +34,8 @@ Everything generated goes under `build/` (ignored): GDS, raw files, extraction, 
 
 ## Packages
 Python dependencies are installed by `make` into `.venv` from PyPI: laygo2 0.6.9 (and the
-numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
+numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pytest-xdist
+(`make test` runs pytest's files on the cores there are), psutil.
 
 ## Layout and verification (coxpump/tech, coxpump/layout.py, coxpump/verify)
 - `make layout|drc|lvs|pex|netlist CELL=name`; `make verify` runs them on every cell that has
@@ -178,18 +179,36 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   `apt-get update`: none today, the tools and the kit come with the machine; the two Python
   venvs from PyPI), prints every tool's version, then runs `make test`. It passes with `HOME`
   pointing at an empty folder (xschem's `~/.xschem` is made before its first start, its undo
-  buffer kept in memory). `make test` prints the time of pytest, the short spec and the faults;
-  `make spec` prints its longest simulation runs; `make faults` the time of each fault.
-- ngspice: one thread per run (`set num_threads=1` in every run folder's `.spiceinit`, and
-  `OMP_NUM_THREADS=1`), and never more runs at once than the cores this process may use
-  (`os.sched_getaffinity`, so `taskset -c 0,1` and a 2-core machine give the same schedule).
-  Before, every run started two OpenMP threads and eight runs shared two cores: a 3 s
-  oscillator run took 300-440 s.
-- ngspice runs are kept in `build/cache/` like DRC and LVS results (`coxpump/sim/ngspice.py`):
-  keyed by the deck text, every file it includes by path (recursively), the kit's simulation
-  folders, the `.spiceinit` and the ngspice binary, so the typical-corner runs that the
-  cross-check tests make in pytest are read back by `make spec` of the same CI run (the folder
-  says so in `cached.txt`). A test that stands a fake in for ngspice neither fills nor reads it.
+  buffer kept in memory).
+- `make test` runs pytest's files on the cores this process may use (pytest-xdist,
+  `-n $(nproc)`, one file per worker at a time, the longest files first: `tests/conftest.py`),
+  then `make spec QUICK=1`, then `make faults`, then prints the shortfall list and a table of
+  where its time went (`coxpump/timing.py`: set-up, pytest, spec, faults, the tool runs per
+  tool and the ten longest runs). pytest prints its 25 longest tests; `make spec` prints one
+  line per finished bench job (`[12/79] charge_pump startup ss/wcs/wcs 85C 1.08V: t90 ...,
+  ~20 min left`, `coxpump/spec/progress.py`) after a first line with the number of jobs;
+  `make faults` the time of each fault.
+- One run per input: ngspice runs are kept in `build/cache/` like DRC, LVS and extraction
+  results (`coxpump/sim/ngspice.py`): keyed by the deck text, every file it includes by path
+  (recursively), the kit's simulation folders, the `.spiceinit` and the ngspice binary. A
+  caller holds the key's lock (`cache.exclusive`, an flock under `build/cache/.locks/`) from
+  its look-up to its store, so a second process or thread that wants the same result
+  meanwhile (pytest's other worker, `make spec` after pytest) waits and reads it back: the
+  typical-corner runs of the cross-check tests are the short spec's runs. Every run and
+  every read-back goes into the run journal `build/timing/runs.tsv`; `make test` fails if one
+  input ran twice in it (`tests/test_run_once.py` shows two processes asking for one deck at
+  once: one run, one read). A test that stands a fake in for ngspice neither fills nor reads
+  the store.
+- Cores: one ngspice thread per run (`set num_threads=1` in every run folder's `.spiceinit`,
+  and `OMP_NUM_THREADS=1`), and never more tool processes at once (ngspice, the DRC, LVS and
+  extraction decks) than the cores this process may use (`os.sched_getaffinity`, so
+  `taskset -c 0,1` and a 2-core machine give the same schedule), counted over every process
+  of the build: a tool runs inside one of `cores()` slots, flocks on `build/slots/<i>`
+  (`coxpump.env.slot`). Before, every run started two OpenMP threads and eight runs shared
+  two cores: a 3 s oscillator run took 300-440 s.
+- Files that several processes of the build write (a cell's GDS, a sized schematic, the
+  counter's netlist, an extracted netlist) are written aside and renamed into place, or made
+  under a lock (`env.write_atomic`, `env.copy_atomic`, `env.build_lock`).
 - No limit in seconds anywhere: a transient is bounded by its stop time and step, iterations by
   count. One run folder per run: a folder refuses a second, different deck within a process.
   `tests/test_workplace_rules.py` holds all three (a grep, a real run folder, every bench of
