@@ -43,6 +43,15 @@ def violations(lyrdb: Path) -> dict[str, int]:
     return out
 
 
+def deck_command(gds: Path, d: Path, cell: str, density: bool) -> list[str]:
+    """The kit runner's command line: every rule, antenna on, density only if asked."""
+    cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={Path(gds).resolve()}",
+           f"--run_dir={d}", f"--topcell={cell}", "--antenna"]
+    if not density:
+        cmd.append("--no_density")
+    return cmd
+
+
 def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     """Run the full kit deck on `gds` (top cell `cell`), antenna rules included, density
     rules only with `density`; return the number of violations.
@@ -58,10 +67,7 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     if cache.fetch(k, folder):
         return total(folder / "summary.txt")
     d = run_dir("drc", tag or cell)
-    cmd = [env.kit_python(), str(env.kit_file(DECK)), f"--path={gds.resolve()}",
-           f"--run_dir={d}", f"--topcell={cell}", "--antenna"]
-    if not density:
-        cmd.append("--no_density")
+    cmd = deck_command(gds, d, cell, density)
     with open(d / "run.log", "w") as fh:
         proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
     dbs = sorted(d.glob("*.lyrdb"))
