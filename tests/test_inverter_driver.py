@@ -1,5 +1,6 @@
-"""Inverter driver: DRC (full kit deck bar density) and LVS (pins and sizes) at x1, x4,
-x16; extraction simulated next to the schematic in ngspice."""
+"""Inverter driver: DRC (full kit deck bar density, one batch run for the sweep) and LVS
+(pins and sizes) at x1, x4, x16 and odd sizes; extraction simulated next to the
+schematic in ngspice."""
 import subprocess
 import sys
 
@@ -7,12 +8,11 @@ import pytest
 
 from coxpump import env, layout
 from coxpump.sim import corners, ngspice
-from coxpump.verify.drc import drc
 from coxpump.verify.lvs import lvs
 from coxpump.verify.netlist import netlist
 from coxpump.verify.pex import pex
 
-from _primitives_common import cases
+from _primitives_common import cases, drc_lvs, sweep_drc
 
 CELL = "inverter_driver"
 SIZES = cases(CELL)
@@ -22,14 +22,15 @@ def _gds(tag, params):
     return layout.write(CELL, params, env.build_dir("test", CELL) / f"{tag}.gds")
 
 
+@pytest.fixture(scope="module")
+def drc_counts():
+    """Every size checked by one DRC run; each size's test reads its own count."""
+    return sweep_drc(CELL, SIZES)
+
+
 @pytest.mark.parametrize("tag", list(SIZES))
-def test_drc_and_lvs(tag):
-    params = SIZES[tag]
-    gds = _gds(tag, params)
-    n = drc(gds, CELL, tag=f"test_{CELL}_{tag}")
-    assert n == 0, f"DRC {tag}: {n} errors, see build/drc/test_{CELL}_{tag}/summary.txt"
-    cdl = netlist(CELL, cdl=True, params=params)
-    assert lvs(gds, cdl, CELL, tag=f"test_{CELL}_{tag}"), f"LVS {tag}: mismatch"
+def test_drc_and_lvs(tag, drc_counts):
+    drc_lvs(CELL, tag, SIZES[tag], drc_counts)
 
 
 def test_lvs_sees_sizes():

@@ -1,20 +1,27 @@
-"""cross_coupled_pair: DRC + LVS over smallest / default / large, the mis-sized fault,
-the isolated well seen as its own net and its n-ring as a tap, bad input."""
+"""cross_coupled_pair: DRC (one batch run for the sweep) + LVS over smallest / default /
+large, the mis-sized fault, the isolated well seen as its own net and its n-ring as a
+tap, bad input."""
 import pytest
 
 from coxpump import env
 from coxpump.faults import primitives as faults
 from coxpump.primitives import cross_coupled_pair as ccp
 
-from _primitives_common import cases, drc_lvs
+from _primitives_common import cases, drc_lvs, sweep_drc
 
 CELL = "cross_coupled_pair"
 SWEEP = cases(CELL)
 
 
+@pytest.fixture(scope="module")
+def drc_counts():
+    """Every case of the sweep checked by one DRC run; each case's test reads its own count."""
+    return sweep_drc(CELL, SWEEP)
+
+
 @pytest.mark.parametrize("tag", list(SWEEP))
-def test_drc_and_lvs(tag):
-    drc_lvs(CELL, tag, SWEEP[tag])
+def test_drc_and_lvs(tag, drc_counts):
+    drc_lvs(CELL, tag, SWEEP[tag], drc_counts)
     if tag == "default":
         # The NMOS bulk is the isolated well (its own pin), not the substrate, and the
         # PMOS bulk is their source; the n-ring is the TIE of the ring's ntap1.

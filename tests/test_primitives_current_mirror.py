@@ -1,4 +1,5 @@
-"""current_mirror: DRC + LVS over smallest / default / large, the dummy-removed fault, bad input."""
+"""current_mirror: DRC (one batch run for the sweep) + LVS over smallest / default /
+large, the dummy-removed fault, bad input."""
 import subprocess
 import sys
 
@@ -8,15 +9,21 @@ from coxpump import env
 from coxpump.faults import primitives as faults
 from coxpump.primitives import current_mirror as cm
 
-from _primitives_common import cases, drc_lvs
+from _primitives_common import cases, drc_lvs, sweep_drc
 
 CELL = "current_mirror"
 SWEEP = cases(CELL)
 
 
+@pytest.fixture(scope="module")
+def drc_counts():
+    """Every case of the sweep checked by one DRC run; each case's test reads its own count."""
+    return sweep_drc(CELL, SWEEP)
+
+
 @pytest.mark.parametrize("tag", list(SWEEP))
-def test_drc_and_lvs(tag):
-    drc_lvs(CELL, tag, SWEEP[tag])
+def test_drc_and_lvs(tag, drc_counts):
+    drc_lvs(CELL, tag, SWEEP[tag], drc_counts)
 
 
 def test_dummy_removed_is_an_lvs_property_error():

@@ -1,5 +1,5 @@
-"""guard_ring: DRC + LVS + ring check around three templates (p+ and n+ rings, the
-smallest ring), the ring-deleted fault, bad input."""
+"""guard_ring: DRC (one batch run for the sweep) + LVS + ring check around three
+templates (p+ and n+ rings, the smallest ring), the ring-deleted fault, bad input."""
 import pytest
 
 from coxpump import env
@@ -7,16 +7,22 @@ from coxpump.faults import primitives as faults
 from coxpump.primitives import guard_ring as gr
 from coxpump.verify import ring_check
 
-from _primitives_common import cases, drc_lvs, gds_of
+from _primitives_common import cases, drc_lvs, gds_of, sweep_drc
 
 CELL = "guard_ring"
 SWEEP = cases(CELL)
 
 
+@pytest.fixture(scope="module")
+def drc_counts():
+    """Every case of the sweep checked by one DRC run; each case's test reads its own count."""
+    return sweep_drc(CELL, SWEEP)
+
+
 @pytest.mark.parametrize("tag", list(SWEEP))
-def test_drc_lvs_and_ring_check(tag):
+def test_drc_lvs_and_ring_check(tag, drc_counts):
     params = SWEEP[tag]
-    drc_lvs(CELL, tag, params, cdl=gr.cdl(params))
+    drc_lvs(CELL, tag, params, drc_counts, cdl=gr.cdl(params))
     p = gr.check_params(params)
     r = ring_check.check(env.BUILD / "test" / CELL / f"{tag}.gds", p["wrap"], kind=p["kind"])
     assert r.ok, r.line()

@@ -1,5 +1,6 @@
-"""mim_array: DRC + LVS over smallest / default / large, devices underneath, the
-MIM-to-via spacing fault, bad input, byte-identical GDS."""
+"""mim_array: DRC (one batch run for the sweep and the devices-underneath case) + LVS
+over smallest / default / large, devices underneath, the MIM-to-via spacing fault, bad
+input, byte-identical GDS."""
 import pytest
 
 from coxpump import env
@@ -9,25 +10,36 @@ from coxpump.tech import gds
 from coxpump.verify.lvs import lvs
 from coxpump.verify.netlist import netlist
 
-from _primitives_common import cases, drc_errors, drc_lvs, gds_of
+from _primitives_common import assert_drc_clean, cases, drc_lvs, gds_of, sweep_drc
 
 CELL = "mim_array"
 SWEEP = cases(CELL)
+UNDER = {"rows": 2, "cols": 3, "unit_um": 7.0}
+
+
+def _under_gds():
+    ly = ma.with_devices_under(UNDER, "current_mirror", {}, 2.0, 4.0)
+    return gds.write(ly, env.build_dir("test", CELL) / "under.gds")
+
+
+@pytest.fixture(scope="module")
+def drc_counts():
+    """The sweep and the devices-underneath layout (top cell mim_array_under) checked by
+    one DRC run; each case's test reads its own count."""
+    return sweep_drc(CELL, SWEEP, extra={"under": (_under_gds(), "mim_array_under")})
 
 
 @pytest.mark.parametrize("tag", list(SWEEP))
-def test_drc_and_lvs(tag):
-    drc_lvs(CELL, tag, SWEEP[tag])
+def test_drc_and_lvs(tag, drc_counts):
+    drc_lvs(CELL, tag, SWEEP[tag], drc_counts)
 
 
-def test_current_mirror_underneath():
+def test_current_mirror_underneath(drc_counts):
     """A current mirror placed under a 2 x 3 array: DRC clean, and LVS sees both the
     caps and the transistors (schematic: the two cells' own CDLs side by side)."""
-    ly = ma.with_devices_under({"rows": 2, "cols": 3, "unit_um": 7.0}, "current_mirror", {}, 2.0, 4.0)
-    path = gds.write(ly, env.build_dir("test", CELL) / "under.gds")
-    n, summary = drc_errors("mim_array_under", "under", path)
-    assert n == 0, summary
-    caps = netlist(CELL, cdl=True, params={"rows": 2, "cols": 3, "unit_um": 7.0}).read_text()
+    path = env.BUILD / "test" / CELL / "under.gds"
+    assert_drc_clean(drc_counts, CELL, "under")
+    caps = netlist(CELL, cdl=True, params=UNDER).read_text()
     mirror = netlist("current_mirror", cdl=True).read_text()
     cdl = env.build_dir("test", CELL) / "under.cdl"
     cdl.write_text(caps + "\n" + mirror + "\n.subckt mim_array_under top bot iref iout rail\n"
