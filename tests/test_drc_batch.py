@@ -2,11 +2,11 @@
 deck, each marker attributed to the variant that holds it.
 
 A planted error (in a copy of a layout, made here) fails its variant alone, as the first
-and as the last variant of a batch, in the variant's top cell and in a subcell (where the
-deck reports the marker in the subcell's coordinates); the planted variant's per-rule
-counts equal those of its own run. A missing layout, an unreadable results database, a
-marker outside every variant, a batch past the deck's tiling threshold and a variant that
-whole-chip rules would read (a seal ring) all fail."""
+and as the last variant of a batch, in the variant's top cell (per-rule counts equal to
+its own run) and in a subcell (where the deck reports the marker in the subcell's
+coordinates: found on the bar as placed). A missing layout, an unreadable results
+database, a marker outside every variant, a batch past the deck's tiling threshold and a
+variant that whole-chip rules would read (a seal ring) all fail."""
 from __future__ import annotations
 
 import klayout.db as kdb
@@ -28,8 +28,8 @@ def _clean(tag: str):
 
 def _planted(tag: str, cell: str):
     """A copy of the default driver with a Metal1 bar 0.10 um wide (M1.a asks 0.16) drawn
-    in `cell` (the top or the NMOS subcell), left of everything else in that cell; returns
-    (path, the bar in the cell's coordinates)."""
+    in `cell`, left of everything else in that cell; returns (path, the bar in the cell's
+    coordinates)."""
     ly = kdb.Layout()
     ly.read(str(_clean("source")))
     c = ly.cell(cell)
@@ -71,35 +71,40 @@ def _placed_bar(tag: str, variant: str, cell: str, bar) -> kdb.DBox:
 
 
 def test_planted_error_in_the_first_variant_fails_it_alone():
-    planted, bar = _planted("first_planted", CELL)
+    """The first variant is the planted fault `inverter_m1_space_cut` (a Metal1 island
+    0.10 um from the 'in' bar, M1.b): its own run is the one tests/test_verify.py and
+    `make faults` make of the same bytes, so holding the batch against it costs no run."""
+    from coxpump.faults import foundation as F
+    from coxpump.tech import gds
+    planted = gds.write(F.plant_space_cut(F._layout()), env.build_dir("test", "drc_batch") / "first_planted.gds")
     tag = "test_drc_batch_first"
     got = B.drc_batch({"first": planted, "second": _clean("second"), "third": _clean("third")},
                       CELL, tag)
     assert got["second"] == 0 and got["third"] == 0, got
     assert got["first"] > 0, got
-    assert "M1.a" in B.variant_summary(tag, "first").read_text()
     assert (env.BUILD / "drc" / tag / "outside.txt").read_text() == ""
-    (where,) = _placed_bar(tag, "first", CELL, bar)
-    assert any(rule == "M1.a" and box.overlaps(where) for rule, box in _marker_boxes(tag, "first"))
+    # the same rules, the same counts as the planted layout checked by itself
+    drc(planted, CELL, tag="test_drc_batch_first_alone")
+    alone = (env.BUILD / "drc" / "test_drc_batch_first_alone" / "summary.txt").read_text()
+    assert "M1.b" in alone and B.variant_summary(tag, "first").read_text() == alone
 
 
 def test_planted_error_in_a_subcell_of_the_last_variant_fails_it_alone():
-    """The bar is drawn in the NMOS subcell: the deck reports it in that cell's own
-    coordinates, and it must land, in top coordinates, on the bar as placed."""
+    """A Metal1 bar under the minimum width drawn in the NMOS subcell: the deck reports it
+    in that cell's own coordinates, and it must land, in top coordinates, on the bar as
+    placed in the batch."""
     planted, bar = _planted("last_planted", SUB)
     tag = "test_drc_batch_last"
     got = B.drc_batch({"first": _clean("first"), "second": _clean("second"), "last": planted},
                       CELL, tag)
     assert got["first"] == 0 and got["second"] == 0, got
     assert got["last"] > 0, got
+    assert "M1.a" in B.variant_summary(tag, "last").read_text()
+    assert (env.BUILD / "drc" / tag / "outside.txt").read_text() == ""
     markers = (env.BUILD / "drc" / tag / "markers.txt").read_text()
     assert f"last{B.SEP}{SUB}" in markers, markers        # reported in the subcell
     (where,) = _placed_bar(tag, "last", SUB, bar)
     assert any(rule == "M1.a" and box.overlaps(where) for rule, box in _marker_boxes(tag, "last"))
-    # the same rules, the same counts as the planted layout checked by itself
-    drc(planted, CELL, tag="test_drc_batch_last_alone")
-    alone = (env.BUILD / "drc" / "test_drc_batch_last_alone" / "summary.txt").read_text()
-    assert B.variant_summary(tag, "last").read_text() == alone
 
 
 def test_missing_layout_fails(tmp_path):
