@@ -71,6 +71,29 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest.
   `device_problems`): every primary size within half a grid step and each MOS finger count equal
   to the schematic's ng x m (the deck never reads `ng`: it passes ng=1 against ng=2 at equal W).
   The differences are listed in `build/lvs/<cell>/devices.txt`.
+- Batch DRC (`coxpump/verify/drc_batch.py`, `drc_batch(variants, cell, tag)`): a kit deck
+  run costs about 20 s of one core on any cell, mostly start-up and per-rule overhead, so
+  the primitives' size sweeps (`tests/cases/primitive_sweeps.yaml`) are checked one run
+  per primitive: every case's layout placed side by side under one new top cell, 200 um of
+  empty field between any two (more than any distance a rule measures), cells renamed
+  `<case>__<cell>` so no two cases share one, offsets in whole micrometres, the same deck
+  options as `drc()` (antenna on, density off), the batch kept below the extent at which
+  the deck switches to tiles. Each marker of the results database is taken to top
+  coordinates (deep mode reports it in its subcell, placed by the cell's references) and
+  counted for the case whose bounding box, grown by half the gap, holds it; a marker that
+  no case holds counts against every case of the batch (listed in `outside.txt`). A case
+  that draws a layer the deck's whole-chip rules read (seal ring, bump/pillar pads, HBT
+  emitters) is refused. Run folder `build/drc/<tag>/`: the batch GDS, the deck's outputs,
+  `markers.txt` and one `variants/<case>.txt` per case; cached like `drc()`. Each case's
+  test still asserts its own count (a module fixture runs the batch once). LVS stays one
+  run per case: the kit deck checks ports (strict mode) on the top cell only, and in one
+  layout all cases' substrates are one net. Checked when it was built (once, by hand, not
+  in CI): eight planted layouts (antenna straps past and inside Ant.b, one of them rotated
+  one cell down; Metal1 width and space; MIM.e; TM1.b; a lone n+ Activ for LU.b) gave the
+  same per-rule counts in one batch as each alone; `tests/test_drc_batch.py` plants errors
+  in the first and last case (top cell and subcell) and holds one against its own run.
+  Measured one run at a time on one core (CPU time of the deck runs): the sweeps' DRC took
+  18 runs and 350 s before, 5 runs and 145 s with the batch.
 - Gates at their edge (`coxpump/faults/layout_edges.py`, run by `make faults` and
   `tests/test_layout_edges.py`): Metal1 space, MIM-to-pad space (MIM.e on a test cap; TM1.b on
   `mim_array`, where the kit cmim's plate makes TM1.b the binding rule), one finger 5 nm wider,
