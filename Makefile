@@ -101,24 +101,34 @@ datasheet: venv ## docs/datasheet.md from the spec results
 counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdcell typ/slow/fast, gate-level bench, SPICE netlist
 	@$(PY) -m coxpump.sim.counter
 
-# make test: pytest's files on the cores this process may use (nproc follows taskset), one file
-# per worker at a time, heaviest first (tests/conftest.py); then the short spec and the planted
-# faults, which read every run pytest made from the store (coxpump.verify.cache); then the
-# shortfall list and where the time went (coxpump.timing: it also fails if any simulation or
-# deck ran twice). COXPUMP_T0 (set by .ci/run) is when set-up began.
+# make test: set-up; then side by side from the same moment, sharing the cores (at most one tool
+# process per core over all of them, coxpump.env.slot): pytest's files (pytest-xdist, one file per
+# worker, longest first: tests/conftest.py), the short spec and the planted faults. Every result
+# is made once and read by the others from the store (coxpump.verify.cache). Spec and faults
+# write their output to build/make_test/*.log, printed when pytest is done. Then the shortfall list
+# and where the time went (coxpump.timing: it also fails if any simulation or deck ran twice).
+# COXPUMP_T0 (set by .ci/run) is when set-up began.
+TEST_LOGS := build/make_test
 test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list and where the time went
 	@rc=0; t0=$${COXPUMP_T0:-$$(date +%s)}; \
 	$(MAKE) -s --no-print-directory venv pex-venv check-env || exit $$?; \
-	rm -f build/timing/runs.tsv; t1=$$(date +%s); \
+	rm -rf build/timing/runs.tsv $(TEST_LOGS); mkdir -p $(TEST_LOGS); t1=$$(date +%s); \
+	( $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml > $(TEST_LOGS)/spec.log 2>&1; \
+	  echo "$$? $$(date +%s)" > $(TEST_LOGS)/spec.end ) & \
+	( $(MAKE) --no-print-directory faults > $(TEST_LOGS)/faults.log 2>&1; \
+	  echo "$$? $$(date +%s)" > $(TEST_LOGS)/faults.end ) & \
 	$(PY) -m pytest -q -x -n $$(nproc) --dist loadfile --no-loadscope-reorder --durations=25 tests || rc=$$?; \
 	t2=$$(date +%s); echo "TIME pytest: $$(( t2 - t1 )) s"; \
-	if [ $$rc -eq 0 ]; then $(MAKE) --no-print-directory spec QUICK=1 KNOWN=spec/known_shortfalls.yaml || rc=$$?; fi; \
-	t3=$$(date +%s); echo "TIME spec (short form): $$(( t3 - t2 )) s"; \
-	if [ $$rc -eq 0 ]; then $(MAKE) --no-print-directory faults || rc=$$?; fi; \
-	t4=$$(date +%s); echo "TIME faults: $$(( t4 - t3 )) s"; \
+	wait; \
+	for part in spec faults; do \
+	  echo; echo "==== make $$part (run beside pytest; $(TEST_LOGS)/$$part.log)"; cat $(TEST_LOGS)/$$part.log; \
+	  read prc pend < $(TEST_LOGS)/$$part.end || { prc=4; pend=$$t2; }; \
+	  echo "TIME $$part: $$(( pend - t1 )) s (exit $$prc)"; \
+	  [ $$prc -eq 0 ] || rc=$$((rc ? rc : prc)); eval "t_$$part=$$(( pend - t1 ))"; \
+	done; \
 	echo; $(PY) -m coxpump.spec.shortfalls || rc=$$((rc ? rc : 2)); \
 	echo; $(PY) -m coxpump.timing --phase setup=$$(( t1 - t0 )) --phase pytest=$$(( t2 - t1 )) \
-	  --phase spec=$$(( t3 - t2 )) --phase faults=$$(( t4 - t3 )) || rc=$$((rc ? rc : 3)); \
+	  --phase spec=$$t_spec --phase faults=$$t_faults --total $$(( $$(date +%s) - t0 )) || rc=$$((rc ? rc : 3)); \
 	if [ $$rc -ne 0 ]; then echo "make test: FAILED (exit $$rc)"; fi; exit $$rc
 
 clean: ## remove build/

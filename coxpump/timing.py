@@ -7,7 +7,7 @@ whether it was a deliberate re-run (`cache.bypass()`, a test of the cache itself
 read back from the store adds a `read` line. `make test` empties the journal when it starts and
 at its end calls
 
-    python -m coxpump.timing --phase setup=S --phase pytest=S --phase spec=S --phase faults=S
+    python -m coxpump.timing --phase setup=S --phase pytest=S --phase spec=S --phase faults=S --total S
 
 which prints the phases, the runs per tool and the ten longest runs, and exits 1 when one
 input (one key in one store) was run more than once in that `make test`: pytest's workers,
@@ -87,11 +87,15 @@ def repeated(entries: list[Entry]) -> dict:
     return {k: v for k, v in by.items() if len(v) > 1}
 
 
-def table(phases: list[tuple[str, float]], entries: list[Entry], longest: int = 10) -> str:
-    lines = ["TIME where `make test` went (wall clock):", "  phase      seconds"]
+def table(phases: list[tuple[str, float]], entries: list[Entry], longest: int = 10,
+          total: float | None = None) -> str:
+    """The phases (wall clock; phases that ran side by side overlap, so `total`, when given,
+    is the whole run's wall clock), the tool runs per tool and the longest runs."""
+    lines = ["TIME where `make test` went (wall clock; pytest, spec and faults run side by side):",
+             "  phase      seconds"]
     for name, s in phases:
         lines.append(f"  {name:<10} {s:7.0f}")
-    lines.append(f"  {'total':<10} {sum(s for _, s in phases):7.0f}")
+    lines.append(f"  {'total':<10} {sum(s for _, s in phases) if total is None else total:7.0f}")
     per = defaultdict(lambda: [0, 0.0, 0])
     for e in entries:
         if e.mode == "read":
@@ -122,6 +126,7 @@ def _phase(text: str) -> tuple[str, float]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m coxpump.timing", description=__doc__.split("\n")[0])
     ap.add_argument("--phase", type=_phase, action="append", default=[], help="name=seconds, in order")
+    ap.add_argument("--total", type=float, default=None, help="the whole run's wall clock (s)")
     ap.add_argument("--journal", default="", help=argparse.SUPPRESS)
     a = ap.parse_args(argv)
     try:
@@ -132,7 +137,7 @@ def main(argv=None) -> int:
     if not entries:
         print("error: the run journal is empty: no tool run was recorded in this make test", file=sys.stderr)
         return 2
-    print(table(a.phase, entries))
+    print(table(a.phase, entries, total=a.total))
     rep = repeated(entries)
     for (store, key), es in sorted(rep.items()):
         print(f"RUN TWICE {es[0].tool} {key}: " + "; ".join(f"{e.name} (pid {e.pid}, {e.seconds:.0f} s)" for e in es))
