@@ -8,7 +8,7 @@ from coxpump.blocks import clock_reducer
 from coxpump.tech import gds as gdsw
 from coxpump.verify import ring_check
 
-from _blocks_common import drc_clean, gds_of, lvs_match
+from _blocks_common import drc_clean_batched, gds_of, lvs_match
 
 CELL = "clock_reducer"
 
@@ -19,7 +19,7 @@ def gds():
 
 
 def test_drc_and_lvs(gds):
-    drc_clean(CELL, gds)
+    drc_clean_batched(CELL)
     lvs_match(CELL, gds)
 
 

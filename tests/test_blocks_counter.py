@@ -4,15 +4,14 @@ import pytest
 
 from coxpump.blocks import counter
 
-from _blocks_common import drc_clean, gds_of, lvs_match
+from _blocks_common import drc_clean_batched, gds_of, lvs_match
 
 CELL = "counter"
 
 
 def test_drc_and_lvs():
-    gds = gds_of(CELL)
-    drc_clean(CELL, gds)
-    lvs_match(CELL, gds)
+    drc_clean_batched(CELL)
+    lvs_match(CELL, gds_of(CELL))
 
 
 def test_bad_input():

@@ -7,8 +7,9 @@ import pytest
 from coxpump import env, layout
 from coxpump.blocks import ring_oscillator
 from coxpump.faults import osc_layout
-from coxpump.verify.drc import drc
 from coxpump.verify.lvs import lvs, lvs_netlist
+
+from _blocks_common import drc_clean_batched, gds_of
 
 CELLS = ["ring_oscillator", "relaxation_oscillator", "clock_source"]
 
@@ -19,10 +20,9 @@ def _gds(cell: str, tag: str = "default"):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_drc_and_lvs(cell):
-    gds = _gds(cell)
+    drc_clean_batched(cell)          # the blocks' one DRC run (tests/_blocks_common.py)
+    gds = gds_of(cell)
     run = f"test_{cell}_default"
-    n = drc(gds, cell, tag=run)
-    assert n == 0, f"DRC {cell}: {n} errors: {(env.BUILD / 'drc' / run / 'summary.txt').read_text()}"
     assert lvs(gds, lvs_netlist(cell), cell, tag=run), f"LVS {cell}: mismatch (build/lvs/{run})"
 
 
