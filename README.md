@@ -93,13 +93,16 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   `markers.txt` and one `variants/<case>.txt` per case; cached like `drc()`. Each case's
   test still asserts its own count (a module fixture runs the batch once). LVS stays one
   run per case: the kit deck checks ports (strict mode) on the top cell only, and in one
-  layout all cases' substrates are one net. Checked when it was built (once, by hand, not
-  in CI): eight planted layouts (antenna straps past and inside Ant.b, one of them rotated
+  layout all cases' substrates are one net. Checked once when it was built, outside CI (a
+  scratch script in a clone at commit 974207c, not kept): eight planted layouts (antenna straps past and inside Ant.b, one of them rotated
   one cell down; Metal1 width and space; MIM.e; TM1.b; a lone n+ Activ for LU.b) gave the
   same per-rule counts in one batch as each alone; `tests/test_drc_batch.py` plants errors
   in the first and last case (top cell and subcell) and holds one against its own run.
-  Measured one run at a time on one core (CPU time of the deck runs): the sweeps' DRC took
-  18 runs and 350 s before, 5 runs and 145 s with the batch.
+  Measured one run at a time on one core (CPU time of the deck runs, the sweep test files
+  with `pytest` at 1fa6b18 and at ab219f5): the sweeps' DRC took 18 runs and 350 s before,
+  5 runs and 145 s with the batch. The six blocks that are cells (counter, clock_reducer,
+  pump_stage, both oscillators, clock_source) are checked the same way, one run for the six
+  (`tests/_blocks_common.py`); the finished tiles run alone with density.
 - Gates at their edge (`coxpump/faults/layout_edges.py`, run by `make faults` and
   `tests/test_layout_edges.py`): Metal1 space, MIM-to-pad space (MIM.e on a test cap; TM1.b on
   `mim_array`, where the kit cmim's plate makes TM1.b the binding rule), one finger 5 nm wider,
@@ -203,20 +206,22 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   venvs from PyPI), prints every tool's version, then runs `make test`. It passes with `HOME`
   pointing at an empty folder (xschem's `~/.xschem` is made before its first start, its undo
   buffer kept in memory).
-- `make test` runs pytest's files on the cores this process may use (pytest-xdist,
-  `-n $(nproc)`, one file per worker at a time, the longest files first: `tests/conftest.py`),
-  then `make spec QUICK=1`, then `make faults`, then prints the shortfall list and a table of
-  where its time went (`coxpump/timing.py`: set-up, pytest, spec, faults, the tool runs per
-  tool and the ten longest runs). pytest prints its 25 longest tests; `make spec` prints one
-  line per finished bench job (`[12/79] charge_pump startup ss/wcs/wcs 85C 1.08V: t90 ...,
-  ~20 min left`, `coxpump/spec/progress.py`) after a first line with the number of jobs;
-  `make faults` the time of each fault.
+- `make test` runs, side by side from one moment and sharing the cores, pytest's files
+  (pytest-xdist, `-n $(nproc)`, one file per worker at a time, the longest files first:
+  `tests/conftest.py`), `make spec QUICK=1` and `make faults` (their output goes to
+  `build/make_test/*.log` and is printed after pytest's); then it prints the shortfall list
+  and a table of where its time went (`coxpump/timing.py`: set-up, pytest, spec, faults, the
+  whole run, the tool runs per tool and the ten longest runs). pytest prints its 25 longest
+  tests; `make spec` prints a first line with the number of bench jobs and then one line per
+  finished job (`[12/62] charge_pump startup ss/wcs/wcs 85C 1.08V: t90 20.5 us, VCE00 85.7 %,
+  margin 0.182 V (175 s; 17 min in, ~58 min left)`, `coxpump/spec/progress.py`; the time left
+  is a linear estimate from the jobs done); `make faults` the time of each fault.
 - One run per input: ngspice runs are kept in `build/cache/` like DRC, LVS and extraction
   results (`coxpump/sim/ngspice.py`): keyed by the deck text, every file it includes by path
   (recursively), the kit's simulation folders, the `.spiceinit` and the ngspice binary. A
   caller holds the key's lock (`cache.exclusive`, an flock under `build/cache/.locks/`) from
   its look-up to its store, so a second process or thread that wants the same result
-  meanwhile (pytest's other worker, `make spec` after pytest) waits and reads it back: the
+  meanwhile (pytest's other worker, `make spec` beside pytest) waits and reads it back: the
   typical-corner runs of the cross-check tests are the short spec's runs. Every run and
   every read-back goes into the run journal `build/timing/runs.tsv`; `make test` fails if one
   input ran twice in it (`tests/test_run_once.py` shows two processes asking for one deck at
