@@ -71,23 +71,29 @@ def drc(gds, cell: str, tag: str | None = None, density: bool = False) -> int:
     return total(folder / "summary.txt")
 
 
-def _run(gds: Path, cell: str, density: bool, name: str, k: str) -> None:
-    d = run_dir("drc", name)
-    cmd = deck_command(gds, d, cell, density)
+def run_deck(cmd: list[str], d: Path, what: str) -> tuple[list[Path], int, float]:
+    """Run the kit's DRC runner `cmd` in run folder `d` (in a core slot, log run.log);
+    (its results databases, exit status, seconds). No database is an error naming `what`."""
     with open(d / "run.log", "w") as fh, env.slot():
         t0 = time.monotonic()
         proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
         seconds = time.monotonic() - t0
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
-        raise env.SetupError(f"DRC of {cell} wrote no results database (exit {proc.returncode}, log {d / 'run.log'})")
+        raise env.SetupError(f"{what} wrote no results database (exit {proc.returncode}, log {d / 'run.log'})")
+    return dbs, proc.returncode, seconds
+
+
+def _run(gds: Path, cell: str, density: bool, name: str, k: str) -> None:
+    d = run_dir("drc", name)
+    dbs, code, seconds = run_deck(deck_command(gds, d, cell, density), d, f"DRC of {cell}")
     counts: dict[str, int] = {}
     for db in dbs:
         for k2, v in violations(db).items():
             counts[k2] = counts.get(k2, 0) + v
     n = sum(counts.values())
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and n == 0):
-        raise env.SetupError(f"DRC of {cell} failed to run (exit {proc.returncode}, log {d / 'run.log'})")
+    if code not in (0, 1) or (code == 1 and n == 0):
+        raise env.SetupError(f"DRC of {cell} failed to run (exit {code}, log {d / 'run.log'})")
     (d / "summary.txt").write_text("".join(f"{k2}: {v}\n" for k2, v in sorted(counts.items())))
     cache.store(k, d, seconds)
 

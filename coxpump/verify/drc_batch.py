@@ -59,9 +59,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import threading
-import time
 from pathlib import Path
 
 from coxpump import env
@@ -304,20 +302,11 @@ def _run(variants: dict, cell: str, tag: str, top: str, stage: Path, placed: dic
     (d / "placement.txt").write_text("".join(
         f"{n}\t{_source(variants[n], cell)[0]}\toffset {dx * DBU_UM:g},{dy * DBU_UM:g} um"
         f"\tzone {zones[n]}\n" for n, (dx, dy, _) in placed.items()))
-    cmd = single.deck_command(gds, d, top, density=False)
-    with open(d / "run.log", "w") as fh, env.slot():
-        t0 = time.monotonic()
-        proc = subprocess.run(cmd, cwd=d, env=env.tool_env(), stdout=fh, stderr=subprocess.STDOUT)
-        seconds = time.monotonic() - t0
-    dbs = sorted(d.glob("*.lyrdb"))
-    if not dbs:
-        raise env.SetupError(f"DRC batch {tag} wrote no results database "
-                             f"(exit {proc.returncode}, log {d / 'run.log'})")
+    dbs, code, seconds = single.run_deck(single.deck_command(gds, d, top, density=False), d, f"DRC batch {tag}")
     counts, outside, lines = tally(dbs, top, zones)
     found = sum(sum(c.values()) for c in counts.values()) + len(outside)
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and found == 0):
-        raise env.SetupError(f"DRC batch {tag} failed to run (exit {proc.returncode}, "
-                             f"log {d / 'run.log'})")
+    if code not in (0, 1) or (code == 1 and found == 0):
+        raise env.SetupError(f"DRC batch {tag} failed to run (exit {code}, log {d / 'run.log'})")
     write_summaries(d, counts, outside, lines)
     cache.store(k, d, seconds)
 
