@@ -3,11 +3,12 @@
 `make spec` first asks every bench module for its job list (`jobs(quick, view)`) and says
 how many jobs the run holds; each job that finishes then prints
 
-    [ 12/79] charge_pump startup ss/wcs/wcs 85C 1.08V: t90 21.0 us, VCE00 84.7 % (95 s; 14 min in, ~80 min left)
+    [k/N] charge_pump startup <corner>: t90 <us>, VCE00 <%>, margin <V> (<job s>; <min> in, ~<min> left)
 
 (bench, job, corner, its figures, jobs done of the total, and a linear estimate of the time
-left from the jobs done so far). Jobs finish in any order on the cores there are; a job
-whose result came from the store takes no time.
+left from the jobs done so far: high at first, since each bench starts its longest jobs
+first). Jobs finish in any order on the cores there are; a job whose result came from the
+store takes no time, and in `make test` a job also waits for cores that pytest's runs hold.
 """
 from __future__ import annotations
 

@@ -213,9 +213,10 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   and a table of where its time went (`coxpump/timing.py`: set-up, pytest, spec, faults, the
   whole run, the tool runs per tool and the ten longest runs). pytest prints its 25 longest
   tests; `make spec` prints a first line with the number of bench jobs and then one line per
-  finished job (`[12/62] charge_pump startup ss/wcs/wcs 85C 1.08V: t90 20.5 us, VCE00 85.7 %,
-  margin 0.182 V (175 s; 17 min in, ~58 min left)`, `coxpump/spec/progress.py`; the time left
-  is a linear estimate from the jobs done); `make faults` the time of each fault.
+  finished job (`[k/N] charge_pump startup <corner>: t90 <us>, VCE00 <%>, margin <V> (<job s>;
+  <min> in, ~<min> left)`, `coxpump/spec/progress.py`; the time left is a linear estimate from
+  the jobs done, high at first since the longest jobs start first); `make faults` the time of
+  each fault.
 - One run per input: ngspice runs are kept in `build/cache/` like DRC, LVS and extraction
   results (`coxpump/sim/ngspice.py`): keyed by the deck text, every file it includes by path
   (recursively), the kit's simulation folders, the `.spiceinit` and the ngspice binary. A
