@@ -195,7 +195,8 @@ def parallel(fn, items: list, workers: int | None = None) -> list:
         return list(ex.map(fn, items))
 
 
-def _private(path: Path) -> Path:
+def aside_path(path: Path) -> Path:
+    """A private name beside `path` (this process and thread), to write to before renaming."""
     return path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
 
 
@@ -203,7 +204,7 @@ def copy_atomic(src: Path, dst: Path) -> Path:
     """Copy src to dst in one step (a private copy renamed into place): another process of
     the same build reading dst meanwhile sees the old file or the new one, never half."""
     dst = Path(dst)
-    tmp = _private(dst)
+    tmp = aside_path(dst)
     shutil.copyfile(src, tmp)
     os.replace(tmp, dst)
     return dst
@@ -212,7 +213,7 @@ def copy_atomic(src: Path, dst: Path) -> Path:
 def write_atomic(path: Path, data) -> Path:
     """Write text or bytes to `path` in one step (see copy_atomic)."""
     path = Path(path)
-    tmp = _private(path)
+    tmp = aside_path(path)
     if isinstance(data, bytes):
         tmp.write_bytes(data)
     else:

@@ -14,11 +14,11 @@ klayout.db.Layout with one top cell:
 from __future__ import annotations
 
 import os
-import threading
 from pathlib import Path
 
 import numpy as np
 
+from coxpump import env
 from coxpump.tech import layers, pcell
 
 _TRANS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
@@ -145,7 +145,7 @@ def write(layout, path) -> Path:
     opts.gds2_libname = "coxpump"
     # written aside and renamed into place: pytest's workers and `make spec` write the
     # same cell's GDS at once, and a reader must never see half of one
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp = env.aside_path(path)
     layout.write(str(tmp), opts)
     os.replace(tmp, path)
     return path
