@@ -10,8 +10,9 @@ coxpump is a library of grid-placed layout primitives for the IHP SG13G2 130 nm 
 cross-coupled charge pump (2 stages at full clock for start-up, 4 stages at half clock in
 steady state) for the write supply of a small data-logging memory, with its clock sources.
 
-The contract is `../shared/reference/statement_of_work.md`; fixed names are in
-`../shared/notes/conventions.md`. `make help` lists every target.
+The contract is the client's statement of work (in `../shared/reference/`, whose README is
+the index); the fixed names are in the team's conventions notes in `../shared/notes/`.
+`make help` lists every target.
 
 ## Where things are
 | path | what |
