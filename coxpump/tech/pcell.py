@@ -97,6 +97,20 @@ def device_gds(device: str, params: dict, tie: bool = False) -> tuple[Path, str]
     path = env.build_dir("pcell") / f"{name}.gds"
     if path.exists():
         return path, name
+    # One PCell at a time in this process: the kit library keeps each PCell variant in its
+    # own layout, shared by every thread, and two threads making PCells at once left a
+    # wrong cell in the cache (an ntap1 56 x 30 um with 222 shapes, where 6 x 1 um with 24
+    # is right; eight-core run of make test). Other processes have libraries of their own.
+    with _GEN_LOCK:
+        if path.exists():
+            return path, name
+        return _generate(device, params, tie, name, path)
+
+
+_GEN_LOCK = threading.Lock()
+
+
+def _generate(device: str, params: dict, tie: bool, name: str, path: Path) -> tuple[Path, str]:
     db = _library()
     ly = db.Layout()
     ly.dbu = 0.001
@@ -115,12 +129,12 @@ def device_gds(device: str, params: dict, tie: bool = False) -> tuple[Path, str]
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp.gds")
+    tmp = env.aside_path(path)
     opts = db.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.gds2_write_timestamps = False
     ly.write(str(tmp), opts)
-    tmp.replace(path)  # atomic: parallel runs never read a half-written cache file
+    os.replace(tmp, path)  # atomic: parallel runs never read a half-written cache file
     return path, name
 
 
