@@ -100,8 +100,11 @@ def device_gds(device: str, params: dict, tie: bool = False) -> tuple[Path, str]
     # One PCell at a time in this process: the kit library keeps each PCell variant in its
     # own layout, shared by every thread, and two threads making PCells at once left a
     # wrong cell in the cache (an ntap1 56 x 30 um with 222 shapes, where 6 x 1 um with 24
-    # is right; eight-core run of make test). Other processes have libraries of their own.
-    with _GEN_LOCK:
+    # is right; eight-core run of make test). Other processes have libraries of their own,
+    # but one cache: the first to make a device writes it and the others read that file
+    # (the kit writes a cell's shapes in an order that differs from process to process, and
+    # every layout of the build must be made of the same bytes).
+    with _GEN_LOCK, env.build_lock(f"pcell_{name}"):
         if path.exists():
             return path, name
         return _generate(device, params, tie, name, path)
