@@ -44,7 +44,9 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   `check_params`, `schematic_params`) is in the docstring of `coxpump/layout.py`.
 - Tech: the layer map is read from the kit's `sg13g2.lyp`/`.map`, rule values from the DRC
   deck's `sg13g2_tech_default.json`; grid pitches are derived from them in `coxpump/tech/grids.py`.
-  Devices are the kit's SG13_dev PCells run in-process (PyPI klayout), cached in `build/pcell/`.
+  Devices are the kit's SG13_dev PCells run in-process (PyPI klayout), cached in `build/pcell/`:
+  one PCell at a time per process (threads making them at once cached a wrong cell), and the
+  first process to make a device writes its file for all (`coxpump/tech/pcell.py`).
 - Taps: the ptap1/ntap1 PCells are placed as plain ties (their `sub!`/`well` text left out),
   so transistor bulks are the supply nets (NMOS B=vss, PMOS B=vdd) and schematics carry no
   tap devices; with the text, the kit LVS deck extracts a two-terminal tap device. One tie
