@@ -62,7 +62,7 @@ venv: $(STAMP) ## create .venv with the project's Python dependencies (laygo2, k
 check-env: venv ## say in one line what is missing: $PDK_ROOT, the kit, a tool
 	@$(PY) -m coxpump.check_env
 
-sizing: venv ## hand analysis: print the specification table (brief, limit in force, hand figure, reason)
+sizing: venv ## hand analysis: print the specification table (row, the statement of work's figure as the limit and its wording, hand figure)
 	@$(PY) -m coxpump.sizing
 
 netlist: venv ## CELL=name: build/netlist/name.spice (simulation) and name.cdl (LVS) from its xschem schematic
@@ -109,7 +109,7 @@ counter: venv ## start-up counter: Icarus bench (RTL), Yosys map to sg13g2_stdce
 # and where the time went (coxpump.timing: it also fails if any simulation or deck ran twice).
 # COXPUMP_T0 (set by .ci/run) is when set-up began.
 TEST_LOGS := build/make_test
-test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints the shortfall list and where the time went
+test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + spec check, planted faults; prints where the time went, then the whole shortfall list
 	@rc=0; t0=$${COXPUMP_T0:-$$(date +%s)}; \
 	$(MAKE) -s --no-print-directory venv pex-venv check-env || exit $$?; \
 	rm -rf build/timing/runs.tsv $(TEST_LOGS); mkdir -p $(TEST_LOGS); t1=$$(date +%s); \
@@ -126,10 +126,13 @@ test: ## the CI check (short form): unit tests, DRC/LVS tests, short benches + s
 	  echo "TIME $$part: $$(( pend - t1 )) s (exit $$prc)"; \
 	  [ $$prc -eq 0 ] || rc=$$((rc ? rc : prc)); eval "t_$$part=$$(( pend - t1 ))"; \
 	done; \
-	echo; $(PY) -m coxpump.spec.shortfalls || rc=$$((rc ? rc : 2)); \
 	echo; $(PY) -m coxpump.timing --phase setup=$$(( t1 - t0 )) --phase pytest=$$(( t2 - t1 )) \
 	  --phase spec=$$t_spec --phase faults=$$t_faults --total $$(( $$(date +%s) - t0 )) || rc=$$((rc ? rc : 3)); \
+	echo; $(PY) -m coxpump.spec.shortfalls || rc=$$((rc ? rc : 2)); \
 	if [ $$rc -ne 0 ]; then echo "make test: FAILED (exit $$rc)"; fi; exit $$rc
+
+release-check: venv ## fails while the one list of what is not met or not built (spec/known_shortfalls.yaml) holds an entry that is not out of reach
+	@$(PY) -m coxpump.spec.shortfalls --release-check
 
 clean: ## remove build/
 	rm -rf build

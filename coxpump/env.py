@@ -32,6 +32,27 @@ def die(msg: str, code: int = 2) -> None:
     raise SystemExit(code)
 
 
+REFERENCE_DIR = REPO.parent / "shared" / "reference"
+
+
+def reference_doc(title: str, folder: Path | None = None) -> Path:
+    """The reference document whose title (the 'document' column of the reference folder's
+    index, its README) starts with `title`, e.g. "The client's statement of work". Documents
+    are found by title, never by file name; a missing index or document is a SetupError."""
+    folder = Path(folder) if folder else REFERENCE_DIR
+    index = folder / "README.md"
+    if not index.is_file():
+        raise SetupError(f"reference index missing: {index} (the shared folder beside the repository)")
+    for line in index.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) >= 2 and cells[1].lower().startswith(title.lower()):
+            path = folder / cells[0].strip("`")
+            if not path.is_file():
+                raise SetupError(f"reference '{title}': the index names {path.name}, which is missing")
+            return path
+    raise SetupError(f"reference '{title}': no such document in {index}")
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

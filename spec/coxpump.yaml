@@ -1,10 +1,15 @@
-# coxpump specification table (milestone 1). Owned by the sizing work (coxpump/sizing).
+# coxpump specification table. Owned by the sizing work (coxpump/sizing).
 #
-# Every row of the statement of work's table is here, keyed by a fixed id, with the
-# brief's own figure kept verbatim (`brief`, `brief_min`, `brief_max`) beside the limit in
-# force (`limit_min`, `limit_max`). Where the limit or the condition of measurement
-# differs from the brief, `reason` says why (docs/milestone1.md has the analysis and the
-# alternatives weighed). After milestone 1 the limits are fixed.
+# Every row of the statement of work's Specification is here, keyed by a fixed id, with the
+# statement of work's own wording (`sow`) and its own figure as the limit (`limit_min`,
+# `limit_max`) and as the measuring condition (`conditions`: state, load, and for the
+# pump's rows the load as numbers, `load_f` and `load_a`, that the checker holds every deck
+# against). A limit or a condition is never eased: tests/test_spec_table.py holds each one
+# against the statement of work (statement of work, Specification).
+#
+# A designer's row is marked `added: true`, says in `why` what it adds, and where it
+# measures a Specification row at another condition it names that row in `beside`: it sits
+# beside the Specification's row and never replaces it.
 #
 # `kind`: measured (a bench reports it), design (read from the netlist or layout),
 # coverage (checked against the set of conditions the benches ran at).
@@ -13,11 +18,15 @@
 # behind every figure and holds its bench, corner, temperature, supply, clock and load
 # against this table: coxpump/spec/audit.py); `also_benches`: further templates whose decks
 # a figure reads; `method`: how the figure is read from it.
+# `requires`: rows whose figure at the same corner must pass for this row to pass (a
+# condition of the row that is itself measured, e.g. "at equal output").
 # `quick_corners`: the short form's corners of the row where they differ from
 # corners.quick (each added corner says why); every one must be measured (coverage).
 # `variants`: conditions measured at every corner (the figure's corner reads "<corner> <variant>").
 # `monte_carlo`: fixed-seed mismatch runs at typical (seeds seed0, seed0+1, ...), as many
 # as the form asks for; each must be measured.
+#
+# What is not met or not built is on one list, spec/known_shortfalls.yaml.
 
 milestone: 1
 supply_v: {min: 1.08, typ: 1.2, max: 1.32}
@@ -51,13 +60,18 @@ design:
   clock_frequency_hz: 1.0e+6
   stages_total: 4
   stages_startup: 2          # state 00: stages 1-2 bypassed by Ma, stages 3-4 pump
-  pump_capacitance_total_f: 20.0e-12   # installed: 4 stages x 5 pF (2 branches x 2.5 pF)
+  # installed: 4 stages x 5 pF (2 branches x 2.5 pF); the Specification's 10 pF is not met
+  # (row pump_capacitance, spec/known_shortfalls.yaml)
+  pump_capacitance_total_f: 20.0e-12
   stage_capacitance_f: 5.0e-12
   branch_capacitance_f: 2.5e-12
   reducer_capacitance_f: 10.0e-12      # CKAR flying capacitance (total)
   load_capacitance_f: 20.0e-12
-  load_current_write_a: 1.0e-6         # state 00 (start-up / write)
-  load_current_hold_a: 0.2e-6          # state 11 (steady hold)
+  # the Specification's load (20 pF, 1 uA): every Specification row of the pump is measured
+  # at it, in both states (rows' conditions load_f, load_a)
+  load_current_write_a: 1.0e-6
+  # the designer's hold load: state 11 after the start-up bench's switch, row vce_state11_hold
+  load_current_hold_a: 0.2e-6
   # Bottom-plate clock edges (10-90 %) in state 00: slower edges let the cross-coupled pair
   # conduct backwards at mid-swing (ideal-clock check: VCE 84 % at 2 ns, 77 % at 20 ns, 1.08 V).
   clock_edge_max_ns: 2.0
@@ -120,185 +134,210 @@ rows:
     block: coxpump_top
     kind: coverage
     title: Supply range the figures hold over
-    brief: "Supply: 1.08 to 1.32 V."
-    brief_min: 1.08
-    brief_max: 1.32
+    sow: "Supply: 1.08 to 1.32 V."
     limit_min: 1.08
     limit_max: 1.32
     unit: V
     conditions: {state: all, load: all, supply: "1.08, 1.2, 1.32 V", corners: quick and full sets}
     bench: coxpump/spec/run.py
     method: coverage of vdd_v over every measured row
-    reason: ""
   load:
     block: charge_pump
     kind: measured
     title: Load current the pump delivers in the start-up/write state (measured at the sink)
-    brief: "Load: 20 pF, 1 µA."
-    brief_min: 1.0
-    brief_max: null
-    limit_min: 0.99
+    sow: "Load: 20 pF, 1 µA."
+    limit_min: 1.0
     limit_max: null
     unit: uA
-    conditions: {state: "00", load: "20 pF + write-current sink (design.load_current_write_a); measured: average current the sink draws over the state-00 window", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00", load: "20 pF + 1 uA sink; measured: average current the sink draws over the state-00 window, to 1e-4 uA", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
-    reason: "The 1 uA is held in state 00 (write); state 11 is measured at the 0.2 uA hold load (see vce_state11). Limit 0.99 uA (brief 1.0, changed once, issue 15): the row checks that the bench draws the brief's current. The sink draws il*(1-exp(-V/50 mV)), just under il at any finite vout, and the window average reads it to the integration's resolution (typical 1.000005 uA): a limit at exactly 1.0 would pass or fail on rounding. 1 % below still fails a bench that loads less (a resistor draws 0.1-0.9 uA while vout rises) or another load."
+    method: >-
+      average of the sink's current over the state-00 window, rounded to 1e-4 uA (the sink
+      draws IL (1 - exp(-V(vout)/50 mV)), equal to IL to 1e-20 at any vout above 2.5 V; the
+      window average reads it to about 5e-6 relative, the integration's resolution)
   load_capacitance:
     block: charge_pump
     kind: measured
-    title: Load capacitance on vout in every bench
-    brief: "Load: 20 pF, 1 µA."
-    brief_min: 20.0
-    brief_max: null
-    limit_min: 19.8
+    title: Load capacitance on vout (the Specification's 20 pF)
+    sow: "Load: 20 pF, 1 µA."
+    limit_min: 20.0
     limit_max: null
     unit: pF
-    conditions: {state: "00 rise", load: "design.load_capacitance_f with 10 ohm ESR; measured: least-squares slope of the capacitor current (through the ESR) against the rate of change of its voltage, clock start to t90, from the run's waveforms", supply: 1.08-1.32 V, corners: quick/full start-up corners}
+    conditions: {state: "00 rise", load: "20 pF with 10 ohm ESR + 1 uA sink; measured: least-squares slope of the capacitor current (through the ESR) against the rate of change of its voltage, clock start to t90, from the run's waveforms", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full start-up corners}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
-    reason: "Limit 19.8 pF (brief 20, changed once, issue 15): the row checks that every bench loads vout with the brief's 20 pF. The slope fit reads 20.03-20.06 pF over the corners, the deck's charge over voltage 19.997 pF at typical (under trap; 2.4 % low under the gear-2 fallback, a time-point trapezoid): a limit at exactly 20 would pass or fail on the method's resolution. 1 % below still fails a smaller capacitor (10 pF, the milestone-1 bench's 1 pF settling load) or a load that is not a capacitor."
   pump_capacitance:
     block: charge_pump
     kind: design
     title: Total pumping capacitance installed (sum of the stages' cap_cmim)
-    brief: "Total pumping capacitance: 10 pF."
-    brief_min: 10.0
-    brief_max: 10.0
-    limit_min: 19.0
-    limit_max: 30.0
+    sow: "Total pumping capacitance: 10 pF."
+    limit_min: 10.0
+    limit_max: 10.0
     unit: pF
     conditions: {state: n/a, load: n/a, supply: n/a, corners: nominal drawn value}
     bench: coxpump/sim/benches/charge_pump.py
     method: netlist sum of cap_cmim in pump_stage x4 (pump_capacitance_pf)
-    reason: >-
-      The stage-bypass topology leaves half the stages idle in state 00, so only half the
-      installed capacitance pumps at start-up. With 10 pF installed the 2-stage state has
-      5 pF: tau = 17.3 us, t90 = 40 us (> 30 us) and Rout = 800 kOhm, VCE = 75% at 1.08 V and
-      1 uA (< 80%). 20 pF installed (10 pF pumping in state 00, exactly the brief's own hand
-      tau of 9.3 us) meets both at +6700 um2 of MIM (11% of the area limit). Limit 19-30 pF:
-      20 pF is the design value; up to 30 pF is allowed (+0.008 mm2) as VCE headroom, since
-      the ideal-clock transistor check gives 82-85% against the hand 87% (reversion at the
-      clock edges); above 30 pF the area and the state-00 switching power grow for nothing.
   vce_state00:
     block: charge_pump
     kind: measured
     title: Voltage conversion efficiency, state 00 (2 stages, full clock)
-    brief: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
-    brief_min: 80.0
-    brief_max: null
+    sow: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
     limit_min: 80.0
     limit_max: null
     unit: "%"
-    conditions: {state: "00", load: "20 pF + 1 uA", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00", load: "20 pF + 1 uA", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
-    reason: ""
   vce_state11:
     block: charge_pump
     kind: measured
-    title: Voltage conversion efficiency, state 11 (4 stages, half clock)
-    brief: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
-    brief_min: 80.0
-    brief_max: null
+    title: Voltage conversion efficiency, state 11 (4 stages, half clock), at the Specification's load
+    sow: "Voltage conversion efficiency: at least 80% of 3·VDD in both states."
     limit_min: 80.0
     limit_max: null
     unit: "%"
-    conditions: {state: "11", load: "20 pF + 0.2 uA (hold)", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "11", load: "20 pF + 1 uA", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
+    # + tt/wcs/wcs -40C 1.08V: least gate drive of the stage switches in state 11 (no figure
+    # there: the operating point of the held state fails, spec/known_shortfalls.yaml)
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
+    bench: cells/charge_pump/bench_power.spice
+    also_benches: [cells/charge_pump/bench_vce_load.spice]   # the forced points the held run starts from
+    method: >-
+      100 x vout / (3 VDD), vout averaged over the last 5 us of state 11 held at 20 pF + 1 uA,
+      started from the forced load-line point where the pump delivers 1 uA (within 2 %;
+      pump_bench.run_at_load)
+  vce_state11_hold:
+    block: charge_pump
+    kind: measured
+    added: true
+    beside: vce_state11
+    why: >-
+      The design's hold state: state 11 at the 0.2 uA hold load (design.load_current_hold_a),
+      where the pump is meant to sit once written; the Specification's row vce_state11 is at
+      1 uA. The planted cross-coupled PMOS fault is caught through this row.
+    title: Voltage conversion efficiency, state 11, at the 0.2 uA hold load (designer's row)
+    sow: "(designer's row, beside vce_state11) Voltage conversion efficiency: at least 80% of 3·VDD in both states."
+    limit_min: 80.0
+    limit_max: null
+    unit: "%"
+    conditions: {state: "11", load: "20 pF + 0.2 uA (hold)", load_f: 20.0e-12, load_a: 0.2e-6, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_vce_load.spice
-    reason: >-
-      Limit unchanged, condition changed from 1 uA to the 0.2 uA hold load. Eq. (11):
-      Rout(11) = 16/(f Ccp) + 16/(f Cckar) = 0.8 + 1.6 MOhm, so at 1 uA VCE is about 25% at
-      1.08 V (and state 11 would need Vck = 1.1 V, not VDD/2, for equal output, eq. (7)).
-      80% at 1 uA needs Rout <= 0.63 MOhm: Ccp = Cckar >= 51 pF (about 0.085 mm2 of MIM,
-      over the area limit) or f >= ~4 MHz with 20+10 pF (oscillator current and switching
-      power x4, frequency row broken). State 11 is the low-power hold state; the 1 uA write
-      load is served in state 00 (man/stg_en let the system return there).
+    method: steady vout at 0.2 uA from the state-11 Thevenin line (vout forced at 75 % and 90 % of 3 VDD, delivered current read)
   rise_time_90:
     block: charge_pump
     kind: measured
     title: Rise of vout to 90% of its steady value, start-up state 00
-    brief: "Rise to 90%: at most 30 µs in the start-up state (hand τ ≈ 9.3 µs)."
-    brief_min: null
-    brief_max: 30.0
+    sow: "Rise to 90%: at most 30 µs in the start-up state (hand τ ≈ 9.3 µs)."
     limit_min: null
     limit_max: 30.0
     unit: us
-    conditions: {state: "00, power-up from a discharged output (VDD 0 -> VDD in 100 ns at t = 0, clock from 1 us); t90 from the clock start to 0.9 x the state-00 average", load: "20 pF (10 ohm ESR) + 1 uA sink that cannot pull vout below ground, I = IL (1 - exp(-V(vout)/50 mV))", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "00, power-up from a discharged output (VDD 0 -> VDD in 100 ns at t = 0, clock from 1 us); t90 from the clock start to 0.9 x the state-00 average", load: "20 pF (10 ohm ESR) + 1 uA sink that cannot pull vout below ground, I = IL (1 - exp(-V(vout)/50 mV))", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/charge_pump/bench_startup.spice
-    reason: ""
   ripple:
     block: charge_pump
     kind: measured
-    title: Peak-to-peak output ripple in steady state
-    brief: "Ripple: at most 50 mV."
-    brief_min: null
-    brief_max: 50.0
+    title: Peak-to-peak output ripple in steady state, each state at the Specification's load
+    sow: "Ripple: at most 50 mV."
     limit_min: null
     limit_max: 50.0
     unit: mV
-    conditions: {state: "00 at 1 uA and 11 at 0.2 uA", load: 20 pF, supply: 1.08-1.32 V, corners: quick/full}
-    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
+    conditions: {state: "00 and 11", load: "20 pF + 1 uA in both states", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V"]
+    variants: ["state=00", "state=11"]
     bench: cells/charge_pump/bench_startup.spice
-    method: peak-to-peak of the load capacitor's voltage over the last clock period of each state
-    reason: ""
+    also_benches: [cells/charge_pump/bench_power.spice, cells/charge_pump/bench_vce_load.spice]
+    method: >-
+      state=00: peak-to-peak of the load capacitor's voltage over the last clock period of
+      state 00 in the start-up bench; state=11: peak-to-peak of vout over the last 5 us of the
+      held state 11 at 20 pF + 1 uA over its last two clock periods (the run of vce_state11)
   input_power_ratio:
     block: charge_pump
     kind: measured
-    title: Steady input power, state 11 over state 00, at equal output
-    brief: "Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state at equal output."
-    brief_min: null
-    brief_max: 0.7
+    title: Steady input power, state 11 over state 00, at the Specification's load and equal output
+    sow: "Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state at equal output."
     limit_min: null
     limit_max: 0.7
     unit: ratio
-    conditions: {state: "11 / 00", load: "20 pF, no dc load (purely capacitive)", supply: 1.08-1.32 V, corners: quick/full}
+    conditions: {state: "11 / 00, each held at 20 pF + 1 uA; equal output (power_equal_output) required", load: "20 pF + 1 uA", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_power.spice
-    reason: >-
-      Limit unchanged, condition made purely capacitive. At 1 uA the conversion term
-      (N+1)·VDD·IL = 3·VDD·IL = 3.6 uW is equal in both states and dwarfs the switching
-      losses (0.1-0.3 uW with this kit's alpha_B of about 0.01), so the ratio is about 0.97
-      whatever the design, and state 11 cannot hold equal output at 1 uA (see vce_state11).
-      The saving the topology exists for is the switching loss, which the paper also
-      compares at a capacitive load.
+    also_benches: [cells/charge_pump/bench_vce_load.spice]   # the forced points the held run starts from
+    method: >-
+      P11 / P00 from the charge drawn from VDD over the last 5 us of each state held at
+      20 pF + 1 uA (pump_bench.run_at_load), both states under one numerical setting
+    requires: [power_equal_output]
+  power_equal_output:
+    block: charge_pump
+    kind: measured
+    added: true
+    beside: input_power_ratio
+    why: >-
+      The condition "at equal output" of input_power_ratio, measured: the two held states'
+      outputs at the Specification's load, state 11 against state 00. The statement of work
+      gives no tolerance; equal here is within 1 %, a third of the 50 mV ripple limit at 3.4 V.
+      input_power_ratio passes only where this row passes at the same corner.
+    title: Output of state 11 against state 00, both at 20 pF + 1 uA (designer's row)
+    sow: "(designer's row, the condition of input_power_ratio) Steady input power ... at equal output."
+    limit_min: -1.0
+    limit_max: 1.0
+    unit: "%"
+    conditions: {state: "11 and 00 held", load: "20 pF + 1 uA", load_f: 20.0e-12, load_a: 1.0e-6, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
+    bench: cells/charge_pump/bench_power.spice
+    also_benches: [cells/charge_pump/bench_vce_load.spice]   # the forced points the held run starts from
+    method: 100 x (vout11 - vout00) / vout00, each vout averaged over the last 5 us of its held state (the runs of input_power_ratio)
+  input_power_ratio_noload:
+    block: charge_pump
+    kind: measured
+    added: true
+    beside: input_power_ratio
+    why: >-
+      The switching loss the topology trades, with no dc load: at 1 uA the conversion term
+      3 VDD IL (3.6 uW) is in both states and state 11 cannot hold the output (vce_state11).
+      Each state at its own steady output (both near 3 VDD with no load): not "equal output".
+    title: Steady input power, state 11 over state 00, 20 pF and no dc load (designer's row)
+    sow: "(designer's row, beside input_power_ratio) Steady input power: the 4-stage half-clock state draws at most 0.7× the 2-stage full-clock state."
+    limit_min: null
+    limit_max: 0.7
+    unit: ratio
+    conditions: {state: "11 / 00, each at its own steady output", load: "20 pF, no dc load", load_f: 20.0e-12, load_a: 0.0, supply: 1.08-1.32 V, corners: quick/full}
+    quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
+    bench: cells/charge_pump/bench_power.spice
+    also_benches: [cells/charge_pump/bench_vce_load.spice]   # the forced points the held run starts from
+    method: >-
+      P11 / P00 from the charge drawn from VDD over the last 5 us of each state held at 20 pF
+      and no dc load, started from the forced point where the pump delivers no current (within
+      2 nA; pump_bench.run_at_load), both states under one numerical setting
   osc_current_ring:
     block: ring_oscillator
     kind: measured
     title: Supply current of the ring oscillator (with its bias)
-    brief: "Oscillator current: at most 300 nA."
-    brief_min: null
-    brief_max: 300.0
+    sow: "Oscillator current: at most 300 nA."
     limit_min: null
     limit_max: 300.0
     unit: nA
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/bcs/bcs 27C 1.32V"]
     bench: cells/ring_oscillator/bench_freq.spice
-    reason: ""
   osc_current_relax:
     block: relaxation_oscillator
     kind: measured
     title: Supply current of the relaxation oscillator (with its reference)
-    brief: "Oscillator current: at most 300 nA."
-    brief_min: null
-    brief_max: 300.0
+    sow: "Oscillator current: at most 300 nA."
     limit_min: null
     limit_max: 300.0
     unit: nA
     conditions: {state: enabled, load: clock_source input, supply: 1.08-1.32 V, corners: quick/full}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "sf/bcs/bcs -40C 1.32V"]
     bench: cells/relaxation_oscillator/bench_freq.spice
-    reason: ""
   osc_frequency_ring:
     block: ring_oscillator
     kind: measured
     title: Frequency of the ring oscillator
-    brief: "Frequency: 1 MHz ±35% over corners and supply."
-    brief_min: 0.65
-    brief_max: 1.35
+    sow: "Frequency: 1 MHz ±35% over corners and supply."
     limit_min: 0.65
     limit_max: 1.35
     unit: MHz
@@ -307,14 +346,11 @@ rows:
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "sf/bcs/bcs -40C 1.08V", "tt/typ/typ -40C 1.08V"]
     bench: cells/ring_oscillator/bench_freq.spice
     monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
-    reason: ""
   osc_frequency_relax:
     block: relaxation_oscillator
     kind: measured
     title: Frequency of the relaxation oscillator
-    brief: "Frequency: 1 MHz ±35% over corners and supply."
-    brief_min: 0.65
-    brief_max: 1.35
+    sow: "Frequency: 1 MHz ±35% over corners and supply."
     limit_min: 0.65
     limit_max: 1.35
     unit: MHz
@@ -322,14 +358,11 @@ rows:
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/wcs/wcs 85C 1.32V", "ss/bcs/bcs -40C 1.08V"]
     bench: cells/relaxation_oscillator/bench_freq.spice
     monte_carlo: {seeds_quick: 5, seeds_full: 30, seed0: 6000}
-    reason: ""
   osc_duty:
     block: clock_source
     kind: measured
     title: Duty cycle of the clock delivered to the pump
-    brief: "Duty cycle: 45 to 55%."
-    brief_min: 45.0
-    brief_max: 55.0
+    sow: "Duty cycle: 45 to 55%."
     limit_min: 45.0
     limit_max: 55.0
     unit: "%"
@@ -337,14 +370,13 @@ rows:
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "ff/bcs/bcs 85C 1.2V", "ff/wcs/wcs 85C 1.2V"]
     bench: cells/clock_source/bench_duty.spice
     variants: ["sel=0", "sel=1"]          # clk measured with each source selected, at every corner
-    reason: ""
   clock_select:
     block: clock_source
     kind: measured
     title: Selected source reaches clk (1 = sel picks the right oscillator)
-    brief: "(designer's row) Clock sources ... each about 1 MHz and selectable."
-    brief_min: null
-    brief_max: null
+    added: true
+    why: "The statement of work asks for selectable sources (requirement 3) but gives no figure."
+    sow: "(designer's row) Clock sources: a current-starved ring oscillator and a relaxation oscillator, each about 1 MHz and selectable."
     limit_min: 1.0
     limit_max: 1.0
     unit: bool
@@ -353,51 +385,50 @@ rows:
     bench: cells/clock_source/bench_duty.spice
     also_benches: [cells/ring_oscillator/bench_freq.spice, cells/relaxation_oscillator/bench_freq.spice]
     method: clk's frequency at sel=0 and sel=1 against each oscillator's own (bench_freq) at the same corner
-    reason: "Added row: the brief asks for selectable sources but gives no figure."
   core_area:
     block: charge_pump
     kind: design
     title: Pump core area (stages, bypass, reducer, drivers, counter) from the layout
-    brief: "Pump core area: at most 0.06 mm²."
-    brief_min: null
-    brief_max: 0.06
+    sow: "Pump core area: at most 0.06 mm²."
     limit_min: null
     limit_max: 0.06
     unit: mm2
     conditions: {state: n/a, load: n/a, supply: n/a, corners: drawn layout (prBoundary)}
     bench: coxpump/sim/benches/core_area.py
     method: area of the charge_pump layout's prBoundary
-    reason: ""
   reducer_half_level:
     block: clock_reducer
     kind: measured
     title: CKAR output over VDD in reduction mode (CKAR_En=1), pump stages as load
-    brief: "(designer's row) a switched-capacitor clock-amplitude reducer that supplies VDD or VDD/2."
-    brief_min: null
-    brief_max: null
+    added: true
+    why: >-
+      The statement of work gives VDD/2 without a tolerance (requirement 2): +-10 % at no dc
+      load (hand 0.483); at the 0.2 uA hold load the level sags to about 0.41 by
+      1/(f Cckar) = 100 kOhm.
+    sow: "(designer's row) a switched-capacitor clock-amplitude reducer that supplies VDD or VDD/2."
     limit_min: 0.45
     limit_max: 0.55
     unit: ratio
-    conditions: {state: "11", load: "drivers of 4 stages, vout 20 pF without dc load", supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
+    conditions: {state: "11", load: "drivers of 4 stages, vout 20 pF without dc load", load_f: 20.0e-12, load_a: 0.0, supply: 1.08-1.32 V, corners: "quick/full, 30-seed MC"}
     quick_corners: ["tt/typ/typ 27C 1.2V", "ss/wcs/wcs 85C 1.08V", "ff/bcs/bcs -40C 1.32V", "tt/wcs/wcs -40C 1.08V"]
     bench: cells/charge_pump/bench_power.spice
-    method: vck over VDD averaged over the held state 11 (the reducer in its place in the pump)
+    also_benches: [cells/charge_pump/bench_vce_load.spice]   # the forced points the held run starts from
+    method: >-
+      vck over VDD averaged over the last 5 us of state 11 held with no dc load (the runs of
+      input_power_ratio_noload; the reducer in its place in the pump); the Monte Carlo seeds
+      one step of 12 us from the hand estimate
     monte_carlo: {seeds_quick: 3, seeds_full: 30, seed0: 1000}
-    reason: >-
-      Added row: the brief gives VDD/2 without a tolerance. +-10% at no dc load (hand 0.483);
-      at the 0.2 uA hold load the level sags to about 0.41 by 1/(f Cckar) = 100 kOhm, which
-      the vce_state11 row already covers.
   device_voltage_margin:
     block: charge_pump
     kind: measured
     title: Smallest margin of any device's |Vgs|, |Vds|, |Vgb|, well-sub against its kit limit
-    brief: "(milestone 1) Milestone 1 also checks every device voltage against the kit's limits."
-    brief_min: 0.0
-    brief_max: null
+    added: true
+    why: "The statement of work's milestone 1 checks every device voltage against the kit's limits (statement of work, Specification, last paragraph); this row holds it in every run."
+    sow: "(designer's row) Milestone 1 also checks every device voltage against the kit's limits."
     limit_min: 0.0
     limit_max: null
     unit: V
-    conditions: {state: "00, 01, 11 and the 00->11 change", load: "20 pF + 0..1 uA", supply: 1.32 V, corners: quick/full}
+    conditions: {state: "00, 01, 11 and the 00->11 change", load: "20 pF + 1 uA in state 00, 0.2 uA after the change", load_f: 20.0e-12, load_a: [1.0e-6, 0.2e-6], supply: 1.08-1.32 V, corners: quick/full}
     bench: cells/charge_pump/bench_startup.spice
     method: max |V| between device terminals over the start-up and the 00 -> 11 change (pump_bench.monitor)
     quick_corners:
@@ -410,4 +441,3 @@ rows:
       # margin of the full run (-0.096 V); the over-voltage on the 00 -> 11 edge grows with a
       # slow NMOS at a high, cold supply
       - "ss/bcs/bcs -40C 1.32V"
-    reason: ""

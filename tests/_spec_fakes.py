@@ -18,13 +18,17 @@ from coxpump.spec.results import Row
 
 def fake_deck(path: Path, spec: dict, bench_file: str, name: str, temp_c: float, vdd_v: float, mc: bool = False,
               **override) -> Path:
-    """A deck as the benches write them; `override` replaces one line's value (temp, vdd, ...)."""
+    """A deck as the benches write them; `override` replaces one line's value (temp, vdd, ...).
+    `cond`: the spec row's conditions, whose load (load_f, load_a) the deck carries."""
     mos, cap, res = name.split("/")
     sfx = "_mismatch" if mc else ""
     d = spec["design"]
+    cond = override.pop("cond", None) or {}
+    la = cond.get("load_a", d["load_current_write_a"])
+    la = la if isinstance(la, list) else [la]
     f = dict(bench=bench_file, mos=f"{mos}{sfx}", cap=f"{cap}{sfx}", res=f"{res}{sfx}", temp=f"{temp_c:g}",
-             vdd=f"{vdd_v:g}", period=f"{1 / d['clock_frequency_hz']:g}", cl=f"{d['load_capacitance_f']:g}",
-             il=f"{d['load_current_write_a']:g}", ih=f"{d['load_current_hold_a']:g}")
+             vdd=f"{vdd_v:g}", period=f"{1 / d['clock_frequency_hz']:g}",
+             cl=f"{cond.get('load_f', d['load_capacitance_f']):g}", il=f"{la[0]:g}", ih=f"{la[-1]:g}")
     f.update(override)
     text = (f"* bench: {f['bench']}\n.lib cornerMOSlv.lib mos_{f['mos']}\n.lib cornerCAP.lib cap_{f['cap']}\n"
             f".lib cornerRES.lib res_{f['res']}\n.temp {f['temp']}\n.param vd={f['vdd']}\n"
@@ -57,12 +61,14 @@ def good_rows(spec_path: Path, deck_dir: Path, quick: bool = True) -> list[Row]:
         for k in keys:
             *name, t, v = k.split()
             temp, vdd = float(t[:-1]), float(v[:-1])
-            deck = fake_deck(deck_dir / rid / f"{len(rows)}.spice", spec, sr["bench"], name[0], temp, vdd)
+            deck = fake_deck(deck_dir / rid / f"{len(rows)}.spice", spec, sr["bench"], name[0], temp, vdd,
+                             cond=sr.get("conditions"))
             rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"], corner=" ".join(name),
                             temp_c=temp, vdd_v=vdd, decks=(deck,)))
         for s in seeds:
             c = corners.TYPICAL
-            deck = fake_deck(deck_dir / rid / f"seed{s}.spice", spec, sr["bench"], c.name, c.temp_c, c.vdd_v, mc=True)
+            deck = fake_deck(deck_dir / rid / f"seed{s}.spice", spec, sr["bench"], c.name, c.temp_c, c.vdd_v, mc=True,
+                             cond=sr.get("conditions"))
             rows.append(Row(block=sr["block"], parameter=rid, measured=val, unit=sr["unit"],
                             corner=f"{c.name} mismatch", temp_c=c.temp_c, vdd_v=c.vdd_v, seed=s, decks=(deck,)))
     return rows

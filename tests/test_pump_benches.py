@@ -159,7 +159,7 @@ def test_startup_falls_back_only_on_an_abort(nets, tmp_path, monkeypatch):
     assert all(r.measured != r.measured and len(r.decks) == len(pb.STARTUP_NUMERICS) for r in rows)
 
 
-def test_startup_deck_is_the_briefs_power_up(nets):
+def test_startup_deck_is_the_statement_of_works_power_up(nets):
     """Power-up from a discharged output: supply ramped from 0 at t = 0, clock from T_CLK0
     with the period of design.clock_frequency_hz, the design's load capacitance and currents,
     a sink that cannot pull vout below ground; the deck names its template on its first line."""

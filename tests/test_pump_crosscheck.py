@@ -42,7 +42,7 @@ def _t90(t90, v0=V0, vf=VF):
 
 
 def test_eq6_hand_figures():
-    # eq. (6) with N = 2, C = 5 pF, CL = 20 pF, f = 1 MHz: the brief's hand tau of 9.3 us
+    # eq. (6) with N = 2, C = 5 pF, CL = 20 pF, f = 1 MHz: the statement of work's hand tau of 9.3 us
     assert xc.tau_eq6(N00, C_STAGE, CL, F) == pytest.approx(9.333e-6, rel=1e-3)
     assert xc.t90_first_order(10e-6, 0.0, 3.0) == pytest.approx(10e-6 * math.log(10))
     assert math.isnan(xc.t90_first_order(10e-6, 2.8, 3.0))      # already above 90 %
@@ -141,25 +141,25 @@ def test_read_raw_reads_a_binary_raw_file(tmp_path):
 
 @pytest.fixture(scope="module")
 def typical():
-    """The typical start-up run of `make spec QUICK=1` (same call, same deck) and the state-00
-    load line at typical, side by side on two cores."""
+    """The typical start-up run of `make spec QUICK=1` and its state 00 held at 1 uA (same
+    calls, same decks as the spec's), side by side on two cores."""
     pump, cnt = pb.netlists("schematic")
 
     def one(job):
         if job == "startup":
             return pb.run_startup(cn.TYPICAL, True, pump, cnt)
-        return pb.run_loadline(cn.TYPICAL, "00", pump, cnt, workers=1)
-    return env.parallel(one, ["startup", "loadline"])
+        return pb.run_at_load(cn.TYPICAL, "00", pb.IL_WRITE, pump, cnt)
+    return env.parallel(one, ["startup", "at_load"])
 
 
 def test_startup_figures_agree_with_their_second_measurement(typical):
-    st, ll = typical
+    st, held = typical
     vdd = cn.TYPICAL.vdd_v
     checks = [
         _t90(st.rise_us * 1e-6, st.v_start, st.v00),
         xc.check_ripple(st.ripple00_mv * 1e-3, pb.IL_WRITE, F, CL, "ripple, state 00"),
         xc.check_ripple(st.ripple11_mv * 1e-3, pb.IL_HOLD, F / 2, CL, "ripple, state 11"),
-        xc.check_vce(100 * st.v00 / (3 * vdd), 100 * ll.vout_at(pb.IL_WRITE) / (3 * vdd)),
+        xc.check_vce(100 * st.v00 / (3 * vdd), 100 * held.vout / (3 * vdd)),
     ]
     # the device margin's worst pair, recomputed from the waveforms the deck wrote
     waves = xc.read_raw(st.run.folder / pb.WAVE_FILE)

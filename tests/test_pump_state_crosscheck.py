@@ -1,12 +1,14 @@
 """Cross-checks of the held-state figures at typical (issue 15), each against an independent
 reading of the same quantity:
 
-- vce_state11 (load line, the row's method) against a direct transient at the hold load and
+- vce_state11_hold (load line, the row's method) against a direct transient at the hold load and
   20 pF started on the line's prediction;
-- the input power of both states (the power bench's charge integrator, what the row uses)
-  against the average supply current of the same run;
-- reducer_half_level (vck/VDD of the settled state-11 run) against vck/VDD in the load-line
-  bench at its hold point.
+- the input power of both states held with no dc load and at 1 uA (the power bench's charge
+  integrator, what the rows use) against the average supply current of the same run;
+- reducer_half_level (vck/VDD of state 11 held with no dc load) against vck/VDD in the
+  load-line bench at its two points, extrapolated to no pump current;
+- vce_state11 at 1 uA (the direct run) against the forced points' vout at 1 uA, and the
+  ripple of state 11 at 1 uA against IL / (2 f CL).
 
 The comparisons are the pure functions of coxpump/sim/crosscheck.py; the first tests feed
 them known-bad readings (a doubled figure, a swapped sign, a minimum in place of a maximum)
@@ -131,14 +133,16 @@ def test_decks_name_their_bench_and_take_load_and_clock_from_the_design(nets):
 
 
 def test_rows_carry_the_decks_that_produced_them(nets, tmp_path, monkeypatch):
-    """vce_state11, input_power_ratio and reducer_half_level name every run behind them
-    (stand-in runs: the state runs' settling step too, both load-line points)."""
+    """vce_state11, ripple (state=11), input_power_ratio and power_equal_output (held at 1 uA),
+    vce_state11_hold, input_power_ratio_noload and reducer_half_level name every run behind
+    them (stand-in runs: the state runs' settling step too, both load-line points, every forced
+    point of the 1 uA search and its direct run)."""
     from coxpump.sim.ngspice import Run
 
     def fake_run(tag):
         return Run(tmp_path / tag, tmp_path / tag / "log", 0.0,
-                   {"vavg": 3.3, "ivdd": -1e-6, "vckavg": 0.59, "vmax": 3.3, "vmin": 3.3,
-                    "vdrift": 3.3, "iout": 0.25e-6, "qvdd_a": 1.0, "qvdd_b": 2.0})
+                   {"vavg": 3.3, "ivdd": -1e-6, "vckavg": 0.59, "vmax": 3.3, "vmin": 3.3, "vcmax": 3.31,
+                    "vcmin": 3.29, "vdrift": 3.3, "iout": 0.25e-6, "qvdd_a": 1.0, "qvdd_b": 2.0})
 
     def state(c, s, il, pump, cnt, t_stop, seed=None, tag="", settle_s=None, **kw):
         r = fake_run(f"state_{s}_{c.temp_c:g}_{seed}")
@@ -150,36 +154,45 @@ def test_rows_carry_the_decks_that_produced_them(nets, tmp_path, monkeypatch):
         ll = pb.fit_line([(2.7, 0.57e-6), (3.24, 0.25e-6)])
         ll.runs = (fake_run(f"ll075_{c.temp_c:g}"), fake_run(f"ll09_{c.temp_c:g}"))
         return ll
+
+    def at_load(c, s, il, pump, cnt, start_points=(), first=None, tag=""):
+        r = fake_run(f"at_{s}_{c.temp_c:g}")
+        r.numerics = "gear2"
+        return pb.AtLoad(c, s, il, [(3.0, il)], (fake_run(f"pt_{s}_{c.temp_c:g}"),), r)
     monkeypatch.setattr(pb, "run_state", state)
     monkeypatch.setattr(pb, "run_loadline", line)
+    monkeypatch.setattr(pb, "run_at_load", at_load)
     monkeypatch.setattr(pb, "run_startup", lambda *a, **k: RuntimeError("not run here"))
     rows = cp.run(True, "schematic") + cr.run(True, "schematic", seeds=1)
     for r in rows:
-        if r.parameter == "vce_state11":
-            assert [d.parent.name for d in r.decks] == [f"ll075_{r.temp_c:g}", f"ll09_{r.temp_c:g}"]
-        elif r.parameter == "input_power_ratio":
-            t = f"{r.temp_c:g}"
-            assert [d.parent.name for d in r.decks] == [f"state_00_{t}_None", f"settle_00_{t}",
-                                                        f"state_11_{t}_None", f"settle_11_{t}"]
+        t = f"{r.temp_c:g}"
+        names = [d.parent.name for d in r.decks]
+        if r.parameter == "vce_state11_hold":
+            assert names == [f"ll075_{t}", f"ll09_{t}"]
+        elif r.parameter == "vce_state11" or (r.parameter == "ripple" and "state=11" in r.corner):
+            assert names == [f"at_11_{t}", f"pt_11_{t}"]
+        elif r.parameter in ("input_power_ratio", "power_equal_output", "input_power_ratio_noload"):
+            assert names == [f"at_00_{t}", f"pt_00_{t}", f"at_11_{t}", f"pt_11_{t}"]
         elif r.parameter == "reducer_half_level":
             assert r.decks and all(d.name == "deck.spice" for d in r.decks)
             assert len(r.decks) == (1 if r.seed else 2)
-    assert {"vce_state11", "input_power_ratio", "reducer_half_level"} <= {r.parameter for r in rows}
+    assert {"vce_state11", "vce_state11_hold", "input_power_ratio", "power_equal_output", "input_power_ratio_noload",
+            "reducer_half_level", "ripple"} <= {r.parameter for r in rows}
 
 
 # ---- the cross-checks, simulated at typical ---------------------------------------------------
 @pytest.fixture(scope="module")
 def typical(nets):
-    """The typical corner's runs of `make spec QUICK=1` (same calls, same decks)."""
+    """The typical corner's runs of `make spec QUICK=1` (the bench module's own calls, same
+    decks): the state-11 chain (load line, then state 11 at 1 uA and with no dc load from its
+    points) and the state-00 chain (1 uA, then no dc load from its points), side by side."""
     pump, cnt = nets
     c = cn.TYPICAL
 
-    def one(job):        # side by side on the cores there are (each a chain of two runs)
-        if job == "line":
-            return pb.run_loadline(c, "11", pump, cnt, workers=1)
-        return pb.run_state(c, job, 0.0, pump, cnt, cp.STATE_T_STOP)
-    ll, r11, r00 = env.parallel(one, ["line", "11", "00"])
-    return c, ll, {"11": r11, "00": r00}
+    def one(job):
+        return (cp.state11_chain if job == "11" else cp.state00_chain)(c, True, pump, cnt)
+    (ll, at11, r11), (at00, r00) = env.parallel(one, ["11", "00"])
+    return c, ll, {"11": r11, "00": r00, "11@1uA": at11, "00@1uA": at00}
 
 
 def test_vce11_load_line_against_a_direct_transient(nets, typical):
@@ -199,7 +212,7 @@ def test_vce11_load_line_against_a_direct_transient(nets, typical):
 def test_input_power_against_the_average_supply_current(typical, state):
     c, _, runs = typical
     r = runs[state]
-    check = xc.power_check(pb.state_power(r, c, cp.STATE_T_STOP), xc.power_from_current(r["ivdd"], c.vdd_v))
+    check = xc.power_check(r.power, xc.power_from_current(r.run["ivdd"], c.vdd_v))
     print(check)
     assert check.ok, check
 
@@ -209,6 +222,64 @@ def test_reducer_level_against_the_load_line_bench(typical):
     row's load-line runs), extrapolated to no pump current: another bench, vout forced."""
     c, ll, runs = typical
     other = xc.level_at_no_load([(r["iout"], r["vckavg"] / c.vdd_v) for r in ll.runs])
-    check = xc.reducer_level_check(runs["11"]["vckavg"] / c.vdd_v, other)
+    check = xc.reducer_level_check(runs["11"].run["vckavg"] / c.vdd_v, other)
+    print(check)
+    assert check.ok, check
+
+
+# ---- the states held at the Specification's load (1 uA) ---------------------------------------
+def test_vout_at_current_interpolates_between_the_bracketing_points():
+    pts = [(2.70, 0.712e-6), (3.24, 0.249e-6), (2.3642, 0.9411e-6), (2.2777, 0.9844e-6)]
+    v = xc.vout_at_current(pts, 1e-6)
+    assert v == pytest.approx(2.2777 - (1e-6 - 0.9844e-6) * (2.3642 - 2.2777) / (0.9844e-6 - 0.9411e-6))
+    # with a point past 1 uA it interpolates between that one and the nearest below
+    assert xc.vout_at_current(pts + [(2.20, 1.02e-6)], 1e-6) == pytest.approx(
+        2.2777 + (1e-6 - 0.9844e-6) * (2.20 - 2.2777) / (1.02e-6 - 0.9844e-6))
+    assert math.isnan(xc.vout_at_current(pts[:1], 1e-6))
+
+
+def test_at_load_checks_catch_the_errors_they_exist_for():
+    row, ref = 62.99, 62.40
+    assert xc.at_load_vce_check(row, ref).ok
+    assert not xc.at_load_vce_check(2 * row, ref).ok and not xc.at_load_vce_check(row / 2, ref).ok
+    assert not xc.at_load_vce_check(86.14, ref).ok                   # state 00's figure in its place
+    assert not xc.at_load_vce_check(ref + 1.51, ref).ok and xc.at_load_vce_check(ref + 1.49, ref).ok
+    assert not xc.at_load_vce_check(math.nan, ref).ok
+    hand = xc.ripple_hand(1e-6, 1e6, 20e-12)
+    assert xc.check_ripple(21.1e-3, 1e-6, 1e6, 20e-12, band=xc.RIPPLE_AT_LOAD_BAND).ok
+    for bad in (2 * 21.1e-3, 21.1e-3 / 2, -21.1e-3):
+        assert not xc.check_ripple(bad, 1e-6, 1e6, 20e-12, band=xc.RIPPLE_AT_LOAD_BAND).ok
+    assert hand == pytest.approx(25e-3)
+
+
+@pytest.fixture(scope="module")
+def at_load_typical(typical):
+    """Both states held at 1 uA at typical (the spec's runs, from the fixture above)."""
+    c, _, runs = typical
+    return c, {"00": runs["00@1uA"], "11": runs["11@1uA"]}
+
+
+def test_vce_state11_at_1ua_against_the_forced_points(at_load_typical):
+    c, at = at_load_typical
+    r = at["11"]
+    check = xc.at_load_vce_check(xc.vce_pct(r.vout, c.vdd_v),
+                                 xc.vce_pct(xc.vout_at_current(r.points, pb.IL_WRITE), c.vdd_v))
+    print(f"{check}; forced points {r.points}; direct drift {r.drift_mv:+.2f} mV/5 us")
+    assert check.ok, check
+
+
+@pytest.mark.parametrize("state", ["00", "11"])
+def test_power_at_1ua_against_the_average_supply_current(at_load_typical, state):
+    c, at = at_load_typical
+    r = at[state]
+    check = xc.power_check(r.power, xc.power_from_current(r.run["ivdd"], c.vdd_v))
+    print(check)
+    assert check.ok, check
+
+
+def test_ripple_of_state_11_at_1ua_against_the_hand_figure(at_load_typical):
+    c, at = at_load_typical
+    check = xc.check_ripple(at["11"].ripple_mv * 1e-3, pb.IL_WRITE, pb.F_CLK, pb.CL_F, "ripple, state 11 at 1 uA",
+                            band=xc.RIPPLE_AT_LOAD_BAND)
     print(check)
     assert check.ok, check

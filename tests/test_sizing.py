@@ -1,5 +1,5 @@
 """Unit tests of the sizing model (coxpump.sizing): every formula against independent
-numbers (the brief's hand tau, the paper's eq. (8)/(9) examples and Table 1, its 65 nm
+numbers (the statement of work's hand tau, the paper's eq. (8)/(9) examples and Table 1, its 65 nm
 design values) and against numeric optimisation; the device-voltage table; the cached
 alpha measurement re-measured with ngspice."""
 import math
@@ -12,9 +12,9 @@ from coxpump.sizing import analysis, devices, measure, model, spec_table
 US = 1e-6
 
 
-# --- eq. (6), rise time: the brief's own hand tau ---------------------------------------
-def test_brief_hand_tau_is_9p3_us():
-    # brief: 2 stages, 10 pF total pumping capacitance, 1 MHz, 20 pF load -> tau ~ 9.3 us
+# --- eq. (6), rise time: the statement of work's own hand tau ---------------------------------------
+def test_sow_hand_tau_is_9p3_us():
+    # statement of work: 2 stages, 10 pF total pumping capacitance, 1 MHz, 20 pF load -> tau ~ 9.3 us
     tau = model.tau_s(2, 1e6, 10e-12 / 2, 20e-12)
     assert tau == pytest.approx(9.333e-6, rel=1e-3)
     # by hand: 2/(1e6*5e-12) = 400 kOhm; 2*5 pF/3 + 20 pF = 23.33 pF
@@ -137,7 +137,7 @@ def test_bad_input_is_one_clear_error():
         devices.nodes("12", 1.2)
 
 
-# --- the design and the brief checked against itself ---------------------------------------
+# --- the design and the statement of work checked against itself ---------------------------------------
 @pytest.fixture(scope="module")
 def design():
     spec = spec_table.load()
@@ -147,7 +147,7 @@ def design():
 def test_design_meets_its_limits_by_hand(design):
     f = analysis.figures(design)
     spec = spec_table.load()["rows"]
-    assert f["tau_00"] == pytest.approx(9.333e-6, rel=1e-3)      # the brief's hand tau, kept
+    assert f["tau_00"] == pytest.approx(9.333e-6, rel=1e-3)      # the statement of work's hand tau, kept
     assert f["t90_00"] * 1e6 <= spec["rise_time_90"]["limit_max"]
     assert f["vce_00"] * 100 >= spec["vce_state00"]["limit_min"]
     assert f["vce_11"] * 100 >= spec["vce_state11"]["limit_min"]
@@ -158,9 +158,9 @@ def test_design_meets_its_limits_by_hand(design):
     assert lo <= f["reducer_level_noload"] <= hi
 
 
-def test_brief_against_itself(design):
-    b = analysis.brief_check(design.alpha_b, design.alpha_t)
-    assert b["brief_tau"] == pytest.approx(9.33e-6, rel=1e-2)
+def test_sow_against_itself(design):
+    b = analysis.sow_check(design.alpha_b, design.alpha_t)
+    assert b["sow_tau"] == pytest.approx(9.33e-6, rel=1e-2)
     assert b["t90_00_bypass"] > 30e-6           # 10 pF with half idle misses 30 us
     assert b["vce_00_1uA"] < 0.80
     assert b["vce_11_1uA"] < 0.80               # 80 % in state 11 at 1 uA does not hold

@@ -1,6 +1,6 @@
 """The spec checker (coxpump.spec.run) on planted benches: it passes a clean set and fails
 on a failing row, an unknown row id, a missing row, a bench that raises, missing supply
-coverage and a spec table whose limit changed without a reason."""
+coverage and a spec table whose limit is not the statement of work's."""
 import csv
 import sys
 import textwrap
@@ -51,10 +51,10 @@ def test_clean_benches_pass_and_csv_has_the_fixed_header(tmp_path, capsys):
     with open(csv_path) as fh:
         rows = list(csv.DictReader(fh))
     assert list(rows[0].keys()) == ["block", "parameter", "view", "corner", "temp_c", "vdd_v", "seed",
-                                    "measured", "unit", "limit_min", "limit_max", "brief", "pass"]
+                                    "measured", "unit", "limit_min", "limit_max", "sow", "pass"]
     assert all(r["pass"] == "yes" for r in rows)
     rip = next(r for r in rows if r["parameter"] == "ripple")
-    assert rip["limit_max"] == "50" and "50 mV" in rip["brief"]
+    assert rip["limit_max"] == "50" and rip["sow"] == "Ripple: at most 50 mV."
     text = rep.read_text()
     assert "Result: PASS" in text and "ripple" in text and "ngspice" in text
     # the datasheet is built from the same csv
@@ -62,7 +62,7 @@ def test_clean_benches_pass_and_csv_has_the_fixed_header(tmp_path, capsys):
     assert "Ripple" in ds or "ripple" in ds.lower()
 
 
-SLOW_RIPPLE_51 = ("for r in rows:\n        if r.parameter == 'ripple' and r.corner == 'ss/wcs/wcs': r.measured = 51.0")
+SLOW_RIPPLE_51 = ("for r in rows:\n        if r.parameter == 'ripple' and r.corner == 'ss/wcs/wcs state=00': r.measured = 51.0")
 
 
 def test_planted_failing_row_fails(tmp_path, capsys):
@@ -117,7 +117,7 @@ def test_supply_coverage_is_checked(tmp_path, capsys):
     assert "FAIL supply_range" in out
 
 
-def test_limit_changed_without_reason_fails_the_run(tmp_path, capsys):
+def test_a_limit_off_the_statement_of_work_fails_the_run(tmp_path, capsys):
     data = yaml.safe_load(env.SPEC_YAML.read_text())
     data["rows"]["ripple"]["limit_max"] = 80.0          # loosened silently
     spec_path = tmp_path / "spec.yaml"
@@ -125,10 +125,10 @@ def test_limit_changed_without_reason_fails_the_run(tmp_path, capsys):
     pkg = make_pkg(tmp_path, "bench_limit", {"all": ""}, spec_path)
     rc, _, _ = run_checker(tmp_path, pkg, spec_path)
     assert rc == 1
-    assert "ripple: limit differs from the brief" in capsys.readouterr().out
+    assert "ripple: limit_max 80.0 is not the statement of work's 50.0" in capsys.readouterr().out
 
 
-def test_brief_row_deleted_fails_the_run(tmp_path, capsys):
+def test_a_specification_row_deleted_fails_the_run(tmp_path, capsys):
     data = yaml.safe_load(env.SPEC_YAML.read_text())
     del data["rows"]["core_area"]
     spec_path = tmp_path / "spec.yaml"
@@ -165,13 +165,13 @@ def _run_known(tmp_path, pkg, known):
 
 
 def _entry(corners: dict, noise=0.5, view="schematic", cause="diagnosed: test"):
-    return {"view": view, "corners": corners, "noise": noise, "noise_source": "test", "cause": cause}
+    return {"kind": "fails", "view": view, "corners": corners, "noise": noise, "noise_source": "test", "cause": cause}
 
 
 def test_known_shortfall_accepts_only_the_listed_row(tmp_path, capsys):
     extra = SLOW_RIPPLE_51
     pkg = make_pkg(tmp_path, "bench_known", {"all": extra}, env.SPEC_YAML)
-    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": _entry({"ss/wcs/wcs 85C 1.08V": 51.0})})) == 0
+    assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": _entry({"ss/wcs/wcs state=00 85C 1.08V": 51.0})})) == 0
     out = capsys.readouterr().out
     assert "KNOWN FAIL charge_pump/ripple" in out
     # the report and CSV still say fail
@@ -185,7 +185,7 @@ def test_known_shortfall_accepts_only_the_listed_row(tmp_path, capsys):
 
 def test_known_shortfall_needs_a_cause_corners_and_noise(tmp_path, capsys):
     pkg = make_pkg(tmp_path, "bench_known2", {"all": ""}, env.SPEC_YAML)
-    ok = _entry({"ss/wcs/wcs 85C 1.08V": 51.0})
+    ok = _entry({"ss/wcs/wcs state=00 85C 1.08V": 51.0})
     for key, bad in (("cause", ""), ("corners", {}), ("noise", -1), ("noise", None), ("noise_source", ""),
                      ("view", "layout"), ("corners", {"ss/wcs/wcs 85C 1.08V": "big"})):
         assert _run_known(tmp_path, pkg, _known(tmp_path, {"ripple": ok | {key: bad}})) == 2, key

@@ -49,8 +49,34 @@ def test_each_limit_passes_at_the_edge_and_fails_one_step_past(base, rid):
         assert _check(rows) == [], f"{rid} at its {side} limit {lim} must pass"
         target.measured = just_past(float(lim), down=side == "min")
         probs = _check(rows)
-        assert len(probs) == 1 and probs[0].startswith(f"FAIL {sr['block']}/{rid} "), (rid, side, probs)
+        # a row that another row requires (its condition) takes that row with it at the same corner
+        needed_by = [q for q, s in ROWS.items() if rid in (s.get("requires") or [])]
+        assert len(probs) == 1 + len(needed_by) and probs[0].startswith(f"FAIL {sr['block']}/{rid} "), \
+            (rid, side, probs)
+        for q in needed_by:
+            assert any(p.startswith(f"FAIL {ROWS[q]['block']}/{q} ") and "its condition is not met: "
+                       f"{rid}" in p for p in probs), (q, probs)
     assert tested >= 1, f"{rid} has no limit"
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_a_row_passes_only_where_its_required_row_passes_at_the_same_corner(base, side):
+    # input_power_ratio "at equal output": its own figure inside its limit, power_equal_output
+    # one step past its limit at one corner while it passes at the others
+    rows = copy.deepcopy(base)
+    eq = [r for r in rows if r.parameter == "power_equal_output"]
+    lim = float(ROWS["power_equal_output"][f"limit_{side}"])
+    eq[1].measured = just_past(lim, down=side == "min")
+    probs = _check(rows)
+    key = run.row_key(eq[1])
+    ratio = [p for p in probs if p.startswith("FAIL charge_pump/input_power_ratio ")]
+    assert len(ratio) == 1 and key.split()[0] in ratio[0] and "its condition is not met" in ratio[0], probs
+    eq[1].measured = lim                                     # the twin at the limit: both pass
+    assert _check(rows) == []
+    # no equal-output figure at a corner: the ratio fails there too
+    rows = [r for r in copy.deepcopy(base) if not (r.parameter == "power_equal_output" and run.row_key(r) == key)]
+    probs = _check(rows)
+    assert any("power_equal_output has no figure there" in p for p in probs), probs
 
 
 @pytest.mark.parametrize("rid", MEASURED)
@@ -68,6 +94,8 @@ def test_each_required_corner_missing_fails_the_coverage(base, rid):
     for k in keys:
         rows = [r for r in base if not (r.parameter == rid and run.row_key(r) == k)]
         probs = _check(rows)
+        # a row another row requires takes it with it there ("its condition is not met")
+        probs = [p for p in probs if f"its condition is not met: {rid} has no figure there" not in p]
         assert probs == [f"COVERAGE {rid}: no figure at {k} (a corner of its short form)"], probs
     for s in seeds:
         rows = [r for r in base if not (r.parameter == rid and r.seed == s)]
@@ -108,24 +136,31 @@ AUDITED = {   # what is planted in one deck -> the words the audit names
     "period": ("2e-06", "clocks at period"), "cl": ("1e-11", "loads vout with"), "il": ("5e-07", "draws load currents"),
     "ih": ("1e-07", "draws load currents"),
 }
+# the row each plant goes on (vce_state00 unless said): the hold level after the state change
+# is a condition of the device-voltage row; a held state-11 row draws its level from t = 0
+AUDITED_ROW = {"ih": "device_voltage_margin", "il11": "vce_state11", "il0": "input_power_ratio_noload"}
+AUDITED.update({"il11": ("2e-07", "draws load currents"), "il0": ("1e-06", "draws load currents")})
 
 
 @pytest.mark.parametrize("what", sorted(AUDITED))
 def test_a_deck_off_the_table_fails_the_audit(base, tmp_path, what):
     value, words = AUDITED[what]
+    rid = AUDITED_ROW.get(what, "vce_state00")
     rows = copy.deepcopy(base)
-    r = next(r for r in rows if r.parameter == "vce_state00" and r.corner == "ss/wcs/wcs")
+    r = next(r for r in rows if r.parameter == rid and r.corner == "ss/wcs/wcs")
     name = r.corner
-    r.decks = (fake_deck(tmp_path / "bad.spice", SPEC, ROWS["vce_state00"]["bench"], name, r.temp_c, r.vdd_v,
-                         **{what: value}),)
+    key = {"il11": "il", "il0": "il"}.get(what, what)
+    over = {key: value} if key != "il" or what == "il" else {"il": value, "ih": value}
+    r.decks = (fake_deck(tmp_path / "bad.spice", SPEC, ROWS[rid]["bench"], name, r.temp_c, r.vdd_v,
+                         cond=ROWS[rid]["conditions"], **over),)
     probs = _check(rows)
-    assert len(probs) == 1 and probs[0].startswith("AUDIT vce_state00 ss/wcs/wcs") and words in probs[0], probs
+    assert len(probs) == 1 and probs[0].startswith(f"AUDIT {rid} ss/wcs/wcs") and words in probs[0], probs
 
 
 def test_a_measured_figure_without_a_deck_fails_the_audit(base):
     rows = copy.deepcopy(base)
     next(r for r in rows if r.parameter == "ripple").decks = ()
-    assert _check(rows) == ["AUDIT ripple tt/typ/typ 27C 1.2V: no deck recorded for a measured figure"]
+    assert _check(rows) == ["AUDIT ripple tt/typ/typ state=00 27C 1.2V: no deck recorded for a measured figure"]
 
 
 def test_every_bench_the_table_names_exists_and_a_missing_one_fails_validation():
@@ -137,7 +172,7 @@ def test_every_bench_the_table_names_exists_and_a_missing_one_fails_validation()
 
 # ---- the shortfall list: scoped by view, corner and value -----------------------------------
 def _known(rid, key, worst, noise, view="schematic"):
-    return {rid: dict(view=view, corners={key: worst}, noise=noise, noise_source="t", cause="t")}
+    return {rid: dict(kind="fails", row=rid, view=view, corners={key: worst}, noise=noise, noise_source="t", cause="t")}
 
 
 def _with(base, rid, key, value):
@@ -190,17 +225,18 @@ def test_a_shortfall_is_excused_only_at_its_corner_and_within_its_noise(base, ri
     # listed for the other view: not excused in this one
     checked, fails = run.check(_with(base, rid, at, worst), SPEC, "schematic", True)
     left, acc = run.apply_known(fails, checked, _known(rid, at, worst, noise, view="pex"), "schematic", SPEC)
-    assert acc == [] and "listed for the pex view" in left[0]
+    assert acc == [] and left == fails and len(left) == 1
 
 
 def test_the_committed_list_is_valid_and_prints_every_field():
-    known = shortfalls.load(None, SPEC)
-    text = shortfalls.render(known, SPEC)
+    known = shortfalls.figure_entries(shortfalls.load(None, SPEC), "schematic")
+    text = " ".join(shortfalls.render(shortfalls.load(None, SPEC), SPEC).split())
     for rid, e in known.items():
         sr = ROWS[rid]
-        assert rid in text and spec_table.limit_text(sr) in text and " ".join(sr["brief"].split()) in text
+        sow = ROWS[sr["beside"]]["sow"] if sr.get("beside") else sr["sow"]   # a designer's row: the one it sits beside
+        assert rid in text and spec_table.limit_text(sr) in text and " ".join(sow.split()) in text
         for k, v in e["corners"].items():
-            assert f"at {k}: worst {v:g}" in text
+            assert (f"at {k}: worst {v:g}" if v == v else f"at {k}: no figure") in text
         assert f"noise {e['noise']:g}" in text and e["cause"][:60] in " ".join(text.split())
         # every listed corner of the schematic view is one the short form runs: CI sees it
         if e["view"] == "schematic":
@@ -208,12 +244,12 @@ def test_the_committed_list_is_valid_and_prints_every_field():
             assert all(k in keys for k in e["corners"]), (rid, list(e["corners"]), keys)
 
 
-def test_the_report_prints_each_limit_and_brief_from_the_table(base, tmp_path):
+def test_the_report_prints_each_limit_and_sow_from_the_table(base, tmp_path):
     rows, fails = run.check(copy.deepcopy(base), SPEC, "schematic", True)
     text = run.report(rows, SPEC, [], fails, True)
     for rid, sr in ROWS.items():
         line = next(ln for ln in text.splitlines() if f"| {rid} |" in ln)
-        assert f"| {spec_table.limit_text(sr)} | {' '.join(str(sr['brief']).split())} |" in line, rid
+        assert f"| {spec_table.limit_text(sr)} | {' '.join(str(sr['sow']).split())} |" in line, rid
 
 
 def test_corners_come_from_the_table():
@@ -234,9 +270,9 @@ def test_a_settling_step_may_load_vout_otherwise_only_when_it_says_so(base, tmp_
     from coxpump.spec import audit
     assert pb.SETTLE_MARK == audit.SETTLE_MARK
     rows = copy.deepcopy(base)
-    r = next(r for r in rows if r.parameter == "input_power_ratio")
-    d = fake_deck(tmp_path / "settle.spice", SPEC, ROWS["input_power_ratio"]["bench"], r.corner, r.temp_c,
-                  r.vdd_v, cl="1e-12")
+    r = next(r for r in rows if r.parameter == "input_power_ratio_noload")
+    d = fake_deck(tmp_path / "settle.spice", SPEC, ROWS["input_power_ratio_noload"]["bench"], r.corner, r.temp_c,
+                  r.vdd_v, cl="1e-12", cond=ROWS["input_power_ratio_noload"]["conditions"])
     r.decks = r.decks + (d,)
     assert any("loads vout with" in p for p in _check(rows))
     first, rest = d.read_text().split("\n", 1)
@@ -254,14 +290,15 @@ def test_propose_lists_each_failing_figure_at_its_corner(base, tmp_path):
     checked, _ = run.check(rows, SPEC, "schematic", True)
     write_csv(checked, tmp_path / "r.csv")
     text = shortfalls.propose(tmp_path / "r.csv", SPEC)
-    assert text.splitlines() == ["  ripple:", "    view: schematic", "    corners:", f'      "{keys[1]}": 51.5']
+    assert text.splitlines() == ["  ripple:", "    kind: fails", "    view: schematic", "    corners:",
+                                 f'      "{keys[1]}": 51.5']
 
 
 @pytest.mark.parametrize("value, ok", [("-0.05", True), (".nan", True), (".inf", False), ("'low'", False),
                                        ("true", False)])
 def test_a_listed_worst_value_is_a_number_or_nan(tmp_path, value, ok):
     p = tmp_path / "known.yaml"
-    p.write_text("shortfalls:\n  ripple:\n    view: schematic\n    corners:\n"
+    p.write_text("shortfalls:\n  ripple:\n    kind: fails\n    view: schematic\n    corners:\n"
                  f"      \"tt/typ/typ 27C 1.2V\": {value}\n    noise: 0.001\n    noise_source: measured\n"
                  "    cause: diagnosed\n")
     if ok:

@@ -71,17 +71,25 @@ def test_a_bench_at_another_temperature_fails(monkeypatch, tmp_path):
     assert {"vce_state00", "osc_frequency_ring", "osc_duty"} <= blocks
 
 
+def _not_yet_in_a_full_run() -> set:
+    """Rows the shortfall list names as not yet measured by a full run (a not_built entry's
+    `rows`): left out of the check below, and printed as such by `make test`."""
+    from coxpump.spec import shortfalls
+    known = shortfalls.load(None, SPEC)
+    return {r for e in known.values() if e["kind"] == "not_built" for r in e.get("rows", [])}
+
+
 def test_short_form_holds_the_worst_corners_of_the_full_run():
-    gaps = short_form_gaps(SPEC, run.read_worst_corners(FULL_REPORT))
+    gaps = short_form_gaps(SPEC, run.read_worst_corners(FULL_REPORT), skip=_not_yet_in_a_full_run())
     assert gaps == [], "\n".join(gaps)
 
 
-def short_form_gaps(spec: dict, worst: dict) -> list[str]:
+def short_form_gaps(spec: dict, worst: dict, skip: set = frozenset()) -> list[str]:
     """Each row's worst corner of the last full run (schematic view), on each side that has a
-    limit, must be one of the row's short-form corners."""
+    limit, must be one of the row's short-form corners (rows in `skip`: not yet in a full run)."""
     out = []
     for rid, sr in spec["rows"].items():
-        if sr.get("kind") != "measured":
+        if sr.get("kind") != "measured" or rid in skip:
             continue
         keys = run.required(spec, rid, True)[0]
         for side in ("min", "max"):

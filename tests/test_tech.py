@@ -55,7 +55,7 @@ def test_device_template_pins_from_geometry():
     t = T.device("nmos", w="1u", l="0.13u", ng="2")
     pins = t.pins()
     assert sorted(pins) == ["g0", "g1", "sd0", "sd1", "sd2"]
-    # contact column pitch l + 0.38 um (toolchain.md)
+    # contact column pitch l + 0.38 um (the toolchain notes)
     assert pins["sd1"].xy[0][0] - pins["sd0"].xy[0][0] == 510
     assert pins["g0"].layer[0] == "GatPoly"
     bb = t.bbox()

@@ -13,10 +13,10 @@ Vrst rst_n 0 0
 Bman man 0 V = v(vdd)
 Bstg stg_en 0 V = v(vdd)
 Bckar ckar_en 0 V = v(vdd)
-* 1 kohm series resistance (20 ns with CL, far below the 1 us clock): an ideal or 10 ohm
-* capacitor alone on vout stalls the time step at start-up
+* 10 ohm series resistance, as bench_power.spice (1 kohm choked the pump's edge currents;
+* cells/charge_pump/report.md, session 10)
 CL vout vcl 20p
-RCL vcl 0 1k
+RCL vcl 0 10
 IL vout 0 $il
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(vout)=3.1 v(xdut.n1)=1.6 v(xdut.n2)=2.1 v(xdut.n3)=2.6

@@ -3,7 +3,8 @@
 * default (input_power_ratio condition) or a dc load current.
 * Starts from given node voltages (.ic): the hand estimate, or the node voltages a first run
 * read with the clock low (coxpump/sim/pump_bench.py run_state: settle with 1 pF on vout, then
-* measure with 20 pF from the same charge state of every capacitor).
+* measure with 20 pF from the same charge state of every capacitor; or start from a forced
+* load-line point at the load, pump_bench.run_at_load).
 .include $pump_netlist
 .include $counter_netlist
 .include sg13g2_stdcell.spice
@@ -16,11 +17,15 @@ Vrst rst_n 0 0
 Vman man 0 {vd}
 Vstg stg_en 0 $stg_v
 Vckar ckar_en 0 $ckar_v
-* 1 kohm series resistance (20 ns with CL, far below the 1 us clock): an ideal or 10 ohm
-* capacitor alone on vout stalls the time step at start-up
+* 10 ohm series resistance (the ESR of the start-up bench). Not 1 kohm: the pump's edge
+* currents through 1 kohm swung vout by 0.5 V each cycle and choked the reversion current of
+* stage 4, which read P00 17 % low and vout 36 mV high against a power-up run (issue 26;
+* cells/charge_pump/report.md, session 10); 10 ohm completes under gear-2 from the .ic start
 CL vout vcl $cl
-RCL vcl 0 1k
-IL vout 0 PWL(0 0 0.5u 0 1.5u $il)
+RCL vcl 0 10
+* the dc load: ramped in over 0.5-1.5 us from a start without it, or on from t = 0 when the
+* start is a steady state at that load (pump_bench.run_at_load)
+IL vout 0 PWL(0 $il0 $il_t1 $il0 $il_t2 $il)
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic $ic_line
 * charge integrator (cross-check of the input power, coxpump/sim/crosscheck.py): Fq copies
@@ -45,6 +50,11 @@ meas tran qvdd_a find v(qvdd) at=$qa
 meas tran qvdd_b find v(qvdd) at=$qb
 meas tran vckavg avg v(xdut.vck) from=$wa to=$wb
 meas tran vdrift avg v(vout) from=$wd to=$we
+* ripple: peak-to-peak of the load capacitor's own voltage (vout minus its series node) over
+* the last two clock periods
+let vcap = v(vout) - v(vcl)
+meas tran vcmax max vcap from=$ra to=$wb
+meas tran vcmin min vcap from=$ra to=$wb
 $snap_meas
 $monitor
 .endc

@@ -6,7 +6,7 @@
 * Power-up: VDD (and the man pin) ramp 0 -> vdd in 100 ns from t = 0, so the operating point
 * at t = 0 has every node at 0 V and the load capacitor starts discharged; the ideal clock
 * starts at tclk0, after the supply has settled. t90 counts from the clock start.
-* Load (the brief's "20 pF, 1 uA"; figures from spec/coxpump.yaml design: load_capacitance_f,
+* Load (the statement of work's "20 pF, 1 uA"; figures from spec/coxpump.yaml design: load_capacitance_f,
 * load_current_write_a, load_current_hold_a, clock_frequency_hz):
 *  - CL in series with 10 ohm (ESR: the ideal capacitor alone on vout stalls the time step);
 *    the ripple is read on the capacitor (v(vout) - v(vcl)), not across the ESR.
@@ -14,7 +14,7 @@
 *    il(t) the write current from the clock start and the hold current after the state change
 *    (the PWL control voltage vil, 1 V per A). An ideal current source would pull the
 *    discharged output below ground before the pump has anything to deliver; a resistor
-*    would load the pump with less than the brief's current while vout is still low.
+*    would load the pump with less than the specified current while vout is still low.
 *    Vsink measures the current the sink really draws.
 * The state change is made by the pins (man=1, stg_en and ckar_en rise at the counter's expiry,
 * TC clock cycles after reset): with the counter itself driving it, ngspice 45 loses the time

@@ -15,9 +15,12 @@ Vrst rst_n 0 0
 Vman man 0 {vd}
 Vstg stg_en 0 $stg_v
 Vckar ckar_en 0 $ckar_v
-* the force source, through 1 kohm so the time step is not tied to an ideal node
+* the force source, through 10 ohm (the start-up bench's ESR): not 1 kohm, which swung vout
+* by 0.5 V each cycle and choked the pump's edge currents (issue 26: the held bench read P00
+* 17 % low and vout 36 mV high with 1 kohm against a power-up run; cells/charge_pump/report.md,
+* session 10)
 Vforce vf 0 $vforce
-Rforce vf vout 1k
+Rforce vf vout 10
 XDUT vdd 0 vout clk rst_n man stg_en ckar_en charge_pump
 .ic v(xdut.n1)=$n1_ic v(xdut.n2)=$n2_ic v(xdut.n3)=$n3_ic
 * rshunt (1e12 ohm per node) lets the cold ss corner find its first time point; gmin 1e-11

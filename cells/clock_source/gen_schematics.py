@@ -7,7 +7,7 @@ coxpump.verify.netlist); this script only keeps them consistent with each other:
 every device terminal carries a net label (no wires), so connectivity reads off the
 list below. Re-run it after editing a size here, and commit the regenerated files.
 
-Cells and ports (conventions.md):
+Cells and ports (the project conventions, Ports of the blocks):
     ring_oscillator        vdd vss en out
     relaxation_oscillator  vdd vss en out
     clock_source           vdd vss en sel clk      (sel low: ring, high: relaxation)

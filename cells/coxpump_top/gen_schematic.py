@@ -1,5 +1,5 @@
 """Write cells/coxpump_top/coxpump_top.sch and .sym: the deliverable's top cell,
-clock_source driving charge_pump (ports as in conventions.md:
+clock_source driving charge_pump (ports as in the project conventions, Ports of the blocks:
 vdd vss vout en sel rst_n man stg_en ckar_en).
 
 Uses the Sheet writer of cells/charge_pump/gen_schematics.py (every pin of every

@@ -5,6 +5,10 @@ check that must catch it; `check()` returns True when the check failed as it sho
 A fault planted one least step past a limit has a `twin` at the limit itself (just inside
 it where the limit itself fails, as Ant.b's ratio >= 200):
 `twin()` returns True when the same check passes it (coxpump/faults/layout_edges.py).
+A fault caught by a spec row names the row and the corner (`row`, `corner`); its twin is the
+intact design under the same check at that corner: a fault is caught only by a figure the
+intact design passes (tests/test_sow_items.py holds every such fault against the shortfall
+list: the intact design must not be listed as failing there).
 `make faults` runs them all (coxpump.verify.faults).
 """
 from __future__ import annotations
@@ -19,6 +23,8 @@ class Fault:
     caught_by: str                 # "DRC", "LVS", "spec vce_state11", "ring check", ...
     check: Callable[[], bool]      # True = the check caught the fault
     twin: Optional[Callable[[], bool]] = None   # True = the check passed the twin at the limit
+    row: str = ""                  # the spec row that catches it (spec-caught faults)
+    corner: str = ""               # where: "ss/wcs/wcs -40C 1.08V"
 
 
 def write(name: str, cell: str, ly):

@@ -1,7 +1,7 @@
 """Layout gates at their edge. Each case is planted one least step past its limit (one
 5 nm grid step, or the last digit of the figure) and must be caught; its twin sits exactly
 at the limit and must pass the same check. A gate that catches only faults far past its
-rule (the brief's faults of coxpump/faults/*.py) would not show where it stands.
+rule (the statement of work's faults, coxpump/faults/*.py) would not show where it stands.
 
   m1_space_edge        inverter_driver: a Metal1 island M1.b - 5 nm from the 'in' bar
                        -> DRC (M1.b); twin at M1.b: DRC 0
@@ -33,7 +33,7 @@ from coxpump import env
 from coxpump.faults import Fault, cut, drc_rules, layer as _li, write as _write
 
 STEP = 5                  # nm: the kit's manufacturing grid, the least step of a drawn shape
-AREA_STEP_MM2 = 0.0001    # the last digit of the brief's 0.06 mm2
+AREA_STEP_MM2 = 0.0001    # the last digit of the statement of work's 0.06 mm2
 
 
 def _drc_rules(name: str, cell: str, ly) -> dict:
@@ -246,5 +246,6 @@ FAULTS = [
     Fault("device_w_edge", "LVS (device W)", device_w_caught, twin=device_w_twin),
     Fault("finger_count", "LVS (fingers)", finger_count_caught, twin=finger_count_twin),
     Fault("ring_gap_edge", "ring check", ring_gap_caught, twin=ring_gap_twin),
-    Fault("core_area_edge", "spec core_area", core_area_caught, twin=core_area_twin),
+    Fault("core_area_edge", "spec core_area (tt/typ/typ 27C 1.2V: the drawn area)", core_area_caught,
+          twin=core_area_twin, row="core_area", corner="tt/typ/typ 27C 1.2V"),
 ]

@@ -64,4 +64,14 @@ def check() -> bool:
     return not judge(row, spec["rows"][ROW_ID])
 
 
-FAULTS = [Fault(name="osc_starving_mirror_missized", caught_by=f"spec {ROW_ID}", check=check)]
+def intact_passes() -> bool:
+    """The twin: the intact ring's schematic through the same check (typical)."""
+    from coxpump.sizing import spec_table
+    from coxpump.spec.run import judge
+    from coxpump.sim.benches import oscillators as osc
+    row = frequency_row(osc.cell_netlist(CELL, "schematic"), tag="fault_unplanted")
+    return judge(row, spec_table.load()["rows"][ROW_ID])
+
+
+FAULTS = [Fault(name="osc_starving_mirror_missized", caught_by=f"spec {ROW_ID} (tt/typ/typ 27C 1.2V)", check=check,
+                twin=intact_passes, row=ROW_ID, corner="tt/typ/typ 27C 1.2V")]

@@ -1,5 +1,5 @@
 """Planted fault of the charge pump: the cross-coupled PMOS of every pump stage cut to the
-kit's minimum width (0.15 um, one finger). The VCE rows must fail.
+kit's minimum width (0.15 um, one finger). The statement of work's fault: "VCE falls".
 
 The fault is planted in a scratch copy of the pump's schematics under
 build/faults/pump_pmos_min/cells/, netlisted from there with xschem, and the held-state
@@ -7,8 +7,11 @@ load-line bench runs on it in state 11 at the 0.2 uA hold load, at the slow/cold
 corner of the full form (FAULT_CORNER), where the stage PMOS has only VDD/2 of gate drive:
 steady VCE from the pump's Thevenin line. At typical the cut costs only ~2 points of VCE
 (1 MHz, sub-uA currents: even a 0.15 um PMOS transfers most of the charge), so the catch is
-made where the spec's corner set makes it matter. The figures are held against the vce_state00 /
-vce_state11 limits of spec/coxpump.yaml: caught when either falls below its limit.
+made where the spec's corner set makes it matter. The figure is held against the limit of
+vce_state11_hold (the designer's row beside vce_state11: state 11 at the hold load), which
+the intact pump passes there (86.8 %); the Specification's vce_state11 at 1 uA fails on the
+intact pump too (spec/known_shortfalls.yaml), so it could not show the fault. The twin runs
+the intact pump through the same check at the same corner: it must pass.
 """
 from __future__ import annotations
 
@@ -45,10 +48,13 @@ def plant(folder: Path, width: str = MIN_W) -> Path:
     return out
 
 
+ROW_ID = "vce_state11_hold"
+
+
 def vce_limits() -> dict:
     import yaml
     rows = yaml.safe_load(env.SPEC_YAML.read_text())["rows"]
-    return {k: float(rows[k]["limit_min"]) for k in ("vce_state00", "vce_state11")}
+    return {ROW_ID: float(rows[ROW_ID]["limit_min"])}
 
 
 # Where the stage PMOS has least drive: slow corner, cold, low supply, state 11 (VDD/2 of
@@ -70,17 +76,26 @@ def measure_vce(pump: Path, tag: str) -> dict:
     i_low = ll.points[0][1]
     print(f"  state 11 at {c.name} {c.temp_c:g}C {c.vdd_v:g}V: delivers {i_low * 1e9:.0f} nA at "
           f"{100 * ll.points[0][0] / (3 * c.vdd_v):.0f}% of 3*VDD (hold load {pb.IL_HOLD * 1e9:.0f} nA)")
-    return {"vce_state11": 100 * ll.vout_at(pb.IL_HOLD) / (3 * c.vdd_v)}
+    return {ROW_ID: 100 * ll.vout_at(pb.IL_HOLD) / (3 * c.vdd_v)}
+
+
+def _fails(vce: dict) -> bool:
+    lim = vce_limits()
+    print("  " + ", ".join(f"{k} {v:.1f}% (limit {lim[k]:g}%)" for k, v in vce.items()))
+    return any(not v >= lim[k] for k, v in vce.items())
 
 
 def check_pmos_min() -> bool:
     folder = env.build_dir("faults", "pump_pmos_min")
-    vce = measure_vce(plant(folder), "_fault_pmos_min")
-    lim = vce_limits()
-    failing = [k for k, v in vce.items() if not v >= lim[k]]
-    print("  " + ", ".join(f"{k} {v:.1f}% (limit {lim[k]:g}%)" for k, v in vce.items()))
-    return bool(failing)
+    return _fails(measure_vce(plant(folder), "_fault_pmos_min"))
 
 
-FAULTS = [Fault(name="pump_pmos_min_width", caught_by="spec vce_state11 (ss/wcs/wcs -40C 1.08V)",
-                check=check_pmos_min)]
+def intact_passes() -> bool:
+    """The twin: the intact pump's schematic through the same check at the same corner."""
+    from coxpump.verify.netlist import netlist
+    return not _fails(measure_vce(netlist("charge_pump"), "_fault_intact"))
+
+
+FAULT_CORNER_KEY = "ss/wcs/wcs -40C 1.08V"
+FAULTS = [Fault(name="pump_pmos_min_width", caught_by=f"spec {ROW_ID} ({FAULT_CORNER_KEY})",
+                check=check_pmos_min, twin=intact_passes, row=ROW_ID, corner=FAULT_CORNER_KEY)]

@@ -4,11 +4,12 @@ Each comparison is a pure function of numbers (or of saved waveforms), so it can
 without a simulation: a figure twice too large or too small, read on the wrong edge or with
 the wrong sign, or a minimum taken for a maximum must each fail it.
 
-- t90 against the first-order rise of eq. (6) of the brief (hand time constant, from the
+- t90 against the first-order rise of eq. (6) (Ballo et al., A Memory-Targeted Dynamic
+  Reconfigurable Charge Pump..., Sec. II; the statement of work's hand tau) (from the
   measured start level to the measured final level);
 - ripple against IL / (2 f CL): the dual-branch pump transfers charge twice per clock period
   (state 00 at the clock f and the write load; state 11 at f/2 and the hold load);
-- VCE00 of the start-up run against the state-00 load line at the write current;
+- VCE00 of the start-up run against state 00 held at the write current (pump_bench.run_at_load);
 - the device margin's worst pair: max |V(a) - V(b)| recomputed from the saved waveforms
   against ngspice's `meas max`.
 """
@@ -58,7 +59,7 @@ def difference_check(what: str, measured: float, reference: float, tol: float, u
 
 # ---- t90 against eq. (6) ---------------------------------------------------------------------
 def tau_eq6(n: int, c_stage: float, c_load: float, f: float) -> float:
-    """Eq. (6) of the brief: tau = N / (f C) * (N C / 3 + CL) (s)."""
+    """Eq. (6) (Ballo et al. 2021, Sec. II; the statement of work's requirement 4): tau = N / (f C) * (N C / 3 + CL) (s)."""
     return n / (f * c_stage) * (n * c_stage / 3 + c_load)
 
 
@@ -102,15 +103,16 @@ def check_ripple(ripple_v: float, il: float, f: float, c_load: float, what: str 
     return ratio_check(f"{what} / (IL / (2 f CL))", ripple_v, ripple_hand(il, f, c_load), band)
 
 
-# ---- VCE00 against the load line ----------------------------------------------------------
+# ---- VCE00 against the held state ---------------------------------------------------------
 # Session 8, typical: 84.66 % (start-up average over 41-48 us) against 85.85 % (load line
-# at 1 uA; the start-up average is still rising slightly at the switch).
+# at 1 uA; the start-up average is still rising slightly at the switch). Session 10: against
+# state 00 held at 1 uA (forced-point search, then 20 pF and the sink): 86.14 %.
 VCE_TOL_POINTS = 2.0
 
 
-def check_vce(vce_startup_pct: float, vce_loadline_pct: float, tol: float = VCE_TOL_POINTS) -> Check:
-    return difference_check("VCE00 start-up average against the state-00 load line",
-                            vce_startup_pct, vce_loadline_pct, tol, "points")
+def check_vce(vce_startup_pct: float, vce_held_pct: float, tol: float = VCE_TOL_POINTS) -> Check:
+    return difference_check("VCE00 start-up average against state 00 held at 1 uA",
+                            vce_startup_pct, vce_held_pct, tol, "points")
 
 
 # ---- device margin from the saved waveforms -------------------------------------------------
@@ -317,3 +319,38 @@ def reducer_level_check(row_level: float, other_level: float,
     """reducer_half_level (vck/VDD, run_state) against another bench's vck/VDD."""
     return agree_abs("reducer_half_level vs load-line bench at no load", row_level, other_level, tol,
                      "of VDD")
+
+
+# ---- the states held at the Specification's load (1 uA) -----------------------------------------
+# vce_state11 is the direct run's vout (20 pF, 1 uA sink) started from the forced point where
+# the pump delivered 1 uA within 2 %; the forced points themselves (the load-line bench) give
+# a second reading: vout at 1 uA interpolated between the two points that bracket it. Session
+# 10, typical: direct 62.99 %, points 62.40 % (2.2465 V). 1.5 points: a doubled or halved
+# figure, or state 00's (86 %) in its place, is 20 points or more away.
+AT_LOAD_VCE_TOL_POINTS = 1.5
+# ripple of state 11 held at 1 uA (peak-to-peak of the capacitor's voltage over the last two
+# periods) against IL / (2 f CL) = 25 mV: session 10 read 21.1 mV at typical (0.84), 16.9 mV
+# at ss/wcs/wcs 85 C 1.08 V (0.68), 24.8 mV at ff/bcs/bcs -40 C 1.32 V (0.99). The band fails
+# each doubled (1.35-1.98) or halved (0.34-0.50).
+RIPPLE_AT_LOAD_BAND = (0.6, 1.3)
+
+
+def vout_at_current(points: list, il: float) -> float:
+    """vout at the current il from forced (v, i) points: linear between the two points that
+    bracket il (the nearest on each side), else through the two nearest in current."""
+    pts = [p for p in points if _finite(*p)]
+    below = [p for p in pts if p[1] < il]
+    above = [p for p in pts if p[1] >= il]
+    if below and above:
+        a, b = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+    elif len(pts) >= 2:
+        a, b = sorted(pts, key=lambda p: abs(p[1] - il))[:2]
+    else:
+        return math.nan
+    (va, ia), (vb, ib) = a, b
+    return math.nan if ia == ib else va + (il - ia) * (vb - va) / (ib - ia)
+
+
+def at_load_vce_check(row_pct: float, points_pct: float, tol: float = AT_LOAD_VCE_TOL_POINTS) -> Agreement:
+    """vce_state11 (the direct run at 1 uA) against the forced points' reading at 1 uA."""
+    return agree_abs("vce_state11 direct run vs forced points at 1 uA", row_pct, points_pct, tol, "points")

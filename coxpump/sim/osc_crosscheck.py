@@ -46,7 +46,7 @@ EDGE_SLACK = 1.0          # counted edges against f*T: the counting bound itself
 DUTY_ABS = 0.003          # duty (0..1), absolute: bench vs summed high/low time (seen: <= 0.00075)
 CURRENT_PAIR_REL = 0.03   # the two current windows against each other (seen: <= 0.9 %)
 CURRENT_BENCH_REL = 0.04  # the windows' mean against the bench's charge (seen: <= 2.9 %, the sum reads low)
-SELECT_REL = 0.02         # clk against the selected oscillator's own frequency (the brief's 2 %)
+SELECT_REL = 0.02         # clk against the selected oscillator's own frequency (the project's 2 %)
 
 
 def read_wave(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:

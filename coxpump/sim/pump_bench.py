@@ -379,9 +379,11 @@ Q_EARLY = 1e-9                 # the charge integrator is read this much before 
 def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_stop: float,
                seed: int | None = None, numerics: tuple[str, str] = STATE_NUMERICS[0],
                cl: str = "20p", start: dict | None = None, snap_s: float | None = None,
-               extra_meas: str = "") -> str:
+               extra_meas: str = "", load_on: bool = False) -> str:
     """Held-state deck: load capacitance cl, nodes started at `start` (default: hand estimate);
-    with snap_s, the SNAP_NODES are read at that time for a following run."""
+    with snap_s, the SNAP_NODES are read at that time for a following run. The dc load il is
+    ramped in over 0.5-1.5 us, or on from t = 0 with load_on (a start that is already the
+    steady state at that load)."""
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
     stg, ckar = state[0] == "1", state[1] == "1"
@@ -391,6 +393,7 @@ def state_deck(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, t_sto
     f = dict(pump_netlist=pump, counter_netlist=cnt, corner_libs=corner_libs(c), vdd_v=f"{c.vdd_v:g}",
              stg_v=f"{c.vdd_v if stg else 0:g}", ckar_v=f"{c.vdd_v if ckar else 0:g}", il=_s(il),
              cl=cl, ic_line=" ".join(f"v({n})={v:.6g}" for n, v in ic.items()),
+             il0=_s(il) if load_on else "0", il_t1="0.5u", il_t2="1.5u", ra=_s(t_stop - 2 * T_CLK),
              snap_meas="\n".join(f"meas tran {_snap_name(n)} find v({n}) at={_s(snap_s)}" for n in SNAP_NODES)
              if snap_s is not None else extra_meas,
              seed_cmd=seed_cmd, tstep="10n", tstop=_s(t_stop), wa=_s(t_stop - STATE_WINDOW), wb=_s(t_stop),
@@ -566,8 +569,8 @@ def loadline_deck(c: cn.Corner, state: str, frac: float, pump: Path, cnt: Path, 
     that time for a following run (as in run_state)."""
     if state not in ("00", "11", "01", "10"):
         raise ValueError(f"state '{state}' unknown (00, 01, 10, 11)")
-    if not 0.3 <= frac <= 1.2:
-        raise ValueError(f"load line: forced fraction {frac} of 3*VDD out of 0.3..1.2")
+    if not 0.1 <= frac <= 1.2:
+        raise ValueError(f"load line: forced fraction {frac} of 3*VDD out of 0.1..1.2")
     stg, ckar = state[0] == "1", state[1] == "1"
     vf = frac * 3 * c.vdd_v
     if stg:
@@ -600,7 +603,10 @@ class LoadLine:
 
 
 def run_loadline(c: cn.Corner, state: str, pump: Path, cnt: Path, fracs=(0.75, 0.9),
-                 t_stop: float = 15e-6, tag: str = "", workers: int | None = None) -> LoadLine:
+                 t_stop: float | None = None, tag: str = "", workers: int | None = None) -> LoadLine:
+    """The Thevenin line from forced points at `fracs` of 3 VDD, each DIRECT_POINT_T long
+    (10 us: the points settle within 1 % in 10 us, report session 8; 15 us before session 10)."""
+    t_stop = DIRECT_POINT_T if t_stop is None else t_stop
     def one(frac):
         name = (f"charge_pump/loadline{tag}/{state}_{frac:g}_{c.mos}_{c.cap}_{c.res}_"
                 f"{c.temp_c:g}C_{c.vdd_v:g}V")
@@ -668,6 +674,150 @@ def run_hold_direct(c: cn.Corner, ll: LoadLine, pump: Path, cnt: Path) -> HoldDi
                                                     cl="20p", start=start),
                      name, STATE_KEYS + ("vdrift",))[0]
     return HoldDirect(p, r, v)
+
+
+# ---- a held state at a dc load (the Specification's 1 uA, or none) --------------------------------
+# The output's own settling at 20 pF is slow (Rout * CL: about 8 us in state 00, 50-60 us in
+# state 11 at 1 uA), so a held run from the hand estimate still drifts after 40 us (typical
+# state 11 at 1 uA, 30 us with 1 pF then 12 us with 20 pF: 2.465 V moving -19 mV per 5 us;
+# session 10). With no dc load the two-step run (run_state: settle with 1 pF, then 20 pF)
+# read the right state only while vout had 1 kohm in series (its 1 pF and 20 pF states
+# happened to coincide); with the 10 ohm ESR they differ and the 20 pF step needs 40-50 us
+# (issue 26). Instead vout is forced (bench_vce_load.spice, through 10 ohm) and the forcing
+# level is moved by the secant rule until the pump delivers the load current into it: that
+# point is the steady state at the load (DC exact, the forced node carries only the ripple).
+# From its capacitor nodes, read with the clock low, a direct run with the 20 pF and the load
+# current itself (bench_power.spice) measures vout, the input power, the reducer's level and
+# the ripple on the capacitor.
+AT_LOAD_TOL = 0.02              # the point's current within 2 % of the load current
+# with no dc load: within 5 nA of none (3 VDD x 5 nA = 18 nW, 1.4 % of P00 at typical; the
+# direct run then drifts by under 1.3 mV per 5 us)
+AT_LOAD_TOL_NOLOAD_A = 5e-9
+AT_LOAD_POINTS = 6              # forced points at most (session 10: state 00 took 3, state 11 3-5)
+AT_LOAD_FRAC = (0.15, 1.1)      # the forcing level's range, fractions of 3 VDD
+
+
+@dataclass
+class AtLoad:
+    """A held state at a dc load: the forced points ((v, i) and their runs) and the direct
+    run from the last one (20 pF, the load current on from t = 0)."""
+    corner: cn.Corner
+    state: str
+    il: float
+    points: list               # (v, i) of every forced point, in the order run
+    point_runs: tuple
+    run: Run                   # the direct run
+
+    @property
+    def vout(self) -> float:
+        return self.run["vavg"]
+
+    @property
+    def drift_mv(self) -> float:
+        """vout's move between the direct run's two 5 us windows (mV)."""
+        return 1e3 * (self.run["vavg"] - self.run["vdrift"])
+
+    @property
+    def ripple_mv(self) -> float:
+        return 1e3 * (self.run["vcmax"] - self.run["vcmin"])
+
+    @property
+    def power(self) -> float:
+        return state_power(self.run, self.corner, DIRECT_T)
+
+    @property
+    def decks(self) -> tuple:
+        return (self.run.deck,) + tuple(r.deck for r in self.point_runs)
+
+
+def at_load_tolerance(il: float) -> float:
+    """How close (A) a forced point's current must come to the load current il."""
+    return AT_LOAD_TOL * il if il > 0 else AT_LOAD_TOL_NOLOAD_A
+
+
+def _hand_rout(state: str) -> float:
+    """Output resistance of the held state by the hand model (eq. (11) without the reducer):
+    N / (f C_stage); only the first step of the secant search uses it."""
+    n = 4 if state[0] == "1" else 2
+    return n / (F_CLK * float(_DESIGN["stage_capacitance_f"]))
+
+
+HAND_VOC_FRAC = 0.955          # no-load output over 3 VDD, both states (typical, session 10: 3.438 / 3.6 V)
+
+
+def hand_level(c: cn.Corner, state: str, il: float) -> float:
+    """The first forcing level of a search without measured points: the hand output at il,
+    HAND_VOC_FRAC of 3 VDD less the hand Rout times il (typical state 00 at 1 uA: 3.04 V, the
+    search's answer 3.09 V; session 10)."""
+    return HAND_VOC_FRAC * 3 * c.vdd_v - _hand_rout(state) * il
+
+
+def next_level(points: list, il: float, state: str) -> float:
+    """The next forcing level: the secant through the two points whose currents lie nearest
+    il (one on each side where there are both), or one point and the hand Rout."""
+    if len(points) == 1:
+        v, i = points[0]
+        return v - _hand_rout(state) * (il - i)
+    below = [p for p in points if p[1] < il]
+    above = [p for p in points if p[1] >= il]
+    if below and above:
+        a = max(below, key=lambda p: p[1])
+        b = min(above, key=lambda p: p[1])
+    else:
+        a, b = sorted(points, key=lambda p: abs(p[1] - il))[:2]
+    (va, ia), (vb, ib) = a, b
+    if ia == ib:
+        raise RuntimeError(f"at-load search: equal currents {ia:g} A at {va:g} and {vb:g} V")
+    return va + (il - ia) * (vb - va) / (ib - ia)
+
+
+def run_at_load(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, start_points: list = (),
+                first: str | None = None, tag: str = "") -> AtLoad:
+    """State `state` held at 20 pF and the dc load il (see AT_LOAD_TOL). start_points: (v, i)
+    already measured in this state and corner (the load line's), used by the secant search.
+    `first` names the STATE_NUMERICS entry to start from (the other state of a compared pair)."""
+    key = (c, state, il, str(pump), str(cnt), tuple(start_points), first, tag)
+    if key in _AT_LOAD_CACHE:        # the pump's and the reducer's rows share the no-load runs
+        return _AT_LOAD_CACHE[key]
+    names = [n for n, _ in STATE_NUMERICS]
+    settings = STATE_NUMERICS[names.index(first):] if first else STATE_NUMERICS
+    v3 = 3 * c.vdd_v
+    base = (f"charge_pump/at_load{tag}/{state}_{il * 1e6:g}uA_{c.mos}_{c.cap}_{c.res}_{c.temp_c:g}C_{c.vdd_v:g}V"
+            + (f"/from_{first}" if first else ""))
+    snaps = tuple(_snap_name(n) for n in SNAP_NODES)
+    pts, runs = list(start_points), []
+    try:
+        v = hand_level(c, state, il) if not pts else next_level(pts, il, state)
+        used = settings[0][0]
+        for _ in range(AT_LOAD_POINTS):
+            frac = min(max(v / v3, AT_LOAD_FRAC[0]), AT_LOAD_FRAC[1])
+            p, used, _ = run_numerics(
+                settings, lambda n: loadline_deck(c, state, frac, pump, cnt, DIRECT_POINT_T, n,
+                                                  snap_s=DIRECT_POINT_T - T_SNAP),
+                f"{base}/point_{frac:.4f}", ("iout",) + snaps)
+            pts.append((frac * v3, p["iout"]))
+            runs.append(p)
+            if abs(p["iout"] - il) <= at_load_tolerance(il):
+                break
+            v = next_level(pts, il, state)
+        else:
+            raise RuntimeError(f"at-load search {state} {c.name}: no forced point within "
+                               f"{at_load_tolerance(il) * 1e9:g} nA of {il * 1e6:g} uA in {AT_LOAD_POINTS} points ({pts})")
+        start = {n: runs[-1][k] for n, k in zip(SNAP_NODES, snaps)}
+        order = tuple(sorted(settings, key=lambda n: n[0] != used))
+        r = run_numerics(order, lambda n: state_deck(c, state, il, pump, cnt, DIRECT_T, numerics=n, cl="20p",
+                                                     start=start, load_on=True),
+                         base, STATE_KEYS + ("vdrift", "vcmax", "vcmin"))[0]
+    except (RuntimeError, SimError) as e:
+        # a search or run that fails names every deck it ran (the NaN rows carry them)
+        e.decks = tuple(getattr(e, "decks", ())) + tuple(p.deck for p in runs)
+        raise
+    out = AtLoad(c, state, il, pts, tuple(runs), r)
+    _AT_LOAD_CACHE[key] = out
+    return out
+
+
+_AT_LOAD_CACHE: dict = {}
 
 
 def run_line_step(pump: Path, cnt: Path, c: cn.Corner = cn.TYPICAL) -> Run:

@@ -1,5 +1,6 @@
-"""`make sizing`: print the specification table (row, brief figure, limit in force, hand
-figure, reason), the hand analysis behind it and the device-voltage verdict.
+"""`make sizing`: print the specification table (row, limit and wording of the statement of
+work, hand figure; a designer's row with its reason), the hand analysis behind it and the
+device-voltage verdict.
 
     python -m coxpump.sizing                 # the table (uses the cached alpha measurement)
     python -m coxpump.sizing --measure       # re-measure alpha_B/alpha_T with ngspice, update the cache
@@ -22,12 +23,15 @@ def hand_strings(f: dict) -> dict:
         "supply_range": "1.08 .. 1.32 V (all figures worst over it)",
         "load": "1 uA (state 00)",
         "load_capacitance": "20 pF",
-        "pump_capacitance": "20 pF = 4 x 5 pF (10 pF pump in 00)",
+        "pump_capacitance": "20 pF = 4 x 5 pF installed (10 pF pump in 00)",
         "vce_state00": f"{f['vce_00'] * pct:.1f} % @1.08 V, Rout {f['r_out_00'] / 1e3:.0f} k",
-        "vce_state11": f"{f['vce_11'] * pct:.1f} % @0.2 uA ({f['vce_11_at_write'] * pct:.0f} % @1 uA)",
+        "vce_state11": f"{f['vce_11_at_write'] * pct:.0f} % @1 uA",
+        "vce_state11_hold": f"{f['vce_11'] * pct:.1f} % @0.2 uA",
         "rise_time_90": f"{f['t90_00'] * us:.1f} us (tau {f['tau_00'] * us:.2f} us)",
         "ripple": f"{f['ripple_00'] * 1e3:.0f} mV dual-branch ({f['ripple_00_single_branch'] * 1e3:.0f} single)",
-        "input_power_ratio": f"{f['power_ratio_cap']:.2f} cap. load ({f['power_ratio_write']:.2f} @1 uA)",
+        "input_power_ratio": f"{f['power_ratio_write']:.2f} @1 uA (outputs not equal)",
+        "power_equal_output": f"{f['equal_output_pct_write']:+.0f} % @1 uA",
+        "input_power_ratio_noload": f"{f['power_ratio_cap']:.2f} cap. load",
         "osc_current_ring": "design target 200 nA (issue 6)",
         "osc_current_relax": "design target 200 nA (issue 6)",
         "osc_frequency_ring": "1 MHz nominal (issue 6)",
@@ -60,8 +64,8 @@ def analysis_text(f: dict, b: dict) -> str:
         f"  input power @1.2 V, cap. load: 00 {f['power_00_cap_w'] * 1e9:.0f} nW, 11 {f['power_11_cap_w'] * 1e9:.0f} nW; "
         f"@1 uA: 00 {f['power_00_write_w']['total'] * 1e6:.2f} uW, 11 {f['power_11_write_w']['total'] * 1e6:.2f} uW "
         f"(conversion 3*VDD*IL = {f['power_00_write_w']['conversion'] * 1e6:.2f} uW in both)",
-        "Brief checked against itself (10 pF, C_CKAR = C_CP, 1 MHz, 1 uA, 20 pF, VDD 1.08 V):",
-        f"  brief's hand tau {b['brief_tau'] * us:.2f} us assumes all 10 pF pump in state 00; with the bypass only "
+        "The statement of work checked against itself (10 pF, C_CKAR = C_CP, 1 MHz, 1 uA, 20 pF, VDD 1.08 V):",
+        f"  its hand tau {b['sow_tau'] * us:.2f} us assumes all 10 pF pump in state 00; with the bypass only "
         f"5 pF do: tau {b['tau_00_bypass'] * us:.1f} us, t90 {b['t90_00_bypass'] * us:.1f} us",
         f"  VCE state 00 @1 uA {b['vce_00_1uA'] * 100:.1f} %; VCE state 11 @1 uA {b['vce_11_1uA'] * 100:.1f} % "
         f"(Rout {b['r_out_11'] / 1e6:.1f} MOhm incl. reducer) -> 80 % does NOT hold",
@@ -114,7 +118,7 @@ def main(argv=None) -> int:
         measured = measure.load_cached()
         d = analysis.Design.from_spec(data, measured)
         f = analysis.figures(d)
-        b = analysis.brief_check(d.alpha_b, d.alpha_t)
+        b = analysis.sow_check(d.alpha_b, d.alpha_t)
     except (env.SetupError, spec_table.SpecError, ValueError, FileNotFoundError, KeyError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

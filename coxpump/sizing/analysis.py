@@ -161,6 +161,9 @@ def figures(d: Design) -> dict:
     f["vce_00"] = min(vce(d, s00, v, d.i_write_a) for v in SUPPLIES_V)
     f["vce_11"] = min(vce(d, s11, v, d.i_hold_a) for v in SUPPLIES_V)
     f["vce_11_at_write"] = min(vce(d, s11, v, d.i_write_a) for v in SUPPLIES_V)
+    # "at equal output" at the Specification's load: state 11's output against state 00's, 1.2 V
+    v00, v11 = vce(d, s00, 1.2, d.i_write_a), vce(d, s11, 1.2, d.i_write_a)
+    f["equal_output_pct_write"] = 100 * (v11 - v00) / v00
     f["ripple_00"] = model.ripple(d.i_write_a, d.f_hz, d.c_load_f, dual_branch=True)
     f["ripple_00_single_branch"] = model.ripple(d.i_write_a, d.f_hz, d.c_load_f)
     f["ripple_11"] = model.ripple(d.i_hold_a, d.f_hz, d.c_load_f, dual_branch=True)
@@ -191,15 +194,15 @@ def figures(d: Design) -> dict:
     return f
 
 
-def brief_check(alpha_b: float, alpha_t: float) -> dict:
-    """The brief checked against itself, as written: 10 pF total at 1 MHz, 1 uA, 20 pF,
+def sow_check(alpha_b: float, alpha_t: float) -> dict:
+    """The statement of work checked against itself, as written: 10 pF total at 1 MHz, 1 uA, 20 pF,
     C_CKAR = C_CP (the paper's first strategy), VDD = 1.08 V (worst)."""
     d = Design(c_total_f=10e-12, c_ckar_f=10e-12, alpha_b=alpha_b, alpha_t=alpha_t)
     st = states(d)
-    brief_tau = model.tau_s(2, 1e6, 10e-12 / 2, 20e-12)  # the brief's reading: all 10 pF pump in 2 stages
+    sow_tau = model.tau_s(2, 1e6, 10e-12 / 2, 20e-12)  # the statement of work's reading: all 10 pF pump in 2 stages
     return {
-        "brief_tau": brief_tau,
-        "brief_t90": model.rise_time(brief_tau),
+        "sow_tau": sow_tau,
+        "sow_t90": model.rise_time(sow_tau),
         "tau_00_bypass": tau(d, st["00"]),
         "t90_00_bypass": model.rise_time(tau(d, st["00"])),
         "vce_00_1uA": vce(d, st["00"], 1.08, 1e-6),

@@ -158,7 +158,7 @@ def r_out(n_stages: int, c_cp_f: float, f_hz: float, c_ckar_f: float | None = No
 
 def vce(n_stages: int, v_ck: float, vdd_v: float, i_load_a: float, r_out_ohm: float,
         alpha_t: float = 0.0, n_ref: int = 3) -> float:
-    """VCE as the brief defines it: vout over n_ref*VDD (3*VDD), vout = eq.(10) - Rout*IL."""
+    """VCE as the statement of work defines it: vout over n_ref*VDD (3*VDD), vout = eq.(10) - Rout*IL."""
     v = vout_ideal(n_stages, v_ck, vdd_v, alpha_t) - _non_negative("r_out_ohm", r_out_ohm) * i_load_a
     return v / (n_ref * vdd_v)
 

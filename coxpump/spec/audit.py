@@ -15,11 +15,12 @@ another template than the row's `bench`, fails the run:
   * supply: the final value of the source on node vdd equals the row's vdd_v;
   * clock (pump and reducer decks): the period of the ideal clock on `clk` is
     1 / design.clock_frequency_hz;
-  * load (pump and reducer decks): a load capacitor `CL vout ...` has design.load_capacitance_f
-    (except in a settling step, marked on its second line, whose nodes only start the
-    measuring run that carries the figure's load);
-    a load-current control source `Vil` reaches design.load_current_write_a before the state
-    change and design.load_current_hold_a after it, where the deck has one.
+  * load (pump and reducer decks): a load capacitor `CL vout ...` has the row's
+    conditions.load_f (except in a settling step, marked on its second line, whose nodes
+    only start the measuring run that carries the figure's load); where the deck has a load
+    current (the start-up bench's control source `Vil`, the held-state bench's `IL` on vout),
+    each of the row's conditions.load_a is one of its levels (0 where it draws none); a deck
+    that forces vout (the load line) has none: its figure is computed at the row's current.
 """
 from __future__ import annotations
 
@@ -97,7 +98,8 @@ def read_deck(path: Path) -> dict:
     cl = re.findall(r"^\s*C\w*\s+vout\s+\S+\s+(\S+)", text, re.M | re.I)
     out["load_f"] = [spice_num(c, params) for c in cl]
     out["settling"] = len(text.splitlines()) > 1 and text.splitlines()[1].startswith(SETTLE_MARK)
-    il = re.findall(r"^\s*Vil\s+\S+\s+(?:0|gnd)\s+(.+)$", text, re.M | re.I)
+    il = re.findall(r"^\s*Vil\s+\S+\s+(?:0|gnd)\s+(.+)$", text, re.M | re.I) \
+        or re.findall(r"^\s*I\w*\s+vout\s+(?:0|gnd)\s+(.+)$", text, re.M | re.I)
     out["load_a"] = _source_value(il[0], params, last=False) if il else None
     return out
 
@@ -146,13 +148,30 @@ def audit_row(row, spec: dict) -> list[str]:
             if len(got["clock_period_s"]) != 1 or not _close(got["clock_period_s"][0], period):
                 problems.append(f"{tag} clocks at period {got['clock_period_s']}, the table's "
                                 f"clock_frequency_hz gives {period:g} s")
-            cl = float(design["load_capacitance_f"])
+            cond = sr.get("conditions") or {}
+            if "load_f" not in cond or "load_a" not in cond:
+                problems.append(f"{where}: the spec row's conditions give no load_f / load_a to hold the decks against")
+                continue
+            cl = float(cond["load_f"])
             if not got["settling"] and any(not _close(c, cl) for c in got["load_f"]):
-                problems.append(f"{tag} loads vout with {got['load_f']} F, the table says {cl:g} F")
-            if got["load_a"] is not None:
-                levels = [v for v in got["load_a"] if v != 0.0]
-                want_il = [float(design["load_current_write_a"]), float(design["load_current_hold_a"])]
-                if not levels or any(not any(_close(v, w) for w in want_il) for v in levels) \
-                        or not _close(max(levels), want_il[0]):
-                    problems.append(f"{tag} draws load currents {levels} A, the table says {want_il} A")
+                problems.append(f"{tag} loads vout with {got['load_f']} F, the row's condition is {cl:g} F")
+            if got["load_a"] is not None and not got["settling"]:
+                levels = []
+                for v in got["load_a"]:             # the deck's dc load levels, in time order
+                    if v != 0.0 and not (levels and _close(levels[-1], v)):
+                        levels.append(v)
+                want = cond["load_a"] if isinstance(cond["load_a"], list) else [cond["load_a"]]
+                want = [float(w) for w in want]
+                if len(want) > 1:
+                    ok = len(levels) == len(want) and all(_close(a, b) for a, b in zip(levels, want))
+                elif want[0] == 0.0:
+                    ok = not levels
+                elif len(levels) == 1:
+                    ok = _close(levels[0], want[0])
+                else:   # a deck with a load change (start-up): state 00's level first, state 11's last
+                    state = str(cond.get("state", "")).split()[0:1]
+                    at = levels[-1] if state and state[0].startswith("11") else (levels[0] if levels else None)
+                    ok = at is not None and _close(at, want[0])
+                if not ok:
+                    problems.append(f"{tag} draws load currents {levels or [0.0]} A, the row's condition is {want} A")
     return problems

@@ -1,4 +1,5 @@
-"""One measured figure, as a row of build/spec_results.csv (header fixed by conventions.md)."""
+"""One measured figure, as a row of build/spec_results.csv (header fixed by the project's
+conventions, Results: `sow` is the statement of work's wording of the row)."""
 from __future__ import annotations
 
 import csv
@@ -6,7 +7,7 @@ from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 HEADER = ["block", "parameter", "view", "corner", "temp_c", "vdd_v", "seed",
-          "measured", "unit", "limit_min", "limit_max", "brief", "pass"]
+          "measured", "unit", "limit_min", "limit_max", "sow", "pass"]
 
 
 @dataclass
@@ -22,7 +23,7 @@ class Row:
     seed: str = ""
     limit_min: str = ""     # filled from the spec table by the checker
     limit_max: str = ""
-    brief: str = ""
+    sow: str = ""           # the statement of work's wording of the row (from the spec table)
     passed: str = ""
     # the ngspice decks that produced the figure (not in the CSV): the checker reads the
     # bench file, corner, temperature, supply, load and clock each one really used

@@ -3,7 +3,7 @@
 The PCells run in-process with the PyPI klayout module: the sg13g2 technology is
 registered from the kit's sg13g2.lyt, the kit's python folders go on sys.path and
 KLAYOUT=1 is set (without it ptap1/ntap1/via_stack take other parameters). This was
-checked XOR-identical against `klayout -zz` (toolchain.md). Each device is written once
+checked XOR-identical against `klayout -zz` (the toolchain notes). Each device is written once
 to build/pcell/<cell>.gds, with a cell name built from its parameters, and read back
 from there: the GDS of a design merges these cells in (coxpump.tech.gds).
 

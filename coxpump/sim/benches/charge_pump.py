@@ -34,8 +34,9 @@ FULL_NOTE = ("full form: 5 MOS corners x cap/res typ, bcs, wcs paired x -40/27/8
 # The rows each bench of this module gives (their short-form corners are read per row from
 # spec/coxpump.yaml: corners.quick, or the row's own quick_corners).
 STARTUP_ROWS = ("vce_state00", "rise_time_90", "ripple", "device_voltage_margin", "load", "load_capacitance")
-LINE_ROWS = ("vce_state11",)
-POWER_ROWS = ("input_power_ratio",)
+LINE_ROWS = ("vce_state11_hold",)
+AT_LOAD_ROWS = ("vce_state11", "input_power_ratio", "power_equal_output", "ripple")
+POWER_ROWS = ("input_power_ratio_noload",)
 
 
 def _trimmed() -> list[cn.Corner]:
@@ -54,7 +55,7 @@ def _trimmed() -> list[cn.Corner]:
 def full_corners() -> list[cn.Corner]:
     """The full form's corners: the trimmed grid (FULL_NOTE) and every pump row's short-form
     corners (so the full form always holds the short one)."""
-    rows = STARTUP_ROWS + LINE_ROWS + POWER_ROWS + ("reducer_half_level",)
+    rows = STARTUP_ROWS + LINE_ROWS + AT_LOAD_ROWS + POWER_ROWS + ("reducer_half_level",)
     return cn.union(_trimmed(), *(cn.row_quick(r) for r in rows))
 
 
@@ -67,13 +68,21 @@ STRESS = cn.row_quick("device_voltage_margin")[-1]
 
 
 def corners(quick: bool) -> list[cn.Corner]:
-    """The held-state corners (power pair: states 00 and 11)."""
-    return cn.union(*(cn.row_quick(r) for r in POWER_ROWS)) if quick else full_corners()
+    """The corners of the states held with no dc load (input_power_ratio_noload, and the
+    reducer's level, read in the same state-11 runs)."""
+    return cn.union(*(cn.row_quick(r) for r in POWER_ROWS + ("reducer_half_level",))) if quick else full_corners()
 
 
 def line_corners(quick: bool) -> list[cn.Corner]:
-    """The state-11 VCE corners."""
-    return cn.union(*(cn.row_quick(r) for r in LINE_ROWS)) if quick else full_corners()
+    """The state-11 load line's corners (hold load): every corner state 11 is held at, whose
+    searches start from the line's points."""
+    return cn.union(*(cn.row_quick(r) for r in LINE_ROWS + AT_LOAD_ROWS + POWER_ROWS + ("reducer_half_level",))) \
+        if quick else full_corners()
+
+
+def at_load_corners(quick: bool) -> list[cn.Corner]:
+    """The corners of the rows held at the Specification's load (1 uA)."""
+    return cn.union(*(cn.row_quick(r) for r in AT_LOAD_ROWS)) if quick else full_corners()
 
 
 def startup_corners(quick: bool) -> list[cn.Corner]:
@@ -96,13 +105,17 @@ def pump_capacitance_pf(netlist: Path) -> float:
     return total * stages
 
 
-def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "", decks: tuple = ()) -> Row:
+def _row(parameter, value, unit, c: cn.Corner, view: str, seed: str = "", decks: tuple = (),
+         variant: str = "") -> Row:
+    """A figure at corner c; `variant` names the row's variant ("state=11": corner
+    "tt/typ/typ state=11", spec/coxpump.yaml variants)."""
     return Row(block=BLOCK, parameter=parameter, measured=value, unit=unit, view=view,
-               corner=c.name, temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed, decks=tuple(decks))
+               corner=f"{c.name} {variant}".strip(), temp_c=c.temp_c, vdd_v=c.vdd_v, seed=seed, decks=tuple(decks))
 
 
 STARTUP_FIGURES = (("vce_state00", "%"), ("rise_time_90", "us"), ("ripple", "mV"),
                 ("device_voltage_margin", "V"), ("load", "uA"), ("load_capacitance", "pF"))
+LOAD_UA_DIGITS = 4              # the row load's resolution (spec/coxpump.yaml load: method)
 
 
 def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
@@ -111,24 +124,27 @@ def startup_rows(res: pb.StartupResult, view: str) -> list[Row]:
     over the rise over its voltage change)."""
     c = res.corner
     value = {"vce_state00": 100 * res.v00 / (3 * c.vdd_v), "rise_time_90": res.rise_us,
-             "ripple": max(res.ripple00_mv, res.ripple11_mv),    # last period of each state
-             "device_voltage_margin": res.margin_v, "load": res.load_ua, "load_capacitance": res.load_cap_pf}
-    return [_row(p, value[p], u, c, view, decks=(res.run.deck,)) for p, u in STARTUP_FIGURES]
+             "ripple": res.ripple00_mv,    # last period of state 00 (state 11 here is at the hold load)
+             "device_voltage_margin": res.margin_v, "load": round(res.load_ua, LOAD_UA_DIGITS),
+             "load_capacitance": res.load_cap_pf}
+    return [_row(p, value[p], u, c, view, decks=(res.run.deck,), variant="state=00" if p == "ripple" else "")
+            for p, u in STARTUP_FIGURES]
 
 
 def aborted_startup_rows(c: cn.Corner, view: str, err: Exception) -> list[Row]:
     """NaN rows of a start-up run that aborted under every numerical setting (they fail, and
     the report says why); they name the decks that aborted."""
-    return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ())) for p, u in STARTUP_FIGURES]
+    return [_row(p, float("nan"), u, c, view, decks=getattr(err, "decks", ()),
+                 variant="state=00" if p == "ripple" else "") for p, u in STARTUP_FIGURES]
 
 
 def jobs(quick: bool, view: str) -> list[tuple]:
-    """The bench jobs of this form: (kind, corner or (corner, state)). Longest chains first,
-    so the last jobs to start are short ones (2 cores, session 6, one thread per run: state 11
-    settle + measure ~230 s, load line 2 x ~80 s, state 00 ~150 s, start-up ~100 s)."""
-    cs = corners(quick)
-    return ([("state", (c, "11")) for c in cs] + [("line", c) for c in line_corners(quick)]
-            + [("state", (c, "00")) for c in cs]
+    """The bench jobs of this form: (kind, corner or (corner, load)). Longest chains first, so
+    the last jobs to start are short ones (2 cores, one thread per run; session 10: a forced
+    point or a direct run ~50 s, the state-11 chain (load line, then state 11 at 1 uA and with
+    no load from its points) ~450 s, state 00 at one load ~150-200 s, start-up ~150 s)."""
+    return ([("line", c) for c in line_corners(quick)]
+            + [("state00", c) for c in cn.union(at_load_corners(quick), corners(quick))]
             + [("startup", c) for c in startup_corners(quick)])
 
 
@@ -136,102 +152,199 @@ def _where(c: cn.Corner) -> str:
     return f"{c.name} {c.temp_c:g}C {c.vdd_v:g}V"
 
 
-def _progress(kind: str, arg, res, seconds: float) -> None:
-    c, what = (arg[0], f"state {arg[1]}") if kind == "state" else (arg, "load line 11" if kind == "line" else kind)
+def _fig(r) -> str:
+    return "ABORTED" if isinstance(r, Exception) else f"vout {r.vout:.3f} V, {r.power * 1e9:.0f} nW"
+
+
+def _progress(kind: str, c: cn.Corner, res, seconds: float) -> None:
+    what = {"state00": "state 00 at 1 uA, no dc load", "line": "state 11: load line, at 1 uA, no dc load"}.get(kind, kind)
     if isinstance(res, Exception):
         fig = "ABORTED (NaN rows)"
     elif kind == "startup":
         fig = f"t90 {res.rise_us:.1f} us, VCE00 {100 * res.v00 / (3 * c.vdd_v):.1f} %, margin {res.margin_v:.3f} V"
     elif kind == "line":
-        fig = f"VCE11 {100 * res.vout_at(pb.IL_HOLD) / (3 * c.vdd_v):.1f} %"
+        ll, at1, at0 = res
+        fig = (f"VCE11 {100 * ll.vout_at(pb.IL_HOLD) / (3 * c.vdd_v):.1f} % at 0.2 uA"
+               + ("" if at1 is None else f"; at 1 uA {_fig(at1)}") + ("" if at0 is None else f"; no load {_fig(at0)}"))
     else:
-        fig = f"vout {res['vavg']:.3f} V"
+        at1, at0 = res
+        fig = ("" if at1 is None else f"at 1 uA {_fig(at1)}") + ("" if at0 is None else f"; no load {_fig(at0)}")
     progress.done(BLOCK, f"{what} {_where(c)}", fig, seconds)
+
+
+def state11_chain(c: cn.Corner, quick: bool, pump, cnt) -> tuple:
+    """The state-11 load line (vce_state11_hold), then state 11 held at 1 uA and with no dc
+    load where the form asks for them, each search starting from the line's points."""
+    ll = pb.run_loadline(c, "11", pump, cnt, workers=1)
+    out = [ll]
+    for il, where in ((pb.IL_WRITE, at_load_corners(quick)), (0.0, corners(quick))):
+        if c not in where:
+            out.append(None)
+            continue
+        try:
+            out.append(pb.run_at_load(c, "11", il, pump, cnt, list(ll.points)))
+        except (RuntimeError, ngspice.SimError) as e:
+            out.append(e)
+    return tuple(out)
+
+
+def state00_chain(c: cn.Corner, quick: bool, pump, cnt) -> tuple:
+    """State 00 held at 1 uA, then with no dc load where the form asks for each; the no-load
+    search starts from the 1 uA search's points (state 00's output is near linear in its
+    current: the first step lands within tens of nA)."""
+    out, pts = [], []
+    for il, where in ((pb.IL_WRITE, at_load_corners(quick)), (0.0, corners(quick))):
+        if c not in where:
+            out.append(None)
+            continue
+        try:
+            r = pb.run_at_load(c, "00", il, pump, cnt, list(pts))
+            pts = list(r.points)
+            out.append(r)
+        except (RuntimeError, ngspice.SimError) as e:
+            out.append(e)
+    return tuple(out)
+
+
+def pair(c: cn.Corner, il: float, r00, r11, ll, pump, cnt, start00: list = ()) -> tuple:
+    """Both states at one load under one numerical setting (their power is compared): the one
+    that completed under an earlier setting than the other runs again from the later one."""
+    if isinstance(r00, (Exception, type(None))) or isinstance(r11, (Exception, type(None))) \
+            or r00.run.numerics == r11.run.numerics:
+        return r00, r11
+    names = [n for n, _ in pb.STATE_NUMERICS]
+    late = max(names.index(r.run.numerics) for r in (r00, r11))
+    try:
+        if names.index(r00.run.numerics) < late:
+            r00 = pb.run_at_load(c, "00", il, pump, cnt, list(start00), first=names[late])
+        else:
+            r11 = pb.run_at_load(c, "11", il, pump, cnt, list(ll.points), first=names[late])
+    except (RuntimeError, ngspice.SimError) as e:
+        print(f"  charge_pump at {il * 1e6:g} uA {_where(c)}: no common numerical setting: {e}")
+        r00 = e
+    return r00, r11
+
+
+def at_load_rows(c: cn.Corner, r00, r11, view: str, ripple: bool = True) -> list[Row]:
+    """The rows of both states held at the Specification's load: vce_state11, ripple
+    (state=11; only with `ripple`: at the ripple row's own corners, where the start-up bench
+    gives its state=00 half), input_power_ratio, power_equal_output; NaN where a state has no
+    run (the row names the decks that aborted)."""
+    nan = float("nan")
+    bad = [r for r in (r00, r11) if isinstance(r, Exception)]
+    decks = tuple(d for r in (r00, r11) for d in (getattr(r, "decks", ()) if r is not None else ()))
+    out = []
+    if isinstance(r11, Exception) or r11 is None:
+        out += [_row("vce_state11", nan, "%", c, view, decks=decks)]
+        out += [_row("ripple", nan, "mV", c, view, decks=decks, variant="state=11")] if ripple else []
+    else:
+        out += [_row("vce_state11", 100 * r11.vout / (3 * c.vdd_v), "%", c, view, decks=r11.decks)]
+        out += [_row("ripple", r11.ripple_mv, "mV", c, view, decks=r11.decks, variant="state=11")] if ripple else []
+    if bad or r00 is None or r11 is None:
+        out += [_row("input_power_ratio", nan, "ratio", c, view, decks=decks),
+                _row("power_equal_output", nan, "%", c, view, decks=decks)]
+    else:
+        out += [_row("input_power_ratio", r11.power / r00.power if r00.power > 0 else nan, "ratio", c, view,
+                     decks=r00.decks + r11.decks),
+                _row("power_equal_output", 100 * (r11.vout - r00.vout) / r00.vout, "%", c, view,
+                     decks=r00.decks + r11.decks)]
+    return out
+
+
+def _print_held(c: cn.Corner, il: float, r00, r11) -> None:
+    for s, r in (("00", r00), ("11", r11)):
+        if r is not None and not isinstance(r, Exception):
+            print(f"  charge_pump state {s} at 20 pF + {il * 1e6:g} uA {_where(c)}: vout {r.vout:.4f} V "
+                  f"(VCE {100 * r.vout / (3 * c.vdd_v):.1f} %, drift {r.drift_mv:+.1f} mV/5 us), "
+                  f"P {r.power * 1e9:.0f} nW (avg i(VDD) {-r.run['ivdd'] * c.vdd_v * 1e9:.0f} nW), "
+                  f"ripple {r.ripple_mv:.1f} mV, vck/vdd {r.run['vckavg'] / c.vdd_v:.3f} [{r.run.numerics}; "
+                  "forced points " + ", ".join(f"{v:.3f} V {i * 1e9:.1f} nA" for v, i in r.points) + "]")
+    if not isinstance(r00, (Exception, type(None))) and not isinstance(r11, (Exception, type(None))):
+        eq = abs(r11.vout - r00.vout) <= 0.01 * r00.vout
+        print(f"  charge_pump at {il * 1e6:g} uA {_where(c)}: P11/P00 {r11.power / r00.power:.3f} with vout11 "
+              f"{r11.vout:.3f} V against vout00 {r00.vout:.3f} V: equal output "
+              f"{'holds' if eq else 'does NOT hold'} (within 1 %)")
 
 
 def run(quick: bool, view: str) -> list[Row]:
     pump, cnt = pb.netlists(view)
-    cs = corners(quick)
     todo = jobs(quick, view)
 
     def one(job):
         kind, arg = job
         t0 = time.monotonic()
+        c = arg
         # An aborted transient is a measured outcome, not a crash of the checker: its rows
         # come out NaN, so they fail and the report says why (spec/known_shortfalls.yaml).
         try:
             if kind == "startup":
                 res = pb.run_startup(arg, quick, pump, cnt)
             elif kind == "line":
-                # state 11's own settling (Rout*CL ~ 25 us, 250 us to 0.01 mV) outlasts the
-                # start-up bench: its VCE comes from the load line, settled in 15 us; a 300 us
+                # state 11's own settling (Rout*CL ~ 25 us at the hold load) outlasts the
+                # start-up bench: its VCE at the hold load comes from the load line; a 300 us
                 # direct transient settles 0.12 points above it (report, session 8)
-                res = pb.run_loadline(arg, "11", pump, cnt, workers=1)
+                res = state11_chain(arg, quick, pump, cnt)
             else:
-                c, s = arg
-                res = pb.run_state(c, s, 0.0, pump, cnt, STATE_T_STOP)
+                res = state00_chain(arg, quick, pump, cnt)
         except (RuntimeError, ngspice.SimError) as e:
             res = e
-        _progress(kind, arg, res, time.monotonic() - t0)
+        _progress(kind, c, res, time.monotonic() - t0)
         return res
 
     results = env.parallel(one, todo)
     rows: list[Row] = [_row("pump_capacitance", pump_capacitance_pf(pump), "pF", cn.TYPICAL, view)]
-    by_state = {}
+    held = {}               # (corner, state, il) -> AtLoad or the exception
+    lines = {}
     nan = float("nan")
     for job, res in zip(todo, results):
-        c = job[1] if job[0] != "state" else job[1][0]
-        where = f"{c.name} {c.temp_c:g}C {c.vdd_v:g}V"
+        c = job[1]
+        where = _where(c)
         if isinstance(res, Exception):
-            print(f"  charge_pump {job[0]} {where}: ABORTED: {res}")
+            print(f"  charge_pump {job[0]} {where}: ABORTED: {' '.join(str(res).split())[:300]}")
         if job[0] == "startup" and isinstance(res, Exception):
             rows += aborted_startup_rows(c, view, res)
         elif job[0] == "startup":
             rows += startup_rows(res, view)
             print(f"  charge_pump startup {where}: "
-                  f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V (moving {100 * res.settle_err:.1f}% in 10 us), "
-                  f"t90 {res.rise_us:.1f} us from {res.v_start:.3f} V, "
-                  f"ripple {res.ripple00_mv:.1f}/{res.ripple11_mv:.1f} mV, "
-                  f"load {res.load_ua:.3f} uA, {res.load_cap_pf:.2f} pF, "
+                  f"v00 {res.v00:.3f} V, v11 {res.v11:.3f} V at the hold load (moving {100 * res.settle_err:.1f}% "
+                  f"in 10 us), t90 {res.rise_us:.1f} us from {res.v_start:.3f} V, "
+                  f"ripple {res.ripple00_mv:.1f} mV (state 00) / {res.ripple11_mv:.1f} mV (state 11, hold load), "
+                  f"load {res.load_ua:.6f} uA, {res.load_cap_pf:.2f} pF, "
                   f"margin {res.margin_v:.3f} V at {res.margin_at} [{res.numerics}, "
                   f"{res.aborted_before} aborted before; {res.run.seconds:.0f} s]")
         elif job[0] == "line" and isinstance(res, Exception):
-            rows.append(_row("vce_state11", nan, "%", c, view, decks=getattr(res, "decks", ())))
+            rows.append(_row("vce_state11_hold", nan, "%", c, view, decks=getattr(res, "decks", ())))
+            held[(c, "11", pb.IL_WRITE)] = held[(c, "11", 0.0)] = res
         elif job[0] == "line":
-            v = res.vout_at(pb.IL_HOLD)
-            rows.append(_row("vce_state11", 100 * v / (3 * c.vdd_v), "%", c, view,
-                             decks=tuple(r.deck for r in res.runs)))
+            ll, at1, at0 = res
+            lines[c] = ll
+            v = ll.vout_at(pb.IL_HOLD)
+            rows.append(_row("vce_state11_hold", 100 * v / (3 * c.vdd_v), "%", c, view,
+                             decks=tuple(r.deck for r in ll.runs)))
             print(f"  charge_pump state 11 load line {where}: "
-                  f"Voc {res.voc:.3f} V, Rout {res.rout / 1e6:.2f} MOhm, vout(0.2 uA) {v:.3f} V")
+                  f"Voc {ll.voc:.3f} V, Rout {ll.rout / 1e6:.2f} MOhm, vout(0.2 uA) {v:.3f} V")
+            held[(c, "11", pb.IL_WRITE)], held[(c, "11", 0.0)] = at1, at0
+        elif isinstance(res, Exception):
+            held[(c, "00", pb.IL_WRITE)] = held[(c, "00", 0.0)] = res
         else:
-            by_state[(job[1][0], job[1][1])] = res
-    for c in cs:
-        r00, r11 = by_state[(c, "00")], by_state[(c, "11")]
-        if not isinstance(r00, Exception) and not isinstance(r11, Exception):
-            try:   # both states under one numerical setting (integration methods bias power)
-                pair = pb.run_state_pair(c, ("00", "11"), 0.0, pump, cnt, STATE_T_STOP,
-                                         done={"00": r00, "11": r11})
-                r00, r11 = pair["00"], pair["11"]
-            except (RuntimeError, ngspice.SimError) as e:
-                print(f"  charge_pump power {c.name}: no common numerical setting: {e}")
-                r00 = e
-        if isinstance(r00, Exception) or isinstance(r11, Exception):
-            # the NaN row names the decks that aborted (and the other state's, if it ran)
-            decks = tuple(d for r in (r00, r11) for d in (getattr(r, "decks", ()) if isinstance(r, Exception)
-                                                           else pb.state_decks(r)))
-            rows.append(_row("input_power_ratio", nan, "ratio", c, view, decks=decks))
-            continue
-        # the charge drawn from VDD over the window (the bench's integrator): the average of
-        # i(VDD) under gear-2 reads ~2 % low (report, session 8); printed beside it
-        p00, p11 = (pb.state_power(r, c, STATE_T_STOP) for r in (r00, r11))
-        a00, a11 = -r00["ivdd"] * c.vdd_v, -r11["ivdd"] * c.vdd_v
-        rows.append(_row("input_power_ratio", p11 / p00 if p00 > 0 else nan, "ratio", c, view,
-                         decks=pb.state_decks(r00) + pb.state_decks(r11)))
-        print(f"  charge_pump power {c.name} {c.temp_c:g}C {c.vdd_v:g}V: P00 {p00 * 1e9:.0f} nW at "
-              f"{r00['vavg']:.3f} V (drift {1e3 * (r00['vavg'] - r00['vdrift']):+.1f} mV/5 us) [{r00.numerics}], "
-              f"P11 {p11 * 1e9:.0f} nW at {r11['vavg']:.3f} V (drift {1e3 * (r11['vavg'] - r11['vdrift']):+.1f} "
-              f"mV/5 us) [{r11.numerics}], vck11/vdd {r11['vckavg'] / c.vdd_v:.3f}; from avg i(VDD) "
-              f"{a00 * 1e9:.0f}/{a11 * 1e9:.0f} nW")
+            held[(c, "00", pb.IL_WRITE)], held[(c, "00", 0.0)] = res
+    for c in at_load_corners(quick):
+        r00, r11 = pair(c, pb.IL_WRITE, held.get((c, "00", pb.IL_WRITE)), held.get((c, "11", pb.IL_WRITE)),
+                        lines.get(c), pump, cnt)
+        rows += at_load_rows(c, r00, r11, view, ripple=not quick or c in cn.row_quick("ripple"))
+        _print_held(c, pb.IL_WRITE, r00, r11)
+    for c in corners(quick):
+        w = held.get((c, "00", pb.IL_WRITE))
+        r00, r11 = pair(c, 0.0, held.get((c, "00", 0.0)), held.get((c, "11", 0.0)), lines.get(c), pump, cnt,
+                        start00=list(w.points) if isinstance(w, pb.AtLoad) else [])
+        _print_held(c, 0.0, r00, r11)
+        bad = [r for r in (r00, r11) if isinstance(r, (Exception, type(None)))]
+        if bad:
+            decks = tuple(d for r in (r00, r11) for d in (getattr(r, "decks", ()) if r is not None else ()))
+            rows.append(_row("input_power_ratio_noload", nan, "ratio", c, view, decks=decks))
+        else:
+            rows.append(_row("input_power_ratio_noload", r11.power / r00.power if r00.power > 0 else nan, "ratio",
+                             c, view, decks=r00.decks + r11.decks))
     if not quick:
         # printed diagnostics of the full form (no row rests on them): one that aborts is said
         # and does not take the rows with it

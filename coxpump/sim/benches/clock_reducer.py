@@ -3,8 +3,10 @@ man=1, the four stages' drivers as its load, capacitive pump load), over corners
 fixed-seed Monte Carlo of the kit's mismatch sections.
 
 Deck: cells/charge_pump/bench_power.spice (the reducer is measured in its place in the
-pump, as the row's condition says). Seeds: SEED0 + k, applied as `setseed N` then
-`reset` in .control (the reproducible way, toolchain.md). Short form: the row's short-form
+pump, as the row's condition says). The corners read vck in the pump's own state-11 runs
+with no dc load (pump_bench.run_at_load from the state-11 load line's points: the same runs
+as input_power_ratio_noload); the seeds read it in one step from the hand estimate. Seeds: SEED0 + k, applied as `setseed N` then
+`reset` in .control (the reproducible way, the toolchain notes). Short form: the row's short-form
 corners and MC_QUICK seeds; full form: the pump's full corner list and MC_FULL seeds (both
 counts and SEED0 from the row's monte_carlo in spec/coxpump.yaml).
 """
@@ -14,6 +16,7 @@ import time
 
 from coxpump import env
 from coxpump.sim import corners as cn
+from coxpump.sim import ngspice
 from coxpump.sim import pump_bench as pb
 from coxpump.spec import progress
 from coxpump.spec.results import Row
@@ -24,7 +27,7 @@ _MC = cn._table()["rows"][ROW]["monte_carlo"]          # spec/coxpump.yaml: seed
 SEED0 = int(_MC["seed0"])
 MC_FULL = int(_MC["seeds_full"])
 MC_QUICK = int(_MC["seeds_quick"])
-from coxpump.sim.benches.charge_pump import STATE_T_STOP as T_STOP   # same runs as the power rows
+from coxpump.sim.benches.charge_pump import STATE_T_STOP as T_STOP   # the seeds' one-step run
 
 
 def mc_corner() -> cn.Corner:
@@ -50,12 +53,18 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
         t0 = time.monotonic()
         what = f"{j[0].name} {j[0].temp_c:g}C {j[0].vdd_v:g}V" + ("" if j[1] is None else f" seed {j[1]}")
         try:
-            # the corners share the power rows' settled runs; the seeds need vck only, which
-            # settles within a few cycles whatever vout does: one step from the hand estimate
+            if j[1] is None:
+                # the corners share the power rows' runs: state 11 held with no dc load, its
+                # search started from the load line's points (both read from the run cache)
+                ll = pb.run_loadline(j[0], "11", pump, cnt, workers=1)
+                r = pb.run_at_load(j[0], "11", 0.0, pump, cnt, list(ll.points))
+                progress.done(BLOCK, what, f"vck/vdd {r.run['vckavg'] / j[0].vdd_v:.4f}", time.monotonic() - t0)
+                return r
+            # the seeds need vck only, which settles within a few cycles whatever vout does:
+            # one step from the hand estimate
             r = pb.run_state(j[0], "11", 0.0, pump, cnt, T_STOP, tag="",
-                             seed=j[1] if isinstance(j[1], int) else None,
-                             settle_s=None if j[1] is None else 0.0)
-        except RuntimeError as e:           # every numerical setting aborted: a NaN row, said so
+                             seed=j[1] if isinstance(j[1], int) else None, settle_s=0.0)
+        except (RuntimeError, ngspice.SimError) as e:   # every numerical setting aborted: a NaN row, said so
             print(f"  clock_reducer {j[0].name} seed {j[1]}: ABORTED: {e}")
             progress.done(BLOCK, what, "ABORTED (NaN row)", time.monotonic() - t0)
             return e
@@ -67,14 +76,15 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
     ref = None
     for (c, seed), r in zip(jobs_, res):
         aborted = isinstance(r, Exception)
-        level = float("nan") if aborted else r["vckavg"] / c.vdd_v
+        held = isinstance(r, pb.AtLoad)
+        level = float("nan") if aborted else (r.run if held else r)["vckavg"] / c.vdd_v
         if seed == "reference":
             ref = level
             continue
         rows.append(Row(block=BLOCK, parameter="reducer_half_level", measured=level, unit="ratio",
                         view=view, corner=c.name + ("/mismatch" if c.mc else ""), temp_c=c.temp_c,
                         vdd_v=c.vdd_v, seed="" if seed is None else str(seed),
-                        decks=tuple(getattr(r, "decks", ())) if aborted else pb.state_decks(r)))
+                        decks=tuple(getattr(r, "decks", ())) if aborted else (r.decks if held else pb.state_decks(r))))
         if seed is not None:
             mc.append(level)
     ok = [x for x in mc if x == x]          # aborted runs are NaN: their rows fail, the stats skip them
@@ -89,5 +99,5 @@ def run(quick: bool, view: str, seeds: int | None = None) -> list[Row]:
         print(f"  clock_reducer MC ({len(ok)} seeds from {SEED0}): vck/vdd mean {statistics.mean(ok):.4f}, "
               f"sigma {sd:.4f}, min {min(ok):.4f}, max {max(ok):.4f}; the same one-step run without "
               f"mismatch {'ABORTED' if ref is None or ref != ref else f'{ref:.4f}'} "
-              f"(the corner rows come from the settled two-step runs)")
+              f"(the corner rows come from the pump's state-11 runs with no dc load)")
     return rows

@@ -5,6 +5,10 @@ On a fresh machine (with `$PDK_ROOT` pointing at the folder that holds `ihp-sg13
     make          # main job: set-up, generate every layout, DRC, LVS, extraction, every bench, spec check, views, datasheet
     make test     # the tests: the CI check in its short form (what .ci/run calls)
 
+`make release-check` fails while the one list of what is not met or not built
+(`spec/known_shortfalls.yaml`) holds an entry that is not out of reach; today it fails (see
+"What is not met or not built").
+
 coxpump is a library of grid-placed layout primitives for the IHP SG13G2 130 nm kit
 (1.2 V CMOS) and the low-power blocks built from them: first a reconfigurable dual-branch
 cross-coupled charge pump (2 stages at full clock for start-up, 4 stages at half clock in
@@ -26,7 +30,9 @@ the index); the fixed names are in the team's conventions notes in `../shared/no
 | `coxpump/spec` | spec check and report |
 | `coxpump/faults` | planted faults (`make faults`) |
 | `cells/<name>/` | per cell: xschem schematic and symbol, ngspice benches, short report |
-| `spec/coxpump.yaml` | the specification table (brief figure beside the limit in force) |
+| `spec/coxpump.yaml` | the specification table: each row of the statement of work's Specification with its own figure as the limit and its own load as the condition; designer's rows marked as added, beside |
+| `spec/known_shortfalls.yaml` | the one list of what is not met or not built (failing figures, items not built, out of reach) |
+| `spec/sow_items.yaml` | every item of the statement of work mapped to the test or bench that shows it, or to its list entry |
 | `rtl/` | the control counter (Verilog) |
 | `docs/` | milestone 1, spec report, datasheet |
 | `tests/` | pytest; `tests/cases` inputs the project writes, `tests/fixtures` files from elsewhere |
@@ -142,9 +148,19 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   (`coxpump/sim/benches/core_area.py`).
 
 ## Specification and its state
-- `spec/coxpump.yaml` is the table (brief figure beside the limit in force; milestone 1's
-  reasons in `docs/milestone1.md`). `make spec` runs every bench and exits non-zero on any
-  failing row; `docs/spec_report.md` and `build/spec_results.csv` say what was measured.
+- `spec/coxpump.yaml` is the table. Every row of the statement of work's Specification keeps
+  its own wording (`sow`), its own figure as the limit and, for the pump, its own load (20 pF,
+  1 uA) as the measuring condition (`conditions.load_f`, `load_a`), in both states where the
+  row says so (statement of work, Specification). A limit is never eased: the table check
+  (`coxpump/sizing/spec_table.py`, run by `make sizing`, `make spec` and the tests) refuses
+  any other figure, and `tests/test_spec_table.py` holds every row against the statement of
+  work's text, with planted eased limits and loads (`tests/cases/spec_eased_*.patch`) that
+  must fail. Where the design wants a figure at another condition, that is a designer's row,
+  marked `added`, beside the Specification's row and never instead of it: `vce_state11_hold`
+  (state 11 at the 0.2 uA hold load), `input_power_ratio_noload` (no dc load),
+  `power_equal_output` (the "at equal output" condition of `input_power_ratio`, which passes
+  only where it passes), `reducer_half_level`, `device_voltage_margin`, `clock_select`.
+  `make spec` runs every bench and exits non-zero on any failing row; `docs/spec_report.md` and `build/spec_results.csv` say what was measured.
 - The checker (`coxpump/spec/run.py`) fails the run on: a figure outside its limit (a NaN, an
   aborted run, always fails); a row no bench reported; a measured row without a figure at one
   of the corners its form requires (COVERAGE: `corners.quick` of the table or the row's own
@@ -160,15 +176,26 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   forms with a stand-in ngspice and audits all the decks it writes, and holds the short form's
   corners against the worst corners of the last full run (`docs/spec_report_full.md`, written
   by `make spec` without QUICK).
-- `spec/known_shortfalls.yaml` is the one list of figures not yet met (format in
-  `coxpump/spec/shortfalls.py`): per row the view, each corner where it fails with the worst
+- `spec/known_shortfalls.yaml` is the one list of what is not met or not built (format in
+  `coxpump/spec/shortfalls.py`). Kind `fails`: a failing figure; kind `not_built`: an item of
+  the statement of work not yet built (`spec/sow_items.yaml` maps every item, requirements
+  1-5, each Specification row, each acceptance bench, Monte Carlo, post-extraction, each
+  planted fault, the CI check's parts, phase 2, hand-over views, to the test or bench that
+  shows it, or to its entry here, or says why it does not apply; `tests/test_sow_items.py`
+  fails an item with none); kind `out_of_reach`: a failing figure with its analysis (title,
+  section, numbers) and three recorded attempts, printed as unmet with its best figure. For a
+  failing figure: per row the view, each corner where it fails with the worst
   value measured there, the run-to-run noise of the figure (and how it was measured) and the
   diagnosed cause. `make test` passes it to the checker: a listed row may fail only at a listed
   corner and no worse than its listed value by more than the noise (a run without a figure only
   where the list says `.nan`, with its cause); a failure anywhere else, or a listed corner that
   passes again, fails CI. The short form's corners hold each row's worst corner of the last full
-  run (`docs/spec_report_full.md`; a corner without a figure counts as the worst). `make test` prints the whole list (row, corners,
-  worst value, limit, brief figure, noise, cause) at its end on every run. The limits are not
+  run (`docs/spec_report_full.md`; a corner without a figure counts as the worst). `make test` prints the whole list (row or item, kind,
+  corners, worst or best value, limit, the statement of work's figure, noise, cause) at its
+  end on every run; `make release-check` fails while it holds an entry that is not out of
+  reach. A planted fault caught by a spec row names the row and corner, and its twin runs the
+  intact design through the same check there (it must pass): a row the intact design already
+  fails proves nothing (`tests/test_sow_items.py`). The limits are not
   moved and the report still prints FAIL with the margin.
 - Start-up bench: power-up from a discharged output (VDD ramped 0 -> VDD in 100 ns at t = 0,
   ideal clock from 1 us, t90 from the clock start), load and clock read from spec/coxpump.yaml
@@ -184,8 +211,12 @@ numpy, PyYAML and matplotlib it imports without declaring), klayout, pytest, pyt
   `cells/charge_pump/report.md` (session 6).
 - Start-up bench: the state change is made by the pins at the counter's expiry time, and the
   numerical setting (reltol 1e-4) falls back (trap, backward Euler, gear) only when ngspice aborts; why, in
-  `cells/charge_pump/report.md`. Held-state benches (power, reducer level, load line, line
-  step) settle first and measure at steady state, under gear-2 at reltol 1e-5 (converged).
+  `cells/charge_pump/report.md`. Held states (power, reducer level, VCE of state 11 at 1 uA) are
+  reached by forcing vout through 10 ohm and moving the forcing level until the pump delivers
+  the load current (1 uA within 2 %, or no current within 5 nA), then a direct run with the
+  20 pF (10 ohm ESR) and the load measures them (`pump_bench.run_at_load`), under gear-2 at
+  reltol 1e-5. The 1 kohm that the held benches had in series with the load choked the pump's
+  edge currents and read the input power 17 % low (`cells/charge_pump/report.md`, session 10).
 - State 11 at the hold load: the load line's VCE is the pump's steady figure (a 300 µs direct
   transient settles 0.12 points above it, from above and below; no slow mode); the input power
   is the charge drawn from VDD (the power bench's integrator: avg i(VDD) under gear-2 reads 2 %

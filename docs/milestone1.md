@@ -1,8 +1,17 @@
 # Milestone 1: sizing, device-voltage check and the fixed specification table
 
 Code: `coxpump/sizing` (`make sizing` prints the table and the numbers below; tests in
-`tests/test_sizing.py`, `tests/test_spec_table.py`). Table: `spec/coxpump.yaml`. After
-this milestone the limits are fixed.
+`tests/test_sizing.py`, `tests/test_spec_table.py`). Table: `spec/coxpump.yaml`.
+
+**Superseded in part (issue 26).** This milestone moved three limits or conditions off the
+statement of work's figures (the table "Statement of work against the milestone's limits"
+below). They are restored: every limit and every measuring condition of `spec/coxpump.yaml`
+is the statement of work's own figure again (statement of work, Specification), and the
+rows that fail at it are on the one list, `spec/known_shortfalls.yaml` (`pump_capacitance`,
+`vce_state11` at 1 uA, `input_power_ratio` at 1 uA and equal output). The figures the design
+wanted at other conditions are designer's rows beside them (`vce_state11_hold`,
+`input_power_ratio_noload`). The analysis below stands as the analysis of why those rows
+fail; it no longer sets any limit.
 
 ## Model and measured parasitics
 
@@ -51,7 +60,7 @@ charged at Vck every cycle too; with it and the pre-driver αB,eff = 0.0169.
 | input power at 1 uA, 1.2 V | 3.85 uW (3·VDD·IL = 3.60 uW) | 3.75 uW -> ratio 0.97 |
 | eq. (7) Vck2 for equal output | - | 0.75 V (equal C_CP), 1.10 V in this topology at 1 uA |
 
-## The brief checked against itself (10 pF, C_CKAR = C_CP, 1 MHz, 1 uA, 20 pF)
+## The statement of work checked against itself (10 pF, C_CKAR = C_CP, 1 MHz, 1 uA, 20 pF)
 
 * Hand tau 9.3 us: reproduced (2/(f·5 pF)·(10 pF/3 + 20 pF)) - but it assumes all 10 pF
   pump in the 2-stage state. With the stage bypass only 5 pF do: tau = 17.3 us,
@@ -63,9 +72,9 @@ charged at Vck every cycle too; with it and the pre-driver αB,eff = 0.0169.
   is the same in both states and the switching losses are 0.1-0.3 uW (αB is small in
   this kit), so the ratio is 0.98. At a capacitive load it is 0.66.
 
-## Brief vs limit in force
+## Statement of work against the milestone's limits (restored since: see the top)
 
-| row | brief | limit in force | changed? |
+| row | statement of work | the milestone's limit (no longer in use) | changed? |
 |---|---|---|---|
 | supply_range | 1.08 to 1.32 V | 1.08..1.32 V (benches must cover both ends) | no |
 | load | 20 pF, 1 uA | >= 1 uA in state 00; 20 pF in every bench | condition: 1 uA in state 00 |
@@ -140,7 +149,7 @@ with its n-well and isolated p-well (nBuLay) at up to 3.96 V, a third of BVNPW. 
 **Mb and Mc must be sg13_hv** (2·VDD on their gate oxide or drain in state 11); as lv
 devices they would exceed 1.5 V by 1.14 V. **State 10** (4 stages at full clock, 5·VDD
 = 6.6 V) would put 3.96 V on Mb/Mc and 2.64 V across Ma: it is not allowed (datasheet);
-phase 2 would need a cascoded driver. The brief's "move the output stage to sg13_hv"
+phase 2 would need a cascoded driver. The statement of work's "move the output stage to sg13_hv"
 is therefore not needed; the move lands on the bypass gate driver instead.
 
 ## Hand model against a transistor-level check (ideal clocks)

@@ -1,6 +1,6 @@
 # charge_pump (schematic level, issue 5)
 
-Ports `vdd vss vout clk rst_n man stg_en ckar_en` (conventions.md). Schematics:
+Ports `vdd vss vout clk rst_n man stg_en ckar_en` (the project conventions, Ports of the blocks). Schematics:
 `charge_pump.sch`, `../pump_stage/pump_stage.sch`, `../clock_reducer/clock_reducer.sch`,
 `../counter/counter.sym`, all written by `gen_schematics.py` (sizes = spec/coxpump.yaml
 `design.sizes`, milestone 1). No ideal element in any block: kit devices and kit standard
@@ -543,3 +543,83 @@ Euler fallback).
   (ff/bcs/bcs -40 C 1.32 V); device margin -0.096 V (ss/bcs/bcs -40 C 1.32 V), -0.075 V
   (fs/bcs), -0.063 V (tt/bcs), -0.042 V (ff/bcs) at -40 C 1.32 V, positive elsewhere. The VDD
   line-step diagnostic aborted at 1 us under every setting (printed, no row rests on it).
+
+## Session 10 (issue 26): the Specification's load restored; the held-state bench corrected
+
+### Which input power is right (issue 26, item 2)
+An independent bench (the schematic netlist powered up from 0 V, pins forcing state 00, no
+dc load, supply charge per 10 us window after 100 us) read P00 = 1380 nW at vout 3.383 V
+with 5 ns clock edges and 1264 nW with 2 ns edges, against this bench's 1085 nW at 3.438 V
+(typical). Runs made for this session (a helper's clone, decks and scripts there; one
+thread per run, gear-2 reltol 1e-5, typical, state 00, no dc load):
+
+| bench | series R of CL | clock edge | P00 | vout |
+|---|---|---|---|---|
+| held bench as it was (1 pF settle, 12 us at 20 pF) | 1 kohm | 2 ns | 1084.6 nW | 3.4377 V |
+| the same measuring deck run to 152 us | 1 kohm | 2 ns | 1092.2 nW | 3.4369 V |
+| power-up from 0 V, 250 us | 1 kohm | 2 ns | 1105.4 nW | 3.4354 V |
+| power-up from 0 V, 250 us | 10 ohm | 2 ns | 1310.1 nW | 3.3994 V |
+| power-up from 0 V, 250 us | 10 ohm | 5 ns | 1426.3 nW | 3.3777 V |
+| power-up from 0 V, 111 us | 10 ohm | 0.15 ns | 1238.1 nW | 3.4157 V |
+| held bench with 10 ohm, 12 us at 20 pF | 10 ohm | 2 ns | 1252.4 nW (drifting -4 mV / 5 us) | 3.4053 V |
+| that deck run to 82 us | 10 ohm | 2 ns | 1298.3 nW | 3.4007 V |
+
+- **The independent bench is right; this bench was not.** The held bench (and the line-step
+  bench) had 1 kohm in series with the 20 pF, there only to keep ngspice's time step: the
+  pump's edge currents through it swing vout by 0.5 V each cycle and choke the reversion
+  current of stage 4, which read P00 17 % low and vout 36 mV high. The start-up bench had
+  already gone to 10 ohm (session 2). With 10 ohm and the same 2 ns edges the power-up bench
+  and the held bench agree within 0.9 % and 1.3 mV once settled.
+- **The rest of the 55 mV is the clock edge**: 5 ns edges read 1426 nW at 3.378 V against
+  1310 nW at 3.399 V with 2 ns (the independent bench's 5 ns figure is within 3 % and 5 mV of
+  this). The benches keep 2 ns edges (spec/coxpump.yaml design.clock_edge_max_ns, the slowest
+  edge the design allows); the clock source itself delivers 0.15 ns (1238 nW at 3.416 V).
+  Not changed here: noted for the clock issue.
+- **Fixed**: 10 ohm in series with CL in bench_power.spice and bench_line_step.spice, and in
+  series with the forcing source of bench_vce_load.spice. With 10 ohm the 1 pF settling step
+  is no longer the 20 pF state (3.414 against 3.401 V; the measuring step would need 40-50 us
+  more), so the held states are now reached another way (next section).
+- Not re-run: ff/bcs/bcs -40 C 1.32 V (1887 against 1423 nW); the new figures there are in the
+  table below.
+
+
+### The Specification's load restored (issue 26, items 1-3)
+The statement of work measures every pump figure at its load, 20 pF and 1 uA, in both
+states (statement of work, Specification). Milestone 1 had measured state 11 (VCE, the
+state-11 half of the ripple) at the 0.2 uA hold load and the power ratio with no dc load;
+those rows are at 1 uA again, and the hold-load and no-load figures are designer's rows beside
+them (`vce_state11_hold`, `input_power_ratio_noload`). "At equal output" is measured too
+(`power_equal_output`: the outputs of the two states at 1 uA; `input_power_ratio` passes
+only where it passes).
+
+**How a state is held at a load** (`pump_bench.run_at_load`). A held run from the hand
+estimate still drifts after 40 us (typical state 11 at 1 uA, 30 us with 1 pF then 12 us with
+20 pF: 2.465 V, moving -19 mV per 5 us), because the output settles with Rout CL (8 us in state
+00, 50-60 us in state 11 at 1 uA), and with the 10 ohm ESR the 1 pF settling step no longer
+gives the 20 pF state either. Instead vout is forced (the load-line bench, through 10 ohm,
+10 us per point) and the forcing level moved by the secant rule until the pump delivers the
+load current (1 uA within 2 %; no current within 5 nA); from that point's capacitor nodes
+(clock low) a direct run with the 20 pF (10 ohm ESR) and the load on from t = 0
+(bench_power.spice, 10 us) gives vout (last 5 us), the input power (the charge integrator),
+the reducer's level and the ripple (peak-to-peak of the capacitor's own voltage over the last
+two clock periods). State 11's searches start from its load line's two points, state 00's at
+no load from its 1 uA points; they took 1-5 points. The direct runs drift by at most 9 mV per
+5 us. The load line itself now runs 10 us per point (was 15 us; typical hold VCE 91.57 against
+91.6 %).
+
+Short form (`make spec QUICK=1` on the uncommitted tree of this session over a677961, 6
+cores; the figures of the CSV it wrote):
+
+| corner | state 00 at 1 uA | state 11 at 1 uA | P00 / P11 at 1 uA | P11/P00 | equal output | ripple 11 | no dc load: P00 / P11 (ratio) |
+|---|---|---|---|---|---|---|---|
+| tt/typ/typ 27 C 1.2 V | 3.062 V (85.0 %) | 2.261 V (62.8 %) | 4711 / 4101 nW | 0.871 | -26.2 % | 21.6 mV | 1294 / 730 nW (0.564) |
+| ss/wcs/wcs 85 C 1.08 V | 2.784 V (85.9 %) | 1.045 V (32.2 %) | 4041 / 3628 nW | 0.898 | -62.5 % | 17.2 mV | 991 / 584 nW (0.589) |
+| ff/bcs/bcs -40 C 1.32 V | 3.322 V (83.9 %) | 2.515 V (63.5 %) | 5510 / 4773 nW | 0.866 | -24.3 % | 25.9 mV | 1713 / 961 nW (0.561) |
+| tt/wcs/wcs -40 C 1.08 V | no operating point | no operating point | | | | | |
+
+So at 1 uA, VCE in state 11 fails (32-64 % against 80 %), equal output does not hold, and the
+ratio is 0.87-0.90 against 0.7: all on `spec/known_shortfalls.yaml`, with the pump issue to
+resize. The state-00 VCE at 1 uA (85.0 % at typical) agrees with the start-up bench's
+vce_state00 (84.7 %) within 0.3 points. With no dc load P00 is 1294 nW at 3.401 V at typical
+(the power-up bench above: 1310 nW at 3.399 V), and the designer's ratio falls from 0.673 to
+about 0.56: the 1 kohm had choked state 00's edge currents more than state 11's.
