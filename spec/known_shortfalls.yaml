@@ -66,7 +66,9 @@ shortfalls:
       draws 91 nW with vout drifting down: the halved clock does not drive the stage switches
       at cold, low supply. The full form of session 9 (docs/spec_report_full.md, where this
       figure was the row vce_state11) also read 79.1 % at sf/typ/typ 27 C 1.08 V, a corner
-      outside the short form (entry full_form_since_restored). The pump issue (18) sizes state
+      outside the short form (entry full_form_since_restored); with 10 us load-line points
+      through 10 ohm (session 10): 73.2 % at sf/typ/typ 27 C 1.08 V and 78.1 % at fs/typ/typ
+      27 C 1.08 V (both fail), 87.5 % at fs/wcs/wcs 85 C 1.08 V. The pump issue (18) sizes state
       11 for every corner.
   input_power_ratio_noload:
     kind: fails
@@ -84,7 +86,9 @@ shortfalls:
       form of session 9 (docs/spec_report_full.md, where this figure was the row
       input_power_ratio) also read 0.724 at fs/wcs/wcs 85 C 1.08 V, 0.711 at fs/bcs/bcs -40 C
       1.32 V and 0.755 at fs/typ/typ 27 C 1.08 V, corners outside the short form (entry
-      full_form_since_restored).
+      full_form_since_restored), with the 1 kohm bench. With the 10 ohm bench and the forced-point
+      search (session 10): 0.728 at sf/typ/typ 27 C 1.08 V (fails), 0.622 at fs/typ/typ 27 C
+      1.08 V; no figure at fs/wcs/wcs 85 C 1.08 V (state 11's no-load search aborted).
   reducer_half_level:
     kind: fails
     view: schematic
@@ -185,7 +189,7 @@ shortfalls:
     noise: 1.0
     noise_source: >-
       typical under trap against gear-2 (the bench's first setting; pump_bench.run_at_load with
-      first=trap, session 10): 63.43 against 62.99 %, 0.44 points, the two searches stopping
+      first=trap, session 10): 63.30 against 62.80 %, 0.50 points, the two searches stopping
       at different points within their 2 % of 1 uA; twice that
     cause: >-
       State 11 at the Specification's 1 uA: the pump's output impedance in state 11 (4 stages
@@ -196,7 +200,11 @@ shortfalls:
       1.045 V at ss/wcs/wcs 85 C 1.08 V, 2.515 V at ff/bcs/bcs -40 C 1.32 V; no operating point
       for state 11 at tt/wcs/wcs -40 C 1.08 V (see vce_state11_hold). The design sized state 11
       for the 0.2 uA hold load (vce_state11_hold, 91.6 % at typical). Resizing is the pump
-      issue's work: not changed here, no attempt recorded, so not out of reach.
+      issue's work: not changed here, no attempt recorded, so not out of reach. At the last
+      full run's worst corners (session 10, pump_bench.run_at_load, not in the short form):
+      22.7 % at sf/typ/typ 27 C 1.08 V, 51.7 % at fs/wcs/wcs 85 C 1.08 V; no figure at fs/typ/typ
+      27 C 1.08 V (the 1 uA search aborted) nor, with no state-11 operating point, at
+      ss/typ/typ 27 C 1.08 V, sf/bcs/bcs -40 C 1.32 V and sf/wcs/wcs -40 C 1.08 V.
   power_equal_output:
     kind: fails
     view: schematic
@@ -207,13 +215,15 @@ shortfalls:
       "tt/wcs/wcs -40C 1.08V": .nan
     noise: 1.0
     noise_source: >-
-      typical under trap against gear-2 (session 10): -26.41 against -26.88 %, 0.47; twice that
+      typical under trap against gear-2 (session 10): -25.64 against -26.16 %, 0.52; twice that
     cause: >-
       "At equal output" does not hold at 1 uA: state 11 gives 2.261 V against state 00's
       3.062 V at typical (-26.2 %), 1.045 against 2.784 V at ss/wcs/wcs 85 C 1.08 V, 2.515
       against 3.322 V at ff/bcs/bcs -40 C 1.32 V: the same cause as vce_state11 (state 11's
       output impedance). Equal output at 1 uA would need state 11's clock amplitude near
       1.1 V instead of VDD/2 (eq. (7), docs/milestone1.md) or the capacitance of vce_state11.
+      At the last full run's worst corners (session 10, not in the short form): -73.1 % at
+      sf/typ/typ 27 C 1.08 V, -39.5 % at fs/wcs/wcs 85 C 1.08 V.
   input_power_ratio:
     kind: fails
     view: schematic
@@ -224,7 +234,7 @@ shortfalls:
       "tt/wcs/wcs -40C 1.08V": .nan
     noise: 0.005
     noise_source: >-
-      typical under trap against gear-2 (session 10): 0.9033 against 0.9038, 0.0005; 0.005
+      typical under trap against gear-2 (session 10): 0.8712 against 0.8706, 0.0006; 0.005
       allows for the searches' 2 % tolerance in current, which can move each state's power by
       up to about 2 % (not measured separately)
     cause: >-
@@ -232,8 +242,9 @@ shortfalls:
       and the ratio itself is 0.87-0.90 (P11 4101 against P00 4711 nW at typical): at 1 uA the
       conversion term 3 VDD IL (3.6 uW at 1.2 V) is drawn in both states and dwarfs the
       switching loss the 4-stage half-clock state saves (hand 0.97, docs/milestone1.md). With
-      no dc load the same benches give 0.56 (input_power_ratio_noload). Resizing is the pump
-      issue's work: not changed here.
+      no dc load the same benches give 0.56 (input_power_ratio_noload). At the last full run's
+      worst corners (session 10, not in the short form): 0.810 at sf/typ/typ 27 C 1.08 V, 0.959
+      at fs/wcs/wcs 85 C 1.08 V. Resizing is the pump issue's work: not changed here.
   pump_capacitance:
     kind: fails
     view: schematic

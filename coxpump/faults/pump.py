@@ -9,7 +9,7 @@ steady VCE from the pump's Thevenin line. At typical the cut costs only ~2 point
 (1 MHz, sub-uA currents: even a 0.15 um PMOS transfers most of the charge), so the catch is
 made where the spec's corner set makes it matter. The figure is held against the limit of
 vce_state11_hold (the designer's row beside vce_state11: state 11 at the hold load), which
-the intact pump passes there (86.8 %); the Specification's vce_state11 at 1 uA fails on the
+the intact pump passes there (90.1 %, session 10); the Specification's vce_state11 at 1 uA fails on the
 intact pump too (spec/known_shortfalls.yaml), so it could not show the fault. The twin runs
 the intact pump through the same check at the same corner: it must pass.
 """
@@ -58,7 +58,7 @@ def vce_limits() -> dict:
 
 
 # Where the stage PMOS has least drive: slow corner, cold, low supply, state 11 (VDD/2 of
-# gate swing). A corner of the full form; the intact pump holds 86.8% there (report.md).
+# gate swing). A corner of the full form; the intact pump holds 90.1 % there (its twin, session 10).
 FAULT_CORNER = dict(mos="ss", cap="wcs", res="wcs", temp_c=-40.0, vdd_v=1.08)
 
 

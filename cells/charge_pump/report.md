@@ -623,3 +623,30 @@ resize. The state-00 VCE at 1 uA (85.0 % at typical) agrees with the start-up be
 vce_state00 (84.7 %) within 0.3 points. With no dc load P00 is 1294 nW at 3.401 V at typical
 (the power-up bench above: 1310 nW at 3.399 V), and the designer's ratio falls from 0.673 to
 about 0.56: the 1 kohm had choked state 00's edge currents more than state 11's.
+
+Numerical spread of the 1 uA figures (typical, trap against gear-2, `run_at_load(first="trap")`):
+VCE11 63.30 against 62.80 %, P11/P00 0.8712 against 0.8706, equal output -25.64 against
+-26.16 %; the list's noise is twice that (spec/known_shortfalls.yaml).
+
+Planted fault `pump_pmos_min_width` (state 11 at the hold load, ss/wcs/wcs -40 C 1.08 V, now
+10 us load-line points through 10 ohm): the planted pump delivers 40 nA at 75 % of 3 VDD and
+its line reads far below 80 %: caught by vce_state11_hold; its twin, the intact pump through
+the same check, delivers 432 nA there and reads 90.1 %: passes (`python -m
+coxpump.verify.faults pump_pmos`, session 10). At ss/wcs/wcs 85 C 1.08 V, a corner of the short
+form, the planted pump reads 85.1 % (passes, so not caught there: measured with the 15 us,
+1 kohm load line before this session's change).
+
+The restored rows at the last full run's worst corners (docs/spec_report_full.md, session 9;
+not in the short form), with the spec's own chains (`state11_chain`, `state00_chain`, full form;
+session 10, 4 cores):
+
+| corner | hold VCE11 (0.2 uA) | VCE11 at 1 uA | P11/P00 at 1 uA | equal output | P11/P00, no dc load |
+|---|---|---|---|---|---|
+| sf/typ/typ 27 C 1.08 V | 73.2 % | 22.7 % | 0.810 | -73.1 % | 0.728 |
+| fs/typ/typ 27 C 1.08 V | 78.1 % | search aborted | | | 0.622 |
+| fs/wcs/wcs 85 C 1.08 V | 87.5 % | 51.7 % | 0.959 | -39.5 % | state 11 aborted |
+| ss/typ/typ 27 C 1.08 V, sf/bcs/bcs -40 C 1.32 V, sf/wcs/wcs -40 C 1.08 V | no state-11 operating point | | | | |
+
+State 00 runs at all six (VCE00 at 1 uA 84.2-85.8 %). These corners are outside the short form
+until a full run has been made with the restored rows (`spec/known_shortfalls.yaml`,
+full_form_since_restored); the failing figures are in the list's causes.
