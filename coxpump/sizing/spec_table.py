@@ -67,6 +67,16 @@ class SpecError(ValueError):
     """The spec table is malformed; the message is one line naming the row and field."""
 
 
+def read_yaml(path: Path, what: str):
+    """A YAML file of the spec folder; missing or unparsable is a one-line SpecError naming it."""
+    if not path.exists():
+        raise SpecError(f"{path.name}: {what} is missing ({path})")
+    try:
+        return yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path.name}: not valid YAML ({str(e).splitlines()[0]})")
+
+
 def load(path: Path | None = None) -> dict:
     path = Path(path) if path else env.SPEC_YAML
     if not path.exists():

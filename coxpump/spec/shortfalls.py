@@ -39,8 +39,6 @@ import sys
 import textwrap
 from pathlib import Path
 
-import yaml
-
 from coxpump import env
 from coxpump.sizing import spec_table
 
@@ -108,12 +106,7 @@ def load(path: Path | None = None, spec: dict | None = None, items: dict | None 
     statement of work's items (coxpump.spec.sow_items.load) a not_built entry must name."""
     path = Path(path) if path else KNOWN_YAML
     spec = spec or spec_table.load()
-    if not path.exists():
-        raise spec_table.SpecError(f"{path.name}: the shortfall list is missing ({path})")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise spec_table.SpecError(f"{path.name}: not valid YAML ({str(e).splitlines()[0]})")
+    data = spec_table.read_yaml(path, "the shortfall list")
     if not isinstance(data, dict) or "shortfalls" not in data:
         raise spec_table.SpecError(f"{path.name}: no 'shortfalls' mapping")
     entries = data.get("shortfalls") or {}

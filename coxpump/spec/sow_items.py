@@ -12,8 +12,6 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-import yaml
-
 from coxpump import env
 from coxpump.sizing import spec_table
 
@@ -24,12 +22,7 @@ def load(path: Path | None = None) -> dict:
     """{item id: {sow, shown_by: [...], shortfall: [...], not_applicable: str}}; a malformed
     table is a one-line SpecError."""
     path = Path(path) if path else ITEMS_YAML
-    if not path.exists():
-        raise spec_table.SpecError(f"{path.name}: the table of the statement of work's items is missing ({path})")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise spec_table.SpecError(f"{path.name}: not valid YAML ({str(e).splitlines()[0]})")
+    data = spec_table.read_yaml(path, "the table of the statement of work's items")
     items = (data or {}).get("items") if isinstance(data, dict) else None
     if not isinstance(items, dict) or not items:
         raise spec_table.SpecError(f"{path.name}: no 'items' mapping")

@@ -344,8 +344,8 @@ margin and one half clock period (0.5 us) on t90, which is quantised by the pump
 The time-step test (10 ns against 5 ns: <= 0.23 mV) does not bound this spread; a margin
 read to better than about 5 mV from this bench is not a measurement.
 
-## Session 8 (issue 15): start-up from a discharged output at the brief's load
-The start-up bench (bench_startup.spice) is now the brief's power-up: VDD (and the man pin)
+## Session 8 (issue 15): start-up from a discharged output at the statement of work's load
+The start-up bench (bench_startup.spice) is now the statement of work's power-up: VDD (and the man pin)
 ramp 0 -> VDD in 100 ns from t = 0, so the operating point at t = 0 has every node at 0 V;
 the ideal clock starts at T_CLK0 = 1 us with the period of `design.clock_frequency_hz`. Load:
 `design.load_capacitance_f` (20 pF, 10 ohm ESR, ripple read on the capacitor) and a sink that
