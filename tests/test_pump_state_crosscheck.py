@@ -283,3 +283,16 @@ def test_ripple_of_state_11_at_1ua_against_the_hand_figure(at_load_typical):
                             band=xc.RIPPLE_AT_LOAD_BAND)
     print(check)
     assert check.ok, check
+
+
+def test_the_searches_take_the_bracketing_points_in_either_order():
+    """next_level (the forced-point search) and vout_at_current (its cross-check) pick the
+    nearest point on each side of the load current, whatever order the points come in: the
+    nearest below is the largest current under il, the nearest above the smallest over it."""
+    pts = [(3.24, 0.249e-6), (2.70, 0.712e-6), (2.20, 1.02e-6), (1.50, 1.30e-6), (2.3642, 0.9411e-6)]
+    want = 2.3642 + (1e-6 - 0.9411e-6) * (2.20 - 2.3642) / (1.02e-6 - 0.9411e-6)
+    for order in (pts, pts[::-1]):
+        assert pb.next_level(order, 1e-6, "11") == pytest.approx(want)
+        assert xc.vout_at_current(order, 1e-6) == pytest.approx(want)
+    # one point only: the hand output resistance gives the step
+    assert pb.next_level([(3.0, 0.5e-6)], 1e-6, "00") == pytest.approx(3.0 - pb._hand_rout("00") * 0.5e-6)

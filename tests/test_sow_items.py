@@ -194,3 +194,16 @@ def test_one_generator_file_per_cell():
     cells = sorted(d.name for d in (env.REPO / "cells").iterdir() if d.is_dir())
     assert sorted(mods) == cells
     assert len(set(mods)) == len(mods)
+
+
+def test_a_missing_or_garbled_items_table_fails(tmp_path):
+    def check(path):
+        return subprocess.run([sys.executable, "-m", "coxpump.spec.shortfalls", "--items", str(path)],
+                              cwd=env.REPO, capture_output=True, text=True)
+    p = check(tmp_path / "none.yaml")
+    assert p.returncode == 2 and "the table of the statement of work's items is missing" in p.stderr
+    (tmp_path / "bad.yaml").write_text("items: [unclosed\n")
+    assert check(tmp_path / "bad.yaml").returncode == 2
+    (tmp_path / "empty.yaml").write_text("items: {}\n")
+    p = check(tmp_path / "empty.yaml")
+    assert p.returncode == 2 and "no 'items' mapping" in p.stderr
