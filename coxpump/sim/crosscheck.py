@@ -325,13 +325,13 @@ def reducer_level_check(row_level: float, other_level: float,
 # vce_state11 is the direct run's vout (20 pF, 1 uA sink) started from the forced point where
 # the pump delivered 1 uA within 2 %; the forced points themselves (the load-line bench) give
 # a second reading: vout at 1 uA interpolated between the two points that bracket it. Session
-# 10, typical: direct 62.99 %, points 62.40 % (2.2465 V). 1.5 points: a doubled or halved
+# 10, typical: direct 62.80 %, points 62.18 %. 1.5 points: a doubled or halved
 # figure, or state 00's (86 %) in its place, is 20 points or more away.
 AT_LOAD_VCE_TOL_POINTS = 1.5
 # ripple of state 11 held at 1 uA (peak-to-peak of the capacitor's voltage over the last two
-# periods) against IL / (2 f CL) = 25 mV: session 10 read 21.1 mV at typical (0.84), 16.9 mV
-# at ss/wcs/wcs 85 C 1.08 V (0.68), 24.8 mV at ff/bcs/bcs -40 C 1.32 V (0.99). The band fails
-# each doubled (1.35-1.98) or halved (0.34-0.50).
+# periods) against IL / (2 f CL) = 25 mV: session 10 read 21.6 mV at typical (0.86), 17.2 mV
+# at ss/wcs/wcs 85 C 1.08 V (0.69), 25.9 mV at ff/bcs/bcs -40 C 1.32 V (1.04). The band fails
+# each doubled (1.38-2.07) or halved (0.34-0.52).
 RIPPLE_AT_LOAD_BAND = (0.6, 1.3)
 
 
