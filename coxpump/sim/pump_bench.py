@@ -742,7 +742,7 @@ def _hand_rout(state: str) -> float:
     return n / (F_CLK * float(_DESIGN["stage_capacitance_f"]))
 
 
-HAND_VOC_FRAC = 0.955          # no-load output over 3 VDD, both states (typical, session 10: 3.438 / 3.6 V)
+HAND_VOC_FRAC = 0.955          # no-load output over 3 VDD, a first guess (typical: 3.438 / 3.6 V with the old 1 kohm bench, 3.401 with 10 ohm)
 
 
 def hand_level(c: cn.Corner, state: str, il: float) -> float:

@@ -550,8 +550,10 @@ Euler fallback).
 An independent bench (the schematic netlist powered up from 0 V, pins forcing state 00, no
 dc load, supply charge per 10 us window after 100 us) read P00 = 1380 nW at vout 3.383 V
 with 5 ns clock edges and 1264 nW with 2 ns edges, against this bench's 1085 nW at 3.438 V
-(typical). Runs made for this session (a helper's clone, decks and scripts there; one
-thread per run, gear-2 reltol 1e-5, typical, state 00, no dc load):
+(typical). Runs made for this session in a helper's clone of a677961 (one thread per run,
+gear-2 reltol 1e-5, typical, state 00, no dc load); the scripts are in `session10/`:
+`indep.py NAME edge=2n rser=10` for the power-up rows, `held_long.py NAME 152 rcl=1k` and
+`proj_state.py 00 typ 1k` for the held-bench rows (see its README):
 
 | bench | series R of CL | clock edge | P00 | vout |
 |---|---|---|---|---|
@@ -624,7 +626,8 @@ vce_state00 (84.7 %) within 0.3 points. With no dc load P00 is 1294 nW at 3.401 
 (the power-up bench above: 1310 nW at 3.399 V), and the designer's ratio falls from 0.673 to
 about 0.56: the 1 kohm had choked state 00's edge currents more than state 11's.
 
-Numerical spread of the 1 uA figures (typical, trap against gear-2, `run_at_load(first="trap")`):
+Numerical spread of the 1 uA figures (typical, trap against gear-2, `run_at_load(first="trap")`;
+`.venv/bin/python cells/charge_pump/session10/noise_trap.py`):
 VCE11 63.30 against 62.80 %, P11/P00 0.8712 against 0.8706, equal output -25.64 against
 -26.16 %; the list's noise is twice that (spec/known_shortfalls.yaml).
 
@@ -638,7 +641,9 @@ form, the planted pump reads 85.1 % (passes, so not caught there: measured with 
 
 The restored rows at the last full run's worst corners (docs/spec_report_full.md, session 9;
 not in the short form), with the spec's own chains (`state11_chain`, `state00_chain`, full form;
-session 10, 4 cores):
+session 10, 4 cores; `.venv/bin/python cells/charge_pump/session10/worst_full.py "sf/typ/typ
+27C 1.08V" "fs/typ/typ 27C 1.08V" "fs/wcs/wcs 85C 1.08V" "ss/typ/typ 27C 1.08V" "sf/bcs/bcs
+-40C 1.32V" "sf/wcs/wcs -40C 1.08V"`):
 
 | corner | hold VCE11 (0.2 uA) | VCE11 at 1 uA | P11/P00 at 1 uA | equal output | P11/P00, no dc load |
 |---|---|---|---|---|---|
