@@ -545,7 +545,10 @@ def split_supply_netlist(text: str) -> str:
 
 def power_breakdown(c: cn.Corner, state: str, pump: Path, cnt: Path, t_stop: float) -> dict:
     """Input power of one held state by group (W); 'reducer_switches' is what passes the
-    reducer's switches minus what the drivers take at vck (its conversion loss)."""
+    reducer's switches minus what the drivers take at vck (its conversion loss). A printed
+    diagnostic of the full form: it reads the two-step run (run_state), which since the 10 ohm
+    ESR (session 10) is not yet settled after 12 us (typical P00 1252 nW, drifting -4 mV per
+    5 us, against 1298 nW settled); the split's shares are read, not the rows' figures."""
     split = env.BUILD / "sim" / "charge_pump" / "power_split.spice"
     split.parent.mkdir(parents=True, exist_ok=True)
     split.write_text(split_supply_netlist(Path(pump).read_text()))
@@ -748,27 +751,21 @@ HAND_VOC_FRAC = 0.955          # no-load output over 3 VDD, a first guess (typic
 def hand_level(c: cn.Corner, state: str, il: float) -> float:
     """The first forcing level of a search without measured points: the hand output at il,
     HAND_VOC_FRAC of 3 VDD less the hand Rout times il (typical state 00 at 1 uA: 3.04 V, the
-    search's answer 3.09 V; session 10)."""
+    search's answer 3.06 V; session 10)."""
     return HAND_VOC_FRAC * 3 * c.vdd_v - _hand_rout(state) * il
 
 
 def next_level(points: list, il: float, state: str) -> float:
     """The next forcing level: the secant through the two points whose currents lie nearest
-    il (one on each side where there are both), or one point and the hand Rout."""
+    il (one on each side where there are both: crosscheck.vout_at_current), or one point and
+    the hand Rout."""
     if len(points) == 1:
         v, i = points[0]
         return v - _hand_rout(state) * (il - i)
-    below = [p for p in points if p[1] < il]
-    above = [p for p in points if p[1] >= il]
-    if below and above:
-        a = max(below, key=lambda p: p[1])
-        b = min(above, key=lambda p: p[1])
-    else:
-        a, b = sorted(points, key=lambda p: abs(p[1] - il))[:2]
-    (va, ia), (vb, ib) = a, b
-    if ia == ib:
-        raise RuntimeError(f"at-load search: equal currents {ia:g} A at {va:g} and {vb:g} V")
-    return va + (il - ia) * (vb - va) / (ib - ia)
+    v = xc.vout_at_current(points, il)
+    if not math.isfinite(v):
+        raise RuntimeError(f"at-load search: no secant through the points {points} (equal currents)")
+    return v
 
 
 def run_at_load(c: cn.Corner, state: str, il: float, pump: Path, cnt: Path, start_points: list = (),
